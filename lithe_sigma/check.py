@@ -1,0 +1,81 @@
+"""The sigma gate (architecture 1 and 4.4): every written arc's ocv_sigma within 5 % or 0.2 ps,
+whichever is larger, of the finite-difference sigma at every index point that no fit used.
+
+This is the project's own check (signoff does not re-simulate sigma); it gates CI. An arc and table
+kind that misses is left out of the written library and listed in signoff/pending as `miss:` with its
+worst error.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+SIGMA_PCT = 5.0
+SIGMA_ABS_S = 0.2e-12
+
+
+def allowed(reference: float, pct: float = SIGMA_PCT, abs_s: float = SIGMA_ABS_S) -> float:
+    return max(pct / 100.0 * abs(reference), abs_s)
+
+
+def within(predicted: float, reference: float, pct: float = SIGMA_PCT, abs_s: float = SIGMA_ABS_S) -> bool:
+    for x in (predicted, reference):
+        if not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise ValueError(f"sigma value {x!r} is not a finite number")
+    if reference < 0 or predicted < 0:
+        raise ValueError("a sigma is never negative")
+    return abs(predicted - reference) <= allowed(reference, pct, abs_s)
+
+
+@dataclass(frozen=True)
+class Row:
+    arc: str          # arc key
+    kind: str         # ocv_sigma_cell_rise, ...
+    slew: float       # s
+    load: float       # F
+    predicted: float  # s
+    reference: float  # s
+
+    @property
+    def error(self) -> float:
+        return self.predicted - self.reference
+
+    @property
+    def rel(self) -> float:
+        return self.error / self.reference if self.reference else math.inf
+
+    @property
+    def usage(self) -> float:
+        """|error| as a share of what is allowed: 1.0 is the limit."""
+        return abs(self.error) / allowed(self.reference)
+
+
+@dataclass
+class Verdict:
+    arc: str
+    kind: str
+    passed: bool
+    points: int
+    worst: Row
+    median_rel: float
+    failing: list
+
+
+def judge(rows) -> dict:
+    """{(arc, kind): Verdict}. The worst row is the one using most of its allowance."""
+    rows = list(rows)
+    if not rows:
+        raise ValueError("no sigma rows to judge")
+    groups: dict = {}
+    for r in rows:
+        within(r.predicted, r.reference)  # raises on a garbled value
+        groups.setdefault((r.arc, r.kind), []).append(r)
+    out = {}
+    for key, group in groups.items():
+        worst = max(group, key=lambda r: r.usage)
+        rels = sorted(abs(r.rel) for r in group)
+        n = len(rels)
+        median = rels[n // 2] if n % 2 else 0.5 * (rels[n // 2 - 1] + rels[n // 2])
+        failing = [r for r in group if not within(r.predicted, r.reference)]
+        out[key] = Verdict(key[0], key[1], not failing, n, worst, median, failing)
+    return out

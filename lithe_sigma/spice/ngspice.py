@@ -1,0 +1,243 @@
+"""ctypes binding to libngspice (architecture 3.1).
+
+One circuit per process: libngspice keeps global state, so parallel work is one process per worker.
+Traps handled here, each with a test in tests/test_ngspice.py:
+- a failed `reset` keeps the previous vectors and measures: every run starts by destroying all plots,
+  and a vector or measure that is missing afterwards raises;
+- any stderr/stdout line with an error word raises (ERROR_PATTERNS), and so does a model-parameter
+  warning inside a run (`Warning: ... is negative`, `too small`);
+- `alterparam a=1 b=2` sets only `a`, silently: `alter()` sends one `alterparam` per parameter and
+  refuses a name or value that holds a second assignment;
+- ngspice lowercases names: parameters and measures are handled in lower case.
+"""
+from __future__ import annotations
+
+import ctypes
+import ctypes.util
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+LIBRARY = os.environ.get("LITHE_LIBNGSPICE", "libngspice.so")
+
+# Lines that void a run. A `.meas` that does not cross prints "failed"; a model card pushed past its
+# range prints "Warning: ... is negative" or "too small".
+ERROR_PATTERNS = [
+    re.compile(p, re.I)
+    for p in (
+        r"\berror\b",
+        r"\bfatal\b",
+        r"could not find a valid modelname",
+        r"circuit not parsed",
+        r"timestep too small",
+        r"\bfailed\b",
+        r"warning:.*is negative",
+        r"warning:.*too small",
+        r"is not positive",
+        r"singular matrix",
+        r"no such vector",
+        r"unknown parameter",
+        r"undefined parameter",
+    )
+]
+# Lines libngspice prints on every healthy run that would otherwise match.
+HARMLESS = [
+    re.compile(p, re.I)
+    for p in (
+        r"^\s*$",
+        r"Note: No compatibility mode selected",
+        r"Using SPARSE 1.3 as Direct Linear Solver",
+    )
+]
+
+INIT_COMMANDS = (
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+)
+
+
+class NgspiceError(RuntimeError):
+    """ngspice printed an error, a measure failed, or a result is missing."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_ControlledExit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SendData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SendInitData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BGThreadRunning = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+_instance: "NgSpice | None" = None
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s+=\s+([-+0-9.eE]+)(\s|$)")
+
+
+def bad_lines(lines, extra=()):
+    """The lines of ngspice output that void a run."""
+    found = []
+    for line in lines:
+        if any(p.search(line) for p in HARMLESS):
+            continue
+        if any(p.search(line) for p in ERROR_PATTERNS) or any(re.search(e, line, re.I) for e in extra):
+            found.append(line)
+    return found
+
+
+class NgSpice:
+    """The one libngspice of this process. Use `NgSpice.get()`."""
+
+    def __init__(self, library=LIBRARY):
+        self.lib = ctypes.CDLL(ctypes.util.find_library("ngspice") if library == "libngspice.so" and not Path(library).exists() and ctypes.util.find_library("ngspice") else library)
+        self.lines: list[str] = []
+        self.exited = None
+        self._callbacks = (
+            _SendChar(self._char),
+            _SendStat(lambda *_: 0),
+            _ControlledExit(self._exit),
+            _SendData(lambda *_: 0),
+            _SendInitData(lambda *_: 0),
+            _BGThreadRunning(lambda *_: 0),
+        )
+        self.lib.ngSpice_Init.argtypes = [_SendChar, _SendStat, _ControlledExit, _SendData, _SendInitData, _BGThreadRunning, ctypes.c_void_p]
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.lib.ngSpice_Init(*self._callbacks, None)
+        self.version = None
+        for command in INIT_COMMANDS:
+            self.command(command)
+        self.lines.clear()
+        self.command("version -s")
+        found = [l for l in self.lines if "ngspice" in l.lower()]
+        self.version = found[0].strip() if found else "unknown"
+        self.deck = None
+
+    @classmethod
+    def get(cls):
+        global _instance
+        if _instance is None:
+            _instance = cls()
+        return _instance
+
+    # callbacks
+    def _char(self, text, _id, _user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.lines.append(line)
+        return 0
+
+    def _exit(self, status, _unload, _quit, _id, _user):
+        self.exited = status
+        return 0
+
+    # plain commands
+    def command(self, text):
+        if self.exited is not None:
+            raise NgspiceError(f"ngspice has exited (status {self.exited}); start a new process")
+        rc = self.lib.ngSpice_Command(text.encode())
+        if rc != 0:
+            raise NgspiceError(f"ngspice refused command {text!r} (rc {rc})")
+
+    def _checked(self, start, what, extra=()):
+        bad = bad_lines(self.lines[start:], extra)
+        if bad or self.exited is not None:
+            raise NgspiceError(f"{what}: " + "; ".join(bad[:5]) + (f" (ngspice exited {self.exited})" if self.exited is not None else ""))
+
+    # circuit
+    def load(self, deck: str):
+        """Load a deck (text). Raises on any error line."""
+        self.command("destroy all")
+        self.command("remcirc") if self.deck is not None else None
+        start = len(self.lines)
+        lines = deck.splitlines()
+        if not lines or not lines[-1].strip().lower().startswith(".end"):
+            lines.append(".end")
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[l.encode() for l in lines], None)
+        rc = self.lib.ngSpice_Circ(array)
+        if rc != 0:
+            raise NgspiceError(f"ngSpice_Circ returned {rc}")
+        self._checked(start, "loading the deck")
+        self.deck = deck
+
+    def alter(self, params: dict):
+        """One `alterparam` per parameter; takes effect at the next `run`, which resets."""
+        for name, value in params.items():
+            if not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
+                raise NgspiceError(f"parameter name {name!r} is not a plain lower-case name")
+            text = f"{float(value):.12g}"
+            self.command(f"alterparam {name}={text}")
+
+    def run(self, params: dict | None = None, warnings=(), analysis: str = "run"):
+        """reset (after any alterparam) and run the deck's analysis (or `analysis`, e.g. a `tran` line
+        whose step and stop follow the point). Old vectors are destroyed first, so a failed reset
+        cannot hand back the previous run's results."""
+        if self.deck is None:
+            raise NgspiceError("no deck loaded")
+        self.command("destroy all")
+        if params:
+            self.alter(params)
+        start = len(self.lines)
+        self.command("reset")
+        self._checked(start, "reset", warnings)
+        self.command(analysis)
+        self._checked(start, analysis, warnings)
+        self.last_lines = self.lines[start:]
+
+    def vectors(self):
+        plot = self.lib.ngSpice_CurPlot()
+        names = self.lib.ngSpice_AllVecs(plot)
+        out, i = [], 0
+        while names[i]:
+            out.append(names[i].decode())
+            i += 1
+        return out
+
+    def vector(self, name: str) -> np.ndarray:
+        info = self.lib.ngGet_Vec_Info(name.lower().encode())
+        if not info:
+            raise NgspiceError(f"no vector {name!r} in plot {self.lib.ngSpice_CurPlot().decode()}")
+        v = info.contents
+        if not v.v_realdata or v.v_length <= 0:
+            raise NgspiceError(f"vector {name!r} has no real data")
+        return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
+
+    def measures(self, names):
+        """The values of `.meas` results printed by the last run (one number each). ngspice does not keep
+        them as vectors in shared mode, so they are read from this run's output only; a missing,
+        repeated or non-finite one raises."""
+        found = {}
+        for line in self.last_lines:
+            m = MEASURE_LINE.match(line)
+            if m:
+                name = m.group(1).lower()
+                if name in found:
+                    raise NgspiceError(f"measure {name!r} printed twice in one run")
+                found[name] = float(m.group(2))
+        out = {}
+        for name in names:
+            key = name.lower()
+            if key not in found or not np.isfinite(found[key]):
+                raise NgspiceError(f"measure {name!r} missing from this run's output")
+            out[key] = found[key]
+        return out
