@@ -18,13 +18,16 @@ DECK = Path(__file__).resolve().parent.parent / "decks" / "arcs.sp"
 
 # Transient settings, fixed by the convergence test (tests/test_bench.py::test_step_convergence):
 # halving the maximum step moves no finite-difference sigma by more than 1 %.
-STEPS_PER_RAMP = 40
-STEPS_PER_TAIL = 400
+STEPS = 80
 RELTOL = 1e-4
 T0 = 20e-12
 # A generous bound on the output's settling: the weakest pull of a sky130_fd_sc_hd x1 cell is below
-# 20 kOhm at every corner in use; the stop time is 6 such time constants past the ramp.
+# 20 kOhm at every corner in use; the stop time is 3 such time constants past the ramp.
 R_BOUND = 20e3
+# The maximum step follows the shorter of the input ramp and a rough output edge (R_EDGE x load),
+# over STEPS, but never below a quarter of the output edge over STEPS: a fast ramp into a large load
+# is resolved by the ramp's breakpoints and the truncation-error control, not by the global step.
+R_EDGE = 6e3
 
 
 @dataclass(frozen=True)
@@ -96,6 +99,7 @@ class ArcsBench:
         return [
             f".meas tran t_{k} trig v({inp}) val={vin:.6g} {arc.in_edge}=1 targ v({out}) val={vout:.6g} {edge}=1",
             f".meas tran s_{k} trig v({out}) val={first:.6g} {edge}=1 targ v({out}) val={second:.6g} {edge}=1",
+            f".meas tran q_{k} integ i(v{k}_{arc.related.lower()})",
         ]
 
     def deck(self, slew: float = 0.1e-9, load: float = 5e-15) -> str:
@@ -110,13 +114,14 @@ class ArcsBench:
             cell=self.netlist.name, flavour=self.flavour, corner=self.corner.name, models=self.models,
             temp=self.corner.temp, vdd=self.corner.vdd, slew=f"{slew:.9g}", load=f"{load:.9g}", t0=f"{T0:.6g}",
             ramp_factor=f"{self.th.ramp_factor:.12g}", lengths=lengths, subckt=self.netlist.render(),
-            duts="\n".join(duts), measures="\n".join(measures), lsum=lsum,
-        ) + f".option reltol={RELTOL:g}\n"
+            duts="\n".join(duts), measures="\n".join(measures), lsum=lsum, reltol=f"{RELTOL:g}",
+        )
 
     def tran(self, slew: float, load: float, refine: float = 1.0) -> str:
         ramp = slew * self.th.ramp_factor
-        tail = 30e-12 + 6 * R_BOUND * load
-        tmax = min(ramp / STEPS_PER_RAMP, tail / STEPS_PER_TAIL) / refine
+        tail = 30e-12 + 3 * R_BOUND * load
+        edge = 10e-12 + 2 * R_EDGE * load
+        tmax = max(min(ramp, edge), edge / 4) / STEPS / refine
         return f"tran {tmax:.4g} {T0 + ramp + tail:.6g} 0 {tmax:.4g}"
 
     # running
@@ -130,11 +135,14 @@ class ArcsBench:
         return full
 
     def measure(self, ng, slew: float, load: float, lengths: dict | None = None, refine: float = 1.0) -> dict:
-        """{arc.key: (delay s, transition s)} at one point. Raises on any ngspice error, a measure
-        that did not cross, or a read-back of the lengths that does not match what was sent."""
+        """{arc.key: (delay s, transition s, input charge C)} at one point. The charge is what the
+        related pin's source delivers over the whole transient (charge over swing gives the pin's
+        capacitance). Raises on any ngspice error, a measure that did not cross, or a read-back of
+        the lengths that does not match what was sent."""
         full = self.lengths_sent(lengths)
         ng.run({"sl": slew, "cl": load, **full}, analysis=self.tran(slew, load, refine))
-        names = [f"t_d{i}" for i in range(len(self.arcs))] + [f"s_d{i}" for i in range(len(self.arcs))] + ["lsum"]
+        names = [f"t_d{i}" for i in range(len(self.arcs))] + [f"s_d{i}" for i in range(len(self.arcs))] \
+            + [f"q_d{i}" for i in range(len(self.arcs))] + ["lsum"]
         m = ng.measures(names)
         intended = sum(self.weights[p] * v for p, v in full.items())
         if abs(m["lsum"] - intended) > 2e-6 * abs(intended):
@@ -144,5 +152,5 @@ class ArcsBench:
             delay, slew_out = m[f"t_d{i}"], m[f"s_d{i}"] / self.th.slew_derate
             if not (delay > -slew * self.th.ramp_factor and slew_out > 0):
                 raise NgspiceError(f"{arc.key}: implausible measure delay {delay:g} transition {slew_out:g}")
-            out[arc.key] = (delay, slew_out)
+            out[arc.key] = (delay, slew_out, abs(m[f"q_d{i}"]))
         return out

@@ -9,5 +9,6 @@
 vdd vpwr 0 {{vdd}}
 {duts}
 {measures}
+.option reltol={reltol}
 .meas tran lsum param='{lsum}'
 .end

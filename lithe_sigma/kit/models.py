@@ -28,6 +28,7 @@ import os
 import re
 import tempfile
 from dataclasses import dataclass
+from decimal import Decimal
 from functools import lru_cache
 from pathlib import Path
 
@@ -100,6 +101,8 @@ def _section(process: str, library: Path) -> list[str]:
 
 
 def _include_target(line: str, base: Path) -> Path | None:
+    if line.lstrip()[:4].lower() != ".inc":
+        return None
     m = _INCLUDE.match(line)
     if not m:
         return None
@@ -173,9 +176,9 @@ class _Kit:
     section: list[str]
     parameter_files: list[Path]
     order: list[Path]
-    # (path, kind, payload) in deck order; kind: "option" (line), "params" (header line, groups)
+    # top-level statements in deck order: (path, kind, payload), see _walk
     items: list[tuple[Path, str, object]]
-    subckts: dict[str, _Subckt]
+    subckts: dict[str, list[_Subckt]]  # every definition found; a device in use must have one
     hashes: dict[str, str]
 
 
@@ -278,8 +281,9 @@ def _fingerprint(process: str, library: Path) -> str:
         if depth > 50:
             raise ModelLibraryError(f"includes nested too deep at {path}")
         files.append(path)
+        base = path.parent
         for line in path.read_text(errors="replace").splitlines():
-            target = _include_target(line, path.parent)
+            target = _include_target(line, base)
             if target is not None:
                 walk(target, depth + 1)
 
@@ -298,14 +302,9 @@ def _read_kit(process: str, library: str, fingerprint: str) -> _Kit:
     """Parse the section's whole include tree. `fingerprint` (the files' hashes) keys the cache."""
     library_path = Path(library)
     section, parameter_files, order, items, subckts = _walk(process, library_path)
-    for name, found in subckts.items():
-        if len(found) > 1:
-            raise ModelLibraryError(f"{name} is defined {len(found)} times in the section "
-                                    f"({', '.join(str(s.path) for s in found)})")
     root = library_path.parent
     hashes = {_relative(p, root): _sha256(p) for p in [library_path] + order}
-    return _Kit(process, library_path, section, parameter_files, order, items,
-                {k: v[0] for k, v in subckts.items()}, hashes)
+    return _Kit(process, library_path, section, parameter_files, order, items, subckts, hashes)
 
 
 def _relative(path: Path, root: Path) -> str:
@@ -330,6 +329,7 @@ class _Card:
     last: int
     name: str
     base: str
+    kind: str  # nmos / pmos, from the .model line
     bin: Bin
     lmin_at: tuple[int, int, int]  # line index, span start, span end of lmin's value
 
@@ -344,12 +344,17 @@ def _cards(sub: _Subckt) -> tuple[str, list[_Card]]:
     """The device's model name (from its M line) and its binned cards, in the kit's order."""
     lines = sub.lines
     cards, mlines = [], []
-    for first, last in _statements(lines[1:-1]):
-        first, last = first + 1, last + 1
+    statements = _statements(lines)
+    if _code(lines[statements[-1][0]]).split()[0].lower() != ".ends":
+        raise ModelLibraryError(f"{sub.name}: body does not end with .ends")
+    for first, last in statements[1:-1]:
         head = _code(lines[first])
         word = head.split()[0].lower()
         if word == ".model":
-            name = head.split()[1].lower()
+            tokens = head.replace("(", " ").split()
+            if len(tokens) < 3:
+                raise ModelLibraryError(f"{sub.name}: .model line without a type: {lines[first]!r}")
+            name, kind = tokens[1].lower(), tokens[2].lower()
             base, dot, suffix = name.rpartition(".")
             if not dot or not suffix.isdigit():
                 raise ModelLibraryError(f"{sub.name}: card {name} is not a binned card (name.N)")
@@ -368,7 +373,7 @@ def _cards(sub: _Subckt) -> tuple[str, list[_Card]]:
             b = Bin(name, *(round(found[k][0] / UM, 9) for k in ("lmin", "lmax", "wmin", "wmax")))
             if not (0 < b.lmin < b.lmax and 0 < b.wmin < b.wmax):
                 raise ModelLibraryError(f"{sub.name}: card {name} has an empty range {b}")
-            cards.append(_Card(first, last, name, base, b, found["lmin"][1:]))
+            cards.append(_Card(first, last, name, base, kind, b, found["lmin"][1:]))
         elif word.startswith("m"):
             mlines.append(head)
         elif word.startswith("x"):
@@ -388,9 +393,13 @@ def _cards(sub: _Subckt) -> tuple[str, list[_Card]]:
 
 def _subckt(device: str, kit: _Kit) -> _Subckt:
     name = _device_name(device)
-    if name not in kit.subckts:
+    found = kit.subckts.get(name, [])
+    if not found:
         raise ModelLibraryError(f"{name} is not defined in section {kit.process!r} of {kit.library}")
-    return kit.subckts[name]
+    if len(found) > 1:
+        raise ModelLibraryError(f"{name} is defined {len(found)} times in section {kit.process!r} "
+                                f"({', '.join(str(s.path) for s in found)})")
+    return found[0]
 
 
 def _process(corner) -> str:
@@ -414,6 +423,14 @@ def min_length(device: str, corner=None) -> float:
 def min_width(device: str, corner=None) -> float:
     """The device's smallest card wmin, in um."""
     return min(b.wmin for b in bins(device, corner))
+
+
+def polarity(device: str, corner=None) -> str:
+    """"nmos" or "pmos", from the type on the device's .model lines."""
+    kinds = {c.kind for c in _cards(_subckt(device, _kit(_process(corner))))[1]}
+    if len(kinds) != 1 or not kinds <= {"nmos", "pmos"}:
+        raise ModelLibraryError(f"{_device_name(device)}: card types {sorted(kinds)}; one of nmos, pmos expected")
+    return kinds.pop()
 
 
 def kit_lines(corner) -> str:
@@ -529,9 +546,13 @@ def _trimmed(sub: _Subckt, ranges, lowered: float) -> tuple[list[str], list[str]
     for c in cards:
         if id(c) in keep_ids and abs(c.bin.lmin - least) <= 1e-9 and lowered < least:
             k, a, b = c.lmin_at
-            out[k] = out[k][:a] + f"{lowered!r}e-6" + out[k][b:]
+            out[k] = out[k][:a] + f"{format(Decimal(repr(lowered)), 'f')}e-6" + out[k][b:]
             notes.append(f"{c.name} lmin {least} -> {lowered} um")
-    lines = [l for i, l in enumerate(out) if i not in drop]
+    lines = []
+    for i, l in enumerate(out):
+        if i in drop or (not l.strip() and lines and not lines[-1].strip()):
+            continue  # a dropped card, or a blank line after a blank line
+        lines.append(l)
     refs = set()
     for l in lines:
         refs |= _references(_code(l))
@@ -608,7 +629,11 @@ def _render(kit: _Kit, corner_name: str, request, lowered, key: str) -> str:
     needed, changed = set(refs), True
     while changed:
         changed = False
-        for _, gs in groups.values():
+        for header, gs in groups.values():
+            # a statement whose first assignment sits on its `.param` line keeps that line too
+            if header is None and gs and any(g.names & needed for g in gs) and not gs[0].names <= needed:
+                needed |= gs[0].names
+                changed = True
             for g in gs:
                 if g.names & needed and not g.refs <= needed:
                     needed |= g.refs
@@ -616,30 +641,39 @@ def _render(kit: _Kit, corner_name: str, request, lowered, key: str) -> str:
     used = [kit.library]
     body = [f"* section {kit.process} of {kit.library.name}: its .param lines"] + section_params
     options_seen, files_done = set(), set()
+    last_where = None
+
+    def mark(where):
+        nonlocal last_where
+        if where != last_where:
+            last_where = where
+            return [f"* from {where}"]
+        return []
+
     for n, (path, kind, payload) in enumerate(kit.items):
         where = _relative(path, root)
         if path in kit.parameter_files:
             if path not in files_done:
                 files_done.add(path)
-                body += [f"* {where} (whole)"] + path.read_text().splitlines()
+                body += mark(where + " (whole)") + path.read_text().splitlines()
                 used.append(path)
             continue
         if kind == "option":
             text = "\n".join(_code(l) for l in payload)
             if text not in options_seen:
                 options_seen.add(text)
-                body += [f"* {where}"] + payload
+                body += mark(where) + payload
                 used.append(path)
         elif kind == "params":
             header, gs = groups[n]
             kept = [g for g in gs if g.names & needed]
             if kept:
-                body += [f"* {where}"] + ([header] if header is not None else [])
+                body += mark(where) + ([header] if header is not None else [])
                 for g in kept:
                     body += g.lines
                 used.append(path)
         elif kind == "subckt" and payload in subs:
-            body += [f"* {where}"] + subs[payload]
+            body += mark(where) + subs[payload]
             used.append(path)
     missing = set(subs) - {payload for _, kind, payload in kit.items if kind == "subckt"}
     if missing:

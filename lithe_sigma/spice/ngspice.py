@@ -52,9 +52,10 @@ HARMLESS = [
     )
 ]
 
+# No `ng_nomodcheck`: the model check must stay on, so that a card pushed past its range (a length
+# below a device's floor) prints its warning and the run raises (design-review R1).
 INIT_COMMANDS = (
     "set num_threads=1",
-    "set ng_nomodcheck",
     "set norefvalue",
     "set numdgt=10",
     "set ngbehavior=hsa",

@@ -1,0 +1,364 @@
+"""One (cell, flavour, corner), end to end: kit -> device fits and nominal tables -> anchors ->
+surrogate -> judged against finite differences -> Liberty (architecture 3, 4).
+
+Each stage's result is cached under build/cache by the hash of its inputs and of its own source files
+(spice/cache.py). Data flows one way; nothing downstream writes upstream.
+"""
+from __future__ import annotations
+
+import dataclasses
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import check as gate
+from .cell import arcs as arcs_mod
+from .cell import bench as bench_mod
+from .cell import nominal as nominal_mod
+from .cell import sensitivity as fd_mod
+from .device import fit as fit_mod
+from .kit import header as header_mod
+from .kit import models as models_mod
+from .kit import netlist as netlist_mod
+from .kit import sky130
+from .liberty import table as table_mod
+from .liberty import write as write_mod
+from .spice import cache, pool
+from .surrogate import anchors as anchors_mod
+from .surrogate import compact
+
+SIGMA_REL = 0.04
+KINDS = {("rise", 0): "cell_rise", ("fall", 0): "cell_fall", ("rise", 1): "rise_transition", ("fall", 1): "fall_transition"}
+
+
+@dataclass
+class Context:
+    cell: str
+    flavour: str
+    corner: sky130.Corner
+    header: object
+    info: object
+    netlist: object
+    arcs: list
+    bench: object
+    models_path: Path
+    index_1: list          # s
+    index_2: list          # F
+    devices: dict          # model -> width in use (one width per device type for now)
+    sigma_rel: float = SIGMA_REL
+    cpu: dict = field(default_factory=dict)
+
+
+def _versions() -> dict:
+    return {"ngspice": "ngspice-45"}
+
+
+def context(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80", sigma_rel: float = SIGMA_REL) -> Context:
+    if flavour != "std":
+        raise NotImplementedError(f"flavour {flavour!r} is not built yet (signoff/pending: todo:flavours)")
+    corner = sky130.corner(corner_name)
+    tt = sky130.corner("tt_025C_1v80")
+    header = header_mod.read_header(tt.liberty)
+    full = sky130.CELL_PREFIX + cell
+    info = header_mod.cell_info(tt.liberty, full)
+    netlist = netlist_mod.read_cell(cell)
+    inputs = [p.name for p in info.pins if p.direction == "input"]
+    outputs = [p for p in info.pins if p.direction == "output"]
+    if len(outputs) != 1 or not outputs[0].function:
+        raise NotImplementedError(f"{cell}: only single-output combinational cells are built yet")
+    arc_list = arcs_mod.arcs(inputs, outputs[0].name, outputs[0].function)
+    grids = {(tuple(g.index_1), tuple(g.index_2)) for t in outputs[0].timings for g in t.grids.values()}
+    if len(grids) != 1:
+        raise NotImplementedError(f"{cell}: arcs with different index grids are not built yet")
+    (i1, i2), = grids
+    widths: dict = {}
+    for d in netlist.devices:
+        widths.setdefault(d.model, set()).add(d.w)
+    request = {m: [(w, min(x.l for x in netlist.devices if x.model == m) * (1 - 4 * sigma_rel),
+                    max(x.l for x in netlist.devices if x.model == m) * (1 + 5 * fd_mod.H_REL)) for w in sorted(ws)]
+               for m, ws in widths.items()}
+    models_path = models_mod.model_library(corner, request)
+    th = bench_mod.Thresholds.from_header(header)
+    bench = bench_mod.ArcsBench(netlist, arc_list, corner, th, models_mod.include_line(models_path), flavour)
+    devices = {m: sorted(ws)[0] if len(ws) == 1 else sorted(ws) for m, ws in widths.items()}
+    return Context(cell, flavour, corner, header, info, netlist, arc_list, bench, models_path,
+                   [header.to_seconds(x) for x in i1], [header.to_farads(x) for x in i2], devices, sigma_rel)
+
+
+def _timed(ctx, stage, fn):
+    t0 = time.process_time()
+    w0 = time.time()
+    out = fn()
+    ctx.cpu[stage] = {"wall_s": round(time.time() - w0, 2)}
+    return out
+
+
+def _bench_key(ctx) -> dict:
+    return {"deck": ctx.bench.deck(), "models": Path(ctx.models_path).read_text(), **_versions()}
+
+
+# ------------------------------------------------------------------ stages
+
+def device_fits(ctx) -> dict:
+    """{device model: DeviceFit} at the widths in use, at this corner; missing fits run in parallel."""
+    sources = [fit_mod, models_mod, pool]
+    inputs = {}
+    for model, width in ctx.devices.items():
+        if isinstance(width, list):
+            raise NotImplementedError(f"{model}: several widths in one cell are not fitted yet")
+        inputs[model] = {"device": model, "width": width, "corner": dataclasses.asdict(ctx.corner), **_versions()}
+    found = {m: cache.lookup("device_fit", i, sources) for m, i in inputs.items()}
+    missing = [m for m, v in found.items() if v is None]
+    if missing:
+        with pool.executor(len(missing)) as ex:
+            futures = {m: ex.submit(pool.call_task, fit_mod.fit_device, m, ctx.corner, ctx.devices[m]) for m in missing}
+            for m, f in futures.items():
+                found[m] = cache.store("device_fit", inputs[m], sources, dataclasses.asdict(f.result()))
+    return {m: fit_mod.DeviceFit(**v) for m, v in found.items()}
+
+
+def _runs_result(results) -> list:
+    return [{k: list(v) for k, v in r.items()} for r in results]
+
+
+def measure_runs(ctx, stage: str, runs: list) -> list:
+    """bench.measure for each (slew, load, lengths or None), cached as one stage."""
+    inputs = {"bench": _bench_key(ctx), "runs": runs}
+    return cache.cached(stage, inputs, [bench_mod, pool], lambda: _runs_result(pool.measure(ctx.bench, runs)))
+
+
+def measure_points(ctx, stage: str, points: list, lengths: dict | None = None) -> list:
+    return measure_runs(ctx, stage, [(s, c, lengths) for s, c in points])
+
+
+def nominal_grid(ctx, index_1, index_2) -> dict:
+    points = [(s, c) for s in index_1 for c in index_2]
+    res = measure_points(ctx, "nominal", points)
+    return {p: r for p, r in zip(points, res)}
+
+
+def refine_grid(ctx, nominal: dict):
+    """One round of the between-point test on each axis; returns (index_1, index_2, added, rows)."""
+    i1, i2 = ctx.index_1, ctx.index_2
+    m1, m2 = list(table_mod.log_midpoints(i1)), list(table_mod.log_midpoints(i2))
+    points = [(s, c) for s in m1 for c in i2] + [(s, c) for s in i1 for c in m2]
+    res = dict(zip(points, measure_points(ctx, "between_axes", points)))
+    bad1, bad2, rows = set(), set(), []
+    for (s, c), r in res.items():
+        if s in m1:
+            k = m1.index(s)
+            lo, hi, x = (i1[k], c), (i1[k + 1], c), (np.log(s) - np.log(i1[k])) / (np.log(i1[k + 1]) - np.log(i1[k]))
+            frac = (s - i1[k]) / (i1[k + 1] - i1[k])
+            axis = 1
+        else:
+            k = m2.index(c)
+            lo, hi = (s, i2[k]), (s, i2[k + 1])
+            frac = (c - i2[k]) / (i2[k + 1] - i2[k])
+            axis = 2
+        for key, v in r.items():
+            for n in (0, 1):
+                interp = nominal[lo][key][n] + frac * (nominal[hi][key][n] - nominal[lo][key][n])
+                rows.append({"axis": axis, "interval": k, "slew": s, "load": c, "arc": key, "n": n,
+                             "table": interp, "sim": v[n]})
+                if nominal_mod.over_half_bound(interp, v[n]):
+                    (bad1 if axis == 1 else bad2).add(k)
+    new1 = sorted(set(i1) | {m1[k] for k in bad1})
+    new2 = sorted(set(i2) | {m2[k] for k in bad2})
+    return new1, new2, {"index_1": [m1[k] for k in sorted(bad1)], "index_2": [m2[k] for k in sorted(bad2)]}, rows
+
+
+def between_cells(ctx, tables: nominal_mod.Tables) -> list:
+    """The final between-point figure: every grid cell's log-midpoint against bilinear interpolation."""
+    m1, m2 = table_mod.log_midpoints(tables.index_1), table_mod.log_midpoints(tables.index_2)
+    points = [(float(s), float(c)) for s in m1 for c in m2]
+    res = measure_points(ctx, "between_cells", points)
+    rows = []
+    for (s, c), r in zip(points, res):
+        for key in tables.delay:
+            for n, kind in ((0, "delay"), (1, "transition")):
+                t = tables.table(kind, key, 1.0, 1.0)
+                rows.append({"slew": s, "load": c, "arc": key, "n": n, "table": table_mod.interpolate(t, s, c), "sim": r[key][n]})
+    return rows
+
+
+# ------------------------------------------------------------------ the surrogate
+
+def drive_for(ctx, arc, fits) -> compact.Drive:
+    """The device type that pulls the arc's output: PMOS for a rising output, NMOS for a falling one."""
+    pol = "p" if arc.out_edge == "rise" else "n"
+    models = sorted({d.model for d in ctx.netlist.devices if d.polarity == pol})
+    if len(models) != 1:
+        raise NotImplementedError(f"{arc.key}: {len(models)} device types pull the output")
+    l0 = float(np.mean([d.l for d in ctx.netlist.devices if d.model == models[0]]))
+    return compact.Drive(fits[models[0]], l0, ctx.corner.vdd)
+
+
+def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80", sigma_rel: float = SIGMA_REL,
+                 structures: dict | None = None) -> dict:
+    """Every stage for one (cell, flavour, corner); returns a JSON-able summary."""
+    ctx = context(cell, flavour, corner_name, sigma_rel)
+    fits = _timed(ctx, "device fits", lambda: device_fits(ctx))
+    nominal0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2))
+    i1, i2, added, axis_rows = _timed(ctx, "grid refinement", lambda: refine_grid(ctx, nominal0))
+    new_points = [(s, c) for s in i1 for c in i2 if (s, c) not in nominal0]
+    nominal = dict(nominal0)
+    nominal.update(zip(new_points, _timed(ctx, "nominal (added points)", lambda: measure_points(ctx, "nominal_added", new_points))))
+    keys = [a.key for a in ctx.arcs]
+    tables = nominal_mod.tables_from({(a, b): nominal[(s, c)] for a, s in enumerate(i1) for b, c in enumerate(i2)}, keys, i1, i2)
+    between = _timed(ctx, "between points", lambda: between_cells(ctx, tables))
+
+    # anchors: six transients at the grid's corners and centre
+    plan = anchors_mod.anchor_plan(len(i1), len(i2))
+    anchor_runs = [((i1[a.i], i2[a.j]), fd_mod.lengthened(ctx.bench.nominal, a.delta)) for a in plan]
+    anchor_res = _timed(ctx, "anchors", lambda: measure_runs(ctx, "anchors", [(p[0], p[1], L) for p, L in anchor_runs]))
+    seen = anchors_mod.anchor_points(plan)
+
+    # finite differences at every grid point no anchor used
+    unseen = [(a, b) for a in range(len(i1)) for b in range(len(i2)) if (a, b) not in seen]
+    pts = [(i1[a], i2[b]) for a, b in unseen]
+
+    def fd():
+        up1 = measure_points(ctx, "fd_h", pts, fd_mod.lengthened(ctx.bench.nominal, fd_mod.H_REL))
+        up2 = measure_points(ctx, "fd_2h", pts, fd_mod.lengthened(ctx.bench.nominal, 2 * fd_mod.H_REL))
+        return up1, up2
+    up1, up2 = _timed(ctx, "finite differences", fd)
+
+    # structural constants: fitted on std at tt, held elsewhere
+    structures = dict(structures or {})
+    fit_here = flavour == "std" and ctx.corner.name == "tt_025C_1v80"
+    drives = {a.key: drive_for(ctx, a, fits) for a in ctx.arcs}
+    anchor_rows = {}
+    for a in ctx.arcs:
+        for n in (0, 1):
+            rows = []
+            for an, r in zip(plan, anchor_res):
+                p = (i1[an.i], i2[an.j])
+                rows.append((nominal[p][a.key][n], p[0], an.delta, r[a.key][n]))
+            anchor_rows[(a.key, n)] = rows
+            if fit_here:
+                st, _ = anchors_mod.fit_structure(rows, drives[a.key])
+                structures[f"{a.key}/{n}"] = dataclasses.asdict(st)
+
+    # sigma tables and the gate
+    sig = {}
+    verdict_rows = []
+    for a in ctx.arcs:
+        for n in (0, 1):
+            st = compact.Structure(**structures[f"{a.key}/{n}"])
+            t_nom = np.array([[nominal[(s, c)][a.key][n] for c in i2] for s in i1])
+            slews = np.array([[s for _c in i2] for s in i1])
+            sig[(a.key, n)] = compact.sigma(t_nom, slews, drives[a.key], st, sigma_rel)
+            kind = "ocv_sigma_" + KINDS[(a.out_edge, n)]
+            for (ia, ib), p, r1, r2 in zip(unseen, pts, up1, up2):
+                slope = fd_mod.forward_slope(nominal[p][a.key][n], r1[a.key][n], r2[a.key][n])
+                verdict_rows.append(gate.Row(a.key, kind, p[0], p[1], float(sig[(a.key, n)][ia, ib]),
+                                             fd_mod.sigma_fd(slope, sigma_rel)))
+    verdicts = gate.judge(verdict_rows)
+    return {"ctx": ctx, "fits": fits, "tables": tables, "added": added, "axis_rows": axis_rows, "between": between,
+            "plan": plan, "anchor_rows": anchor_rows, "structures": structures, "sigma": sig, "rows": verdict_rows,
+            "verdicts": verdicts, "nominal": nominal, "i1": i1, "i2": i2}
+
+
+# ------------------------------------------------------------------ Liberty
+
+def library_name(flavour: str, corner_name: str) -> str:
+    return f"lithe_hd_{flavour}__{corner_name}"
+
+
+def cell_name(cell: str, flavour: str) -> str:
+    return sky130.CELL_PREFIX + cell if flavour == "std" else f"lithe_hd_{flavour}__{cell}"
+
+
+def capacitances(ctx, nominal, i1, i2) -> dict:
+    """{pin: (rise, fall)} in F: charge over swing from the nominal run at the kit grid's centre slew and
+    smallest load, averaged over the pin's arcs of each input edge."""
+    point = (ctx.index_1[len(ctx.index_1) // 2], ctx.index_2[0])
+    out = {}
+    for pin in {a.related for a in ctx.arcs}:
+        caps = {}
+        for edge in ("rise", "fall"):
+            q = [nominal[point][a.key][2] for a in ctx.arcs if a.related == pin and a.in_edge == edge]
+            caps[edge] = float(np.mean(q)) / ctx.corner.vdd
+        out[pin] = (caps["rise"], caps["fall"])
+    return out
+
+
+def build_library(result: dict, written: set) -> write_mod.Library:
+    """The Liberty of one cell: NLDM tables of the slowest side state, and each ocv_sigma table whose
+    (arc, kind) is in `written` (those that met the gate)."""
+    ctx, nominal, i1, i2 = result["ctx"], result["nominal"], result["i1"], result["i2"]
+    h = ctx.header
+    ns, pf = 1.0 / h.to_seconds(1.0), 1.0 / h.to_farads(1.0)
+    info = ctx.info
+    caps = capacitances(ctx, nominal, i1, i2)
+    pins = []
+    out_pin = [p for p in info.pins if p.direction == "output"][0]
+    for p in info.pins:
+        if p.direction == "input":
+            r, f = caps[p.name]
+            pins.append(write_mod.Pin(p.name, "input", (r + f) / 2 * pf, r * pf, f * pf, None,
+                                      p.related_power_pin, p.related_ground_pin, p.max_transition))
+    timings = []
+    for pin in [p.name for p in info.pins if p.direction == "input"]:
+        tables = {}
+        senses = {a.sense for a in ctx.arcs if a.related == pin}
+        for a in ctx.arcs:
+            if a.related != pin:
+                continue
+            for n in (0, 1):
+                kind = KINDS[(a.out_edge, n)]
+                values = np.array([[nominal[(s, c)][a.key][n] for c in i2] for s in i1]) * ns
+                if kind in tables:
+                    raise NotImplementedError(f"{pin}: several side states per edge are not merged yet")
+                tables[kind] = table_mod.Table([s * ns for s in i1], [c * pf for c in i2], values)
+                if (a.key, "ocv_sigma_" + kind) in written:
+                    tables["ocv_sigma_" + kind] = table_mod.Table([s * ns for s in i1], [c * pf for c in i2],
+                                                                  result["sigma"][(a.key, n)] * ns)
+        timings.append(write_mod.Timing(pin, senses.pop() if len(senses) == 1 else "non_unate", "combinational", tables))
+    pins.append(write_mod.Pin(out_pin.name, "output", None, None, None, out_pin.function, out_pin.related_power_pin,
+                              out_pin.related_ground_pin, out_pin.max_transition, timings))
+    cell = write_mod.Cell(cell_name(ctx.cell, ctx.flavour), info.area, info.footprint, info.pg_pins, pins)
+    name = library_name(ctx.flavour, ctx.corner.name)
+    added = result["added"]
+    comment = "\n".join([
+        f"{name}: {ctx.cell} ({ctx.flavour}) at {ctx.corner.name}, nominal and LVF tables from lithe-sigma's own",
+        "ngspice runs (lithe_sigma.flow); header matched to the kit's tt Liberty; no power or leakage tables.",
+        f"sigma_L = {ctx.sigma_rel:.0%} of each device's drawn length; ocv_sigma_* = standard deviation of the",
+        "delay or slew with every device of the cell lengthened together (compact model, Gauss-Hermite).",
+        f"Index points added to the kit's grid (log-midpoints): index_1 {[round(x * ns, 7) for x in added['index_1']]},",
+        f"index_2 {[round(x * pf, 9) for x in added['index_2']]}.",
+    ])
+    return write_mod.Library(name, h, ctx.corner.name, ctx.corner.vdd, ctx.corner.temp, 1.0, [cell], comment)
+
+
+def summary(result: dict, written: set, misses: list, liberty_path) -> dict:
+    """What the run measured, JSON-able: the report and `lithe-sigma check` read it."""
+    ctx = result["ctx"]
+    arcs = {a.key: a for a in ctx.arcs}
+    ps = 1e12
+    fits = {m: {"params": f.params, "stderr": f.stderr, "vt_rms_mV": 1e3 * f.vt_rms, "idsat_rms_pct": 100 * f.idsat_rms,
+                "idsat_max_pct": 100 * f.idsat_max, "S_per_um": float(f.S()),
+                "dvt_dl_vdd": float(f.dvt_dl(f.l_min)), "width": f.width, "l_min": f.l_min}
+            for m, f in result["fits"].items()}
+    between = [dict(r, err_pct=100 * (r["table"] - r["sim"]) / r["sim"] if r["sim"] else float("inf"),
+                    err_ps=(r["table"] - r["sim"]) * ps) for r in result["between"]]
+    return {
+        "cell": ctx.cell, "flavour": ctx.flavour, "corner": ctx.corner.name, "sigma_rel": ctx.sigma_rel,
+        "cell_name": cell_name(ctx.cell, ctx.flavour), "liberty": str(liberty_path),
+        "index_1_s": result["i1"], "index_2_f": result["i2"], "added": result["added"],
+        "fits": fits, "structures": result["structures"],
+        "anchors": [{"i": a.i, "j": a.j, "delta": a.delta, "slew_s": result["i1"][a.i], "load_f": result["i2"][a.j]}
+                    for a in result["plan"]],
+        "fd_reference": [{"arc": r.arc, "related": arcs[r.arc].related, "kind": r.kind, "slew_s": r.slew,
+                          "load_f": r.load, "sigma_fd_s": r.reference, "sigma_surrogate_s": r.predicted}
+                         for r in result["rows"]],
+        "verdicts": [{"arc": k[0], "kind": k[1], "passed": v.passed, "points": v.points, "failing": len(v.failing),
+                      "worst_rel": v.worst.rel, "worst_ps": v.worst.error * ps, "worst_slew_ps": v.worst.slew * ps,
+                      "worst_load_ff": v.worst.load * 1e15, "median_rel": v.median_rel}
+                     for k, v in sorted(result["verdicts"].items())],
+        "written": sorted(list(k) for k in written), "misses": misses,
+        "between": between, "axis_rows": result["axis_rows"], "cpu": ctx.cpu,
+    }
