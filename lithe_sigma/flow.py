@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import dataclasses
 import json
+import resource
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -88,11 +89,16 @@ def context(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80", 
                    [header.to_seconds(x) for x in i1], [header.to_farads(x) for x in i2], devices, sigma_rel)
 
 
+def _cpu() -> float:
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 def _timed(ctx, stage, fn):
-    t0 = time.process_time()
-    w0 = time.time()
+    """Run a stage; record its wall time and the CPU time of this process and its finished workers."""
+    c0, w0 = _cpu(), time.time()
     out = fn()
-    ctx.cpu[stage] = {"wall_s": round(time.time() - w0, 2)}
+    ctx.cpu[stage] = {"wall_s": round(time.time() - w0, 2), "cpu_s": round(_cpu() - c0, 2)}
     return out
 
 
