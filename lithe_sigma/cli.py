@@ -3,6 +3,7 @@
     lithe-sigma run   [--cell nand3_1] [--flavour std] [--corner tt_025C_1v80]   every stage, Liberty, results
     lithe-sigma check [--cell ...]                                               the sigma gate on the written Liberty
     lithe-sigma pending [--write]                                                the miss: rows the last run measured
+    lithe-sigma report                                                           reports/<cell>-<flavour>-<corner>.md
 """
 from __future__ import annotations
 
@@ -149,18 +150,33 @@ def pending(args) -> int:
     return 0
 
 
+def report(args) -> int:
+    from .report import markdown
+    short = args.corner.split("_")[0]
+    out = Path("reports") / f"{args.cell}-{args.flavour}-{short}.md"
+    path = RESULTS / f"{_sample(args)}.json"
+    if not path.exists():
+        raise SystemExit(f"report: no results at {path}: run `python3 -m lithe_sigma run` first")
+    markdown.write(path, cache.BUILD / "signoff" / f"hd-{args.flavour}" / "report.json", out, args.command_line)
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="lithe-sigma", description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = p.add_subparsers(dest="command", required=True)
-    for name in ("run", "check", "pending"):
+    for name in ("run", "check", "pending", "report"):
         s = sub.add_parser(name)
         s.add_argument("--cell", default="nand3_1")
         s.add_argument("--flavour", default="std")
         s.add_argument("--corner", default="tt_025C_1v80")
         if name == "pending":
             s.add_argument("--write", action="store_true")
+        if name == "report":
+            s.add_argument("--command-line", default="make main",
+                           help="the command whose results the report shows (it is named in the report)")
     args = p.parse_args(argv)
-    return {"run": run, "check": check, "pending": pending}[args.command](args)
+    return {"run": run, "check": check, "pending": pending, "report": report}[args.command](args)
 
 
 if __name__ == "__main__":

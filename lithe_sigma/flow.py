@@ -149,7 +149,7 @@ def nominal_grid(ctx, index_1, index_2) -> dict:
 def refine_grid(ctx, nominal: dict):
     """One round of the between-point test on each axis; returns (index_1, index_2, added, rows)."""
     i1, i2 = ctx.index_1, ctx.index_2
-    m1, m2 = list(table_mod.log_midpoints(i1)), list(table_mod.log_midpoints(i2))
+    m1, m2 = [float(x) for x in table_mod.log_midpoints(i1)], [float(x) for x in table_mod.log_midpoints(i2)]
     points = [(s, c) for s in m1 for c in i2] + [(s, c) for s in i1 for c in m2]
     res = dict(zip(points, measure_points(ctx, "between_axes", points)))
     bad1, bad2, rows = set(), set(), []
@@ -190,6 +190,66 @@ def between_cells(ctx, tables: nominal_mod.Tables) -> list:
     return rows
 
 
+# ------------------------------------------------------------------ floors (design-review R1)
+
+def arc_sweep_task(bench, slew, load, deltas):
+    """Every arc's delay at one point with every device lengthened by each delta; a run that ngspice
+    refuses or warns on is recorded with its first error line (and the deck reloaded)."""
+    from .spice.ngspice import NgSpice, NgspiceError
+    pool._run_folder()
+    ng = NgSpice.get()
+    ng.load(bench.deck())
+    out = []
+    for d in deltas:
+        try:
+            r = bench.measure(ng, slew, load, fd_mod.lengthened(bench.nominal, d))
+            out.append([d, {k: v[0] for k, v in r.items()}, None])
+        except NgspiceError as e:
+            out.append([d, None, str(e)[:300]])
+            ng.load(bench.deck())
+    return out
+
+
+def floors(ctx) -> dict:
+    """Device floors (I_dsat, device.floor) for each device type in use, and the arc floor: the
+    shortest common lengthening down to which every arc's delay at the grid's centre keeps moving the
+    way it moves just above nominal, with no model warning. Recorded in the report and the Liberty's
+    header comment; nothing below a floor is simulated as if valid."""
+    from .device import floor as floor_mod
+    out = {"devices": [], "arcs": []}
+    for model, width in ctx.devices.items():
+        l0 = float(np.mean([d.l for d in ctx.netlist.devices if d.model == model]))
+        inputs = {"device": model, "w": width, "l0": l0, "corner": dataclasses.asdict(ctx.corner), "sigma": ctx.sigma_rel}
+
+        def one(model=model, width=width, l0=l0):
+            with pool.executor(1) as ex:
+                f = ex.submit(pool.call_task, floor_mod.idsat_floor, ctx.corner, model, width, l0, ctx.sigma_rel)
+                r = f.result()
+            return {"device": model, "w_um": width, "l0_um": l0, "sigma_um": r.sigma_um, "floor_um": r.floor_um,
+                    "reason": r.reason, "within_3sigma": r.within_3sigma}
+        out["devices"].append(cache.cached("floor_device", inputs, [floor_mod, models_mod, pool], one))
+    l0 = min(d.l for d in ctx.netlist.devices)
+    step = 1e-3 / l0   # 1 nm on the shortest device
+    n = int(np.floor(3 * ctx.sigma_rel / step + 1e-9))
+    deltas = [k * step for k in range(n, -n - 1, -1)]
+    point = (ctx.index_1[len(ctx.index_1) // 2], ctx.index_2[len(ctx.index_2) // 2])
+
+    def sweep():
+        with pool.executor(1) as ex:
+            return ex.submit(arc_sweep_task, ctx.bench, point[0], point[1], deltas).result()
+    rows = cache.cached("floor_arcs", {"bench": _bench_key(ctx), "point": point, "deltas": deltas},
+                        [bench_mod, pool, floor_mod], sweep)
+    for a in ctx.arcs:
+        ok = [r for r in rows if r[1] is not None]
+        falls = ok[0][1][a.key] > ok[1][1][a.key]   # the delay falls as L falls, just below the longest
+        pts = [(l0 * (1 + d), None, w) if r is None else (l0 * (1 + d), 1.0 / r[a.key] if falls else r[a.key], None)
+               for d, r, w in rows]
+        floor, reason = floor_mod.pick_floor(pts)
+        out["arcs"].append({"arc": a.key, "slew_s": point[0], "load_f": point[1], "l0_um": l0, "floor_um": floor,
+                            "reason": reason, "within_3sigma": floor is not None and floor >= l0 * (1 - 3 * ctx.sigma_rel) - 1e-9})
+    return out
+
+
 # ------------------------------------------------------------------ the surrogate
 
 def drive_for(ctx, arc, fits) -> compact.Drive:
@@ -207,6 +267,7 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
     """Every stage for one (cell, flavour, corner); returns a JSON-able summary."""
     ctx = context(cell, flavour, corner_name, sigma_rel)
     fits = _timed(ctx, "device fits", lambda: device_fits(ctx))
+    floor = _timed(ctx, "floors", lambda: floors(ctx))
     nominal0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2))
     i1, i2, added, axis_rows = _timed(ctx, "grid refinement", lambda: refine_grid(ctx, nominal0))
     new_points = [(s, c) for s in i1 for c in i2 if (s, c) not in nominal0]
@@ -263,7 +324,7 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
                 verdict_rows.append(gate.Row(a.key, kind, p[0], p[1], float(sig[(a.key, n)][ia, ib]),
                                              fd_mod.sigma_fd(slope, sigma_rel)))
     verdicts = gate.judge(verdict_rows)
-    return {"ctx": ctx, "fits": fits, "tables": tables, "added": added, "axis_rows": axis_rows, "between": between,
+    return {"ctx": ctx, "fits": fits, "floors": floor, "tables": tables, "added": added, "axis_rows": axis_rows, "between": between,
             "plan": plan, "anchor_rows": anchor_rows, "structures": structures, "sigma": sig, "rows": verdict_rows,
             "verdicts": verdicts, "nominal": nominal, "i1": i1, "i2": i2}
 
@@ -336,7 +397,12 @@ def build_library(result: dict, written: set) -> write_mod.Library:
         "delay or slew with every device of the cell lengthened together (compact model, Gauss-Hermite).",
         f"Index points added to the kit's grid (log-midpoints): index_1 {[round(x * ns, 7) for x in added['index_1']]},",
         f"index_2 {[round(x * pf, 9) for x in added['index_2']]}.",
-    ])
+        "Floors of the kit's cards (shortest length simulated as valid; sweeps of L0 +- 3 sigma_L in 1 nm steps):",
+    ] + [f"  {f['device']} W {f['w_um']} um: I_dsat floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
+         for f in result["floors"]["devices"]]
+      + [f"  all devices together, {f['arc']} delay: floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
+         for f in result["floors"]["arcs"]]
+      + ["Finite differences step only upward from the drawn lengths, inside the kit's bins."])
     return write_mod.Library(name, h, ctx.corner.name, ctx.corner.vdd, ctx.corner.temp, 1.0, [cell], comment)
 
 
@@ -366,5 +432,5 @@ def summary(result: dict, written: set, misses: list, liberty_path) -> dict:
                       "worst_load_ff": v.worst.load * 1e15, "median_rel": v.median_rel}
                      for k, v in sorted(result["verdicts"].items())],
         "written": sorted(list(k) for k in written), "misses": misses,
-        "between": between, "axis_rows": result["axis_rows"], "cpu": ctx.cpu,
+        "between": between, "axis_rows": result["axis_rows"], "cpu": ctx.cpu, "floors": result["floors"],
     }
