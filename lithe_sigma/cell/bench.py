@@ -18,9 +18,13 @@ DECK = Path(__file__).resolve().parent.parent / "decks" / "arcs.sp"
 
 # Transient settings, fixed by the convergence test (tests/test_bench.py::test_step_convergence):
 # halving the maximum step moves no finite-difference sigma by more than 1 %.
-STEPS = 80
+STEPS = 160
 RELTOL = 1e-4
 T0 = 20e-12
+# ngspice prints a `.meas ... param` with 6 significant digits, so the length read-back resolves 1e-5
+# relative; a bench refuses a cell whose smallest length change of interest (1 % of one device's
+# length, at its weight) would move the weighted sum by less than twice that.
+READBACK_RTOL = 1e-5
 # A generous bound on the output's settling: the weakest pull of a sky130_fd_sc_hd x1 cell is below
 # 20 kOhm at every corner in use; the stop time is 3 such time constants past the ramp.
 R_BOUND = 20e3
@@ -62,6 +66,11 @@ class ArcsBench:
         self.nominal = netlist.lengths()
         self.names = list(self.nominal)
         self.weights = {p: float(i + 1) for i, p in enumerate(self.names)}
+        total = sum(self.weights[p] * v for p, v in self.nominal.items())
+        least = min(self.weights[p] * v for p, v in self.nominal.items()) * 0.01
+        if least < 2 * READBACK_RTOL * total:
+            raise ValueError(f"{netlist.name}: the length read-back cannot resolve a 1 % change of one device "
+                             f"({least:.3g} of {total:.3g})")
 
     # rendering
     def _dut(self, i, arc) -> list:
@@ -145,7 +154,7 @@ class ArcsBench:
             + [f"q_d{i}" for i in range(len(self.arcs))] + ["lsum"]
         m = ng.measures(names)
         intended = sum(self.weights[p] * v for p, v in full.items())
-        if abs(m["lsum"] - intended) > 2e-6 * abs(intended):
+        if abs(m["lsum"] - intended) > READBACK_RTOL * abs(intended):
             raise NgspiceError(f"length read-back {m['lsum']:.7g} differs from the intended {intended:.7g}")
         out = {}
         for i, arc in enumerate(self.arcs):

@@ -125,9 +125,11 @@ def l_min(device: str, width: float) -> float:
 # ---------------------------------------------------------------------------------------------------
 # deck and sweeps
 
-def default_models(corner: sky130.Corner, device: str, width: float, lengths) -> str:
-    """The models line of the deck: the kit's whole library, section of the corner's process."""
-    return f".lib {sky130.MODEL_LIBRARY} {corner.process}"
+def default_models(corner, devices: dict) -> str:
+    """The models line of a deck. devices: {device: [(w_um, lmin_um, lmax_um), ...]}, the widths and
+    length ranges in use. The kit's whole library, section of the corner's process."""
+    c = sky130.corner(corner) if isinstance(corner, str) else corner
+    return f".lib {sky130.MODEL_LIBRARY} {c.process}"
 
 
 def _v(x: float) -> str:
@@ -200,7 +202,7 @@ def sweep_device(device: str, corner, width: float, models: str | None = None, l
         raise ValueError(f"{device}: lengths {lengths[lengths < lmin - 1e-9]} um below L_min = {lmin} um "
                          "are not simulated (the kit's floor)")
     if models is None:
-        models = default_models(c, device, width, lengths)
+        models = default_models(c, {device: [(width, float(lengths.min()), float(lengths.max()))]})
     ng = NgSpice.get()
     ng.load(render(device, width, lengths, c, models))
     ng.run()

@@ -105,6 +105,7 @@ class NgSpice:
     def __init__(self, library=LIBRARY):
         self.lib = ctypes.CDLL(ctypes.util.find_library("ngspice") if library == "libngspice.so" and not Path(library).exists() and ctypes.util.find_library("ngspice") else library)
         self.lines: list[str] = []
+        self.last_lines: list[str] = []
         self.exited = None
         self._callbacks = (
             _SendChar(self._char),
@@ -195,10 +196,12 @@ class NgSpice:
         cannot hand back the previous run's results."""
         if self.deck is None:
             raise NgspiceError("no deck loaded")
+        self.last_lines = []
+        start = len(self.lines)
         self.command("destroy all")
         if params:
             self.alter(params)
-        start = len(self.lines)
+        self._checked(start, "alterparam", warnings)
         self.command("reset")
         self._checked(start, "reset", warnings)
         self.command(analysis)

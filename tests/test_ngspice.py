@@ -1,0 +1,383 @@
+"""The ngspice binding's traps (architecture 3.1, design-review R1 and R4), one test or more each.
+
+libngspice holds one circuit per process and keeps alterparam values across `reset`, so every
+scenario runs in a fresh python in its own folder (ngspice may write bsim4v5.out there) and prints
+one JSON line. The decks use the trimmed run-time model library (nfet_01v8 W 0.65, pfet_01v8_hvt
+W 1.0, L 0.12-0.17 um), which loads in a fraction of a second.
+"""
+import json
+import os
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from lithe_sigma.kit import models as models_mod
+from lithe_sigma.kit import sky130
+from lithe_sigma.spice import ngspice
+from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+TT = sky130.corner("tt_025C_1v80")
+REQUEST = {"nfet_01v8": [(0.65, 0.12, 0.17)], "pfet_01v8_hvt": [(1.0, 0.12, 0.17)]}
+MARK = "RESULT "
+
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory):
+    """The `.include` line of the trimmed model library, written into a cache folder of this module."""
+    folder = tmp_path_factory.mktemp("cache")
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("LITHE_CACHE", str(folder))
+        return models_mod.include_line(models_mod.model_library(TT, REQUEST))
+
+
+def child(code: str, cwd: Path, timeout: float = 120):
+    """Run code in a fresh python in cwd; the value it passed to result()."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env["PYTHONPATH"] = str(ROOT) + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
+    done = subprocess.run([sys.executable, "-c", code], cwd=cwd, capture_output=True, text=True,
+                          timeout=timeout, env=env)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-3000:]
+    found = [l[len(MARK):] for l in done.stdout.splitlines() if l.startswith(MARK)]
+    assert len(found) == 1, done.stdout[-3000:]
+    return json.loads(found[0])
+
+
+PRELUDE = f"""
+import json
+from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
+def result(x):
+    print({MARK!r} + json.dumps(x), flush=True)
+ng = NgSpice.get()
+"""
+
+
+def bench_prelude(models: str) -> str:
+    """A child's opening: the nand3_1 arcs bench at tt with the trimmed models, loaded at nominal."""
+    return PRELUDE + textwrap.dedent(f"""
+        from lithe_sigma.kit import netlist, sky130
+        from lithe_sigma.cell import arcs, bench, sensitivity
+        corner = sky130.corner("tt_025C_1v80")
+        b = bench.ArcsBench(netlist.read_cell("nand3_1"),
+                            arcs.arcs(["A", "B", "C"], "Y", "(!A) | (!B) | (!C)"),
+                            corner, bench.Thresholds(), {models!r})
+        ng.load(b.deck())
+        """)
+
+
+# A deck of two top-level lengths read back by `.meas ... param`; the resistor only gives the
+# transient something to solve.
+READ_BACK_DECK = """* two lengths read back
+.param l_x0=0.15 l_x1=0.15
+v1 in 0 1
+r1 in out 1k
+c1 out 0 1p
+.meas tran lx0 param='l_x0'
+.meas tran lx1 param='l_x1'
+.meas tran lsum param='1*l_x0+2*l_x1'
+.end
+"""
+READ_BACK = ["lx0", "lx1", "lsum"]
+TRAN = "tran 1n 10n"
+
+
+# ---------------------------------------------------------------------------------------------------
+# trap: any error line voids the run
+
+
+def test_bad_lines_pick_the_lines_that_void_a_run():
+    bad = [
+        "Error on line 3 or its substitute:",
+        "could not find a valid modelname",
+        ".meas tran tx when v(out)=2 failed!",
+        "Warning: Eta0 = -0.0186422 is negative.",
+        "Warning: Pclm = 1e-20 is too small",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-25: trouble with node y",
+        "Fatal error: no circuit loaded",
+        "Vsat = -5 is not positive.",
+        "circuit not parsed.",
+    ]
+    good = [
+        "Note: No compatibility mode selected!",
+        "Using SPARSE 1.3 as Direct Linear Solver",
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+        "t_d0                =  2.773252e-10 targ=  5.325752e-10 trig=  2.552500e-10",
+        "Reset re-loads circuit * lithe-sigma arcs deck",
+        "",
+    ]
+    assert ngspice.bad_lines(bad + good) == bad
+    assert ngspice.bad_lines(good) == []
+    # a caller's own pattern voids a line too
+    assert ngspice.bad_lines(["Warning: vector time not or not yet available!"], extra=[r"not yet available"]) \
+        == ["Warning: vector time not or not yet available!"]
+
+
+def _measured(lines):
+    return SimpleNamespace(last_lines=lines)
+
+
+def test_measures_missing_repeated_or_not_finite_raise():
+    lines = ["t_d0                =  2.773252e-10 targ=  5.325752e-10 trig=  2.552500e-10",
+             "lsum                =  3.15000e+00"]
+    assert NgSpice.measures(_measured(lines), ["T_D0", "lsum"]) == {"t_d0": 2.773252e-10, "lsum": 3.15}
+    with pytest.raises(NgspiceError, match="missing"):
+        NgSpice.measures(_measured(lines), ["t_d1"])
+    with pytest.raises(NgspiceError, match="twice"):
+        NgSpice.measures(_measured(lines + lines[:1]), ["t_d0"])
+    with pytest.raises(NgspiceError, match="missing"):
+        NgSpice.measures(_measured(["t_d0                =  nan"]), ["t_d0"])
+    with pytest.raises(NgspiceError, match="missing"):
+        NgSpice.measures(_measured([]), ["t_d0"])
+
+
+def test_unknown_model_raises(tmp_path):
+    code = PRELUDE + textwrap.dedent("""
+        deck = "* unknown model\\nv1 d 0 1\\nm1 d d 0 0 nomodel_here w=1u l=1u\\n.end\\n"
+        try:
+            ng.load(deck)
+            ng.run(analysis="op")
+            result({"raised": None})
+        except NgspiceError as e:
+            result({"raised": str(e)})
+        """)
+    out = child(code, tmp_path)
+    print(out)
+    assert out["raised"] and "could not find a valid modelname" in out["raised"]
+
+
+def test_meas_that_never_crosses_raises(tmp_path):
+    code = PRELUDE + textwrap.dedent(f"""
+        deck = {READ_BACK_DECK!r}.replace(".end", ".meas tran tx when v(out)=2\\n.end")
+        ng.load(deck)
+        try:
+            ng.run(analysis={TRAN!r})
+            result({{"raised": None}})
+        except NgspiceError as e:
+            result({{"raised": str(e)}})
+        """)
+    out = child(code, tmp_path)
+    print(out)
+    assert out["raised"] and "failed" in out["raised"]
+
+
+def test_model_warning_in_a_perturbed_run_raises(tmp_path, models):
+    """Every device 4 % short (0.144 um): nfet_01v8's eta0 turns negative (design-review R1); the
+    warning voids the run although ngspice finishes it."""
+    code = bench_prelude(models) + textwrap.dedent("""
+        good = b.measure(ng, 100e-12, 5e-15)
+        try:
+            b.measure(ng, 100e-12, 5e-15, sensitivity.lengthened(b.nominal, -0.04))
+            result({"raised": None})
+        except NgspiceError as e:
+            result({"raised": str(e), "good": good})
+        """)
+    out = child(code, tmp_path)
+    print(out["raised"][:300])
+    assert out["raised"] and "is negative" in out["raised"]
+
+
+# ---------------------------------------------------------------------------------------------------
+# trap: a failed reset keeps the previous vectors and measures
+
+
+def test_failed_reset_after_a_good_run_raises(tmp_path, models):
+    """A good run, then one device at 0.05 um, far below every bin: ngspice refuses the instance at
+    reset and would keep the previous plot. The run raises and the old vectors are gone. ngspice
+    then has no internal deck (every later alterparam is ignored), so the next run raises too, and
+    only a reloaded deck gives the first run's figures again."""
+    code = bench_prelude(models) + textwrap.dedent("""
+        out = {}
+        out["good"] = b.measure(ng, 100e-12, 5e-15)
+        try:
+            b.measure(ng, 100e-12, 5e-15, {"l_x3": 0.05})
+            out["raised"] = None
+        except NgspiceError as e:
+            out["raised"] = str(e)
+        try:
+            out["time_after"] = len(ng.vector("time"))
+        except NgspiceError as e:
+            out["time_after"] = str(e)
+        try:
+            b.measure(ng, 100e-12, 5e-15)
+            out["next_raised"] = None
+        except NgspiceError as e:
+            out["next_raised"] = str(e)
+        ng.load(b.deck())
+        out["reloaded"] = b.measure(ng, 100e-12, 5e-15)
+        result(out)
+        """)
+    out = child(code, tmp_path)
+    print(out["raised"], "|", out["time_after"], "|", out["next_raised"])
+    assert out["raised"] and "could not find a valid modelname" in out["raised"]
+    assert isinstance(out["time_after"], str) and "no vector" in out["time_after"]
+    assert out["next_raised"]
+    assert out["reloaded"] == out["good"]
+
+
+# ---------------------------------------------------------------------------------------------------
+# trap: `alterparam a=1 b=2` sets only a
+
+
+class _Recorder:
+    def __init__(self):
+        self.sent = []
+
+    def command(self, text):
+        self.sent.append(text)
+
+
+def test_alter_sends_one_alterparam_per_parameter():
+    rec = _Recorder()
+    NgSpice.alter(rec, {"l_x0": 0.156, "l_x1": 0.153, "sl": 2.823e-10})
+    assert rec.sent == ["alterparam l_x0=0.156", "alterparam l_x1=0.153", "alterparam sl=2.823e-10"]
+
+
+@pytest.mark.parametrize("name", ["a=1 b", "l_x0 l_x1", "l_x0=0.16 l_x1", "L_X0", "l x0", "", "0l", "l-x0"])
+def test_alter_refuses_a_name_that_is_not_plain(name):
+    rec = _Recorder()
+    with pytest.raises(NgspiceError, match="not a plain lower-case name"):
+        NgSpice.alter(rec, {name: 2})
+    assert rec.sent == []
+
+
+def test_alter_refuses_a_value_holding_a_second_assignment():
+    rec = _Recorder()
+    with pytest.raises(ValueError):
+        NgSpice.alter(rec, {"l_x0": "0.16 l_x1=0.16"})
+    assert rec.sent == []
+
+
+def test_alterparam_with_two_assignments_sets_only_the_first(tmp_path):
+    """The trap itself: ngspice takes `alterparam l_x0=0.16 l_x1=0.16` without a word and sets only
+    l_x0; the binding's one alterparam per parameter sets both."""
+    code = PRELUDE + textwrap.dedent(f"""
+        ng.load({READ_BACK_DECK!r})
+        out = {{}}
+        ng.run(analysis={TRAN!r}); out["nominal"] = ng.measures({READ_BACK!r})
+        ng.command("alterparam l_x0=0.16 l_x1=0.16")
+        ng.run(analysis={TRAN!r}); out["two_in_one"] = ng.measures({READ_BACK!r})
+        out["two_in_one_lines"] = ng.last_lines
+        ng.run({{"l_x0": 0.17, "l_x1": 0.17}}, analysis={TRAN!r}); out["binding"] = ng.measures({READ_BACK!r})
+        result(out)
+        """)
+    out = child(code, tmp_path)
+    print({k: v for k, v in out.items() if k != "two_in_one_lines"})
+    assert out["nominal"] == {"lx0": 0.15, "lx1": 0.15, "lsum": 0.45}
+    assert out["two_in_one"] == {"lx0": 0.16, "lx1": 0.15, "lsum": 0.46}
+    assert ngspice.bad_lines(out["two_in_one_lines"]) == []   # silently
+    assert out["binding"] == {"lx0": 0.17, "lx1": 0.17, "lsum": pytest.approx(0.51, rel=1e-12)}
+
+
+def test_read_back_catches_a_length_that_did_not_take(tmp_path, models):
+    """A first run sets l_x3 to 0.156 um; then alter() is made to drop l_x3, as a lost alterparam
+    would: ngspice keeps 0.156 where the bench intends 0.15, and the weighted read-back (weight 4)
+    is 0.024 um off."""
+    code = bench_prelude(models) + textwrap.dedent("""
+        out = {}
+        up = sensitivity.lengthened(b.nominal, 0.04)
+        b.measure(ng, 100e-12, 5e-15, up)
+        out["nominal_after_up"] = b.measure(ng, 100e-12, 5e-15)["a_fall_b1c1"]
+        b.measure(ng, 100e-12, 5e-15, up)
+        sent = NgSpice.alter
+        def dropping(self, params):
+            return sent(self, {k: v for k, v in params.items() if k != "l_x3"})
+        NgSpice.alter = dropping
+        try:
+            b.measure(ng, 100e-12, 5e-15)
+            out["raised"] = None
+        except NgspiceError as e:
+            out["raised"] = str(e)
+        result(out)
+        """)
+    out = child(code, tmp_path)
+    print(out)
+    assert out["raised"] and "read-back" in out["raised"]
+    assert "3.174" in out["raised"] and "3.15" in out["raised"]
+
+
+# ---------------------------------------------------------------------------------------------------
+# trap: alterparam values persist across reset
+
+
+def test_alterparam_values_persist_across_reset(tmp_path):
+    """Why the bench sends every l_* on every run: a run that sends nothing keeps the last values."""
+    code = PRELUDE + textwrap.dedent(f"""
+        ng.load({READ_BACK_DECK!r})
+        out = {{}}
+        ng.run({{"l_x0": 0.16}}, analysis={TRAN!r}); out["altered"] = ng.measures({READ_BACK!r})
+        ng.run(analysis={TRAN!r}); out["next_run"] = ng.measures({READ_BACK!r})
+        ng.command("reset")
+        ng.run({{}}, analysis={TRAN!r}); out["after_reset"] = ng.measures({READ_BACK!r})
+        result(out)
+        """)
+    out = child(code, tmp_path)
+    print(out)
+    assert out["altered"]["lx0"] == 0.16
+    assert out["next_run"]["lx0"] == 0.16 and out["after_reset"]["lx0"] == 0.16
+    assert out["after_reset"]["lx1"] == 0.15
+
+
+def test_bench_sends_every_length_on_every_run(models):
+    from lithe_sigma.cell import arcs, bench
+    from lithe_sigma.kit import netlist
+    b = bench.ArcsBench(netlist.read_cell("nand3_1"), arcs.arcs(["A", "B", "C"], "Y", "(!A) | (!B) | (!C)"),
+                        TT, bench.Thresholds(), models)
+    nominal = {f"l_x{i}": 0.15 for i in range(6)}
+    assert b.lengths_sent(None) == nominal
+    assert b.lengths_sent({"l_x2": 0.153}) == dict(nominal, l_x2=0.153)
+    with pytest.raises(KeyError):
+        b.lengths_sent({"l_x9": 0.15})
+    assert b.weights == {f"l_x{i}": float(i + 1) for i in range(6)}
+    assert ".meas tran lsum param='1*l_x0+2*l_x1+3*l_x2+4*l_x3+5*l_x4+6*l_x5'" in b.deck()
+
+
+# ---------------------------------------------------------------------------------------------------
+# one sample rerun as a freshly rendered deck in another process
+
+SLEW, LOAD = 122.5e-12, 5.1e-15
+
+
+def test_alterparam_sample_matches_a_fresh_deck(tmp_path, models):
+    """Process 1 loads the deck at nominal, runs another point, then the sample (each device its own
+    length, 1-6 % long) by alterparam. Process 2 renders the deck with the sample's lengths, slew and
+    load written in as the .param defaults and runs it with no alterparam."""
+    lengths = {f"l_x{i}": round(0.15 * (1 + 0.01 * (i + 1)), 6) for i in range(6)}
+    one = bench_prelude(models) + textwrap.dedent(f"""
+        b.measure(ng, 282.3e-12, 22.06e-15)
+        r = b.measure(ng, {SLEW!r}, {LOAD!r}, {lengths!r})
+        result({{k: v[:2] for k, v in r.items()}})
+        """)
+    two = PRELUDE + textwrap.dedent(f"""
+        from lithe_sigma.kit import netlist, sky130
+        from lithe_sigma.cell import arcs, bench
+        b = bench.ArcsBench(netlist.read_cell("nand3_1"),
+                            arcs.arcs(["A", "B", "C"], "Y", "(!A) | (!B) | (!C)"),
+                            sky130.corner("tt_025C_1v80"), bench.Thresholds(), {models!r})
+        b.nominal = {lengths!r}
+        deck = b.deck({SLEW!r}, {LOAD!r})
+        assert " sl={SLEW:.9g} cl={LOAD:.9g} " in deck and ".param l_x5=0.159\\n" in deck
+        ng.load(deck)
+        ng.run(analysis=b.tran({SLEW!r}, {LOAD!r}))
+        n = len(b.arcs)
+        m = ng.measures([f"t_d{{i}}" for i in range(n)] + [f"s_d{{i}}" for i in range(n)] + ["lsum"])
+        result({{"arcs": {{a.key: [m[f"t_d{{i}}"], m[f"s_d{{i}}"]] for i, a in enumerate(b.arcs)}},
+                 "lsum": m["lsum"]}})
+        """)
+    (tmp_path / "one").mkdir()
+    (tmp_path / "two").mkdir()
+    altered = child(one, tmp_path / "one")
+    fresh = child(two, tmp_path / "two")
+    assert fresh["lsum"] == pytest.approx(sum((i + 1) * v for i, v in enumerate(lengths.values())), rel=2e-6)
+    assert set(altered) == set(fresh["arcs"]) and len(altered) == 6
+    worst = 0.0
+    for key, (d1, s1) in altered.items():
+        d2, s2 = fresh["arcs"][key]
+        print(f"{key}: delay {d1 * 1e12:.4f} / {d2 * 1e12:.4f} ps, transition {s1 * 1e12:.4f} / {s2 * 1e12:.4f} ps")
+        for a, b in ((d1, d2), (s1, s2)):
+            worst = max(worst, abs(a - b) / abs(b))
+            assert a == pytest.approx(b, rel=1e-6)
+    print(f"largest relative difference {worst:.2e}")
