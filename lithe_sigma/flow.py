@@ -29,7 +29,9 @@ from .liberty import table as table_mod
 from .liberty import write as write_mod
 from .spice import cache, pool
 from .surrogate import anchors as anchors_mod
-from .surrogate import compact
+from .surrogate import compact, trajectory
+from .spice import ngspice as ngspice_mod
+from .device import tables as tables_mod
 
 SIGMA_REL = 0.04
 KINDS = {("rise", 0): "cell_rise", ("fall", 0): "cell_fall", ("rise", 1): "rise_transition", ("fall", 1): "fall_transition"}
@@ -59,7 +61,7 @@ def _versions() -> dict:
 
 def context(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80", sigma_rel: float = SIGMA_REL) -> Context:
     if flavour != "std":
-        raise NotImplementedError(f"flavour {flavour!r} is not built yet (signoff/pending: todo:flavours)")
+        raise NotImplementedError(f"flavour {flavour!r} is not built yet (signoff/pending: todo:flavour-rvt, todo:flavour-lvt)")
     corner = sky130.corner(corner_name)
     tt = sky130.corner("tt_025C_1v80")
     header = header_mod.read_header(tt.liberty)
@@ -130,19 +132,24 @@ def _runs_result(results) -> list:
     return [{k: list(v) for k, v in r.items()} for r in results]
 
 
-def measure_runs(ctx, stage: str, runs: list) -> list:
-    """bench.measure for each (slew, load, lengths or None), cached as one stage."""
+def measure_runs(ctx, stage: str, runs: list, tables=None) -> list:
+    """bench.measure for each (slew, load, lengths or None), cached as one stage; with device tables,
+    each arc also gets the trajectory surrogate's slopes from the same transient."""
     inputs = {"bench": _bench_key(ctx), "runs": runs}
-    return cache.cached(stage, inputs, [bench_mod, pool], lambda: _runs_result(pool.measure(ctx.bench, runs)))
+    sources = [bench_mod, pool, ngspice_mod]
+    if tables is not None:
+        inputs["tables"] = {f"{m}/{w}/{l}": [cache.file_hash(p) for p in paths] for (m, w, l), paths in tables.items()}
+        sources.append(trajectory)
+    return cache.cached(stage, inputs, sources, lambda: _runs_result(pool.measure(ctx.bench, runs, tables=tables)))
 
 
-def measure_points(ctx, stage: str, points: list, lengths: dict | None = None) -> list:
-    return measure_runs(ctx, stage, [(s, c, lengths) for s, c in points])
+def measure_points(ctx, stage: str, points: list, lengths: dict | None = None, tables=None) -> list:
+    return measure_runs(ctx, stage, [(s, c, lengths) for s, c in points], tables)
 
 
-def nominal_grid(ctx, index_1, index_2) -> dict:
+def nominal_grid(ctx, index_1, index_2, tables=None) -> dict:
     points = [(s, c) for s in index_1 for c in index_2]
-    res = measure_points(ctx, "nominal", points)
+    res = measure_points(ctx, "nominal", points, tables=tables)
     return {p: r for p, r in zip(points, res)}
 
 
@@ -268,11 +275,12 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
     ctx = context(cell, flavour, corner_name, sigma_rel)
     fits = _timed(ctx, "device fits", lambda: device_fits(ctx))
     floor = _timed(ctx, "floors", lambda: floors(ctx))
-    nominal0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2))
+    dev_tables = _timed(ctx, "device tables", lambda: tables_mod.table_files(ctx))
+    nominal0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2, dev_tables))
     i1, i2, added, axis_rows = _timed(ctx, "grid refinement", lambda: refine_grid(ctx, nominal0))
     new_points = [(s, c) for s in i1 for c in i2 if (s, c) not in nominal0]
     nominal = dict(nominal0)
-    nominal.update(zip(new_points, _timed(ctx, "nominal (added points)", lambda: measure_points(ctx, "nominal_added", new_points))))
+    nominal.update(zip(new_points, _timed(ctx, "nominal (added points)", lambda: measure_points(ctx, "nominal_added", new_points, tables=dev_tables))))
     keys = [a.key for a in ctx.arcs]
     tables = nominal_mod.tables_from({(a, b): nominal[(s, c)] for a, s in enumerate(i1) for b, c in enumerate(i2)}, keys, i1, i2)
     between = _timed(ctx, "between points", lambda: between_cells(ctx, tables))
@@ -309,24 +317,29 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
                 st, _ = anchors_mod.fit_structure(rows, drives[a.key])
                 structures[f"{a.key}/{n}"] = dataclasses.asdict(st)
 
-    # sigma tables and the gate
-    sig = {}
-    verdict_rows = []
+    # sigma tables and the gate. Written: the trajectory surrogate (first order, from each point's own
+    # nominal transient and the device tables). Reported beside it: the compact alpha-power surrogate
+    # with its anchor-fitted constants (architecture 4.3), judged the same way.
+    sig, sig_compact = {}, {}
+    verdict_rows, compact_rows = [], []
     for a in ctx.arcs:
         for n in (0, 1):
             st = compact.Structure(**structures[f"{a.key}/{n}"])
             t_nom = np.array([[nominal[(s, c)][a.key][n] for c in i2] for s in i1])
             slews = np.array([[s for _c in i2] for s in i1])
-            sig[(a.key, n)] = compact.sigma(t_nom, slews, drives[a.key], st, sigma_rel)
+            sig_compact[(a.key, n)] = compact.sigma(t_nom, slews, drives[a.key], st, sigma_rel)
+            sig[(a.key, n)] = sigma_rel * np.abs(np.array([[nominal[(s, c)][a.key][3 + n] for c in i2] for s in i1]))
             kind = "ocv_sigma_" + KINDS[(a.out_edge, n)]
             for (ia, ib), p, r1, r2 in zip(unseen, pts, up1, up2):
                 slope = fd_mod.forward_slope(nominal[p][a.key][n], r1[a.key][n], r2[a.key][n])
-                verdict_rows.append(gate.Row(a.key, kind, p[0], p[1], float(sig[(a.key, n)][ia, ib]),
-                                             fd_mod.sigma_fd(slope, sigma_rel)))
+                ref = fd_mod.sigma_fd(slope, sigma_rel)
+                verdict_rows.append(gate.Row(a.key, kind, p[0], p[1], float(sig[(a.key, n)][ia, ib]), ref))
+                compact_rows.append(gate.Row(a.key, kind, p[0], p[1], float(sig_compact[(a.key, n)][ia, ib]), ref))
     verdicts = gate.judge(verdict_rows)
+    verdicts_compact = gate.judge(compact_rows)
     return {"ctx": ctx, "fits": fits, "floors": floor, "tables": tables, "added": added, "axis_rows": axis_rows, "between": between,
             "plan": plan, "anchor_rows": anchor_rows, "structures": structures, "sigma": sig, "rows": verdict_rows,
-            "verdicts": verdicts, "nominal": nominal, "i1": i1, "i2": i2}
+            "verdicts": verdicts, "verdicts_compact": verdicts_compact, "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2}
 
 
 # ------------------------------------------------------------------ Liberty
@@ -431,6 +444,10 @@ def summary(result: dict, written: set, misses: list, liberty_path) -> dict:
                       "worst_rel": v.worst.rel, "worst_ps": v.worst.error * ps, "worst_slew_ps": v.worst.slew * ps,
                       "worst_load_ff": v.worst.load * 1e15, "median_rel": v.median_rel}
                      for k, v in sorted(result["verdicts"].items())],
+        "verdicts_compact": [{"arc": k[0], "kind": k[1], "passed": v.passed, "points": v.points, "failing": len(v.failing),
+                              "worst_rel": v.worst.rel, "worst_ps": v.worst.error * ps, "worst_slew_ps": v.worst.slew * ps,
+                              "worst_load_ff": v.worst.load * 1e15, "median_rel": v.median_rel}
+                             for k, v in sorted(result["verdicts_compact"].items())],
         "written": sorted(list(k) for k in written), "misses": misses,
         "between": between, "axis_rows": result["axis_rows"], "cpu": ctx.cpu, "floors": result["floors"],
     }

@@ -149,8 +149,8 @@ def test_sweep_sees_a_warning_after_clean_runs():
 
 
 def test_ngspice_skips_the_check_with_one_instance_or_nomodcheck():
-    """Why the sweep runs twins in its own process: with one instance BSIM4v5 checks only the first
-    run; with the binding's `ng_nomodcheck` it checks none."""
+    """Why the sweep runs twins: with one instance BSIM4v5 checks only the first run; with
+    `ng_nomodcheck` (which the binding leaves unset) it checks none."""
     code = textwrap.dedent(f"""
         import json
         from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
@@ -167,6 +167,7 @@ def test_ngspice_skips_the_check_with_one_instance_or_nomodcheck():
             return out
         twins = {json.dumps(SYNTHETIC.format(twin="Xb db g 0 0 syn l={l_dut} w=1"))}
         single = {json.dumps(SYNTHETIC.format(twin="Rdb db 0 1k"))}
+        ng.command("set ng_nomodcheck")
         result = {{"nomodcheck": runs(twins)}}
         ng.command("unset ng_nomodcheck")
         result["single"] = runs(single)

@@ -293,6 +293,9 @@ import json, sys, time
 from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
 job = json.loads(sys.argv[1])
 ng = NgSpice.get()
+# the libraries are compared on their currents: the model-parameter check (kept on by the binding,
+# and studied in test_floor.py) would refuse the kit's own cards 1 nm below lmin
+ng.command("set ng_nomodcheck")
 t = time.perf_counter()
 ng.load(job["deck"])
 out = {"load_s": time.perf_counter() - t, "currents": {}, "refused": {}}

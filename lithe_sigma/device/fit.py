@@ -16,26 +16,27 @@ PMOS: every voltage and current is a magnitude (|V_GS|, |V_DS|, |V_t|, |I_D|), s
 have the same form and a PMOS V_t is positive here. Units: lengths and widths in um, voltages in V,
 currents in A, K in A/V^alpha (per unit W/L).
 
-The sweep (`sweep_device`, ngspice) is kept apart from the fit (`fit_sweeps`, plain arrays), so the fit
-is tested on synthetic data. Lengths below the device's L_min (the kit's smallest bin) are never
-simulated here.
+The sweeps come from one deck (decks/dc_iv.sp), loaded once per device type and corner: one DC sweep
+of the gate node gives Id-Vgs at |V_DS| = 0.05 V and V_DD and Id-Vds at |V_GS| = V_DD, each on its own
+set of devices. The deck's models line is an argument (default: the run-time model library of
+lithe_sigma.kit.models). The sweep (`sweep_device`, ngspice) is kept apart from the fit (`fit_sweeps`,
+plain arrays), so the fit is tested on synthetic data. Lengths below the device's L_min (the kit's
+smallest bin, read from its cards) are never simulated here.
 """
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 
 import lmfit
 import numpy as np
 from scipy.optimize import lsq_linear
 
+from lithe_sigma.kit import models as kit_models
 from lithe_sigma.kit import sky130
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "dc_iv.sp"
-MODELS_FET = sky130.COMBINED / "continuous" / "models_fet.spice"
 DEVICE_PREFIX = "sky130_fd_pr__"
 
 LENGTH_FACTORS = (1.0, 1.07, 1.2, 1.67, 3.3, 6.7)
@@ -48,8 +49,9 @@ VGS_STEP = 0.005          # V, step of the one DC sweep (|V_GS| of sets l and s,
 # inversion, not the knee at a constant-current threshold. A fraction, not a voltage, so that the slow
 # corner's smaller drive keeps points at every length.
 IDSAT_FROM = 0.5
-# The Id-Vds sweep ends at the Id-Vgs sweep's last point (|V_GS| = |V_DS| = V_DD): the two must agree
-# to ngspice's own relative tolerance (reltol 1e-3), or the decks are not what they claim.
+# The Id-Vds set's last point and the Id-Vgs (V_DD) set's last point are the same bias
+# (|V_GS| = |V_DS| = V_DD) on separate instances: they must agree to ngspice's own relative tolerance
+# (reltol 1e-3), or the deck is not what it claims.
 SHARED_POINT_RTOL = 1e-3
 
 VT_NAMES = ("vt_long", "a_h", "lam_h", "a_s", "eta", "lam_s")   # as in the model (A, eta at L = 0)
@@ -59,87 +61,42 @@ K_UNIT = 1e-6  # K is fitted in uA/V^alpha so that lmfit's steps are of order on
 
 
 # ---------------------------------------------------------------------------------------------------
-# the kit's bins
+# the kit's cards (read by lithe_sigma.kit.models, never typed)
 
-@dataclass(frozen=True)
-class Card:
-    """One binned `.model` card of a device: its polarity and L, W ranges in um."""
-    name: str
-    polarity: int   # +1 nmos, -1 pmos
-    lmin: float
-    lmax: float
-    wmin: float
-    wmax: float
+def _corner(corner) -> sky130.Corner:
+    return sky130.corner(corner) if isinstance(corner, str) else corner
 
 
-_LIMIT = re.compile(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", re.I)
+def polarity(device: str, corner="tt_025C_1v80") -> int:
+    """+1 for an nmos card, -1 for a pmos card."""
+    return {"nmos": 1, "pmos": -1}[kit_models.polarity(device, _corner(corner))]
 
 
-@lru_cache(maxsize=None)
-def cards(device: str, path: str = str(MODELS_FET)) -> tuple[Card, ...]:
-    """The binned cards inside `.subckt sky130_fd_pr__<device>` of the kit's models_fet.spice."""
-    text = Path(path).read_text(errors="replace").splitlines()
-    name = DEVICE_PREFIX + device
-    start = [i for i, l in enumerate(text) if l.split()[:2] == [".subckt", name]]
-    if len(start) != 1:
-        raise ValueError(f"{name}: {len(start)} .subckt definitions in {path}; one expected")
-    out, i = [], start[0] + 1
-    while i < len(text) and not text[i].lower().startswith(".ends"):
-        words = text[i].split()
-        if words[:1] == [".model"]:
-            if len(words) < 3 or words[2].lower() not in ("nmos", "pmos"):
-                raise ValueError(f"{name}: unparsed card line {text[i]!r}")
-            card = [text[i]]
-            i += 1
-            while i < len(text) and text[i].startswith("+"):
-                card.append(text[i])
-                i += 1
-            limits = {}
-            for m in _LIMIT.finditer(" ".join(card)):
-                limits[m.group(1).lower()] = float(m.group(2)) / 1e-6  # cards are in metres
-            if set(limits) != {"lmin", "lmax", "wmin", "wmax"}:
-                raise ValueError(f"{name}: card {words[1]} has limits {sorted(limits)}")
-            out.append(Card(words[1], 1 if words[2].lower() == "nmos" else -1,
-                            *(round(limits[k], 6) for k in ("lmin", "lmax", "wmin", "wmax"))))
-            continue
-        i += 1
-    if not out:
-        raise ValueError(f"{name}: no binned cards in {path}")
-    if len({c.polarity for c in out}) != 1:
-        raise ValueError(f"{name}: cards of both polarities")
-    return tuple(out)
-
-
-def polarity(device: str) -> int:
-    return cards(device)[0].polarity
-
-
-def l_min(device: str, width: float) -> float:
+def l_min(device: str, width: float, corner="tt_025C_1v80") -> float:
     """The smallest lmin (um) of the device's cards whose W range holds `width` (um)."""
-    holding = [c for c in cards(device) if c.wmin - 1e-3 <= width <= c.wmax + 1e-3]
+    holding = [b for b in kit_models.bins(device, _corner(corner)) if b.holds_width(width)]
     if not holding:
         raise ValueError(f"{device}: no card holds W = {width} um")
-    return min(c.lmin for c in holding)
+    return min(b.lmin for b in holding)
 
 
 # ---------------------------------------------------------------------------------------------------
 # deck and sweeps
 
 def default_models(corner, devices: dict) -> str:
-    """The models line of a deck. devices: {device: [(w_um, lmin_um, lmax_um), ...]}, the widths and
-    length ranges in use. The kit's whole library, section of the corner's process."""
-    c = sky130.corner(corner) if isinstance(corner, str) else corner
-    return f".lib {sky130.MODEL_LIBRARY} {c.process}"
+    """The models line of a deck: `.include` of the run-time model library (architecture 3.2) for
+    devices = {device: [(w_um, lmin_um, lmax_um), ...]}, the widths and length ranges in use."""
+    return kit_models.include_line(kit_models.model_library(_corner(corner), devices))
 
 
 def _v(x: float) -> str:
     return f"{x + 0.0:.6g}"  # + 0.0: no "-0"
 
 
-def render(device: str, width: float, lengths, corner: sky130.Corner, models: str,
-           template: str | None = None) -> str:
+def render(device: str, width: float, lengths, corner, models: str, template: str | None = None) -> str:
     """The dc_iv deck: sets l, s, o (see the template's header) at every length."""
-    sign = polarity(device)
+    corner = _corner(corner)
+    sign = polarity(device, corner)
     vdd = corner.vdd
     lines = []
     for n, length in enumerate(lengths):
@@ -185,9 +142,9 @@ def _width(device: str, widths) -> float:
     return values[0]
 
 
-def lengths_for(device: str, width: float) -> np.ndarray:
+def lengths_for(device: str, width: float, corner="tt_025C_1v80") -> np.ndarray:
     """L_min x LENGTH_FACTORS (um)."""
-    lmin = l_min(device, width)
+    lmin = l_min(device, width, corner)
     return np.array([round(lmin * f, 6) for f in LENGTH_FACTORS])
 
 
@@ -195,9 +152,9 @@ def sweep_device(device: str, corner, width: float, models: str | None = None, l
     """Load the dc_iv deck once in this process's ngspice and run its sweep; currents as magnitudes."""
     from lithe_sigma.spice.ngspice import NgSpice
 
-    c = sky130.corner(corner) if isinstance(corner, str) else corner
-    lmin = l_min(device, width)
-    lengths = lengths_for(device, width) if lengths is None else np.asarray(lengths, float)
+    c = _corner(corner)
+    lmin = l_min(device, width, c)
+    lengths = lengths_for(device, width, c) if lengths is None else np.asarray(lengths, float)
     if np.any(lengths < lmin - 1e-9):
         raise ValueError(f"{device}: lengths {lengths[lengths < lmin - 1e-9]} um below L_min = {lmin} um "
                          "are not simulated (the kit's floor)")
@@ -209,9 +166,14 @@ def sweep_device(device: str, corner, width: float, models: str | None = None, l
     v = np.abs(ng.vector("g"))
     if not (abs(v[0]) < 1e-9 and abs(v[-1] - c.vdd) < 1e-6 and np.all(np.diff(v) > 0)):
         raise ValueError(f"{device}: the sweep runs {v[0]}..{v[-1]} V, not 0..{c.vdd} V")
-    sets = {k: np.array([np.abs(ng.vector(f"v{k}{n}#branch")) for n in range(len(lengths))]) for k in "lso"}
-    return Sweeps(device, c.name, c.vdd, c.temp, width, lmin, lengths, v, sets["l"], sets["s"], sets["o"],
-                  polarity(device))
+    sign = polarity(device, c)
+    sets = {}
+    for k in "lso":
+        raw = np.array([ng.vector(f"v{k}{n}#branch") for n in range(len(lengths))])
+        if np.any(np.sign(raw[:, -1]) != sign):   # at full drive the current must flow the device's way
+            raise ValueError(f"{device}: set {k} carries current of the wrong sign at V_DD")
+        sets[k] = np.abs(raw)
+    return Sweeps(device, c.name, c.vdd, c.temp, width, lmin, lengths, v, sets["l"], sets["s"], sets["o"], sign)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -256,15 +218,6 @@ def dvt_dl_model(L, vds, p) -> np.ndarray:
     L = np.asarray(L, float)
     return (-p["a_h"] / p["lam_h"] * np.exp(-L / p["lam_h"])
             + (p["a_s"] + p["eta"] * np.asarray(vds, float)) / p["lam_s"] * np.exp(-L / p["lam_s"]))
-
-
-def spec_params(v: dict, l_ref: float) -> dict:
-    """A_h, A_s, eta (referred to L = 0, as in vt_model) from the fitted s_h, s_s, d (referred to L_min)."""
-    out = {k: v[k] for k in ("vt_long", "lam_h", "lam_s")}
-    out["a_h"] = v["s_h"] * math.exp(l_ref / v["lam_h"])
-    out["a_s"] = v["s_s"] * math.exp(l_ref / v["lam_s"])
-    out["eta"] = v["d"] * math.exp(l_ref / v["lam_s"])
-    return out
 
 
 def _finite(name, *arrays):

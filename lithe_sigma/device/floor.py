@@ -7,8 +7,8 @@ I_dsat. The floor is the shortest length down to which I_dsat keeps rising as L 
 prints no model-parameter warning (`pick_floor`, pure). Arc delays over L are studied elsewhere.
 
 Two traps of ngspice 45 are handled here, each shown by a test:
-- `set ng_nomodcheck` (set by the binding at start) skips the BSIM4 parameter check altogether, so no
-  `Eta0 ... is negative` could ever be seen: the sweep runs in its own process with the check on;
+- `set ng_nomodcheck` skips the BSIM4 parameter check altogether, so no `Eta0 ... is negative` could
+  ever be seen: the binding leaves it unset, and the sweep unsets it again in its own process;
 - BSIM4v5 checks a model name only once until another model name has been checked, so a sweep of one
   instance is checked at its first length only: the deck holds two equal instances (Xa, Xb), whose
   models alternate, and every run is checked. The check writes bsim4v5.out into the working folder:

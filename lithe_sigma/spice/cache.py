@@ -22,6 +22,10 @@ def _source_text(source) -> bytes:
     return path.read_bytes()
 
 
+def file_hash(path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def key(stage: str, inputs, sources) -> str:
     h = hashlib.sha256()
     h.update(stage.encode())

@@ -226,6 +226,17 @@ class NgSpice:
             raise NgspiceError(f"vector {name!r} has no real data")
         return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
 
+    def vector_complex(self, name: str) -> np.ndarray:
+        """A complex vector (AC analysis) as a numpy complex array."""
+        info = self.lib.ngGet_Vec_Info(name.lower().encode())
+        if not info:
+            raise NgspiceError(f"no vector {name!r} in plot {self.lib.ngSpice_CurPlot().decode()}")
+        v = info.contents
+        if not v.v_compdata or v.v_length <= 0:
+            raise NgspiceError(f"vector {name!r} has no complex data")
+        pairs = np.ctypeslib.as_array(ctypes.cast(v.v_compdata, ctypes.POINTER(ctypes.c_double)), shape=(2 * v.v_length,))
+        return pairs[0::2] + 1j * pairs[1::2]
+
     def measures(self, names):
         """The values of `.meas` results printed by the last run (one number each). ngspice does not keep
         them as vectors in shared mode, so they are read from this run's output only; a missing,

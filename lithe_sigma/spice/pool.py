@@ -40,13 +40,23 @@ def _run_folder() -> Path:
     return folder
 
 
-def measure_task(bench, runs):
-    """Load the bench's deck once and measure every (slew, load, lengths) in `runs`."""
+def measure_task(bench, runs, tables=None):
+    """Load the bench's deck once and measure every (slew, load, lengths) in `runs`. With device
+    `tables`, each arc's result gains the trajectory surrogate's d delay/d delta and d transition/d delta
+    from the same transient (surrogate/trajectory.py)."""
     _run_folder()
     from .ngspice import NgSpice
     ng = NgSpice.get()
     ng.load(bench.deck())
-    return [bench.measure(ng, s, c, lengths) for s, c, lengths in runs]
+    out = []
+    for s, c, lengths in runs:
+        r = bench.measure(ng, s, c, lengths)
+        if tables is not None:
+            from ..surrogate import trajectory
+            slopes = trajectory.point_slopes(ng, bench, c, tables)
+            r = {k: tuple(v) + tuple(slopes[k]) for k, v in r.items()}
+        out.append(r)
+    return out
 
 
 def call_task(function, *args):
@@ -60,7 +70,7 @@ def chunks(items: list, n: int) -> list:
     return [items[i::n] for i in range(n)]
 
 
-def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = None) -> list:
+def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = None, tables=None) -> list:
     """Results of bench.measure for every run, in order, spread over the pool's workers."""
     n = n or workers()
     index = list(range(len(runs)))
@@ -68,7 +78,7 @@ def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = 
     own = pool is None
     pool = pool or executor(n)
     try:
-        futures = [pool.submit(measure_task, bench, [runs[i] for i in part]) for part in parts]
+        futures = [pool.submit(measure_task, bench, [runs[i] for i in part], tables) for part in parts]
         out = [None] * len(runs)
         for part, future in zip(parts, futures):
             for i, result in zip(part, future.result()):

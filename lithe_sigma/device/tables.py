@@ -1,0 +1,124 @@
+"""Device tables for the trajectory surrogate: one device type and width, bulk at its rail.
+
+DC: terminal currents into the drain and source, and BSIM4's drain and source charges, on a regular
+(vd, vg, vs) grid at L0 and L0 * (1 + k h), k = 1, 2 -- the same upward steps as the finite-difference
+reference, so that the surrogate's length derivative is the reference's (the pfet_01v8_hvt current is
+strongly curved in L at its drawn length: d ln I_dsat / d delta is -0.36 at delta = 0 and -0.53 at
+0.02, measured in the study that chose this method).
+AC: the small-signal capacitance matrix of drain and source, C_xy = dQ_x/dV_y, all parts (intrinsic,
+overlap, junction), at L0, from an AC analysis at 1 MHz; DC charges lack the overlap and junction parts.
+Voltages span -0.45 V to V_DD + 0.45 V (a fast input kicks the output of nand3_1 0.34 V past the rail). Every number is from this project's ngspice runs.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from ..cell.sensitivity import H_REL
+from ..spice import cache, pool
+
+HERE = Path(__file__).resolve().parent.parent / "decks"
+DC_STEP = 0.05
+AC_STEP = 0.1
+AC_FREQ = 1e6
+MARGIN = 0.45
+
+
+def grid(vdd: float, step: float) -> np.ndarray:
+    return np.round(np.arange(-MARGIN, vdd + MARGIN + step / 2, step), 6)
+
+
+def _bulk(device: str, vdd: float) -> float:
+    return vdd if device.startswith("pfet") else 0.0
+
+
+def dc_table(corner, device: str, w: float, l0: float, models: str, h: float = H_REL, step: float = DC_STEP) -> dict:
+    """{V, H, L0, idt, ist, qd, qs}: arrays [k, vd, vg, vs] for k = 0, 1, 2 (L0 (1 + k h))."""
+    from ..spice.ngspice import NgSpice
+    V = grid(corner.vdd, step)
+    n = len(V)
+    deck = (HERE / "device_dc.sp").read_text().format(device=device, w=w, models=models, temp=corner.temp,
+                                                       l0=l0, vb=_bulk(device, corner.vdd))
+    ng = NgSpice.get()
+    ng.load(deck)
+    inst = f"@m.x1.msky130_fd_pr__{device}"
+    out = {q: np.zeros((3, n, n, n)) for q in ("idt", "ist", "qd", "qs")}
+    lo, hi = V[0], V[-1] + step / 4
+    for k in range(3):
+        for j, vs in enumerate(V):
+            ng.run({"l_d": l0 * (1 + k * h), "vsp": float(vs)}, analysis=f"dc vd {lo} {hi} {step} vg {lo} {hi} {step}")
+            # outer sweep vg, inner vd: reshape to [vg, vd] and transpose to [vd, vg]
+            for q, name, sign in (("idt", "vd#branch", -1), ("ist", "vs#branch", -1), ("qd", f"{inst}[qd]", 1), ("qs", f"{inst}[qs]", 1)):
+                a = ng.vector(name)
+                if a.size != n * n:
+                    raise ValueError(f"{device}: {name} has {a.size} points, not {n * n}")
+                out[q][k, :, :, j] = sign * a.reshape(n, n).T
+    return {"V": V, "H": h, "L0": l0, **out}
+
+
+def ac_table(corner, device: str, w: float, l0: float, models: str, step: float = AC_STEP) -> dict:
+    """{V, Cdd, Cds, Csd, Css}: arrays [vd, vg, vs] of the small-signal capacitances at L0."""
+    from ..spice.ngspice import NgSpice
+    V = grid(corner.vdd, step)
+    n = len(V)
+    om = 2 * np.pi * AC_FREQ
+    ng = NgSpice.get()
+    out = {q: np.zeros((n, n, n)) for q in ("Cdd", "Cds", "Csd", "Css")}
+    for j, vs in enumerate(V):
+        for excited in ("d", "s"):
+            lines = []
+            for a, vd in enumerate(V):
+                for b, vg in enumerate(V):
+                    k = f"{a}_{b}"
+                    lines += [f"vd{k} d{k} 0 dc {vd}" + (" ac 1" if excited == "d" else ""),
+                              f"vg{k} g{k} 0 dc {vg}",
+                              f"vs{k} s{k} 0 dc {vs}" + (" ac 1" if excited == "s" else ""),
+                              f"x{k} d{k} g{k} s{k} b sky130_fd_pr__{device} w={w} l={l0}"]
+            deck = (HERE / "device_ac.sp").read_text().format(device=device, w=w, models=models, temp=corner.temp,
+                                                               vs=vs, excited="drain" if excited == "d" else "source",
+                                                               vb=_bulk(device, corner.vdd), instances="\n".join(lines))
+            ng.load(deck)
+            ng.run(analysis=f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}")
+            for a in range(n):
+                for b in range(n):
+                    k = f"{a}_{b}"
+                    cd = -ng.vector_complex(f"vd{k}#branch")[0].imag / om
+                    cs = -ng.vector_complex(f"vs{k}#branch")[0].imag / om
+                    if excited == "d":
+                        out["Cdd"][a, b, j], out["Csd"][a, b, j] = cd, cs
+                    else:
+                        out["Cds"][a, b, j], out["Css"][a, b, j] = cd, cs
+    return {"V": V, **out}
+
+
+def table_files(ctx) -> dict:
+    """{(device, w, l): (dc npz path, ac npz path)} for every device geometry of the cell, cached."""
+    import dataclasses
+    from ..kit import models as models_mod
+    models_text = Path(ctx.models_path).read_text()
+    out = {}
+    for d in ctx.netlist.devices:
+        key = (d.model, d.w, d.l)
+        if key in out:
+            continue
+        l0 = d.l
+        paths = []
+        for kind in ("dc", "ac"):
+            inputs = {"kind": kind, "device": d.model, "w": d.w, "l0": l0, "corner": dataclasses.asdict(ctx.corner),
+                      "models": models_text, "h": H_REL, "ngspice": "ngspice-45"}
+            folder = cache.folder("device_table", inputs, [__file__, pool])
+            paths.append((folder / "table.npz", inputs, kind, l0))
+        out[key] = paths
+    missing = [(key, p) for key, ps in out.items() for p in ps if not p[0].exists()]
+    if missing:
+        with pool.executor(min(len(missing), pool.workers())) as ex:
+            futures = [(p, ex.submit(pool.call_task, (dc_table if p[2] == "dc" else ac_table), ctx.corner, key[0], key[1], p[3],
+                                     models_mod.include_line(ctx.models_path))) for key, p in missing]
+            for p, f in futures:
+                data = f.result()
+                p[0].parent.mkdir(parents=True, exist_ok=True)
+                tmp = p[0].with_suffix(".tmp.npz")
+                np.savez(tmp, **data)
+                tmp.replace(p[0])
+    return {key: (str(ps[0][0].resolve()), str(ps[1][0].resolve())) for key, ps in out.items()}

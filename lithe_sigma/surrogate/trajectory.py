@@ -1,0 +1,188 @@
+"""dT/d(delta) of every arc from its one nominal transient: first-order sensitivity along the trajectory.
+
+This is the compact model's sigma_T = sigma_L * |dT/dL| (Modeling Process Variations Using a Compact
+Model, section 2), with dT/dL taken from the cell's own charge equations instead of a one-current
+alpha-power delay. Every device of the cell is lengthened together, L_i = L0_i (1 + delta). Along the
+nominal trajectory V(t) the cell's unknown nets (the output and the internal nets; inputs are ideal
+sources, rails fixed) obey charge conservation d q(V, delta)/dt + f(V, delta) = 0 (q: node charge from
+every device terminal and the load; f: current leaving the node into the channels). To first order in
+delta, x(t) = dV/d(delta) obeys the linear time-varying system
+
+    d/dt [ C(t) x + q_d(t) ] + G(t) x + f_d(t) = 0,
+
+    C   = dq/dV, the small-signal capacitance matrix (intrinsic, overlap, junction; AC device tables),
+    G   = df/dV, the channel conductances seen by the nets (DC device tables),
+    q_d, f_d = dq/d(delta), df/d(delta) at fixed bias: the charge and current a device loses when its
+          length grows, from DC tables at L0 and L0 (1 + k h), k = 1, 2, by the same forward second-order
+          stencil as the finite-difference reference (cell/sensitivity.py).
+
+Series devices need no share rule: the internal nets are unknowns, so each device's current change is
+weighed by the stack itself. The restoring term G x is the output conductance feedback: with a slow
+input the output tracks the quasi-static transfer curve, and the transition is set by the stage gain.
+A crossing at level v_x moves by dt_x = -x_out(t_x) / V_out'(t_x); so d delay/d delta = dt at the output
+threshold (the input is an ideal ramp, its crossing fixed), d transition/d delta = dt_upper - dt_lower
+for a rising output (the reverse for a falling one), over slew_derate. No constant is fitted.
+
+Device tables (device/tables.py): BSIM4 in ngspice reports the drain and source charges in its internal
+frame (swapped when the device conducts in reverse) and a pfet's in n-type sign; both are undone here.
+Method and figures: the study recorded in docs/review.md (trajectory surrogate).
+"""
+from __future__ import annotations
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.ndimage import map_coordinates, spline_filter
+
+SUBSTEPS = 3     # the nominal waveforms are resampled this many times finer (monotone cubic)
+
+
+class DeviceTable:
+    """Terminal currents and charges of one device type and width on a (vd, vg, vs) grid, bulk at its
+    rail, and their length derivatives; plus the AC capacitance table at L0."""
+
+    def __init__(self, dc_path, ac_path, polarity: str):
+        t = np.load(dc_path)
+        self.h = float(t["H"])
+        V = t["V"]
+        self.v0, self.dv = float(V[0]), float(V[1] - V[0])
+        self.vmax = float(V[-1])
+        vd, vs = V[:, None, None], V[None, None, :]
+        fwd = (vd >= vs) if polarity == "n" else (vs >= vd)
+        sign = 1.0 if polarity == "n" else -1.0
+        raw = {}
+        for k in range(3):
+            raw["Id", k], raw["Is", k] = t["idt"][k], t["ist"][k]
+            raw["Qd", k] = sign * np.where(fwd, t["qd"][k], t["qs"][k])
+            raw["Qs", k] = sign * np.where(fwd, t["qs"][k], t["qd"][k])
+        self.c = {}
+        for q in ("Id", "Is", "Qd", "Qs"):
+            self.c[q] = spline_filter(raw[q, 0], order=3)
+            self.c[q + "_dl"] = spline_filter((-3 * raw[q, 0] + 4 * raw[q, 1] - raw[q, 2]) / (2 * self.h), order=3)
+        a = np.load(ac_path)
+        self.cv0, self.cdv = float(a["V"][0]), float(a["V"][1] - a["V"][0])
+        for q in ("Cdd", "Cds", "Csd", "Css"):
+            self.c[q] = spline_filter(a[q], order=3)
+
+    def _at(self, q, vd, vg, vs, v0, dv):
+        for v in (vd, vg, vs):
+            if np.min(v) < self.v0 - 1e-6 or np.max(v) > self.vmax + 1e-6:
+                raise ValueError(f"a terminal voltage {np.min(v):.3f}..{np.max(v):.3f} V lies outside the table "
+                                 f"{self.v0}..{self.vmax} V")
+        return map_coordinates(self.c[q], np.array([(vd - v0) / dv, (vg - v0) / dv, (vs - v0) / dv]),
+                               order=3, mode="nearest", prefilter=False)
+
+    def ev(self, q, vd, vg, vs):
+        if q.startswith("C"):
+            return self._at(q, vd, vg, vs, self.cv0, self.cdv)
+        return self._at(q, vd, vg, vs, self.v0, self.dv)
+
+    def dv_ds(self, q, vd, vg, vs, e=2e-3):
+        return ((self.ev(q, vd + e, vg, vs) - self.ev(q, vd - e, vg, vs)) / (2 * e),
+                (self.ev(q, vd, vg, vs + e) - self.ev(q, vd, vg, vs - e)) / (2 * e))
+
+
+def trajectory_sensitivity(t, volt, devices, unknown, load_node, load_cap):
+    """x[t, net] = dV/d(delta) along the nominal trajectory (variable-step BDF2, backward Euler start).
+    volt: {net: waveform}; devices: [(DeviceTable, (d, g, s, b))]; unknown: nets solved for."""
+    n, nt = len(unknown), len(t)
+    idx = {u: i for i, u in enumerate(unknown)}
+    C = np.zeros((nt, n, n))
+    G = np.zeros((nt, n, n))
+    qd = np.zeros((nt, n))
+    fd = np.zeros((nt, n))
+    C[:, idx[load_node], idx[load_node]] += load_cap
+    for tb, (d, g, s, _b) in devices:
+        vd, vg, vs = volt[d], volt[g], volt[s]
+        for term, node in (("d", d), ("s", s)):
+            if node not in idx:
+                continue
+            i = idx[node]
+            gd, gs = tb.dv_ds("I" + term, vd, vg, vs)
+            cd, cs = tb.ev("C" + term + "d", vd, vg, vs), tb.ev("C" + term + "s", vd, vg, vs)
+            for other, gi, ci in ((d, gd, cd), (s, gs, cs)):
+                if other in idx:
+                    G[:, i, idx[other]] += gi
+                    C[:, i, idx[other]] += ci
+            fd[:, i] += tb.ev("I" + term + "_dl", vd, vg, vs)
+            qd[:, i] += tb.ev("Q" + term + "_dl", vd, vg, vs)
+    x = np.zeros((nt, n))
+    x[0] = np.linalg.solve(G[0] + C[0] / 1e-6, -fd[0])     # the settled start: one long backward-Euler step
+    y, yprev = C[0] @ x[0] + qd[0], None
+    for k in range(nt - 1):
+        h = t[k + 1] - t[k]
+        if k == 0:
+            A, r = C[1] + h * G[1], y - qd[1] - h * fd[1]
+        else:
+            rr = h / (t[k] - t[k - 1])
+            a0, a1, a2 = (1 + 2 * rr) / (1 + rr), -(1 + rr), rr * rr / (1 + rr)
+            A, r = a0 * C[k + 1] + h * G[k + 1], -a1 * y - a2 * yprev - a0 * qd[k + 1] - h * fd[k + 1]
+        x[k + 1] = np.linalg.solve(A, r)
+        yprev, y = y, C[k + 1] @ x[k + 1] + qd[k + 1]
+    return x
+
+
+def crossing_shift(t, v, x, level, edge):
+    """-x / V' at the first crossing of `level` in the direction of `edge`."""
+    s = v - level
+    ii = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if edge == "rise" else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    if not len(ii):
+        raise ValueError(f"the output never crosses {level:.3f} V ({edge})")
+    k = ii[0]
+    f = (level - v[k]) / (v[k + 1] - v[k])
+    return -(x[k] + f * (x[k + 1] - x[k])) / ((v[k + 1] - v[k]) / (t[k + 1] - t[k]))
+
+
+def arc_slopes(time, node_voltage, netlist, arc, dut, tables, load, vdd, th, sub=SUBSTEPS):
+    """(d delay/d delta, d transition/d delta) of one arc at one point, in s per unit delta.
+    time and node_voltage(net) -> waveform: the nominal transient of the arcs deck (bench.ArcsBench
+    naming: DUT prefix `dut`, ports `<dut>_<port>`, inner nets `x<dut>.<net>`); tables:
+    {(model, w, l): DeviceTable}; th: bench.Thresholds."""
+    def net(n):
+        if n.upper() in ("VPWR", "VPB"):
+            return "vpwr"
+        if n.upper() in ("VGND", "VNB", "VSS"):
+            return "0"
+        return f"{dut}_{n.lower()}" if n in netlist.ports else f"x{dut}.{n.lower()}"
+    t = np.concatenate([np.linspace(time[k], time[k + 1], sub, endpoint=False) for k in range(len(time) - 1)]
+                       + [time[-1:]]) if sub > 1 else np.asarray(time)
+    volt = {"vpwr": np.full_like(t, vdd), "0": np.zeros_like(t)}
+    devices = []
+    for d in netlist.devices:
+        nets = tuple(net(n) for n in d.nets)
+        for n in nets:
+            if n not in volt:
+                w = node_voltage(n)
+                volt[n] = PchipInterpolator(time, w)(t) if sub > 1 else w
+        devices.append((tables[(d.model, d.w, d.l)], nets))
+    out = net(arc.output)
+    inner = [net(n) for n in sorted({n for d in netlist.devices for n in d.nets} - set(netlist.ports))]
+    x = trajectory_sensitivity(t, volt, devices, [out] + inner, out, load)[:, 0]
+    v, e = volt[out], arc.out_edge
+    mid = vdd * (th.output_rise if e == "rise" else th.output_fall) / 100
+    lo = vdd * (th.slew_lower_rise if e == "rise" else th.slew_lower_fall) / 100
+    hi = vdd * (th.slew_upper_rise if e == "rise" else th.slew_upper_fall) / 100
+    d_delay = crossing_shift(t, v, x, mid, e)
+    d_lo, d_hi = crossing_shift(t, v, x, lo, e), crossing_shift(t, v, x, hi, e)
+    return d_delay, ((d_hi - d_lo) if e == "rise" else (d_lo - d_hi)) / th.slew_derate
+
+
+_TABLES: dict = {}
+
+
+def load_tables(files: dict, netlist) -> dict:
+    """{(model, w, l): DeviceTable} from {(model, w, l): (dc path, ac path)}, kept per process."""
+    out = {}
+    for key, (dc, ac) in files.items():
+        if (dc, ac) not in _TABLES:
+            pol = "p" if key[0].startswith("pfet") else "n"
+            _TABLES[(dc, ac)] = DeviceTable(dc, ac, pol)
+        out[tuple(key)] = _TABLES[(dc, ac)]
+    return out
+
+
+def point_slopes(ng, bench, load, files) -> dict:
+    """{arc key: (d delay/d delta, d transition/d delta)} from the transient that `ng` just ran."""
+    tables = load_tables(files, bench.netlist)
+    time = ng.vector("time")
+    return {arc.key: arc_slopes(time, ng.vector, bench.netlist, arc, f"d{i}", tables, load, bench.corner.vdd, bench.th)
+            for i, arc in enumerate(bench.arcs)}

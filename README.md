@@ -7,9 +7,10 @@ variation source, delay through Sakurai's alpha-power law, section 2). A sigma t
 deviation of the delay or slew when every device of the cell is lengthened together; each is judged
 against finite differences in ngspice at index points that no fit used, and a table that misses
 (5 % or 0.2 ps) is left out of the Liberty and listed in `signoff/pending` with its measured error.
-Built so far: nand3_1, flavour `std` (the kit's own netlist), corner tt_025C_1v80. What is not built
-yet is listed as `todo:` rows in `signoff/pending`; `docs/review.md` maps the design review's findings
-to the tests and runs that handle them.
+Built so far: nand3_1, flavour `std` (the kit's own netlist), corner tt_025C_1v80; at the time of
+writing every one of its twelve sigma tables misses that gate, so the written Liberty holds the nominal
+(NLDM) tables only. What is not built yet is listed as `todo:` rows in `signoff/pending`;
+`docs/review.md` maps the design review's findings to the tests and runs that handle them.
 
 ## Commands
 
@@ -32,8 +33,9 @@ on that list.
 
 ## Tools
 
-These come with the machine image; Debian's packages do not have these versions, so they cannot be
-installed from them, and CI only checks that they are there.
+ngspice 45, OpenSTA, Yosys, signoff and the kit come with the machine image: Debian's packages do not
+have these versions, so they cannot be installed from them, and CI only checks that they are there.
+CI installs `patch` (and `make`) with apt-get if missing.
 
 | tool | how the project starts it |
 |---|---|
@@ -41,7 +43,7 @@ installed from them, and CI only checks that they are there.
 | OpenSTA | `sta -no_init -no_splash -exit script.tcl` |
 | Yosys | `yosys -p '...'` |
 | signoff | `signoff run signoff/hd-std.toml` |
-| patch | signoff applies each `[[fault]]` patch with `patch -p1` (CI installs it with apt-get if missing) |
+| patch | signoff applies each `[[fault]]` patch with `patch -p1` |
 | sky130A | the kit in `$PDK_ROOT` (device models `libs.tech/combined/sky130.lib.spice`, sky130_fd_sc_hd's SPICE and Liberty) |
 
 ## Outputs
