@@ -1,6 +1,7 @@
 """`lithe-sigma` (python3 -m lithe_sigma): characterise, judge and write one sample.
 
     lithe-sigma run   [--cell nand3_1] [--flavour std] [--corner tt_025C_1v80]   every stage, Liberty, results
+                      [--nominal-only]                                            nominal tables only (a fault's build)
     lithe-sigma check [--cell ...]                                               the sigma gate on the written Liberty
     lithe-sigma pending [--write]                                                the miss: rows the last run measured
     lithe-sigma report                                                           reports/<cell>-<flavour>-<corner>.md
@@ -37,6 +38,16 @@ def run(args) -> int:
     from .liberty.write import write_liberty
 
     t0 = time.time()
+    if args.nominal_only:
+        result = flow.nominal_only(args.cell, args.flavour, args.corner)
+        lib = flow.build_library(result, set())
+        LIB_DIR.mkdir(parents=True, exist_ok=True)
+        path = write_liberty(lib, LIB_DIR / f"{lib.name}.lib")
+        stale = RESULTS / f"{_sample(args)}.json"
+        if stale.exists():
+            stale.unlink()   # no results of a sigma run stand beside a nominal-only Liberty
+        print(f"wrote {path} (nominal tables only, no sigma: --nominal-only)")
+        return 0
     result = flow.characterise(args.cell, args.flavour, args.corner)
     ctx = result["ctx"]
     arcs = {a.key: a for a in ctx.arcs}
@@ -51,6 +62,12 @@ def run(args) -> int:
                            "worst_rel": w.rel, "worst_ps": w.error * 1e12, "at_slew_ps": w.slew * 1e12,
                            "at_load_ff": w.load * 1e15, "predicted_ps": w.predicted * 1e12,
                            "reference_ps": w.reference * 1e12, "median_rel": v.median_rel})
+    for (key, kind), lost in sorted(result["unavailable"].items()):
+        s0, c0, why = lost[0]
+        misses.append({"key": miss_key(args.cell, arcs[key].related, kind, args.flavour, args.corner),
+                       "arc": key, "kind": kind, "unavailable": len(lost),
+                       "reason": f"the surrogate could not be evaluated at {len(lost)} grid points "
+                                 f"(first at {s0 * 1e12:.1f} ps, {c0 * 1e15:.2f} fF: {why})"})
     lib = flow.build_library(result, written)
     LIB_DIR.mkdir(parents=True, exist_ok=True)
     path = write_liberty(lib, LIB_DIR / f"{lib.name}.lib")
@@ -61,9 +78,17 @@ def run(args) -> int:
     out.write_text(json.dumps(summary, indent=1, default=float))
     print(f"wrote {path} ({len(written)} of {len(result['verdicts'])} sigma tables met the gate) and {out}")
     for m in misses:
-        print(f"  {m['key']}: {m['failing']}/{m['points']} unseen points miss; worst {100 * m['worst_rel']:+.1f} % "
-              f"({m['predicted_ps']:.3f} ps against {m['reference_ps']:.3f} ps at {m['at_slew_ps']:.1f} ps, {m['at_load_ff']:.2f} fF)")
+        print(f"  {m['key']}: {_miss_text(m)}")
     return 0
+
+
+def _miss_text(m) -> str:
+    if "reason" in m:
+        return m["reason"] + "; left out of the Liberty"
+    return (f"measured: {m['failing']} of {m['points']} unseen points miss 5 % / 0.2 ps; worst "
+            f"{100 * m['worst_rel']:+.1f} % ({m['predicted_ps']:.3f} ps against finite differences {m['reference_ps']:.3f} ps "
+            f"at slew {m['at_slew_ps']:.1f} ps, load {m['at_load_ff']:.2f} fF); median |error| {100 * m['median_rel']:.1f} %; "
+            f"left out of the Liberty")
 
 
 def _load_summary(args) -> dict:
@@ -132,10 +157,7 @@ def pending_keys(path: Path = PENDING) -> list:
 
 def pending(args) -> int:
     summary = _load_summary(args)
-    rows = [f"{m['key']}  measured: {m['failing']} of {m['points']} unseen points miss 5 % / 0.2 ps; worst "
-            f"{100 * m['worst_rel']:+.1f} % ({m['predicted_ps']:.3f} ps against finite differences {m['reference_ps']:.3f} ps "
-            f"at slew {m['at_slew_ps']:.1f} ps, load {m['at_load_ff']:.2f} fF); median |error| {100 * m['median_rel']:.1f} %; "
-            f"left out of the Liberty" for m in summary["misses"]]
+    rows = [f"{m['key']}  {_miss_text(m)}" for m in summary["misses"]]
     if not args.write:
         print("\n".join(rows))
         return 0
@@ -172,6 +194,9 @@ def main(argv=None) -> int:
         s.add_argument("--corner", default="tt_025C_1v80")
         if name == "pending":
             s.add_argument("--write", action="store_true")
+        if name == "run":
+            s.add_argument("--nominal-only", action="store_true",
+                           help="nominal tables only, no device tables, references or sigma (a fault's build)")
         if name == "report":
             s.add_argument("--command-line", default="make main",
                            help="the command whose results the report shows (it is named in the report)")

@@ -269,6 +269,18 @@ def drive_for(ctx, arc, fits) -> compact.Drive:
     return compact.Drive(fits[models[0]], l0, ctx.corner.vdd)
 
 
+def nominal_only(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80") -> dict:
+    """The nominal tables alone (kit grid and its refinement), no sigma: what a fault's build remakes
+    when its patch touches the netlist, without the references (architecture 8)."""
+    ctx = context(cell, flavour, corner_name)
+    nominal0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2))
+    i1, i2, added, _rows = _timed(ctx, "grid refinement", lambda: refine_grid(ctx, nominal0))
+    new_points = [(s, c) for s in i1 for c in i2 if (s, c) not in nominal0]
+    nominal = dict(nominal0)
+    nominal.update(zip(new_points, measure_points(ctx, "nominal_added", new_points)))
+    return {"ctx": ctx, "nominal": nominal, "i1": i1, "i2": i2, "added": added, "floors": None, "sigma": {}}
+
+
 def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80", sigma_rel: float = SIGMA_REL,
                  structures: dict | None = None) -> dict:
     """Every stage for one (cell, flavour, corner); returns a JSON-able summary."""
@@ -320,7 +332,7 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
     # sigma tables and the gate. Written: the trajectory surrogate (first order, from each point's own
     # nominal transient and the device tables). Reported beside it: the compact alpha-power surrogate
     # with its anchor-fitted constants (architecture 4.3), judged the same way.
-    sig, sig_compact = {}, {}
+    sig, sig_compact, unavailable = {}, {}, {}
     verdict_rows, compact_rows = [], []
     for a in ctx.arcs:
         for n in (0, 1):
@@ -328,18 +340,26 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
             t_nom = np.array([[nominal[(s, c)][a.key][n] for c in i2] for s in i1])
             slews = np.array([[s for _c in i2] for s in i1])
             sig_compact[(a.key, n)] = compact.sigma(t_nom, slews, drives[a.key], st, sigma_rel)
-            sig[(a.key, n)] = sigma_rel * np.abs(np.array([[nominal[(s, c)][a.key][3 + n] for c in i2] for s in i1]))
+            for (ia, ib), p, r1, r2 in zip(unseen, pts, up1, up2):
+                ref = fd_mod.sigma_fd(fd_mod.forward_slope(nominal[p][a.key][n], r1[a.key][n], r2[a.key][n]), sigma_rel)
+                compact_rows.append(gate.Row(a.key, "ocv_sigma_" + KINDS[(a.out_edge, n)], p[0], p[1],
+                                             float(sig_compact[(a.key, n)][ia, ib]), ref))
             kind = "ocv_sigma_" + KINDS[(a.out_edge, n)]
+            slopes = [[nominal[(s, c)][a.key][3 + n] for c in i2] for s in i1]
+            lost = [(s, c, nominal[(s, c)][a.key][5]) for s in i1 for c in i2 if nominal[(s, c)][a.key][3 + n] is None]
+            if lost:
+                unavailable[(a.key, kind)] = lost
+                continue
+            sig[(a.key, n)] = sigma_rel * np.abs(np.array(slopes, float))
             for (ia, ib), p, r1, r2 in zip(unseen, pts, up1, up2):
                 slope = fd_mod.forward_slope(nominal[p][a.key][n], r1[a.key][n], r2[a.key][n])
                 ref = fd_mod.sigma_fd(slope, sigma_rel)
                 verdict_rows.append(gate.Row(a.key, kind, p[0], p[1], float(sig[(a.key, n)][ia, ib]), ref))
-                compact_rows.append(gate.Row(a.key, kind, p[0], p[1], float(sig_compact[(a.key, n)][ia, ib]), ref))
-    verdicts = gate.judge(verdict_rows)
+    verdicts = gate.judge(verdict_rows) if verdict_rows else {}
     verdicts_compact = gate.judge(compact_rows)
     return {"ctx": ctx, "fits": fits, "floors": floor, "tables": tables, "added": added, "axis_rows": axis_rows, "between": between,
             "plan": plan, "anchor_rows": anchor_rows, "structures": structures, "sigma": sig, "rows": verdict_rows,
-            "verdicts": verdicts, "verdicts_compact": verdicts_compact, "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2}
+            "verdicts": verdicts, "verdicts_compact": verdicts_compact, "unavailable": unavailable, "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2}
 
 
 # ------------------------------------------------------------------ Liberty
@@ -410,12 +430,13 @@ def build_library(result: dict, written: set) -> write_mod.Library:
         "delay or slew with every device of the cell lengthened together (compact model, Gauss-Hermite).",
         f"Index points added to the kit's grid (log-midpoints): index_1 {[round(x * ns, 7) for x in added['index_1']]},",
         f"index_2 {[round(x * pf, 9) for x in added['index_2']]}.",
-        "Floors of the kit's cards (shortest length simulated as valid; sweeps of L0 +- 3 sigma_L in 1 nm steps):",
-    ] + [f"  {f['device']} W {f['w_um']} um: I_dsat floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
-         for f in result["floors"]["devices"]]
-      + [f"  all devices together, {f['arc']} delay: floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
-         for f in result["floors"]["arcs"]]
-      + ["Finite differences step only upward from the drawn lengths, inside the kit's bins."])
+    ] + (["Nominal tables only: no sigma was characterised in this build."] if result["floors"] is None else
+         ["Floors of the kit's cards (shortest length simulated as valid; sweeps of L0 +- 3 sigma_L in 1 nm steps):"]
+         + [f"  {f['device']} W {f['w_um']} um: I_dsat floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
+            for f in result["floors"]["devices"]]
+         + [f"  all devices together, {f['arc']} delay: floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
+            for f in result["floors"]["arcs"]]
+         + ["Finite differences step only upward from the drawn lengths, inside the kit's bins."]))
     return write_mod.Library(name, h, ctx.corner.name, ctx.corner.vdd, ctx.corner.temp, 1.0, [cell], comment)
 
 

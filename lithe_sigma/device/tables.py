@@ -7,7 +7,9 @@ strongly curved in L at its drawn length: d ln I_dsat / d delta is -0.36 at delt
 0.02, measured in the study that chose this method).
 AC: the small-signal capacitance matrix of drain and source, C_xy = dQ_x/dV_y, all parts (intrinsic,
 overlap, junction), at L0, from an AC analysis at 1 MHz; DC charges lack the overlap and junction parts.
-Voltages span -0.45 V to V_DD + 0.45 V (a fast input kicks the output of nand3_1 0.34 V past the rail). Every number is from this project's ngspice runs.
+Voltages span -0.6 V to V_DD + 0.6 V: a fast input kicks nand3_1's output 0.34 V past the rail, and with
+one of its nfets twice as long (the planted fault) a stack net swings 0.5 V below ground. A waveform
+outside the table raises (trajectory.DeviceTable); every number is from this project's ngspice runs.
 """
 from __future__ import annotations
 
@@ -22,7 +24,7 @@ HERE = Path(__file__).resolve().parent.parent / "decks"
 DC_STEP = 0.05
 AC_STEP = 0.1
 AC_FREQ = 1e6
-MARGIN = 0.45
+MARGIN = 0.6
 
 
 def grid(vdd: float, step: float) -> np.ndarray:

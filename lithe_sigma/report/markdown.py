@@ -80,15 +80,28 @@ def render(s: dict, signoff: dict | None, command: str) -> str:
     out += ["", "Structural constants fitted by lmfit to those anchors (kappa, beta) per arc and table (0 delay, 1 slew):", ""]
     for k, v in s["structures"].items():
         out.append(f"- {k}: kappa = {v['kappa']:.4g}, beta = {v['beta']:.4g}")
+    def verdict_table(rows, written_col):
+        head = "| arc | table | unseen points | failing | worst error | at slew ps, load fF | median abs error |"
+        lines = [head + (" written |" if written_col else ""), "|---|---|---|---|---|---|---|" + ("---|" if written_col else "")]
+        for v in rows:
+            lines.append(f"| {v['arc']} | {v['kind']} | {v['points']} | {v['failing']} | {100 * v['worst_rel']:+.1f} % ({v['worst_ps']:+.3f} ps) | "
+                         f"{v['worst_slew_ps']:.1f}, {v['worst_load_ff']:.2f} | {100 * v['median_rel']:.1f} % |"
+                         + (f" {'yes' if v['passed'] else 'no'} |" if written_col else ""))
+        return lines
+
     out += ["", "## Sigma against finite differences (architecture 4.4)", "",
-            f"sigma_L = {s['sigma_rel']:.0%}. Forward second-order differences (h = 2 % of L, every device together) at every",
-            "grid point no anchor used; the gate is 5 % or 0.2 ps, whichever is larger. A table that misses is left out of",
-            "the Liberty and listed in signoff/pending.", "",
-            "| arc | table | unseen points | failing | worst error | at slew ps, load fF | median abs error | written |",
-            "|---|---|---|---|---|---|---|---|"]
-    for v in s["verdicts"]:
-        out.append(f"| {v['arc']} | {v['kind']} | {v['points']} | {v['failing']} | {100 * v['worst_rel']:+.1f} % ({v['worst_ps']:+.3f} ps) | "
-                   f"{v['worst_slew_ps']:.1f}, {v['worst_load_ff']:.2f} | {100 * v['median_rel']:.1f} % | {'yes' if v['passed'] else 'no'} |")
+            f"sigma_L = {s['sigma_rel']:.0%}. The reference: forward second-order differences (h = 2 % of L, every device",
+            "together) at every grid point no anchor used. The gate is 5 % or 0.2 ps, whichever is larger. A table that misses",
+            "is left out of the Liberty and listed in signoff/pending.", "",
+            "Written: the trajectory surrogate (the cell's charge equations linearised along each point's nominal",
+            "transient, with device tables at L0, L0 + 2 % and L0 + 4 %; surrogate/trajectory.py; no fitted constant).", ""]
+    out += verdict_table(s["verdicts"], True)
+    for m in s["misses"]:
+        if "reason" in m:
+            out.append(f"- {m['key']}: {m['reason']}")
+    out += ["", "Reported beside it: the alpha-power surrogate of architecture 4.3 with the anchor-fitted constants",
+            "above, judged on the same points (not written).", ""]
+    out += verdict_table(s["verdicts_compact"], False)
     out += ["", "## CPU time per stage (a benchmark of this run, not a timed test)", "",
             "| stage | CPU s | wall s |", "|---|---|---|"]
     for k, v in s["cpu"].items():

@@ -53,8 +53,11 @@ def measure_task(bench, runs, tables=None):
         r = bench.measure(ng, s, c, lengths)
         if tables is not None:
             from ..surrogate import trajectory
-            slopes = trajectory.point_slopes(ng, bench, c, tables)
-            r = {k: tuple(v) + tuple(slopes[k]) for k, v in r.items()}
+            try:
+                slopes = trajectory.point_slopes(ng, bench, c, tables)
+                r = {k: tuple(v) + tuple(slopes[k]) for k, v in r.items()}
+            except ValueError as e:   # a waveform outside the device tables: no slope, and the reason
+                r = {k: tuple(v) + (None, None, str(e)) for k, v in r.items()}
         out.append(r)
     return out
 

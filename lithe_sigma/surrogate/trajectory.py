@@ -33,7 +33,15 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.ndimage import map_coordinates, spline_filter
 
-SUBSTEPS = 3     # the nominal waveforms are resampled this many times finer (monotone cubic)
+SUBSTEPS = 1     # resampling the nominal waveforms 3 or 6 times finer (monotone cubic) moved d transition/
+                 # d delta by at most 0.3 % at nand3_1's slowest points (1.5 ns slew), so the transient's
+                 # own time points are used
+PAD = 4          # table points added on each side by odd reflection (exact for a linear trend), so that
+                 # the cubic spline's own boundary condition lies outside the table's range
+
+
+def _spline(a):
+    return spline_filter(np.pad(a, PAD, mode="reflect", reflect_type="odd"), order=3)
 
 
 class DeviceTable:
@@ -56,19 +64,19 @@ class DeviceTable:
             raw["Qs", k] = sign * np.where(fwd, t["qs"][k], t["qd"][k])
         self.c = {}
         for q in ("Id", "Is", "Qd", "Qs"):
-            self.c[q] = spline_filter(raw[q, 0], order=3)
-            self.c[q + "_dl"] = spline_filter((-3 * raw[q, 0] + 4 * raw[q, 1] - raw[q, 2]) / (2 * self.h), order=3)
+            self.c[q] = _spline(raw[q, 0])
+            self.c[q + "_dl"] = _spline((-3 * raw[q, 0] + 4 * raw[q, 1] - raw[q, 2]) / (2 * self.h))
         a = np.load(ac_path)
         self.cv0, self.cdv = float(a["V"][0]), float(a["V"][1] - a["V"][0])
         for q in ("Cdd", "Cds", "Csd", "Css"):
-            self.c[q] = spline_filter(a[q], order=3)
+            self.c[q] = _spline(a[q])
 
     def _at(self, q, vd, vg, vs, v0, dv):
         for v in (vd, vg, vs):
             if np.min(v) < self.v0 - 1e-6 or np.max(v) > self.vmax + 1e-6:
                 raise ValueError(f"a terminal voltage {np.min(v):.3f}..{np.max(v):.3f} V lies outside the table "
                                  f"{self.v0}..{self.vmax} V")
-        return map_coordinates(self.c[q], np.array([(vd - v0) / dv, (vg - v0) / dv, (vs - v0) / dv]),
+        return map_coordinates(self.c[q], np.array([(vd - v0) / dv + PAD, (vg - v0) / dv + PAD, (vs - v0) / dv + PAD]),
                                order=3, mode="nearest", prefilter=False)
 
     def ev(self, q, vd, vg, vs):
@@ -107,16 +115,19 @@ def trajectory_sensitivity(t, volt, devices, unknown, load_node, load_cap):
             qd[:, i] += tb.ev("Q" + term + "_dl", vd, vg, vs)
     x = np.zeros((nt, n))
     x[0] = np.linalg.solve(G[0] + C[0] / 1e-6, -fd[0])     # the settled start: one long backward-Euler step
-    y, yprev = C[0] @ x[0] + qd[0], None
+    # variable-step BDF2 coefficients and the step matrices, for every step at once
+    h = np.diff(t)
+    rr = np.ones(nt - 1)
+    rr[1:] = h[1:] / h[:-1]
+    a0, a1, a2 = (1 + 2 * rr) / (1 + rr), -(1 + rr), rr * rr / (1 + rr)
+    a0[0], a1[0], a2[0] = 1.0, -1.0, 0.0                      # the first step is backward Euler
+    Ainv = np.linalg.inv(a0[:, None, None] * C[1:] + h[:, None, None] * G[1:])
+    rhs0 = -a0[:, None] * qd[1:] - h[:, None] * fd[1:]
+    y = C[0] @ x[0] + qd[0]
+    yprev = y
     for k in range(nt - 1):
-        h = t[k + 1] - t[k]
-        if k == 0:
-            A, r = C[1] + h * G[1], y - qd[1] - h * fd[1]
-        else:
-            rr = h / (t[k] - t[k - 1])
-            a0, a1, a2 = (1 + 2 * rr) / (1 + rr), -(1 + rr), rr * rr / (1 + rr)
-            A, r = a0 * C[k + 1] + h * G[k + 1], -a1 * y - a2 * yprev - a0 * qd[k + 1] - h * fd[k + 1]
-        x[k + 1] = np.linalg.solve(A, r)
+        r = rhs0[k] - a1[k] * y - a2[k] * yprev
+        x[k + 1] = Ainv[k] @ r
         yprev, y = y, C[k + 1] @ x[k + 1] + qd[k + 1]
     return x
 

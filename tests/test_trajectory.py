@@ -1,0 +1,104 @@
+"""The trajectory surrogate's device-table interpolation and its linear solve, on synthetic tables."""
+import numpy as np
+import pytest
+
+from lithe_sigma.surrogate.trajectory import DeviceTable, crossing_shift, trajectory_sensitivity
+
+V = np.round(np.arange(-0.6, 2.4 + 0.025, 0.05), 6)
+VC = np.round(np.arange(-0.6, 2.4 + 0.05, 0.1), 6)
+
+
+def smooth(vd, vg, vs, k=0):
+    """A smooth function whose grid corners all differ, with a length dependence."""
+    return (1e-4 * (1 + 0.03 * k) * (0.2 + 0.7 * vd + 0.3 * vg - 0.5 * vs + 0.4 * vd * vg - 0.2 * vg * vs
+                                     + 0.1 * np.sin(vd) * np.cos(vs)))
+
+
+def write_tables(folder, h=0.02):
+    vd, vg, vs = np.meshgrid(V, V, V, indexing="ij")
+    dc = {q: np.stack([smooth(vd, vg, vs, k) * f for k in range(3)]) for q, f in
+          (("idt", 1.0), ("ist", -1.0), ("qd", 1e-11), ("qs", 2e-11))}
+    np.savez(folder / "dc.npz", V=V, H=h, L0=0.15, **dc)
+    cd, cg, cs = np.meshgrid(VC, VC, VC, indexing="ij")
+    ac = {q: 1e-15 * (1 + f * cd + 0.5 * cg - 0.25 * f * cs) for q, f in (("Cdd", 0.1), ("Cds", 0.2), ("Csd", 0.3), ("Css", 0.4))}
+    np.savez(folder / "ac.npz", V=VC, **ac)
+    return folder / "dc.npz", folder / "ac.npz"
+
+
+@pytest.fixture(scope="module")
+def table(tmp_path_factory):
+    dc, ac = write_tables(tmp_path_factory.mktemp("tab"))
+    return DeviceTable(dc, ac, "n")
+
+
+@pytest.mark.parametrize("point", [
+    (0.512, 0.937, 0.123),      # off the grid on every axis
+    (2.378, 2.391, 2.383),      # in the last interval of every axis
+    (-0.587, 1.013, 2.369),     # first interval, middle, last interval
+])
+def test_interpolation_off_grid(table, point):
+    vd, vg, vs = (np.array([x]) for x in point)
+    assert table.ev("Id", vd, vg, vs)[0] == pytest.approx(smooth(*point), rel=2e-4)
+    # the length derivative: forward second order of (1 + 0.03 k) -> 0.03 / h
+    assert table.ev("Id_dl", vd, vg, vs)[0] == pytest.approx(smooth(*point) * 0.03 / 0.02, rel=2e-4)
+    want_c = 1e-15 * (1 + 0.1 * point[0] + 0.5 * point[1] - 0.025 * point[2])
+    assert table.ev("Cdd", vd, vg, vs)[0] == pytest.approx(want_c, rel=1e-3)
+
+
+def test_on_grid_returns_grid_value(table):
+    i, j, k = 7, 30, 52
+    vd, vg, vs = (np.array([V[n]]) for n in (i, j, k))
+    assert table.ev("Id", vd, vg, vs)[0] == pytest.approx(smooth(V[i], V[j], V[k]), rel=1e-9)
+
+
+def test_outside_the_table_raises(table):
+    with pytest.raises(ValueError, match="outside the table"):
+        table.ev("Id", np.array([2.45]), np.array([0.5]), np.array([0.0]))
+    with pytest.raises(ValueError, match="outside the table"):
+        table.ev("Cdd", np.array([0.5]), np.array([-0.65]), np.array([0.0]))
+
+
+def test_pfet_charges_are_mirrored(tmp_path):
+    dc, ac = write_tables(tmp_path)
+    n, p = DeviceTable(dc, ac, "n"), DeviceTable(dc, ac, "p")
+    a = (np.array([1.2]), np.array([0.4]), np.array([0.3]))    # vd > vs: an nfet forward, a pfet reversed
+    assert n.ev("Qd", *a)[0] == pytest.approx(1e-11 * smooth(1.2, 0.4, 0.3), rel=2e-4)
+    assert p.ev("Qd", *a)[0] == pytest.approx(-2e-11 * smooth(1.2, 0.4, 0.3), rel=2e-4)
+
+
+class Resistor:
+    """A linear 'device' from drain to source: I = g (1 - delta) (vd - vs), no charge, fixed C."""
+    def __init__(self, g, c):
+        self.g, self.c = g, c
+
+    def ev(self, q, vd, vg, vs):
+        if q == "Id_dl":
+            return -self.g * (vd - vs)
+        if q == "Is_dl":
+            return self.g * (vd - vs)
+        if q in ("Qd_dl", "Qs_dl"):
+            return np.zeros_like(vd)
+        if q.startswith("C"):
+            return np.zeros_like(vd)
+        raise KeyError(q)
+
+    def dv_ds(self, q, vd, vg, vs):
+        s = 1.0 if q == "Id" else -1.0
+        return s * self.g * np.ones_like(vd), -s * self.g * np.ones_like(vd)
+
+
+def test_rc_discharge_sensitivity_matches_the_closed_form():
+    """A load C, settled at V0, discharged from t1 on through a conductance g (1 - delta) to a source that
+    steps to 0: V = V0 exp(-g (1 - delta) (t - t1) / C), so the time to V0/2 is t1 + ln2 C / (g (1 - delta)),
+    and d t_50 / d delta = ln2 C / g at delta = 0 (a hand calculation)."""
+    g, c, v0 = 1e-4, 1e-14, 1.8
+    tau = c / g
+    t = np.concatenate([[0.0], np.linspace(1e-15, 6 * tau, 20001)])
+    v = np.concatenate([[v0], v0 * np.exp(-g * (t[1:] - t[1]) / c)])
+    vs = np.concatenate([[v0], np.zeros(len(t) - 1)])
+    volt = {"y": v, "s": vs, "g": np.zeros_like(t)}
+    x = trajectory_sensitivity(t, volt, [(Resistor(g, c), ("y", "g", "s", "0"))], ["y"], "y", c)[:, 0]
+    got = crossing_shift(t, v, x, v0 / 2, "fall")
+    assert got == pytest.approx(np.log(2) * tau, rel=2e-3)
+    # the sign and size catch a swapped edge or a factor of 2
+    assert got > 0 and abs(got - 2 * np.log(2) * tau) > 0.4 * np.log(2) * tau

@@ -3,14 +3,20 @@
 lithe-sigma writes Liberty Variation Format sigma tables (`ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
 `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`) for sky130_fd_sc_hd cells from its own ngspice
 runs, on the compact model of *Modeling Process Variations Using a Compact Model* (gate length as the
-variation source, delay through Sakurai's alpha-power law, section 2). A sigma table is the standard
-deviation of the delay or slew when every device of the cell is lengthened together; each is judged
-against finite differences in ngspice at index points that no fit used, and a table that misses
-(5 % or 0.2 ps) is left out of the Liberty and listed in `signoff/pending` with its measured error.
-Built so far: nand3_1, flavour `std` (the kit's own netlist), corner tt_025C_1v80; at the time of
-writing every one of its twelve sigma tables misses that gate, so the written Liberty holds the nominal
-(NLDM) tables only. What is not built yet is listed as `todo:` rows in `signoff/pending`;
-`docs/review.md` maps the design review's findings to the tests and runs that handle them.
+variation source, sigma_T = sigma_L |dT/dL|, section 2). A sigma table is the standard deviation of the
+delay or slew when every device of the cell is lengthened together (sigma_L = 4 % of each drawn length).
+dT/dL comes from each index point's one nominal transient: the cell's charge equations are linearised
+along that transient, with device tables (currents and charges at L0, L0 + 2 % and L0 + 4 %, and the
+small-signal capacitances) of each device in the cell (`lithe_sigma/surrogate/trajectory.py`). The
+alpha-power surrogate of the architecture (section 4.3, with anchor-fitted constants) is computed and
+reported beside it. Every table is judged against forward finite differences in ngspice at every index
+point that no fit used; a table that misses (5 % or 0.2 ps, whichever is larger) is left out of the
+Liberty and listed in `signoff/pending` with its measured error.
+
+Built so far: nand3_1, flavour `std` (the kit's own netlist), corner tt_025C_1v80. The figures of the
+last committed run are in `reports/nand3_1-std-tt.md`. What is not built yet is listed as `todo:` rows in
+`signoff/pending`; `docs/review.md` maps the design review's findings to the tests and runs that handle
+them, and `doc/design_review.rst` the cases of the second review.
 
 ## Commands
 
@@ -60,8 +66,8 @@ CI installs `patch` (and `make`) with apt-get if missing.
 
 | package | why |
 |---|---|
-| numpy | tables, vectors read from ngspice, Gauss–Hermite quadrature of the surrogate's sigma |
-| scipy | bounded linear least squares (`scipy.optimize.lsq_linear`) for the start values of the V_t(L) fit; lmfit is built on it |
+| numpy | tables, vectors read from ngspice, Gauss–Hermite quadrature of the alpha-power surrogate's sigma, the trajectory surrogate's linear solve |
+| scipy | cubic-spline interpolation of the device tables (`scipy.ndimage`) and of the nominal waveforms (`PchipInterpolator`); bounded linear least squares for the start values of the V_t(L) fit; lmfit is built on it |
 | lmfit | the device fits (K, α, V_t(L)) and the anchors' structural constants |
 | liberty-parser (import `liberty`) | reading the kit's Liberty header and index grids, and the written Liberty back for the sigma gate |
 | pytest | the tests |

@@ -18,3 +18,27 @@ and the rest stands as a `todo:` row; "not built" means only the row exists.
 | R9 | budgets wrong by 10–50×; CI too long | part | CPU time per stage of each run in `reports/nand3_1-std-tt.md`; `.ci/run` prints the CPU time of each of its steps and fails past 60 minutes | The CI figure with three flavours and the release budget: `todo:flavour-rvt`, `todo:flavour-lvt`, `todo:release` |
 | R10 | anchors over budget and not unseen | done for std at tt | `anchors.anchor_plan`: the grid's 4 corners and its centre at +h, and the centre at +2h, six per arc, each run at its own point only; the sigma gate (`python3 -m lithe_sigma check`) judges only the other points (116 of the 11 × 11 grid in the nand3_1 std tt run) | Six per arc and flavour in total over corners, device-group anchors inside: `todo:corner-*`, `todo:per-device-split` |
 | R11 | Yosys cannot map with the libraries planned | not built | `tests/test_liberty_write.py::test_yosys_reads` shows only that Yosys reads a written Liberty | `todo:cell-inv_1`, `todo:cell-nand2_1`, `todo:yosys-map` |
+
+## The surrogate that writes the sigma tables
+
+Architecture 4.3's alpha-power surrogate, `T = T_nom [I_dsat(L0)/I_dsat(L)]^kappa + s beta (V_t(L) - V_t(L0))/V_DD`
+with (kappa, beta) fitted to six anchors per arc, misses the 5 % / 0.2 ps gate on every nand3_1 arc at std
+and tt: 53 to 111 of the 116 unseen points per table miss (`reports/nand3_1-std-tt.md`, "alpha-power
+surrogate"). A study on the 7 x 7 kit grid (delay and slew at delta = 0, 0.02, 0.04 at every point) found
+that no linear combination of the nominal tables' own features (T, slew, c dT/dc, s dT/ds, the other
+table) nor a five-constant blend of a fast-input and a slow-input regime meets the gate even when fitted
+to every point: relative delay sensitivities run from 0.2 to 2.1 across the grid and rise transitions
+change sign at slow inputs, where the output follows the input through both devices' contention. The
+device fits also miss the local slope: S = -d ln I_dsat/dL at L_min is 6.96 /um from the pfet_01v8_hvt fit
+against 2.55 /um from an ngspice finite difference (`tests/test_fit.py` prints both).
+
+The tables are therefore written from a first-order sensitivity along each point's own nominal
+transient (`lithe_sigma/surrogate/trajectory.py`): the cell's charge equations linearised about the
+nominal waveforms, with device tables of currents and charges at L0, L0 + 2 % and L0 + 4 % and of the
+small-signal capacitances (`lithe_sigma/device/tables.py`). It fits no constant, adds no transient per
+index point, and uses the same upward stencil as the reference, because pfet_01v8_hvt's current is
+strongly curved in L at its drawn length. Anchors remain for the alpha-power surrogate, which is
+reported beside it. The same finite-difference gate judges the written tables (`python3 -m lithe_sigma
+check`); a table that misses is left out and listed. Consequences for the plan: R2's planted faults on
+the device fits (`todo:fault-dvt-sign`, `todo:fault-nmos-for-pmos`) must be planted where the written
+tables come from, the device tables of a flavour's devices.
