@@ -175,11 +175,12 @@ def pending(args) -> int:
 def report(args) -> int:
     from .report import markdown
     short = args.corner.split("_")[0]
-    out = Path("reports") / f"{args.cell}-{args.flavour}-{short}.md"
+    out = Path(args.out) if args.out else Path("reports") / f"{args.cell}-{args.flavour}-{short}.md"
     path = RESULTS / f"{_sample(args)}.json"
     if not path.exists():
         raise SystemExit(f"report: no results at {path}: run `python3 -m lithe_sigma run` first")
-    markdown.write(path, cache.BUILD / "signoff" / f"hd-{args.flavour}" / "report.json", out, args.command_line)
+    markdown.write(path, cache.BUILD / "signoff" / f"hd-{args.flavour}" / "report.json", out, args.command_line,
+                   Path(args.ci_log) if args.ci_log else None)
     print(f"wrote {out}")
     return 0
 
@@ -200,6 +201,8 @@ def main(argv=None) -> int:
         if name == "report":
             s.add_argument("--command-line", default="make main",
                            help="the command whose results the report shows (it is named in the report)")
+            s.add_argument("--ci-log", help="a .ci/run log of the same run, whose CPU time per step the report quotes")
+            s.add_argument("--out", help="the report's path (default reports/<cell>-<flavour>-<corner>.md)")
     args = p.parse_args(argv)
     return {"run": run, "check": check, "pending": pending, "report": report}[args.command](args)
 

@@ -20,27 +20,17 @@ from lithe_sigma.cell import arcs as arcs_mod
 from lithe_sigma.cell import bench as bench_mod
 from lithe_sigma.cell.sensitivity import forward_slope
 from lithe_sigma.kit import header as header_mod
-from lithe_sigma.kit import models as models_mod
 from lithe_sigma.kit import netlist, sky130
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = sky130.corner("tt_025C_1v80")
 CELL = "sky130_fd_sc_hd__nand3_1"
-REQUEST = {"nfet_01v8": [(0.65, 0.12, 0.17)], "pfet_01v8_hvt": [(1.0, 0.12, 0.17)]}
 MARK = "RESULT "
 # the point of the measurement and the second simulation; the two points of the convergence rule
 SLEW, LOAD = 282.3e-12, 22.06e-15
 POINTS = [(282.3e-12, 22.06e-15), (1500e-12, 0.5e-15)]
 SIGMA_REL = 0.04
 DELTAS = (0.0, 0.02, 0.04)
-
-
-@pytest.fixture(scope="module")
-def models(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cache")
-    with pytest.MonkeyPatch.context() as mp:
-        mp.setenv("LITHE_CACHE", str(folder))
-        return models_mod.include_line(models_mod.model_library(TT, REQUEST))
 
 
 def _env():

@@ -26,7 +26,21 @@ def _first_warning(reason: str) -> str:
     return f"{head}: {m.group(1)}" if m else reason[:120]
 
 
-def render(s: dict, signoff: dict | None, command: str) -> str:
+def ci_times(log: Path) -> list:
+    """The `== CPU time per step` block of a .ci/run log, and its verdict line; a log without them fails."""
+    lines = Path(log).read_text().splitlines()
+    if "== CPU time per step (seconds, children included)" not in lines:
+        raise ValueError(f"{log}: no CPU time block")
+    start = lines.index("== CPU time per step (seconds, children included)") + 1
+    block = []
+    for line in lines[start:]:
+        block.append(line)
+        if line.startswith("CI: "):
+            return block
+    raise ValueError(f"{log}: the CPU time block has no verdict line")
+
+
+def render(s: dict, signoff: dict | None, command: str, ci: list | None = None) -> str:
     cell, fl, corner = s["cell"], s["flavour"], s["corner"]
     out = [f"# {cell}, {fl}, {corner}: nominal and LVF sigma tables",
            "",
@@ -109,12 +123,14 @@ def render(s: dict, signoff: dict | None, command: str) -> str:
     out.append("")
     out.append("A stage read from the cache shows about 0 s; the figures are those of a run from an empty build/ only when")
     out.append("the command above started from one.")
+    if ci:
+        out += ["", "## .ci/run, the same run (CPU time per step, children included)", "", "```"] + ci + ["```"]
     return "\n".join(out) + "\n"
 
 
-def write(results: Path, signoff_report: Path | None, out: Path, command: str) -> Path:
+def write(results: Path, signoff_report: Path | None, out: Path, command: str, ci_log: Path | None = None) -> Path:
     s = json.loads(Path(results).read_text())
     so = json.loads(Path(signoff_report).read_text()) if signoff_report and Path(signoff_report).exists() else None
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(s, so, command))
+    out.write_text(render(s, so, command, ci_times(ci_log) if ci_log else None))
     return out

@@ -217,21 +217,21 @@ class NgSpice:
             i += 1
         return out
 
-    def vector(self, name: str) -> np.ndarray:
+    def _info(self, name: str):
         info = self.lib.ngGet_Vec_Info(name.lower().encode())
         if not info:
             raise NgspiceError(f"no vector {name!r} in plot {self.lib.ngSpice_CurPlot().decode()}")
-        v = info.contents
+        return info.contents
+
+    def vector(self, name: str) -> np.ndarray:
+        v = self._info(name)
         if not v.v_realdata or v.v_length <= 0:
             raise NgspiceError(f"vector {name!r} has no real data")
         return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
 
     def vector_complex(self, name: str) -> np.ndarray:
         """A complex vector (AC analysis) as a numpy complex array."""
-        info = self.lib.ngGet_Vec_Info(name.lower().encode())
-        if not info:
-            raise NgspiceError(f"no vector {name!r} in plot {self.lib.ngSpice_CurPlot().decode()}")
-        v = info.contents
+        v = self._info(name)
         if not v.v_compdata or v.v_length <= 0:
             raise NgspiceError(f"vector {name!r} has no complex data")
         pairs = np.ctypeslib.as_array(ctypes.cast(v.v_compdata, ctypes.POINTER(ctypes.c_double)), shape=(2 * v.v_length,))
