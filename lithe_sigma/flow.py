@@ -7,7 +7,7 @@ Each stage's result is cached under build/cache by the hash of its inputs and of
 from __future__ import annotations
 
 import dataclasses
-import json
+import os
 import resource
 import time
 from dataclasses import dataclass, field
@@ -453,6 +453,7 @@ def summary(result: dict, written: set, misses: list, liberty_path) -> dict:
                     err_ps=(r["table"] - r["sim"]) * ps) for r in result["between"]]
     return {
         "cell": ctx.cell, "flavour": ctx.flavour, "corner": ctx.corner.name, "sigma_rel": ctx.sigma_rel,
+        "cores": len(os.sched_getaffinity(0)), "workers": pool.workers(),
         "cell_name": cell_name(ctx.cell, ctx.flavour), "liberty": str(liberty_path),
         "index_1_s": result["i1"], "index_2_f": result["i2"], "added": result["added"],
         "fits": fits, "structures": result["structures"],
