@@ -14,8 +14,10 @@ at 0.147 um (I_dsat stops rising at 0.146 um). Both lie within 3 sigma_L (18 nm)
 3.2 would give every ``std`` library two rows that no work can remove.
 
 Done: floors are recorded in the report (``reports/nand3_1-std-tt.md``) and in the header comment of the
-written Liberty; signoff/pending keeps only parts not built and measured misses. A miss on the truncated
-Monte Carlo comparison, once built, is a ``miss:`` row like any other.
+written Liberty; signoff/pending keeps only parts not built and measured misses. The case stands as a
+check of the project's own: ``python3 -m lithe_sigma.pending check``, which CI runs, refuses a ``kit:``
+row (``tests/test_pending.py::test_kit_row_is_refused``). A miss on the truncated Monte Carlo comparison,
+once built, is a ``miss:`` row like any other.
 
 2. Nothing produces dfrtp_4's setup, hold, recovery and removal tables
 -----------------------------------------------------------------------

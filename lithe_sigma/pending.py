@@ -6,7 +6,10 @@ One row a line: KEY, whitespace, reason. `#` comments and blank lines are ignore
   todo:<part>         a part of the specification not built yet
   miss:<cell>/<pin>.<table>/<flavour>/<corner>
                       built, measured and left out of the Liberty, with its figure (% or ps)
-  kit:<device>        a limit of the kit (a floor within 3 sigma_L), with its length
+
+A `kit:<device>` row (a floor of the kit's cards within 3 sigma_L) is refused: no work can remove it, so it
+would block every release. Floors are recorded in the report and in the written Liberty's header instead
+(Design review: cases of the second review of the plan, case 1).
 
 An accuracy gate is never a pending row: the kit median, nominal delay and slew against ngspice, the
 sigma gate, timed paths, chains against Monte Carlo. `check` fails if one stands on the list.
@@ -38,7 +41,6 @@ ACCURACY = (
 
 KEY = re.compile(r"[!-~]+")                    # printable ASCII, no whitespace
 FIGURE = re.compile(r"[-+]?\d+(?:\.\d+)?\s*(?:%|ps\b)")
-LENGTH = re.compile(r"\d+(?:\.\d+)?\s*(?:um|µm|nm)\b")
 MISS = re.compile(r"miss:([^/.]+)/([^/.]+)\.([a-z_]+)/([a-z]+)/([A-Za-z0-9_]+)")
 TODO = re.compile(r"todo:[A-Za-z0-9][A-Za-z0-9_.-]*")
 
@@ -129,8 +131,9 @@ def problems(row: Row) -> list:
             out.append("a miss row gives its measured figure (a number with % or ps)")
     elif row.kind == "todo" and not TODO.fullmatch(row.key):
         out.append("a todo row is todo:<part>, the part of letters, digits, _ . -")
-    elif row.kind == "kit" and not LENGTH.search(row.reason):
-        out.append("a kit row gives the device's floor (a length in um or nm)")
+    elif row.kind == "kit":
+        out.append("a kit limit is no pending row: it would block every release; the floor belongs in the "
+                   "report and the Liberty header (second design review, case 1)")
     return out
 
 

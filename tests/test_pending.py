@@ -15,7 +15,6 @@ CLEAN = f"""# open items
 todo:flavour-rvt  flavour netlists, fits, Liberty and signoff/hd-rvt.toml not built yet
 todo:sta-chains  OpenSTA timing whole chains is not built yet
 
-kit:nfet_01v8  floor 0.150 um at W 0.65 um, within 3 sigma_L of nominal
 hd-std:liberty:{ITEM}/present  tool: the row stands for a signoff defect seen here
 hd-std:arcs:{ITEM}/capacitance/A  capacitance is judged by the project's own bound
 {MISS}  worst +32.5 % (12.570 ps against 9.483 ps); left out of the Liberty
@@ -55,7 +54,7 @@ def test_accuracy_gate_fails_and_near_name_passes(tmp_path, key, near):
 
 def test_clean_list_passes(tmp_path, capsys):
     assert pending.check(write(tmp_path, CLEAN)) == 0
-    assert "pass: 6 rows (2 todo, 1 miss, 1 kit, 2 signoff), 0 offending" in capsys.readouterr().out
+    assert "pass: 5 rows (2 todo, 1 miss, 0 kit, 2 signoff), 0 offending" in capsys.readouterr().out
 
 
 def test_offending_row_is_printed(tmp_path, capsys):
@@ -122,15 +121,17 @@ def test_todo_key_shape(tmp_path):
     assert pending.check(write(tmp_path, "todo:corner-ss_100C_1v60  the ss corner is not built\n")) == 0
 
 
-def test_kit_row_needs_its_floor(tmp_path):
+def test_kit_row_is_refused(tmp_path):
+    """Second design review, case 1: a kit limit would block every release; its floor goes to the report."""
     assert pending.check(write(tmp_path, "kit:pfet_01v8_hvt  floor within three sigma\n")) == 1
-    assert pending.check(write(tmp_path, "kit:pfet_01v8_hvt  floor 0.147 um, within three sigma\n")) == 0
+    assert pending.check(write(tmp_path, "kit:pfet_01v8_hvt  floor 0.147 um, within three sigma\n")) == 1
+    assert pending.check(write(tmp_path, "todo:montecarlo  the Monte Carlo reference is not built yet\n")) == 0
 
 
 def test_list_prints_rows(tmp_path, capsys):
     assert pending.list_rows(write(tmp_path, CLEAN)) == 0
     out = capsys.readouterr().out.splitlines()
-    assert len(out) == 6 and out[0].split()[:2] == ["todo", "todo:flavour-rvt"]
+    assert len(out) == 5 and out[0].split()[:2] == ["todo", "todo:flavour-rvt"]
 
 
 def test_command_line_exit_codes(tmp_path):

@@ -14,7 +14,10 @@ from pathlib import Path
 
 from . import cache
 
-PEAK_WORKER_BYTES = 600e6   # measured: an arcs deck of 36 devices with the trimmed models peaks below this
+# Measured peaks (maximum resident size, nand3_1 at tt): an arcs-deck worker with the device tables and
+# the trajectory surrogate at the slowest index point 304 MB; an AC capacitance table build 361 MB.
+# Twice the larger as each worker's share of the free memory.
+PEAK_WORKER_BYTES = 725e6
 
 
 def workers() -> int:
