@@ -21,13 +21,11 @@ PEAK_WORKER_BYTES = 725e6
 
 
 def workers() -> int:
-    cores = len(os.sched_getaffinity(0))
-    try:
-        free = os.sysconf("SC_AVPHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
-    except (ValueError, OSError):
-        free = PEAK_WORKER_BYTES * cores
+    """min(cores this process may use, free memory / PEAK_WORKER_BYTES), or LITHE_WORKERS if set."""
     if "LITHE_WORKERS" in os.environ:
         return max(1, int(os.environ["LITHE_WORKERS"]))
+    cores = len(os.sched_getaffinity(0))
+    free = os.sysconf("SC_AVPHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
     return max(1, min(cores, int(free // PEAK_WORKER_BYTES)))
 
 
