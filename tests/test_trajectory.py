@@ -14,13 +14,22 @@ def smooth(vd, vg, vs, k=0):
                                      + 0.1 * np.sin(vd) * np.cos(vs)))
 
 
+def cap_dd(vd, vg, vs):
+    return 1e-15 * (1 + 0.1 * vd + 0.5 * vg - 0.025 * vs)
+
+
+def cap_ds(vd, vg, vs):
+    return -1e-16 * (1 + 0.2 * vd + 0.1 * vg + 0.3 * vs)
+
+
 def write_tables(folder, h=0.02):
     vd, vg, vs = np.meshgrid(V, V, V, indexing="ij")
     dc = {q: np.stack([smooth(vd, vg, vs, k) * f for k in range(3)]) for q, f in
           (("idt", 1.0), ("ist", -1.0), ("qd", 1e-11), ("qs", 2e-11))}
     np.savez(folder / "dc.npz", V=V, H=h, L0=0.15, **dc)
     cd, cg, cs = np.meshgrid(VC, VC, VC, indexing="ij")
-    ac = {q: 1e-15 * (1 + f * cd + 0.5 * cg - 0.25 * f * cs) for q, f in (("Cdd", 0.1), ("Cds", 0.2), ("Csd", 0.3), ("Css", 0.4))}
+    # a symmetric device, as the kit's are: C_dd(vd, vg, vs) = C_ss(vs, vg, vd), C_ds(vd, vg, vs) = C_sd(vs, vg, vd)
+    ac = {"Cdd": cap_dd(cd, cg, cs), "Css": cap_dd(cs, cg, cd), "Cds": cap_ds(cd, cg, cs), "Csd": cap_ds(cs, cg, cd)}
     np.savez(folder / "ac.npz", V=VC, **ac)
     return folder / "dc.npz", folder / "ac.npz"
 
@@ -41,8 +50,25 @@ def test_interpolation_off_grid(table, point):
     assert table.ev("Id", vd, vg, vs)[0] == pytest.approx(smooth(*point), rel=2e-4)
     # the length derivative: forward second order of (1 + 0.03 k) -> 0.03 / h
     assert table.ev("Id_dl", vd, vg, vs)[0] == pytest.approx(smooth(*point) * 0.03 / 0.02, rel=2e-4)
-    want_c = 1e-15 * (1 + 0.1 * point[0] + 0.5 * point[1] - 0.025 * point[2])
-    assert table.ev("Cdd", vd, vg, vs)[0] == pytest.approx(want_c, rel=1e-3)
+    assert table.ev("Cdd", vd, vg, vs)[0] == pytest.approx(cap_dd(*point), rel=1e-3)
+    assert table.ev("Csd", vd, vg, vs)[0] == pytest.approx(cap_ds(point[2], point[1], point[0]), rel=1e-3)
+
+
+def test_capacitance_jump_at_zero_vds_is_kept(tmp_path):
+    """A capacitance that jumps where the device changes mode (vds = 0), as nfet_01v8's C_dd does
+    (0.652 fF forward, 0.408 fF reverse at vg = 1.8 V): read just either side of the diagonal, the table
+    gives each side's value, not a spline smeared across the jump."""
+    dc, _ = write_tables(tmp_path)
+    cd, cg, cs = np.meshgrid(VC, VC, VC, indexing="ij")
+    fwd = cd >= cs
+    jump = {"Cdd": np.where(fwd, 0.652e-15, 0.408e-15), "Css": np.where(fwd, 0.408e-15, 0.652e-15),
+            "Cds": np.full(cd.shape, -1e-16), "Csd": np.full(cd.shape, -1e-16)}
+    np.savez(tmp_path / "jump.npz", V=VC, **jump)
+    t = DeviceTable(dc, tmp_path / "jump.npz", "n")
+    g, s0 = np.array([1.8]), np.array([0.31])
+    assert t.ev("Cdd", s0 + 0.02, g, s0)[0] == pytest.approx(0.652e-15, rel=1e-6)
+    assert t.ev("Cdd", s0 - 0.02, g, s0)[0] == pytest.approx(0.408e-15, rel=1e-6)
+    assert t.ev("Css", s0 - 0.02, g, s0)[0] == pytest.approx(0.652e-15, rel=1e-6)
 
 
 def test_on_grid_returns_grid_value(table):

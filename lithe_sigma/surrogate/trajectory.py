@@ -68,8 +68,29 @@ class DeviceTable:
             self.c[q + "_dl"] = _spline((-3 * raw[q, 0] + 4 * raw[q, 1] - raw[q, 2]) / (2 * self.h))
         a = np.load(ac_path)
         self.cv0, self.cdv = float(a["V"][0]), float(a["V"][1] - a["V"][0])
+        self.pol = polarity
+        # nfet_01v8's capacitance matrix jumps where the device changes mode (vds = 0): at vg = 1.8 V,
+        # vs = 0, C_dd is 0.652 fF for vds -> 0+ and 0.408 fF for vds -> 0- (C_ss the reverse). A
+        # spline across the jump is wrong on both sides for a grid step (0.1 V), which is where the
+        # stack nets and the output of nand3_1 sit while a slow input starts to switch. The AC table
+        # is therefore folded into the forward mode, F[vs, vg, w = |vds|] from the grid's own points
+        # with vds >= 0, and a device in reverse mode reads it with drain and source exchanged (the
+        # devices are symmetric: off the diagonal C_dd(vd, vg, vs) = C_ss(vs, vg, vd) to 1e-12 fF in
+        # both tables). pfet_01v8_hvt's tables show the same kind of asymmetry at vds = 0 (C_dd - C_ss
+        # up to 0.58 fF on the diagonal) and are folded the same way.
+        nv = len(a["V"])
+        j = np.arange(nv)[:, None]
+        m = np.arange(nv)[None, :]
+        di = j + m if polarity == "n" else j - m                  # drain index of (vs index, w index)
+        ok = (di >= 0) & (di < nv)
+        dic = np.clip(di, 0, nv - 1)
         for q in ("Cdd", "Cds", "Csd", "Css"):
-            self.c[q] = _spline(a[q])
+            F = np.transpose(a[q], (2, 1, 0))[j, :, dic]         # [vs, w, vg] -> want [vs, vg, w]
+            F = np.transpose(F, (0, 2, 1)).copy()
+            for jj in range(nv):                                  # outside the grid: hold the last w
+                last = np.where(ok[jj])[0].max()
+                F[jj, :, last + 1:] = F[jj, :, last:last + 1]
+            self.c["F" + q] = _spline(F)
 
     def _at(self, q, vd, vg, vs, v0, dv):
         for v in (vd, vg, vs):
@@ -81,7 +102,13 @@ class DeviceTable:
 
     def ev(self, q, vd, vg, vs):
         if q.startswith("C"):
-            return self._at(q, vd, vg, vs, self.cv0, self.cdv)
+            vd, vg, vs = (np.broadcast_to(np.asarray(v, float), np.broadcast(vd, vg, vs).shape) for v in (vd, vg, vs))
+            fwd = (vd >= vs) if self.pol == "n" else (vs >= vd)
+            w = np.abs(vd - vs)
+            swap = {"Cdd": "Css", "Css": "Cdd", "Cds": "Csd", "Csd": "Cds"}
+            f = self._at("F" + q, vs, vg, w + self.cv0, self.cv0, self.cdv)
+            r = self._at("F" + swap[q], vd, vg, w + self.cv0, self.cv0, self.cdv)
+            return np.where(fwd, f, r)
         return self._at(q, vd, vg, vs, self.v0, self.dv)
 
     def dv_ds(self, q, vd, vg, vs, e=2e-3):

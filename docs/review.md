@@ -37,7 +37,12 @@ transient (`lithe_sigma/surrogate/trajectory.py`): the cell's charge equations l
 nominal waveforms, with device tables of currents and charges at L0, L0 + 2 % and L0 + 4 % and of the
 small-signal capacitances (`lithe_sigma/device/tables.py`). It fits no constant, adds no transient per
 index point, and uses the same upward stencil as the reference, because pfet_01v8_hvt's current is
-strongly curved in L at its drawn length. Anchors remain for the alpha-power surrogate, which is
+strongly curved in L at its drawn length. The capacitance tables are read folded into each device's
+forward mode, because BSIM4's capacitance matrix jumps where a device changes mode (nfet_01v8 at
+vg = 1.8 V: C_dd 0.652 fF for vds -> 0+, 0.408 fF for vds -> 0-), and a spline across the jump had
+left nand3_1's A->Y rise transition 6-9 % low at slow inputs and small loads
+(`tests/test_trajectory.py::test_capacitance_jump_at_zero_vds_is_kept`). With it, all twelve nand3_1
+tables meet the gate at all 116 unseen points (`reports/nand3_1-std-tt.md`). Anchors remain for the alpha-power surrogate, which is
 reported beside it. The same finite-difference gate judges the written tables (`python3 -m lithe_sigma
 check`); a table that misses is left out and listed. Consequences for the plan: R2's planted faults on
 the device fits (`todo:fault-dvt-sign`, `todo:fault-nmos-for-pmos`) must be planted where the written
