@@ -34,8 +34,11 @@ as d ln C_in / d delta = +0.70 on all three pins, against a relative delay sensi
 0.21 at the largest load (``reports/nand3_1-std-tt.md``, same run). An internal stage that drives gates
 therefore gains a load term several times its current term. nand3_1 has one stage and a fixed load, so
 it does not show it. Not built yet: the rule stands in the rows of the multi-stage cells (fa_1, dfrtp_4,
-clkbuf_8, mux2i_2, a222oi_1): each internal stage's term carries C(L)/C(L0) of its gate load, computed
-per flavour and corner, before kappa is fitted.
+clkbuf_8, mux2i_2, a222oi_1). The tables are now written by the trajectory surrogate, whose unknowns are
+the cell's internal nets: an internal net that drives gates enters with the gate terminals' charges, their
+length derivative and the gate capacitances in the device tables, which carries the load growth; the
+alpha-power surrogate reported beside it carries C(L)/C(L0) of each internal stage's gate load, per
+flavour and corner, before kappa is fitted.
 
 4. Whitening and rescaling push truncated draws below the floors
 ---------------------------------------------------------------
