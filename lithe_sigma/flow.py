@@ -155,46 +155,27 @@ def nominal_grid(ctx, index_1, index_2, tables=None) -> dict:
 
 def refine_grid(ctx, nominal: dict):
     """One round of the between-point test on each axis; returns (index_1, index_2, added, rows)."""
-    i1, i2 = ctx.index_1, ctx.index_2
-    m1, m2 = [float(x) for x in table_mod.log_midpoints(i1)], [float(x) for x in table_mod.log_midpoints(i2)]
-    points = [(s, c) for s in m1 for c in i2] + [(s, c) for s in i1 for c in m2]
-    res = dict(zip(points, measure_points(ctx, "between_axes", points)))
-    bad1, bad2, rows = set(), set(), []
-    for (s, c), r in res.items():
-        if s in m1:
-            k = m1.index(s)
-            lo, hi, x = (i1[k], c), (i1[k + 1], c), (np.log(s) - np.log(i1[k])) / (np.log(i1[k + 1]) - np.log(i1[k]))
-            frac = (s - i1[k]) / (i1[k + 1] - i1[k])
-            axis = 1
-        else:
-            k = m2.index(c)
-            lo, hi = (s, i2[k]), (s, i2[k + 1])
-            frac = (c - i2[k]) / (i2[k + 1] - i2[k])
-            axis = 2
-        for key, v in r.items():
-            for n in (0, 1):
-                interp = nominal[lo][key][n] + frac * (nominal[hi][key][n] - nominal[lo][key][n])
-                rows.append({"axis": axis, "interval": k, "slew": s, "load": c, "arc": key, "n": n,
-                             "table": interp, "sim": v[n]})
-                if nominal_mod.over_half_bound(interp, v[n]):
-                    (bad1 if axis == 1 else bad2).add(k)
-    new1 = sorted(set(i1) | {m1[k] for k in bad1})
-    new2 = sorted(set(i2) | {m2[k] for k in bad2})
-    return new1, new2, {"index_1": [m1[k] for k in sorted(bad1)], "index_2": [m2[k] for k in sorted(bad2)]}, rows
+    _m1, _m2, points = nominal_mod.axis_points(ctx.index_1, ctx.index_2)
+    found = dict(zip(points, measure_points(ctx, "between_axes", points)))
+    return nominal_mod.refine_axes(ctx.index_1, ctx.index_2, nominal, found)
+
+
+def refined_nominal(ctx, dev_tables=None) -> tuple:
+    """Nominal results on the kit's grid and on the points its refinement adds: (nominal, i1, i2, added,
+    axis rows). With device tables, each result carries the trajectory surrogate's slopes."""
+    nominal0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2, dev_tables))
+    i1, i2, added, axis_rows = _timed(ctx, "grid refinement", lambda: refine_grid(ctx, nominal0))
+    new_points = [(s, c) for s in i1 for c in i2 if (s, c) not in nominal0]
+    nominal = dict(nominal0)
+    nominal.update(zip(new_points, _timed(ctx, "nominal (added points)",
+                                          lambda: measure_points(ctx, "nominal_added", new_points, tables=dev_tables))))
+    return nominal, i1, i2, added, axis_rows
 
 
 def between_cells(ctx, tables: nominal_mod.Tables) -> list:
     """The final between-point figure: every grid cell's log-midpoint against bilinear interpolation."""
-    m1, m2 = table_mod.log_midpoints(tables.index_1), table_mod.log_midpoints(tables.index_2)
-    points = [(float(s), float(c)) for s in m1 for c in m2]
-    res = measure_points(ctx, "between_cells", points)
-    rows = []
-    for (s, c), r in zip(points, res):
-        for key in tables.delay:
-            for n, kind in ((0, "delay"), (1, "transition")):
-                t = tables.table(kind, key, 1.0, 1.0)
-                rows.append({"slew": s, "load": c, "arc": key, "n": n, "table": table_mod.interpolate(t, s, c), "sim": r[key][n]})
-    return rows
+    points = nominal_mod.cell_points(tables)
+    return nominal_mod.cell_rows(tables, dict(zip(points, measure_points(ctx, "between_cells", points))))
 
 
 # ------------------------------------------------------------------ floors (design-review R1)
@@ -246,8 +227,8 @@ def floors(ctx) -> dict:
             return ex.submit(arc_sweep_task, ctx.bench, point[0], point[1], deltas).result()
     rows = cache.cached("floor_arcs", {"bench": _bench_key(ctx), "point": point, "deltas": deltas},
                         [bench_mod, pool, floor_mod], sweep)
+    ok = [r for r in rows if r[1] is not None]
     for a in ctx.arcs:
-        ok = [r for r in rows if r[1] is not None]
         falls = ok[0][1][a.key] > ok[1][1][a.key]   # the delay falls as L falls, just below the longest
         pts = [(l0 * (1 + d), None, w) if r is None else (l0 * (1 + d), 1.0 / r[a.key] if falls else r[a.key], None)
                for d, r, w in rows]
@@ -273,11 +254,7 @@ def nominal_only(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
     """The nominal tables alone (kit grid and its refinement), no sigma: what a fault's build remakes
     when its patch touches the netlist, without the references (architecture 8)."""
     ctx = context(cell, flavour, corner_name)
-    nominal0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2))
-    i1, i2, added, _rows = _timed(ctx, "grid refinement", lambda: refine_grid(ctx, nominal0))
-    new_points = [(s, c) for s in i1 for c in i2 if (s, c) not in nominal0]
-    nominal = dict(nominal0)
-    nominal.update(zip(new_points, measure_points(ctx, "nominal_added", new_points)))
+    nominal, i1, i2, added, _rows = refined_nominal(ctx)
     return {"ctx": ctx, "nominal": nominal, "i1": i1, "i2": i2, "added": added, "floors": None, "sigma": {}}
 
 
@@ -288,11 +265,7 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
     fits = _timed(ctx, "device fits", lambda: device_fits(ctx))
     floor = _timed(ctx, "floors", lambda: floors(ctx))
     dev_tables = _timed(ctx, "device tables", lambda: tables_mod.table_files(ctx))
-    nominal0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2, dev_tables))
-    i1, i2, added, axis_rows = _timed(ctx, "grid refinement", lambda: refine_grid(ctx, nominal0))
-    new_points = [(s, c) for s in i1 for c in i2 if (s, c) not in nominal0]
-    nominal = dict(nominal0)
-    nominal.update(zip(new_points, _timed(ctx, "nominal (added points)", lambda: measure_points(ctx, "nominal_added", new_points, tables=dev_tables))))
+    nominal, i1, i2, added, axis_rows = refined_nominal(ctx, dev_tables)
     keys = [a.key for a in ctx.arcs]
     tables = nominal_mod.tables_from({(a, b): nominal[(s, c)] for a, s in enumerate(i1) for b, c in enumerate(i2)}, keys, i1, i2)
     between = _timed(ctx, "between points", lambda: between_cells(ctx, tables))

@@ -243,18 +243,50 @@ def test_over_half_bound_just_inside_and_past(simulated, bound):
         assert nominal.over_half_bound(simulated + sign * (bound + hair), simulated)
 
 
-def test_axes_to_refine():
-    rows = [(0, 0, "a", "delay", 100 * PS, 101 * PS),      # inside
-            (1, 2, "a", "transition", 50 * PS, 52 * PS),   # 2 ps past a 1.25 ps bound
-            (2, 0, "b", "delay", 9 * PS, 10.5 * PS)]       # 1.5 ps past a 1 ps bound
-    assert nominal.axes_to_refine(rows, 4, 4) == ([1, 2], [0, 2])
-    assert nominal.axes_to_refine(rows[:1], 4, 4) == ([], [])
+def _grid_results(index_1, index_2, f):
+    return {(s, c): {"a": (f(s, c), 0.5 * f(s, c))} for s in index_1 for c in index_2}
 
 
-def test_refine_adds_log_midpoints():
-    index = [10 * PS, 40 * PS, 160 * PS, 640 * PS]
-    new, added = nominal.refine(index, [0, 2])
-    assert added == pytest.approx([20 * PS, 320 * PS], rel=1e-12)
-    assert new == pytest.approx([10 * PS, 20 * PS, 40 * PS, 160 * PS, 320 * PS, 640 * PS], rel=1e-12)
-    same, none = nominal.refine(index, [])
-    assert same == index and none == []
+def _linear(s, c):
+    """A delay linear in slew and load: linear interpolation along either axis is exact."""
+    return 50 * PS + 0.2 * s + 5e3 * c
+
+
+def test_refine_axes_adds_the_failing_intervals_only():
+    """A bump at one slew midpoint and one load midpoint, just past half the bound, adds exactly those
+    two log-midpoints; just inside it adds none."""
+    i1, i2 = [10 * PS, 40 * PS, 160 * PS, 640 * PS], [1e-15, 4e-15, 16e-15]
+    on_grid = _grid_results(i1, i2, _linear)
+    m1, m2, points = nominal.axis_points(i1, i2)
+    for excess, want in ((1.0001, ([m1[1]], [m2[0]])), (0.9999, ([], []))):
+        found = {}
+        for s, c in points:
+            v = _linear(s, c)
+            if (s, c) in ((m1[1], i2[2]), (i1[0], m2[0])):
+                # 2.5 % of the simulated value (bump included) governs here: it exceeds 1 ps
+                bump = excess * 0.025 * v / (1 - 0.025 * excess)
+                assert 0.025 * (v + bump) > 1 * PS
+                v += bump
+            found[(s, c)] = {"a": (v, 0.5 * _linear(s, c))}
+        new1, new2, added, rows = nominal.refine_axes(i1, i2, on_grid, found)
+        assert (added["index_1"], added["index_2"]) == want
+        assert new1 == sorted(i1 + want[0]) and new2 == sorted(i2 + want[1])
+        assert len(rows) == 2 * len(points)
+
+
+def test_refine_axes_missing_midpoint_fails():
+    i1, i2 = [10 * PS, 40 * PS], [1e-15, 4e-15]
+    with pytest.raises(KeyError):
+        nominal.refine_axes(i1, i2, _grid_results(i1, i2, _linear), {})
+
+
+def test_cell_rows_compare_with_bilinear_interpolation():
+    i1, i2 = [10 * PS, 40 * PS, 160 * PS], [1e-15, 4e-15, 16e-15]
+    tables = nominal.tables_from({(a, b): {"a": (_linear(s, c), 2 * _linear(s, c))} for a, s in enumerate(i1)
+                                  for b, c in enumerate(i2)}, ["a"], i1, i2)
+    points = nominal.cell_points(tables)
+    assert len(points) == 4 and all(i1[0] < s < i1[-1] and i2[0] < c < i2[-1] for s, c in points)
+    rows = nominal.cell_rows(tables, {p: {"a": (_linear(*p), 2 * _linear(*p))} for p in points})
+    assert len(rows) == 8
+    for r in rows:
+        assert r["table"] == pytest.approx(r["sim"], rel=1e-9)

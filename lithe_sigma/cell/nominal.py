@@ -1,8 +1,9 @@
 """NLDM delay and slew tables from the arcs deck, and grid refinement (architecture 3.3, 3.4).
 
-Each index point is one transient of the arcs deck, measuring every arc at once. A grid gains
-log-midpoints where the project's own between-point test finds interpolation error over half the
-bound that signoff holds the tables to (5 % or 2 ps): 2.5 % or 1 ps, whichever is larger.
+Each index point is one transient of the arcs deck, measuring every arc at once (the flow measures; this
+module holds the tables and the comparisons). A grid gains log-midpoints where the project's own
+between-point test on each axis finds linear interpolation error over half the bound that signoff holds
+the tables to (5 % or 2 ps): 2.5 % or 1 ps, whichever is larger.
 """
 from __future__ import annotations
 
@@ -29,17 +30,6 @@ class Tables:
         return Table([s * scale_t for s in self.index_1], [c * scale_c for c in self.index_2], np.asarray(values) * scale_t)
 
 
-def measure_grid(bench, ng, index_1, index_2, lengths=None, points=None) -> dict:
-    """{(i, j): {arc key: (delay, transition)}} at the listed points (default: all)."""
-    out = {}
-    for i, s in enumerate(index_1):
-        for j, c in enumerate(index_2):
-            if points is not None and (i, j) not in points:
-                continue
-            out[(i, j)] = bench.measure(ng, s, c, lengths)
-    return out
-
-
 def tables_from(results: dict, keys, index_1, index_2) -> Tables:
     t = Tables(list(index_1), list(index_2))
     for key in keys:
@@ -52,34 +42,50 @@ def over_half_bound(table_value: float, simulated: float) -> bool:
     return abs(table_value - simulated) > max(HALF_BOUND_PCT / 100 * abs(simulated), HALF_BOUND_S)
 
 
-def between_points(bench, ng, tables: Tables) -> list:
-    """Simulate the log-midpoint of every grid cell and compare with bilinear interpolation.
-    Returns rows (i, j, arc key, kind, interpolated, simulated) for every comparison."""
+def axis_points(index_1, index_2) -> tuple:
+    """(log-midpoints of index_1, of index_2, the points of the between-point test on each axis: every
+    index_1 midpoint at every index_2 point, and every index_2 midpoint at every index_1 point)."""
+    m1, m2 = [float(x) for x in log_midpoints(index_1)], [float(x) for x in log_midpoints(index_2)]
+    return m1, m2, [(s, c) for s in m1 for c in index_2] + [(s, c) for s in index_1 for c in m2]
+
+
+def refine_axes(index_1, index_2, nominal: dict, found: dict) -> tuple:
+    """From the nominal results on the grid and the simulated axis midpoints (`found`, {(slew, load):
+    {arc: (delay, transition, ...)}}): (new index_1, new index_2, {"index_1": added, "index_2": added},
+    rows). An interval gains its log-midpoint where linear interpolation along that axis misses the
+    simulation by over half the bound, for any arc, delay or slew."""
+    m1, m2, points = axis_points(index_1, index_2)
+    bad = {1: set(), 2: set()}
     rows = []
-    keys = list(tables.delay)
-    s_mid, c_mid = log_midpoints(tables.index_1), log_midpoints(tables.index_2)
-    for i, s in enumerate(s_mid):
-        for j, c in enumerate(c_mid):
-            found = bench.measure(ng, s, c)
-            for key in keys:
-                for kind, k in (("delay", 0), ("transition", 1)):
-                    t = tables.table(kind, key, 1.0, 1.0)
-                    rows.append((i, j, key, kind, interpolate(t, s, c), found[key][k]))
+    for s, c in points:
+        if s in m1:
+            axis, k = 1, m1.index(s)
+            lo, hi, frac = (index_1[k], c), (index_1[k + 1], c), (s - index_1[k]) / (index_1[k + 1] - index_1[k])
+        else:
+            axis, k = 2, m2.index(c)
+            lo, hi, frac = (s, index_2[k]), (s, index_2[k + 1]), (c - index_2[k]) / (index_2[k + 1] - index_2[k])
+        for key, v in found[(s, c)].items():
+            for n in (0, 1):
+                interp = nominal[lo][key][n] + frac * (nominal[hi][key][n] - nominal[lo][key][n])
+                rows.append({"axis": axis, "interval": k, "slew": s, "load": c, "arc": key, "n": n,
+                             "table": interp, "sim": v[n]})
+                if over_half_bound(interp, v[n]):
+                    bad[axis].add(k)
+    added = {"index_1": [m1[k] for k in sorted(bad[1])], "index_2": [m2[k] for k in sorted(bad[2])]}
+    return sorted(set(index_1) | set(added["index_1"])), sorted(set(index_2) | set(added["index_2"])), added, rows
+
+
+def cell_points(tables: Tables) -> list:
+    """The log-midpoint of every grid cell: the final between-point figure."""
+    return [(float(s), float(c)) for s in log_midpoints(tables.index_1) for c in log_midpoints(tables.index_2)]
+
+
+def cell_rows(tables: Tables, found: dict) -> list:
+    """Each cell midpoint's simulation against bilinear interpolation of the tables, every arc and kind."""
+    rows = []
+    for (s, c), r in found.items():
+        for key in tables.delay:
+            for n, kind in ((0, "delay"), (1, "transition")):
+                rows.append({"slew": s, "load": c, "arc": key, "n": n,
+                             "table": interpolate(tables.table(kind, key, 1.0, 1.0), s, c), "sim": r[key][n]})
     return rows
-
-
-def axes_to_refine(rows, n1: int, n2: int):
-    """The grid intervals (axis 1 and axis 2 interval numbers) whose midpoint test failed."""
-    bad1, bad2 = set(), set()
-    for i, j, _key, _kind, interp, sim in rows:
-        if over_half_bound(interp, sim):
-            bad1.add(i)
-            bad2.add(j)
-    return sorted(bad1), sorted(bad2)
-
-
-def refine(index: list, intervals) -> tuple:
-    """The index with the log-midpoints of the listed intervals added; and the added points."""
-    mids = log_midpoints(index)
-    added = [mids[k] for k in intervals]
-    return sorted(list(index) + added), added
