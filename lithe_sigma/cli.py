@@ -14,8 +14,8 @@ import sys
 import time
 from pathlib import Path
 
-
 from . import check as gate
+from . import pending as pending_list
 from .spice import cache
 
 LIB_DIR = cache.BUILD / "lib"
@@ -90,11 +90,15 @@ def _miss_text(m) -> str:
             f"left out of the Liberty")
 
 
-def _load_summary(args) -> dict:
+def _results(args) -> Path:
     path = RESULTS / f"{_sample(args)}.json"
     if not path.exists():
-        raise SystemExit(f"check: no results at {path}: run `python3 -m lithe_sigma run` first")
-    return json.loads(path.read_text())
+        raise SystemExit(f"{args.command}: no results at {path}: run `python3 -m lithe_sigma run` first")
+    return path
+
+
+def _load_summary(args) -> dict:
+    return json.loads(_results(args).read_text())
 
 
 def check(args) -> int:
@@ -129,7 +133,7 @@ def check(args) -> int:
                   f"{w.load * 1e15:.2f} fF), median |error| {100 * v.median_rel:.2f} %")
     else:
         print("check: the Liberty holds no ocv_sigma table: nothing written to judge")
-    listed = set(pending_keys())
+    listed = {row.key for row in pending_list.read(PENDING)}
     for m in summary["misses"]:
         if m["key"] not in listed:
             print(f"check: FAIL: {m['key']} missed the gate and is not listed in {PENDING}")
@@ -141,17 +145,6 @@ def check(args) -> int:
         failed += 1
     print(f"check: {'FAIL' if failed else 'pass'} ({failed} failing)")
     return 1 if failed else 0
-
-
-def pending_keys(path: Path = PENDING) -> list:
-    if not path.exists():
-        return []
-    keys = []
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        if line and not line.startswith("#"):
-            keys.append(line.split()[0])
-    return keys
 
 
 def pending(args) -> int:
@@ -175,10 +168,7 @@ def report(args) -> int:
     from .report import markdown
     short = args.corner.split("_")[0]
     out = Path(args.out) if args.out else Path("reports") / f"{args.cell}-{args.flavour}-{short}.md"
-    path = RESULTS / f"{_sample(args)}.json"
-    if not path.exists():
-        raise SystemExit(f"report: no results at {path}: run `python3 -m lithe_sigma run` first")
-    markdown.write(path, cache.BUILD / "signoff" / f"hd-{args.flavour}" / "report.json", out, args.command_line,
+    markdown.write(_results(args), cache.BUILD / "signoff" / f"hd-{args.flavour}" / "report.json", out, args.command_line,
                    Path(args.ci_log) if args.ci_log else None)
     print(f"wrote {out}")
     return 0
