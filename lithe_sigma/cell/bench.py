@@ -60,7 +60,7 @@ class ArcsBench:
     """One deck for one (cell, flavour, corner) and a list of arcs."""
 
     def __init__(self, netlist: CellNetlist, arcs, corner, thresholds: Thresholds, models: str,
-                 flavour: str = "std", output_load_pins=None):
+                 flavour: str = "std"):
         self.netlist, self.arcs, self.corner, self.th, self.models = netlist, list(arcs), corner, thresholds, models
         self.flavour = flavour
         self.nominal = netlist.lengths()

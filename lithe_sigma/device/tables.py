@@ -13,11 +13,14 @@ outside the table raises (trajectory.DeviceTable); every number is from this pro
 """
 from __future__ import annotations
 
+import dataclasses
+import json
 from pathlib import Path
 
 import numpy as np
 
 from ..cell.sensitivity import H_REL
+from ..kit import models as models_mod
 from ..spice import cache, pool
 
 HERE = Path(__file__).resolve().parent.parent / "decks"
@@ -95,9 +98,8 @@ def ac_table(corner, device: str, w: float, l0: float, models: str, step: float 
 
 
 def table_files(ctx) -> dict:
-    """{(device, w, l): (dc npz path, ac npz path)} for every device geometry of the cell, cached."""
-    import dataclasses
-    from ..kit import models as models_mod
+    """{(device, w, l): (dc npz path, ac npz path)} for every device geometry of the cell, cached (each
+    folder also holds the inputs.json its name hashes)."""
     models_text = Path(ctx.models_path).read_text()
     out = {}
     for d in ctx.netlist.devices:
@@ -120,6 +122,7 @@ def table_files(ctx) -> dict:
             for p, f in futures:
                 data = f.result()
                 p[0].parent.mkdir(parents=True, exist_ok=True)
+                (p[0].parent / "inputs.json").write_text(json.dumps(p[1], sort_keys=True, indent=1))
                 tmp = p[0].with_suffix(".tmp.npz")
                 np.savez(tmp, **data)
                 tmp.replace(p[0])

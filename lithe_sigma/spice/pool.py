@@ -57,7 +57,7 @@ def measure_task(bench, runs, tables=None):
             try:
                 slopes = trajectory.point_slopes(ng, bench, c, tables)
                 r = {k: tuple(v) + tuple(slopes[k]) for k, v in r.items()}
-            except ValueError as e:   # a waveform outside the device tables: no slope, and the reason
+            except trajectory.TrajectoryError as e:   # no slope at this point, and the reason
                 r = {k: tuple(v) + (None, None, str(e)) for k, v in r.items()}
         out.append(r)
     return out

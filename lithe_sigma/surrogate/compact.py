@@ -48,11 +48,9 @@ def predict(t_nom, slew, delta, drive: Drive, st: Structure):
     return t_nom * drive.current_ratio(delta) ** st.kappa + slew * st.beta * drive.vt_shift(delta) / drive.vdd
 
 
-def sigma(t_nom, slew, drive: Drive, st: Structure, sigma_rel: float, order: int = GH_ORDER, lower=None):
-    """Standard deviation of T over delta ~ N(0, sigma_rel), by Gauss-Hermite quadrature.
-    `lower` (a delta) truncates the distribution there (for the Monte Carlo comparison, 3.2)."""
-    if lower is not None:
-        raise NotImplementedError("truncated quadrature comes with the Monte Carlo reference")
+def sigma(t_nom, slew, drive: Drive, st: Structure, sigma_rel: float, order: int = GH_ORDER):
+    """Standard deviation of T over delta ~ N(0, sigma_rel), by Gauss-Hermite quadrature. (Truncation at
+    the floors, for the Monte Carlo comparison of 3.2, is todo:montecarlo.)"""
     x, w = np.polynomial.hermite_e.hermegauss(order)
     w = w / w.sum()
     t = predict(np.asarray(t_nom, float)[..., None], np.asarray(slew, float)[..., None], sigma_rel * x, drive, st)

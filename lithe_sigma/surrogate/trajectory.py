@@ -40,6 +40,11 @@ PAD = 4          # table points added on each side by odd reflection (exact for 
                  # the cubic spline's own boundary condition lies outside the table's range
 
 
+class TrajectoryError(ValueError):
+    """The surrogate cannot be evaluated at a point: a waveform outside the device tables, or an output
+    that does not cross a threshold. The point gets no slope; its tables are left out and listed."""
+
+
 def _spline(a):
     return spline_filter(np.pad(a, PAD, mode="reflect", reflect_type="odd"), order=3)
 
@@ -95,7 +100,7 @@ class DeviceTable:
     def _at(self, q, vd, vg, vs, v0, dv):
         for v in (vd, vg, vs):
             if np.min(v) < self.v0 - 1e-6 or np.max(v) > self.vmax + 1e-6:
-                raise ValueError(f"a terminal voltage {np.min(v):.3f}..{np.max(v):.3f} V lies outside the table "
+                raise TrajectoryError(f"a terminal voltage {np.min(v):.3f}..{np.max(v):.3f} V lies outside the table "
                                  f"{self.v0}..{self.vmax} V")
         return map_coordinates(self.c[q], np.array([(vd - v0) / dv + PAD, (vg - v0) / dv + PAD, (vs - v0) / dv + PAD]),
                                order=3, mode="nearest", prefilter=False)
@@ -164,7 +169,7 @@ def crossing_shift(t, v, x, level, edge):
     s = v - level
     ii = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if edge == "rise" else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
     if not len(ii):
-        raise ValueError(f"the output never crosses {level:.3f} V ({edge})")
+        raise TrajectoryError(f"the output never crosses {level:.3f} V ({edge})")
     k = ii[0]
     f = (level - v[k]) / (v[k + 1] - v[k])
     return -(x[k] + f * (x[k + 1] - x[k])) / ((v[k + 1] - v[k]) / (t[k + 1] - t[k]))
