@@ -1,5 +1,3 @@
-"""Write a synthetic LVF library, read it back, and have OpenSTA and yosys
-read it."""
 import copy
 import importlib.util
 import re
@@ -22,13 +20,17 @@ synthetic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(synthetic)
 
 
-def run_sta_read(lib_path: Path, tmp_path: Path) -> subprocess.CompletedProcess:
+def run_sta(script: Path) -> subprocess.CompletedProcess:
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) not found on PATH"
-    script = tmp_path / "read_lib.tcl"
-    script.write_text(f"set lib_file {{{lib_path}}}\nsource {{{READ_TCL}}}\n")
     return subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
                           capture_output=True, text=True, timeout=300)
+
+
+def run_sta_read(lib_path: Path, tmp_path: Path) -> subprocess.CompletedProcess:
+    script = tmp_path / "read_lib.tcl"
+    script.write_text(f"set lib_file {{{lib_path}}}\nsource {{{READ_TCL}}}\n")
+    return run_sta(script)
 
 
 def sta_complaints(r: subprocess.CompletedProcess) -> list[str]:
@@ -36,9 +38,15 @@ def sta_complaints(r: subprocess.CompletedProcess) -> list[str]:
             if re.search(r"warning|error", line, re.I)]
 
 
+def _output(lib):
+    return [p for p in lib.cells[0].pins if p.direction == "output"][0]
+
+
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     lib = synthetic.synthetic_library(refined=("C",))
+    out = _output(lib)
+    out.max_capacitance = max(max(t.tables["cell_rise"].index_2) for t in out.timings)
     path = tmp_path_factory.mktemp("lib") / "lithe_test.lib"
     write_liberty(lib, path)
     return lib, path
@@ -73,10 +81,12 @@ def test_tables_round_trip(written):
                 np.testing.assert_allclose(_array(g, "values"), tab.values, rtol=1e-9)
                 ntables += 1
     assert ntables == 3 * 8
-    # every template a table names is defined; the refined arc has its own
+
+    # templates named and defined
     defined = {str(g.args[0]).strip('"') for g in parsed.get_groups("lu_table_template")}
     assert used == {"del_1_7_7", "lithe_del_13_13"} and used <= defined
-    # nothing but the header and our tables: no wire load, no power
+
+    # no wire load or power groups
     for group in ("wire_load", "internal_power", "leakage_power", "rise_power", "fall_power"):
         assert not re.search(rf"\b{group}\s*\(", text), group
     assert "default_wire_load" not in text
@@ -114,14 +124,48 @@ def test_opensta_reads_without_warnings(written, tmp_path):
 
 
 def test_opensta_check_sees_a_broken_template(written, tmp_path):
-    """The no-warning check is not vacuous: a sigma table naming an unknown
-    template makes OpenSTA warn."""
     _, path = written
     bad = tmp_path / "bad.lib"
     bad.write_text(path.read_text().replace('ocv_sigma_cell_rise ("del_1_7_7")',
                                             'ocv_sigma_cell_rise ("no_such_template")', 1))
     r = run_sta_read(bad, tmp_path)
     assert any("no_such_template" in line for line in sta_complaints(r)), r.stdout + r.stderr
+
+
+def test_max_capacitance_round_trip(written):
+    lib, path = written
+    want = _output(lib).max_capacitance
+    (cell,) = parse_liberty(path.read_text()).get_groups("cell")
+    found = {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
+    assert float(found["Y"]["max_capacitance"]) == pytest.approx(want, rel=1e-9)
+    for name in ("A", "B", "C"):
+        assert found[name]["max_capacitance"] is None
+
+
+def test_opensta_reads_max_capacitance(written, tmp_path):
+    lib, path = written
+    cell = lib.cells[0].name
+    (tmp_path / "top.v").write_text(
+        "module top (a, b, c, y);\n  input a, b, c;\n  output y;\n"
+        f"  {cell} u (.A(a), .B(b), .C(c), .Y(y));\nendmodule\n")
+    script = tmp_path / "limit.tcl"
+    script.write_text(f"read_liberty {{{path}}}\nread_verilog {{{tmp_path / 'top.v'}}}\nlink_design top\n"
+                      "set_load 0.01 [get_ports y]\nreport_check_types -max_capacitance -verbose -digits 7\n")
+    r = run_sta(script)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert sta_complaints(r) == [], r.stdout + r.stderr
+    limit = re.search(r"^max capacitance\s+([0-9.]+)", r.stdout, re.M)
+    assert limit, r.stdout + r.stderr
+    assert float(limit.group(1)) == pytest.approx(_output(lib).max_capacitance, abs=1e-7)
+
+
+def test_nom_process_from_the_value_given(tmp_path):
+    lib = synthetic.synthetic_library()
+    assert lib.process == lib.header.nom_process == 1.0
+    lib.process = 1.25
+    h = read_header(write_liberty(lib, tmp_path / "x.lib"))
+    assert h.nom_process == 1.25
+    assert h.operating_conditions.process == 1.25
 
 
 def test_yosys_reads(written):
@@ -135,7 +179,7 @@ def test_yosys_reads(written):
 
 
 def _first_timing(lib):
-    return [p for p in lib.cells[0].pins if p.name == "Y"][0].timings[0]
+    return _output(lib).timings[0]
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -164,3 +208,22 @@ def test_writer_refuses_comment_end(tmp_path):
     lib.comment = "a */ b"
     with pytest.raises(ValueError):
         write_liberty(lib, tmp_path / "x.lib")
+
+
+@pytest.mark.parametrize("pin, value, message", [
+    ("Y", 0.0, "not positive"),
+    ("Y", -1e-3, "not positive"),
+    ("A", 0.1, "input pin"),
+])
+def test_writer_refuses_a_bad_max_capacitance(tmp_path, pin, value, message):
+    lib = synthetic.synthetic_library()
+    [p for p in lib.cells[0].pins if p.name == pin][0].max_capacitance = value
+    with pytest.raises(ValueError, match=message):
+        write_liberty(lib, tmp_path / "x.lib")
+
+
+def test_writer_takes_a_small_max_capacitance(tmp_path):
+    lib = synthetic.synthetic_library()
+    _output(lib).max_capacitance = 1e-9
+    write_liberty(lib, tmp_path / "x.lib")
+    assert "max_capacitance : 1e-09;" in (tmp_path / "x.lib").read_text()
