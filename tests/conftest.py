@@ -1,11 +1,10 @@
-"""Fixtures shared by the ngspice tests."""
 import pytest
 
 from lithe_sigma.kit import models as models_mod
 from lithe_sigma.kit import sky130
 
 TT = sky130.corner("tt_025C_1v80")
-# the devices of nand3_1 at their widths, lengths from below the floors to the finite-difference steps
+# nand3_1's devices, with lengths from below the floors up to the finite-difference steps
 REQUEST = {"nfet_01v8": [(0.65, 0.12, 0.17)], "pfet_01v8_hvt": [(1.0, 0.12, 0.17)]}
 
 

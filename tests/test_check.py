@@ -1,5 +1,3 @@
-"""The sigma gate (architecture 1, 4.4, 7): within 5 % or 0.2 ps, whichever is larger; the worst row
-by share of its allowance; garbled input fails."""
 import math
 
 import pytest
@@ -11,7 +9,7 @@ PS = 1e-12
 EPS = 1e-4 * PS   # a hair, far above float rounding at these sizes
 
 
-def test_limits_are_the_specification():
+def test_sigma_limits():
     assert check.SIGMA_PCT == 5.0 and check.SIGMA_ABS_S == 0.2e-12
 
 
@@ -41,7 +39,7 @@ def test_just_inside_and_just_outside_each_limit(reference):
 
 
 def test_relative_limit_is_on_the_reference_not_the_prediction():
-    # 4.9 ps apart: inside 5 % of 100 ps, outside 5 % of 95.1 ps
+    # 4.9 ps is inside 5 % of 100 ps and outside 5 % of 95.1 ps
     assert within(95.1 * PS, 100 * PS)
     assert not within(100 * PS, 95.1 * PS)
 
@@ -58,8 +56,8 @@ def test_usage_is_the_share_of_the_allowance():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_row_by_usage_in_both_orders(order):
-    """The larger absolute error (0.3 ps of 100 ps, 6 % of its allowance) is not the worst; the 0.15 ps
-    error on 1 ps (75 % of the 0.2 ps floor) is."""
+    """The 0.15 ps error on 1 ps (75 % of the 0.2 ps floor) is worse than the larger 0.3 ps error on
+    100 ps (6 % of its allowance)."""
     big = _row("a", 100.3 * PS, 100 * PS, load=5e-15)
     small = _row("a", 0.85 * PS, 1.0 * PS, load=10e-15)
     rows = [big, small][::order]
@@ -72,7 +70,7 @@ def test_worst_row_by_usage_in_both_orders(order):
 def test_worst_row_with_a_failing_one_in_both_orders(order):
     fine = _row("a", 101 * PS, 100 * PS, load=5e-15)
     bad = _row("a", 50 * PS, 55 * PS, load=10e-15)   # 5 ps off where 2.75 ps is allowed
-    worse_but_same_arc = _row("a", 10 * PS, 12 * PS, load=20e-15)   # 2 ps off where 0.6 ps: 3.33
+    worse_but_same_arc = _row("a", 10 * PS, 12 * PS, load=20e-15)   # 2 ps off where 0.6 ps is allowed
     rows = [fine, bad, worse_but_same_arc][::order]
     (verdict,) = judge(rows).values()
     assert verdict.worst is worse_but_same_arc

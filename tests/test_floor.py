@@ -1,5 +1,3 @@
-"""The kit's floor per device (design review R1): the pure pick from (L, I, warning) points, the
-ngspice traps it depends on, and the real sweeps of nfet_01v8 and pfet_01v8_hvt at tt."""
 import json
 import math
 import os
@@ -36,7 +34,6 @@ def _rising(ls, start=1.0e-4, gain=0.004):
 LS = floor.lengths(L0, 0.04 * L0, 1.0)
 
 
-# ---------------------------------------------------------------------------------------------------
 # the pick
 
 
@@ -76,7 +73,7 @@ def test_a_warning_puts_the_floor_above_it():
     k = LS.index(0.14)
     points[k] = (0.14, math.nan, "Warning: Eta0 = -0.01 is negative.")
     assert pick_floor(points) == (0.141, "model warning at 0.14 um: Warning: Eta0 = -0.01 is negative.")
-    # a warning and a dip: the longer one ends the floor
+    # warning and dip, the longer one wins
     points[LS.index(0.145)] = (0.145, points[LS.index(0.146)][1] / 2, None)
     assert pick_floor(points) == (0.146, "non-monotonic at 0.145 um")
 
@@ -118,8 +115,7 @@ def test_empty_or_garbled_sweep_fails(points):
         pick_floor(points)
 
 
-# ---------------------------------------------------------------------------------------------------
-# the ngspice traps the sweep depends on
+# ngspice traps the sweep depends on
 
 # A BSIM4 4.5 card whose eta0 turns negative below L = 0.145 um, in a subcircuit as the kit's are.
 SYNTHETIC = """* eta0 = l_dut - 0.145 (um)
@@ -149,8 +145,8 @@ def test_sweep_sees_a_warning_after_clean_runs():
 
 
 def test_ngspice_skips_the_check_with_one_instance_or_nomodcheck():
-    """Why the sweep runs twins: with one instance BSIM4v5 checks only the first run; with
-    `ng_nomodcheck` (which the binding leaves unset) it checks none."""
+    """With one instance BSIM4v5 checks only the first run, and with `ng_nomodcheck` set it checks
+    none, so the sweep runs twins with the option unset."""
     code = textwrap.dedent(f"""
         import json
         from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
@@ -199,8 +195,7 @@ def test_bad_arguments_fail():
         floor.idsat_floor(TT, "nfet_01v8", math.nan, 0.15)
 
 
-# ---------------------------------------------------------------------------------------------------
-# the real sweeps
+# real sweeps
 
 
 @pytest.mark.parametrize("device, w", [("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)])
@@ -211,7 +206,7 @@ def test_real_sweep_floor_is_consistent_with_its_data(device, w):
     assert [l for l, _ in f.sweep] == LS
     print(f"{device} W {w} um at {TT.name}: floor {f.floor_um} um ({f.reason}); within 3 sigma: {f.within_3sigma}")
     print("  L um, I_dsat A: " + ", ".join(f"{l}: {i:.5e}" for l, i in f.sweep))
-    # the reported floor is what the data give
+    # floor agrees with the data
     warned = dict(f.warnings)
     points = [(l, i, warned.get(l)) for l, i in f.sweep]
     assert pick_floor(points) == (f.floor_um, f.reason)
@@ -227,5 +222,5 @@ def test_real_sweep_floor_is_consistent_with_its_data(device, w):
         below_l, below_i = f.sweep[k + 1]
         assert below_l in warned or not below_i > above[-1][1]
         assert (f"model warning at {below_l:g} um" in f.reason) == (below_l in warned)
-    # every warning is one of the BSIM4 parameter check's
+    # parameter-check warnings only
     assert all(floor.MODEL_WARNING.search(t) for _, t in f.warnings)

@@ -1,4 +1,3 @@
-"""Kit Liberty header and cell shape, read at run time from the kit."""
 import os
 import re
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""OpenSTA POCV on a one-cell path gives back the ocv_sigma_cell_* entry of
-the synthetic library at the grid point the path sits on."""
 import importlib.util
 import re
 import shutil
@@ -76,6 +74,8 @@ def _rel(a, b):
 
 @pytest.mark.parametrize("pin,i,j", [("A", 3, 2), ("C", 5, 4), ("B", 1, 6)])
 def test_pocv_sigma_is_table_entry(setup, pin, i, j):
+    """OpenSTA's POCV sigma on a one-cell path is the ocv_sigma_cell_* entry at
+    the grid point the path sits on."""
     lib, d = setup
     tables = _arc(lib, pin).tables
     grid = tables["ocv_sigma_cell_rise"]
@@ -87,8 +87,8 @@ def test_pocv_sigma_is_table_entry(setup, pin, i, j):
         mean = tables[f"cell_{edge}"].values
         other = tables[f"ocv_sigma_cell_{'fall' if edge == 'rise' else 'rise'}"].values
         want = sigma[i, j]
-        # the case discriminates: the other edge, a neighbouring grid point,
-        # or a factor of 2 would all miss by far more than the tolerance
+        # The other edge, a neighbouring grid point or a factor of 2 must each
+        # miss by far more than the tolerance, so the case tells them apart.
         assert _rel(other[i, j], want) > 10 * TOL
         for a, b in ((i - 1, j), (i + 1, j), (i, j - 1), (i, j + 1)):
             if 0 <= a < sigma.shape[0] and 0 <= b < sigma.shape[1]:
@@ -104,8 +104,8 @@ def test_pocv_sigma_is_table_entry(setup, pin, i, j):
 
 @pytest.mark.parametrize("slew,load", [(0.2, 0.01), (0.04, 0.1), (2.2, 0.0003)])
 def test_off_grid_lookup_matches_interpolate(tmp_path, slew, load):
-    """Off the grid (and outside it) OpenSTA's lookup on a curved table is
-    lithe_sigma's interpolate()."""
+    """Off the grid and outside it, OpenSTA's lookup on a curved table matches
+    interpolate()."""
     lib = synthetic.synthetic_library()
     tables = _arc(lib, "A").tables
     for k, tab in list(tables.items()):

@@ -1,4 +1,3 @@
-"""Table lookup as OpenSTA does it, and grid refinement."""
 import numpy as np
 import pytest
 
@@ -37,12 +36,12 @@ def test_grid_points_return_grid_values():
             assert interpolate(t, s, c) == t.values[i, j]
 
 
-def test_hand_computed_3x3():
+def test_worked_3x3():
     t = Table([0.1, 0.2, 0.4], [1.0, 2.0, 5.0], [[1, 2, 4], [3, 7, 6], [9, 5, 8]])
     # (0.25, 2.6): slew 1/4 into [0.2, 0.4], load 1/5 into [2, 5]
     # 0.75*0.8*7 + 0.25*0.8*5 + 0.75*0.2*6 + 0.25*0.2*8 = 4.2 + 1.0 + 0.9 + 0.4
     assert interpolate(t, 0.25, 2.6) == pytest.approx(6.5, rel=1e-12)
-    # the axes swapped would give 6.55: the test tells them apart
+    # swapped axes would give 6.55
     # (0.5, 0.5): t = 1.5 on [0.2, 0.4], u = -0.5 on [1, 2]
     # -0.5*1.5*3 + 1.5*1.5*9 + -0.5*-0.5*7 + 1.5*-0.5*5 = -2.25 + 20.25 + 1.75 - 3.75
     assert interpolate(t, 0.5, 0.5) == pytest.approx(16.0, rel=1e-12)

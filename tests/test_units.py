@@ -1,5 +1,3 @@
-"""Short tests of the pure parts: arcs from a Liberty function, the kit netlist reader, the
-finite-difference slope, the compact model's sigma, the anchor fit, and the grid refinement rule."""
 import math
 
 import numpy as np
@@ -14,7 +12,6 @@ from lithe_sigma.surrogate.compact import Drive, Structure
 
 PS = 1e-12
 
-# ---------------------------------------------------------------------------------------------------
 # arcs
 
 
@@ -39,7 +36,7 @@ def test_and_arcs_are_positive_unate():
         ("A", "rise", "rise", (("B", 1),), "positive_unate"), ("A", "fall", "fall", (("B", 1),), "positive_unate"),
         ("B", "rise", "rise", (("A", 1),), "positive_unate"), ("B", "fall", "fall", (("A", 1),), "positive_unate"),
     }
-    # the other spellings of and: * and the postfix '
+    # the * and postfix ' spellings
     assert _table(arcs(["A", "B"], "X", "A*B")) == _table(found)
     assert _table(arcs(["A", "B"], "Y", "(A')|(B')")) == _table(arcs(["A", "B"], "Y", "(!A)|(!B)"))
 
@@ -65,8 +62,7 @@ def test_garbled_function_raises(function):
         arcs(["A", "B"], "Y", function)
 
 
-# ---------------------------------------------------------------------------------------------------
-# the kit's netlist
+# kit netlist
 
 
 def test_read_cell_nand3_1():
@@ -88,7 +84,6 @@ def test_read_cell_missing_raises():
         read_cell("nand9_1")
 
 
-# ---------------------------------------------------------------------------------------------------
 # finite differences
 
 
@@ -114,12 +109,11 @@ def test_lengthened():
     assert lengthened({"l_x0": 0.15, "l_x1": 0.5}, 0.02) == {"l_x0": pytest.approx(0.153), "l_x1": pytest.approx(0.51)}
 
 
-# ---------------------------------------------------------------------------------------------------
-# the compact model's sigma
+# compact model sigma
 
 
 class InverseFit:
-    """I_dsat inversely proportional to L (so I(L0)/I(L) = 1 + delta exactly); V_t linear in L."""
+    """I_dsat inversely proportional to L, so I(L0)/I(L) = 1 + delta exactly, and V_t linear in L."""
     def idsat(self, l):
         return 2e-4 / np.asarray(l, float)
 
@@ -144,8 +138,8 @@ def test_sigma_of_a_linear_model(sigma_rel):
 
 @pytest.mark.parametrize("sigma_rel", [0.04, 0.2])
 def test_sigma_of_a_quadratic_model_adds_the_curvature(sigma_rel):
-    """kappa = 2: T = t (1 + delta)^2 = t + a z + b z^2 with a = 2 t s, b = t s^2, z ~ N(0, 1);
-    its standard deviation is sqrt(a^2 + 2 b^2)."""
+    """With kappa = 2, T = t (1 + delta)^2 = t + a z + b z^2, where a = 2 t s, b = t s^2 and
+    z ~ N(0, 1). Its standard deviation is sqrt(a^2 + 2 b^2)."""
     t_nom = 120 * PS
     a, b = 2 * t_nom * sigma_rel, t_nom * sigma_rel ** 2
     s = compact.sigma(t_nom, 0.0, LINEAR, Structure(2.0, 0.0), sigma_rel)
@@ -160,12 +154,11 @@ def test_sigma_over_an_array_of_points():
     assert np.allclose(s, 0.04 * t, rtol=1e-9, atol=0)
 
 
-# ---------------------------------------------------------------------------------------------------
 # anchors
 
 
 class CurvedFit:
-    """A made-up device: alpha-power current through a V_t that rises with L and falls with V_DS."""
+    """A made-up device with alpha-power current through a V_t that rises with L and falls with V_DS."""
     def vt(self, l, vds):
         l = np.asarray(l, float)
         return 0.45 + 0.5 * (l - 0.15) - 0.03 * vds * np.exp(-l / 0.05)
@@ -177,7 +170,7 @@ class CurvedFit:
 
 CURVED = Drive(CurvedFit(), L0, VDD)
 TRUE = Structure(1.15, 0.4)
-# (t_nom, slew, delta): the corners and centre of a grid at h, the centre at 2h
+# (t_nom, slew, delta) at the grid's corners and centre, and the centre again at 2h
 PLAN = [(20 * PS, 10 * PS, 0.02), (300 * PS, 10 * PS, 0.02), (30 * PS, 1500 * PS, 0.02),
         (400 * PS, 1500 * PS, 0.02), (100 * PS, 282 * PS, 0.02), (100 * PS, 282 * PS, 0.04)]
 
@@ -199,7 +192,7 @@ def test_anchor_plan():
 
 def test_fit_structure_recovers_kappa_and_beta():
     rows = _rows()
-    # the beta term is not lost in the current term: at the slow-slew anchors it is a few per cent
+    # At the slow-slew anchors the beta term is a few per cent of the shift, so the fit can see it.
     beta_share = [abs(s * TRUE.beta * float(CURVED.vt_shift(d)) / VDD) / abs(r[3] - t) for (t, s, d, *_), r in zip(PLAN, rows)]
     print("beta share of each anchor's shift:", ", ".join(f"{x:.3f}" for x in beta_share))
     assert max(beta_share) > 0.05
@@ -227,7 +220,6 @@ def test_fit_structure_rejects_seven_rows_none_and_nan():
             anchors.fit_structure(bad, CURVED)
 
 
-# ---------------------------------------------------------------------------------------------------
 # grid refinement
 
 
@@ -263,7 +255,7 @@ def test_refine_axes_adds_the_failing_intervals_only():
         for s, c in points:
             v = _linear(s, c)
             if (s, c) in ((m1[1], i2[2]), (i1[0], m2[0])):
-                # 2.5 % of the simulated value (bump included) governs here: it exceeds 1 ps
+                # 2.5 % of the bumped value governs here, as it exceeds 1 ps
                 bump = excess * 0.025 * v / (1 - 0.025 * excess)
                 assert 0.025 * (v + bump) > 1 * PS
                 v += bump

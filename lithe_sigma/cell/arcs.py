@@ -1,9 +1,4 @@
-"""Combinational arcs, senses and side states from a cell's Liberty function (architecture 3.3).
-
-An arc is (related_pin, output pin, output edge). Its side states are the assignments of the other
-inputs under which the output follows the related pin. The sense comes from the function: output
-rises with the pin (positive_unate), falls with it (negative_unate), or both (non_unate).
-"""
+"""Combinational arcs, senses and side states from a cell's Liberty function."""
 from __future__ import annotations
 
 import itertools
@@ -15,10 +10,10 @@ from dataclasses import dataclass
 class Arc:
     related: str          # related_pin
     output: str
-    out_edge: str         # "rise" or "fall": the output's edge (cell_rise / cell_fall)
-    in_edge: str          # the related pin's edge that causes it
-    side: tuple           # ((pin, 0/1), ...) for the other inputs
-    sense: str            # timing_sense of the (related, output) pair
+    out_edge: str         # output edge, rise or fall
+    in_edge: str          # related pin's edge
+    side: tuple           # other inputs as (pin, 0 or 1)
+    sense: str            # timing_sense of the pin pair
 
     @property
     def key(self) -> str:
@@ -27,7 +22,8 @@ class Arc:
 
 
 def _python(function: str) -> str:
-    """Liberty's boolean syntax to Python: ! and ' are not, & * and space are and, | + are or, ^ xor."""
+    """Translate a Liberty function to Python, with ! and a postfix ' as not, & and * as and, | and +
+    as or. Xor and the and written as a space are not read."""
     f = function.strip().strip('"')
     f = re.sub(r"([A-Za-z_]\w*)'", r"(!\1)", f)
     f = f.replace("!", " not ").replace("&", " and ").replace("*", " and ").replace("|", " or ").replace("+", " or ")
@@ -46,7 +42,7 @@ def evaluate(function: str, values: dict) -> int:
 
 
 def arcs(inputs: list, output: str, function: str) -> list:
-    """Every (related pin, output edge, side state) under which the output follows the pin."""
+    """Every related pin, output edge and side state under which the output follows the pin."""
     found = []
     for pin in inputs:
         others = [p for p in inputs if p != pin]

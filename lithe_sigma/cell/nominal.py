@@ -1,10 +1,4 @@
-"""NLDM delay and slew tables from the arcs deck, and grid refinement (architecture 3.3, 3.4).
-
-Each index point is one transient of the arcs deck, measuring every arc at once (the flow measures; this
-module holds the tables and the comparisons). A grid gains log-midpoints where the project's own
-between-point test on each axis finds linear interpolation error over half the bound that signoff holds
-the tables to (5 % or 2 ps): 2.5 % or 1 ps, whichever is larger.
-"""
+"""NLDM delay and slew tables from the arcs deck, and grid refinement."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -13,13 +7,14 @@ import numpy as np
 
 from ..liberty.table import Table, interpolate, log_midpoints
 
+# Half of the 5 % or 2 ps that signoff holds the tables to, whichever is larger.
 HALF_BOUND_PCT = 2.5
 HALF_BOUND_S = 1e-12
 
 
 @dataclass
 class Tables:
-    """Per arc key: delay and transition tables in seconds, on index_1 slews (s) x index_2 loads (F)."""
+    """Delay and transition tables in seconds per arc key, over index_1 slews (s) and index_2 loads (F)."""
     index_1: list
     index_2: list
     delay: dict = field(default_factory=dict)
@@ -43,17 +38,18 @@ def over_half_bound(table_value: float, simulated: float) -> bool:
 
 
 def axis_points(index_1, index_2) -> tuple:
-    """(log-midpoints of index_1, of index_2, the points of the between-point test on each axis: every
-    index_1 midpoint at every index_2 point, and every index_2 midpoint at every index_1 point)."""
+    """Log-midpoints of index_1 and of index_2, and the points of the between-point test. Each index_1
+    midpoint is tested at every index_2 point, and each index_2 midpoint at every index_1 point."""
     m1, m2 = [float(x) for x in log_midpoints(index_1)], [float(x) for x in log_midpoints(index_2)]
     return m1, m2, [(s, c) for s in m1 for c in index_2] + [(s, c) for s in index_1 for c in m2]
 
 
 def refine_axes(index_1, index_2, nominal: dict, found: dict) -> tuple:
-    """From the nominal results on the grid and the simulated axis midpoints (`found`, {(slew, load):
-    {arc: (delay, transition, ...)}}): (new index_1, new index_2, {"index_1": added, "index_2": added},
-    rows). An interval gains its log-midpoint where linear interpolation along that axis misses the
-    simulation by over half the bound, for any arc, delay or slew."""
+    """Add the log-midpoint of every interval where linear interpolation along its axis misses the
+    simulated midpoint by over half the bound, for any arc, delay or slew.
+
+    `found` maps each (slew, load) midpoint to {arc: (delay, transition, ...)}. Returns the new index_1
+    and index_2, the points added to each, and the rows compared."""
     m1, m2, points = axis_points(index_1, index_2)
     bad = {1: set(), 2: set()}
     rows = []
@@ -76,7 +72,7 @@ def refine_axes(index_1, index_2, nominal: dict, found: dict) -> tuple:
 
 
 def cell_points(tables: Tables) -> list:
-    """The log-midpoint of every grid cell: the final between-point figure."""
+    """The log-midpoint of every grid cell, where the final between-point figure is taken."""
     return [(float(s), float(c)) for s in log_midpoints(tables.index_1) for c in log_midpoints(tables.index_2)]
 
 

@@ -1,12 +1,8 @@
-"""Finite differences in gate length, the judge of the surrogate (architecture 4.4).
-
-Forward, second order: L0, L0 + h, L0 + 2h with h = 2 % of each device's length, every device
-lengthened together. The steps go only upward, so every run stays inside the kit's own bins and above
-every floor (design-review R1). sigma_FD = sigma_L,rel * |dT/d(delta)|, where delta is the relative
-length change shared by all devices.
-"""
+"""Finite differences in gate length, the reference the surrogate is judged against."""
 from __future__ import annotations
 
+# Every device is lengthened together by h and 2h. The steps go only upward, so every run stays
+# inside the kit's bins and above every floor.
 H_REL = 0.02
 
 
@@ -22,8 +18,8 @@ def forward_slope(t0: float, t1: float, t2: float, h: float = H_REL) -> float:
 
 
 def fd_points(bench, ng, points, nominal_results: dict, h: float = H_REL) -> dict:
-    """{(slew, load): {arc key: (dDelay/d(delta), dTransition/d(delta))}} at the given points.
-    nominal_results holds the delta = 0 measures of the same points, from the same deck."""
+    """Slopes of delay and transition in delta per arc key, at each (slew, load) point.
+    `nominal_results` must hold the delta = 0 measures of the same points from the same deck."""
     out = {}
     up1, up2 = lengthened(bench.nominal, h), lengthened(bench.nominal, 2 * h)
     for point in points:
@@ -36,4 +32,5 @@ def fd_points(bench, ng, points, nominal_results: dict, h: float = H_REL) -> dic
 
 
 def sigma_fd(slope: float, sigma_rel: float) -> float:
+    """sigma_rel times |dT/d(delta)|, where delta is the relative length change shared by all devices."""
     return sigma_rel * abs(slope)

@@ -1,19 +1,4 @@
-"""The kit's floor per device (architecture 3.2, design review R1): how far below nominal a length can
-be simulated as if valid.
-
-`idsat_floor` sweeps L from l0 + 3 sigma_L down to l0 - 3 sigma_L in fixed steps with the run-time
-model library (kit.models, lowered below the sweep), at V_GS = V_DS = V_DD (|.| for PMOS), and reads
-I_dsat. The floor is the shortest length down to which I_dsat keeps rising as L falls and ngspice
-prints no model-parameter warning (`pick_floor`, pure). Arc delays over L are studied elsewhere.
-
-Two traps of ngspice 45 are handled here, each shown by a test:
-- `set ng_nomodcheck` skips the BSIM4 parameter check altogether, so no `Eta0 ... is negative` could
-  ever be seen: the binding leaves it unset, and the sweep unsets it again in its own process;
-- BSIM4v5 checks a model name only once until another model name has been checked, so a sweep of one
-  instance is checked at its first length only: the deck holds two equal instances (Xa, Xb), whose
-  models alternate, and every run is checked. The check writes bsim4v5.out into the working folder:
-  the sweep's process works in a temporary folder.
-"""
+"""Shortest length per device that the kit can simulate as if valid."""
 from __future__ import annotations
 
 import json
@@ -28,6 +13,8 @@ from pathlib import Path
 
 from lithe_sigma.kit import models
 
+# BSIM4v5 checks a model only once until another model has been checked, so a single instance would
+# be checked at its first length only. Two equal instances alternate, and every run is checked.
 DECK = """* I_dsat of {subckt} against L at V_GS = V_DS = {vdd} V (lithe_sigma.device.floor)
 {library}
 .param l_dut={l0}
@@ -42,7 +29,7 @@ Xb db g 0 0 {subckt} w={w} l={{l_dut}}
 .end
 """
 
-# A model-parameter line of the BSIM4 check: the floor's end. Any other ngspice error fails the sweep.
+# A warning of the BSIM4 parameter check ends the floor. Any other ngspice error fails the sweep.
 MODEL_WARNING = re.compile(r"((?:warning|fatal):[^;]*?(?:is negative|too small|is not positive)\.?)", re.I)
 
 
@@ -62,11 +49,11 @@ class Floor:
     w_um: float
     l0_um: float
     sigma_um: float
-    floor_um: float | None  # None: I_dsat rises and no warning down to l0 - 3 sigma
-    reason: str  # "non-monotonic at X um" / "model warning at X um: text" / "none within range"
-    sweep: tuple[tuple[float, float], ...]  # (L um, |I_dsat| A), longest first; NaN where ngspice warned
+    floor_um: float | None  # None if nothing stops it
+    reason: str  # as pick_floor gives it
+    sweep: tuple[tuple[float, float], ...]  # (L um, |I_dsat| A) longest first, NaN where warned
     warnings: tuple[tuple[float, str], ...]  # (L um, first warning line)
-    within_3sigma: bool  # the floor lies within 3 sigma of l0
+    within_3sigma: bool  # floor within 3 sigma of l0
 
 
 def _um(x: float) -> str:
@@ -74,9 +61,9 @@ def _um(x: float) -> str:
 
 
 def pick_floor(points) -> tuple[float | None, str]:
-    """From (L_um, I_A, warning or None) points, in any order: the shortest L down to which I rises
-    strictly as L falls with no warning, from the longest L on, and the reason it stops there.
-    Returns (None, "none within range") when nothing stops it."""
+    """Take (L_um, I_A, warning or None) points in any order. Starting from the longest L, return the
+    shortest L down to which I rises strictly as L falls with no warning, and the reason it stops
+    there. When nothing stops it, the result is (None, "none within range")."""
     if points is None:
         raise FloorError("no sweep points")
     rows = []
@@ -121,18 +108,19 @@ def pick_floor(points) -> tuple[float | None, str]:
 
 
 def lengths(l0_um: float, sigma_um: float, step_nm: float) -> list[float]:
-    """l0 + 3 sigma down to l0 - 3 sigma in steps of step_nm, l0 included; longest first."""
+    """Lengths from l0 + 3 sigma down to l0 - 3 sigma in steps of step_nm, l0 included."""
     step = step_nm * 1e-3
     n = math.floor(3 * sigma_um / step + 1e-9)
     return [round(l0_um + j * step, 9) for j in range(n, -n - 1, -1)]
 
 
 def _sweep(deck: str, ls: list[float]) -> list[tuple[float, float, str | None]]:
-    """In the sweep's own process: one `.op` per length on the deck loaded once (reloaded after a warning)."""
+    """One `.op` per length on a deck loaded once and reloaded after a warning, in the sweep's own process."""
     from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
 
     out = []
     ng = NgSpice.get()
+    # ng_nomodcheck would skip the BSIM4 parameter check and hide every warning, so unset it here too.
     ng.command("unset ng_nomodcheck")
     ng.load(deck)
     for l in ls:
@@ -153,14 +141,15 @@ def _sweep(deck: str, ls: list[float]) -> list[tuple[float, float, str | None]]:
 
 
 def _child():
-    """Entry of the sweep's process: reads job.json, writes result.json, in its working folder."""
+    """Entry of the sweep's process, reading job.json and writing result.json in its working folder."""
     job = json.loads(Path("job.json").read_text())
     points = _sweep(job["deck"], job["lengths"])
     Path("result.json").write_text(json.dumps([[l, None if math.isnan(i) else i, w] for l, i, w in points]))
 
 
 def run_sweep(deck: str, ls: list[float], timeout_s: float = 600.0) -> list[tuple[float, float, str | None]]:
-    """Run `_sweep` in a fresh python process working in a temporary folder (where bsim4v5.out lands)."""
+    """Run `_sweep` in a fresh Python process in a temporary folder, because the BSIM4v5 check writes
+    bsim4v5.out into the working folder."""
     root = str(Path(__file__).resolve().parents[2])
     env = dict(os.environ)
     env["PYTHONPATH"] = root + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
@@ -179,7 +168,9 @@ def run_sweep(deck: str, ls: list[float], timeout_s: float = 600.0) -> list[tupl
 
 def idsat_floor(corner, device: str, w_um: float, l0_um: float, sigma_rel: float = 0.04,
                 step_nm: float = 1.0) -> Floor:
-    """Sweep I_dsat of one device over l0 +- 3 sigma (sigma = sigma_rel * l0) and find its floor."""
+    """Sweep I_dsat of one device at V_GS = V_DS = V_DD over l0 +- 3 sigma (sigma = sigma_rel * l0)
+    and find its floor. The floor is the shortest length down to which I_dsat keeps rising as L falls
+    and ngspice prints no model-parameter warning."""
     for name, v in (("w_um", w_um), ("l0_um", l0_um), ("sigma_rel", sigma_rel), ("step_nm", step_nm)):
         if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
             raise FloorError(f"{name} = {v!r} is not a positive finite number")

@@ -1,10 +1,4 @@
-"""Read the kit Liberty's header and one cell's shape (never its timing or
-power values).
-
-The file is cut by text into the header (up to the first `cell (`) and the one
-cell's group; each part is parsed with liberty-parser. The whole file must
-close its library group, so a truncated file is refused. Any missing or
-garbled item raises HeaderError naming it."""
+"""Kit Liberty header and one cell's pins and grids, without its timing or power values."""
 from __future__ import annotations
 
 import re
@@ -43,15 +37,15 @@ class OperatingConditions:
 
 @dataclass
 class DriverWaveform:
-    name: str               # driver_waveform_name, "ramp" in this kit
+    name: str               # driver_waveform_name
     template: str
     index_1: np.ndarray     # table slews
     index_2: np.ndarray     # normalized voltages
-    values: np.ndarray      # times [len(index_1) x len(index_2)]
+    values: np.ndarray      # times per slew and voltage
 
     def ramp_time(self, slew: float) -> float:
-        """Full 0 -> 100 % swing time for a table slew, interpolated over
-        index_1 (linear, end intervals outside)."""
+        """Time of the full 0 to 100 % swing for a table slew, interpolated
+        linearly over index_1 and extrapolated from its end intervals."""
         lo = np.flatnonzero(self.index_2 == 0.0)
         hi = np.flatnonzero(self.index_2 == 1.0)
         if lo.size != 1 or hi.size != 1:
@@ -118,7 +112,7 @@ class TimingInfo:
     related_pin: str
     timing_sense: str | None
     timing_type: str
-    grids: dict[str, Grid]   # cell_rise, cell_fall, rise_transition, fall_transition
+    grids: dict[str, Grid]   # by table name
 
 
 @dataclass
@@ -142,7 +136,7 @@ class CellInfo:
     pins: list[PinInfo]
 
 
-# ---------------------------------------------------------------- parsing
+# parsing
 
 def _unit_scale(text: str, base: str, item: str) -> float:
     m = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-zA-Z]*)\s*", str(text))
@@ -162,6 +156,7 @@ def _text(path) -> str:
     if not path.is_file():
         raise HeaderError(f"Liberty file not found: {path}")
     text = path.read_text(errors="strict")
+    # The header and the cell are parsed apart, so a truncated file is caught here by its braces.
     body = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
     if body.count("{") != body.count("}") or not body.rstrip().endswith("}"):
         raise HeaderError(f"{path}: library group not closed (truncated or garbled file)")
@@ -207,7 +202,7 @@ def _num(group: Group, key: str, where: str, required=True) -> float | None:
 
 
 def _floats(attr_value, what: str) -> list[float]:
-    """index_1("a, b, c") or values("a, b", "c, d") -> flat list of floats."""
+    """Flatten an index_1("a, b, c") or values("a, b", "c, d") attribute into floats."""
     parts = attr_value if isinstance(attr_value, list) else [attr_value]
     out = []
     for p in parts:
@@ -352,11 +347,11 @@ def _read_header(text: str, lib_path) -> Header:
         voltage_map=vmap,
         templates=templates,
     )
-    h.to_seconds(1.0)   # the time unit must be readable
+    h.to_seconds(1.0)   # check the time unit
     return h
 
 
-# ---------------------------------------------------------------- one cell
+# one cell
 
 _TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

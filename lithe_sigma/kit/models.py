@@ -1,24 +1,3 @@
-"""The run-time model library (architecture 3.2).
-
-`model_library(corner, devices)` writes one SPICE file holding what the kit's `.lib sky130.lib.spice
-<process>` section gives for the devices in use, and nothing else:
-
-- the section's own `.param` lines and the parameter files it includes, copied whole;
-- of every other file the section pulls in (models_global.spice and, for special_nfet_01v8, the
-  corner's discrete files): the `.option` lines and the global `.param` lines that the kept devices
-  need, found as the closure of the names their subcircuits refer to;
-- each device's `.subckt`, copied line for line, with only the binned `.model` cards kept whose W range
-  holds a width in use and whose L range meets the lengths in use. In each kept card whose lmin is the
-  device's smallest, lmin is lowered to `lowered_to`. No other parameter or equation is touched.
-
-ngspice picks the first card, in the order of the deck, whose range holds L and W, both ends counted
-within 1 nm (BIN_TOLERANCE_M). Cards are kept in the kit's order and with that tolerance, so the
-trimmed file picks the same card as the whole library for every length at or above the kit's minimum;
-only lengths below it, which the whole library refuses, reach the lowered cards.
-
-Bin limits are read from the cards (`bins`, `min_length`, `min_width`), never typed. Widths are per
-finger (ngspice bins on w/nf under `ngbehavior=hsa`).
-"""
 from __future__ import annotations
 
 import hashlib
@@ -35,7 +14,7 @@ from pathlib import Path
 from lithe_sigma.kit import sky130
 
 DEVICE_PREFIX = "sky130_fd_pr__"
-# ngspice's binning rule: a card holds L (or W) if min < L < max, or L is within 1e-9 m of min or max.
+# ngspice takes a card when L (or W) lies inside its range or within 1 nm of either end.
 BIN_TOLERANCE_M = 1e-9
 UM = 1e-6
 
@@ -54,7 +33,7 @@ class ModelLibraryError(ValueError):
 
 @dataclass(frozen=True)
 class Bin:
-    """One binned `.model` card: its name and its L and W ranges in um (read from the card in metres)."""
+    """A binned `.model` card with its L and W ranges in um (the card gives metres)."""
 
     name: str
     lmin: float
@@ -71,7 +50,6 @@ class Bin:
         return self.lmin - tol <= hi_um and self.lmax + tol >= lo_um
 
 
-# ---------------------------------------------------------------------------------------------------
 # reading the kit
 
 
@@ -113,8 +91,8 @@ def _include_target(line: str, base: Path) -> Path | None:
 
 
 def _statements(lines: list[str]) -> list[tuple[int, int]]:
-    """(first, last) line index of each statement: a line and its `+` continuations, with the comment
-    and blank lines between them; trailing comments belong to no statement."""
+    """First and last line index of each statement. A statement is a line with its `+` continuations
+    and the comment and blank lines between them. Comments after its last continuation are left out."""
     out, i, n = [], 0, len(lines)
     while i < n:
         s = lines[i].strip()
@@ -161,7 +139,7 @@ class _Subckt:
 
 @dataclass
 class _ParamGroup:
-    """One assignment of a global `.param` statement: the line(s) that define it, verbatim."""
+    """One assignment of a global `.param` statement, with the lines that define it as written."""
 
     path: Path
     names: set[str]
@@ -176,15 +154,14 @@ class _Kit:
     section: list[str]
     parameter_files: list[Path]
     order: list[Path]
-    # top-level statements in deck order: (path, kind, payload), see _walk
-    items: list[tuple[Path, str, object]]
-    subckts: dict[str, list[_Subckt]]  # every definition found; a device in use must have one
+    items: list[tuple[Path, str, object]]  # top-level statements, see _walk
+    subckts: dict[str, list[_Subckt]]  # every definition found
     hashes: dict[str, str]
 
 
 def _param_groups(path: Path, lines: list[str]) -> tuple[str | None, list[_ParamGroup]]:
-    """Split a `.param` statement into its assignments. The `.param` line itself is the header; it
-    defines its own assignments too."""
+    """Split a `.param` statement into its assignments. The `.param` line is returned as the header
+    only when it holds no assignment of its own."""
     groups: list[_ParamGroup] = []
     header = None
     for k, line in enumerate(lines):
@@ -214,10 +191,13 @@ def _strip_braces(text: str) -> str:
 
 
 def _walk(process: str, library: Path):
-    """The section's lines, its direct includes, every file it pulls in, and the top-level statements
-    of those files in deck order (an included file's statements stand where it is included):
-    (path, kind, payload) with kind "params" / "option" (payload: the lines), "subckt" (payload: the
-    name; the body is in the returned dict) or "model" (a top-level card, not needed by a FET)."""
+    """Walk the section and every file it pulls in, in deck order.
+
+    Returns the section's lines, the parameter files it includes directly, the files in the order
+    read, the top-level statements and the subcircuits by name. An included file's statements stand
+    where it is included. Each statement is (path, kind, payload), where kind is "params" or "option"
+    with the lines as payload, "subckt" with the name as payload, or "model" for a top-level card,
+    which no FET needs."""
     section = _section(process, library)
     direct: list[Path] = []
     order: list[Path] = []
@@ -273,7 +253,7 @@ def _walk(process: str, library: Path):
 
 
 def _fingerprint(process: str, library: Path) -> str:
-    """sha256 over the kit library and every file its section pulls in (include lines only are read)."""
+    """sha256 over the kit library and every file its section pulls in, reading only the include lines."""
     section = _section(process, library)
     files = [library]
 
@@ -299,7 +279,8 @@ def _fingerprint(process: str, library: Path) -> str:
 
 @lru_cache(maxsize=8)
 def _read_kit(process: str, library: str, fingerprint: str) -> _Kit:
-    """Parse the section's whole include tree. `fingerprint` (the files' hashes) keys the cache."""
+    """Parse the section's whole include tree. `fingerprint` is unused here but keys the cache, so a
+    changed kit file is read again."""
     library_path = Path(library)
     section, parameter_files, order, items, subckts = _walk(process, library_path)
     root = library_path.parent
@@ -319,19 +300,18 @@ def _kit(process: str, library: Path | None = None) -> _Kit:
     return _read_kit(process, str(library), _fingerprint(process, library))
 
 
-# ---------------------------------------------------------------------------------------------------
 # cards and bins
 
 
 @dataclass
 class _Card:
-    first: int  # line indices within the subckt's lines
+    first: int  # line indices in the subckt
     last: int
     name: str
     base: str
-    kind: str  # nmos / pmos, from the .model line
+    kind: str  # nmos or pmos
     bin: Bin
-    lmin_at: tuple[int, int, int]  # line index, span start, span end of lmin's value
+    lmin_at: tuple[int, int, int]  # line and span of lmin's value
 
 
 def _metres(text: str, where: str) -> float:
@@ -443,8 +423,7 @@ def include_line(path: Path) -> str:
     return f'.include "{path}"'
 
 
-# ---------------------------------------------------------------------------------------------------
-# the run-time library
+# run-time library
 
 
 def cache_dir() -> Path:
@@ -506,7 +485,8 @@ def _lowered(lowered_to, request, kit) -> dict[str, float]:
 
 
 def _trimmed(sub: _Subckt, ranges, lowered: float) -> tuple[list[str], list[str], set[str]]:
-    """The subckt's lines with only the cards in use, the shortest ones lowered; header notes; names it refers to."""
+    """Return the subckt's lines with only the cards in use and the shortest ones lowered, the header
+    notes, and the names the lines refer to."""
     model, cards = _cards(sub)
     least = min(c.bin.lmin for c in cards)
     tol = BIN_TOLERANCE_M / UM
@@ -527,7 +507,7 @@ def _trimmed(sub: _Subckt, ranges, lowered: float) -> tuple[list[str], list[str]
         if lo < lowered - tol:
             raise ModelLibraryError(f"{sub.name}: L = {lo} um is below the lowered limit {lowered} um")
         used = [c for c in holding if lowered_bin(c).meets_lengths(lo, hi)]
-        # the kept cards must cover [lo, hi] without a gap
+        # no gap over [lo, hi]
         reach = lo
         for b in sorted((lowered_bin(c) for c in used), key=lambda b: b.lmin):
             if b.lmin - tol > reach:
@@ -551,7 +531,7 @@ def _trimmed(sub: _Subckt, ranges, lowered: float) -> tuple[list[str], list[str]
     lines = []
     for i, l in enumerate(out):
         if i in drop or (not l.strip() and lines and not lines[-1].strip()):
-            continue  # a dropped card, or a blank line after a blank line
+            continue  # dropped card or repeated blank
         lines.append(l)
     refs = set()
     for l in lines:
@@ -571,8 +551,15 @@ def _source_hash() -> str:
 def model_library(corner, devices, lowered_to=None, library: Path | None = None) -> Path:
     """Write (or find in the cache) the run-time model library for `devices` at `corner`.
 
-    devices: {device: [(w_um, lmin_use_um, lmax_use_um), ...]}; lowered_to: um, one value for every
-    device or a dict per device (default 0.8 x each device's minimum length). Returns the file's path.
+    `devices` maps each device to its (w_um, lmin_um, lmax_um) ranges in use. Widths are per finger,
+    because ngspice bins on w/nf under `ngbehavior=hsa`. `lowered_to` is in um, one value for every
+    device or a dict per device, and defaults to 0.8 times each device's minimum length.
+
+    The file holds the section's own `.param` lines and parameter files whole, the `.option` and global
+    `.param` lines the kept subcircuits refer to, and each device's `.subckt` with only the cards that
+    meet the ranges. Cards stay in the kit's order, so ngspice picks the same card as from the whole
+    library at every length the kit accepts. Only the shortest cards have lmin lowered, so lengths
+    below the kit's minimum can run.
     """
     process = _process(corner)
     corner_name = corner if isinstance(corner, str) else getattr(corner, "name", process)
@@ -611,7 +598,7 @@ def _render(kit: _Kit, corner_name: str, request, lowered, key: str) -> str:
         subs[name] = lines
         notes += header
         refs |= r
-    # roots of the closure: the kept subckts, the section's own .param lines, the parameter files
+    # roots of the parameter closure
     section_params = []
     for first, last in _statements(kit.section[1:-1]):
         block = kit.section[1 + first:2 + last]
@@ -630,7 +617,7 @@ def _render(kit: _Kit, corner_name: str, request, lowered, key: str) -> str:
     while changed:
         changed = False
         for header, gs in groups.values():
-            # a statement whose first assignment sits on its `.param` line keeps that line too
+            # Continuation lines need their `.param` line, so its assignment is kept with any later one.
             if header is None and gs and any(g.names & needed for g in gs) and not gs[0].names <= needed:
                 needed |= gs[0].names
                 changed = True

@@ -1,11 +1,4 @@
-"""A cell's transistor netlist from the kit's SPICE, rendered with one length parameter per device.
-
-The kit's sky130_fd_sc_hd.spice gives W and L as `650000u` under the models' `.option scale=1.0u`,
-so they are read here in um. The rendered subcircuit keeps the kit's nets, device order, W and every
-other instance parameter; only `l=` becomes `l={l_<device>}` so that a length is a deck parameter
-(architecture 3.2). Parameter names are `l_<device>` in lower case, because ngspice lowercases names
-and `ln` is a function.
-"""
+"""A cell's transistor netlist from the kit's SPICE, with one length parameter per device."""
 from __future__ import annotations
 
 import re
@@ -19,15 +12,16 @@ SIZE = re.compile(r"^([-+0-9.eE]+)(u?)$")
 
 @dataclass(frozen=True)
 class Device:
-    name: str            # instance name in the kit's netlist, e.g. X0
+    name: str            # kit instance name (X0)
     nets: tuple          # d g s b
-    model: str           # e.g. pfet_01v8_hvt (the kit's sky130_fd_pr__ prefix dropped)
+    model: str           # without sky130_fd_pr__ (pfet_01v8_hvt)
     w: float             # um
     l: float             # um
-    extra: tuple = ()    # other instance parameters, as (key, text), kept verbatim
+    extra: tuple = ()    # other parameters as (key, text)
 
     @property
     def param(self) -> str:
+        # Lower case with a prefix, because ngspice lowercases names and `ln` is a function.
         return "l_" + self.name.lower()
 
     @property
@@ -40,13 +34,13 @@ class CellNetlist:
     name: str                        # subcircuit name
     ports: tuple
     devices: list = field(default_factory=list)
-    header: list = field(default_factory=list)   # comment lines written above the subcircuit
+    header: list = field(default_factory=list)   # comments above the subcircuit
 
     def lengths(self) -> dict:
         return {d.param: d.l for d in self.devices}
 
     def render(self, name: str | None = None) -> str:
-        """The subcircuit with l={l_<device>}; the deck defines every l_* parameter."""
+        """The subcircuit with l={l_<device>}, for a deck that defines every l_* parameter."""
         lines = [f"* {line}" for line in self.header]
         lines.append(f".subckt {name or self.name} {' '.join(self.ports)}")
         for d in self.devices:
@@ -67,6 +61,7 @@ class CellNetlist:
 
 
 def _size(text: str) -> float:
+    # The kit writes 650000u under the models' `.option scale=1.0u`, so the number times 1e-6 is in um.
     m = SIZE.match(text)
     if not m:
         raise ValueError(f"cannot read size {text!r}")

@@ -1,4 +1,4 @@
-"""Read back the tables of a Liberty file this project wrote (for the gate in `lithe-sigma check`)."""
+"""Tables read back from a Liberty file this project wrote, for `check`."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -16,8 +16,8 @@ def _name(group) -> str:
 
 
 def timing_tables(path, cell: str, prefix: str = "") -> dict:
-    """{(related_pin, kind): Table} for the cell's output timing groups; kind is one of KINDS with
-    `prefix` (e.g. "ocv_sigma_"). A missing file or cell, or a garbled table, raises."""
+    """Tables of the cell's timing groups keyed by (related_pin, kind), where kind is `prefix` (such as
+    "ocv_sigma_") followed by one of KINDS. A missing file or cell, or a garbled table, raises."""
     text = Path(path).read_text()
     lib = parse_liberty(text)
     cells = [c for c in lib.get_groups("cell") if _name(c) == cell]

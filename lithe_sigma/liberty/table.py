@@ -1,8 +1,3 @@
-"""Liberty NLDM tables: index_1 = input_net_transition, index_2 =
-total_output_net_capacitance (library units), values[len(index_1), len(index_2)].
-
-Lookup is OpenSTA's: linear in each axis between the neighbouring grid points,
-and linear extrapolation from the end interval outside the grid."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -27,6 +22,8 @@ def check_index(index, what: str = "index") -> np.ndarray:
 
 @dataclass
 class Table:
+    """NLDM table over input_net_transition (index_1) and total_output_net_capacitance (index_2),
+    in library units."""
     index_1: np.ndarray
     index_2: np.ndarray
     values: np.ndarray
@@ -47,8 +44,8 @@ class Table:
 
 
 def _segment(index: np.ndarray, x: float) -> tuple[int, float]:
-    """Lower point i and fraction t of x in [index[i], index[i+1]]; the end
-    intervals are used outside the axis. A one-point axis gives (0, 0)."""
+    """Lower point i and fraction t of x in [index[i], index[i+1]], using the end
+    intervals outside the axis. A one-point axis gives (0, 0)."""
     n = index.size
     if n == 1:
         return 0, 0.0
@@ -58,7 +55,7 @@ def _segment(index: np.ndarray, x: float) -> tuple[int, float]:
 
 
 def interp1(index, values, x: float) -> float:
-    """Linear interpolation in a 1-D table, end-interval extrapolation."""
+    """Linear interpolation in a 1-D table, extrapolated from the end intervals."""
     index = check_index(index)
     values = np.asarray(values, dtype=float)
     if values.shape != index.shape or not np.all(np.isfinite(values)):
@@ -72,7 +69,8 @@ def interp1(index, values, x: float) -> float:
 
 
 def interpolate(table: Table, slew: float, load: float) -> float:
-    """Bilinear lookup at (slew, load), as OpenSTA's Table2::findValue."""
+    """Bilinear lookup at (slew, load) as OpenSTA's Table2::findValue, which extrapolates linearly
+    from the end intervals outside the grid."""
     if not (np.isfinite(slew) and np.isfinite(load)):
         raise ValueError(f"lookup point ({slew}, {load}) is not finite")
     i, t = _segment(table.index_1, float(slew))

@@ -1,23 +1,4 @@
-# One-cell path in OpenSTA with POCV (normal mode): report the arc's delay
-# mean and sigma for a rising and a falling output.
-#
-# Inputs, each a Tcl variable set before this script (`set` lines put in
-# front) or else an environment variable:
-#   lib_file      LITHE_LIB       Liberty file with ocv_sigma_* tables
-#   verilog_file  LITHE_VERILOG   netlist: input ports -> one cell -> output port
-#   top           LITHE_TOP       top module
-#   from_port     LITHE_FROM      input port driving the arc's related pin
-#   to_port       LITHE_TO        output port on the cell's output pin
-#   slew          LITHE_SLEW      input transition, library time unit
-#   load          LITHE_LOAD      pin load on to_port, library cap unit
-#   quantile      LITHE_QUANTILE  optional, default 3
-# Output, one line per output edge:
-#   lithe_pocv edge=rise mean=<delay mean> sigma=<delay sigma>
-#              arrival=<mean + quantile * sigma> quantile=<q>
-# (edge is the output's; mean and arrival come from the path at quantile 0 and
-# at the given quantile, sigma from the report's Variation column)
-# Run: sta -no_init -no_splash -exit script.tcl
-
+# inputs from set lines or the environment
 foreach {var evar} {lib_file LITHE_LIB verilog_file LITHE_VERILOG top LITHE_TOP
                    from_port LITHE_FROM to_port LITHE_TO slew LITHE_SLEW
                    load LITHE_LOAD} {
@@ -39,16 +20,16 @@ link_design $top
 set sta_pocv_mode normal
 set sta_pocv_quantile $quantile
 
-# A virtual clock constrains the port-to-port path; no wire load is set, so
-# the only load is the pin load and the cell sees exactly $load.
+# port-to-port path on a virtual clock
 create_clock -name lithe_vclk -period 1000
 set_input_delay 0 -clock lithe_vclk [all_inputs]
 set_output_delay 0 -clock lithe_vclk [all_outputs]
 set_input_transition $slew [all_inputs]
+# No wire load is set, so the cell sees exactly this pin load.
 set_load -pin_load $load [get_ports $to_port]
 
-# Path arrival (end minus start) in library time units at a given quantile:
-# in normal mode it is mean + quantile * sigma.
+# Path arrival (end minus start) in library time units. In normal mode the
+# arrival at quantile q is mean + q * sigma.
 proc lithe_arrival {from_port to_port edge q} {
   set ::sta_pocv_quantile $q
   set ends [find_timing_paths -from [get_ports $from_port] -${edge}_to [get_ports $to_port] \
@@ -61,6 +42,7 @@ proc lithe_arrival {from_port to_port edge q} {
 }
 
 foreach edge {rise fall} {
+  # mean at quantile 0, sigma from the variation column
   set mean [lithe_arrival $from_port $to_port $edge 0]
   set arrival [lithe_arrival $from_port $to_port $edge $quantile]
 

@@ -1,6 +1,3 @@
-# Read one Liberty file into OpenSTA and list its cells and timing arcs.
-# Input: Tcl variable lib_file (a `set` line put before this script), else
-# the environment variable LITHE_LIB. Run: sta -no_init -no_splash -exit read.tcl
 if {![info exists lib_file]} {
   set lib_file $::env(LITHE_LIB)
 }

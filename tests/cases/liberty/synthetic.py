@@ -1,7 +1,5 @@
-"""A synthetic one-cell library for the Liberty writer and STA tests.
-
-The cell's shape (pins, pg_pins, area, footprint, index grids) is read from
-the kit at run time; every table value is a made-up formula below, not a
+"""A synthetic nand3_1 library for the Liberty writer and STA tests. Its shape
+comes from the kit, and every table value is a made-up formula, not a
 measurement and not a kit value."""
 from __future__ import annotations
 
@@ -39,13 +37,13 @@ def synthetic_table(name: str, index_1, index_2, k: int) -> Table:
 
 
 def refine(index) -> np.ndarray:
-    """The grid with its geometric midpoints added: n points -> 2n - 1."""
+    """The grid with its geometric midpoints added, so n points become 2n - 1."""
     return np.sort(np.concatenate([index, log_midpoints(index)]))
 
 
 def synthetic_library(refined: tuple[str, ...] = ()) -> Library:
-    """nand3_1 with formula tables; arcs named in `refined` get the kit grid
-    with its midpoints added (13x13), which needs a template of our own."""
+    """nand3_1 with formula tables. Arcs named in `refined` get the kit grid
+    with its midpoints added (13 x 13), which needs a template of its own."""
     header = read_header(KIT_LIB)
     info = cell_info(KIT_LIB, CELL)
     pins = []
