@@ -1,10 +1,6 @@
-"""The sigma gate (architecture 1 and 4.4): every written arc's ocv_sigma within 5 % or 0.2 ps,
-whichever is larger, of the finite-difference sigma at every index point that no fit used.
-
-This is the project's own check (signoff does not re-simulate sigma); it gates CI. An arc and table
-kind that misses is left out of the written library and listed in signoff/pending as `miss:` with its
-worst error.
-"""
+"""The sigma gate: a written ocv_sigma table within 5 % or 0.2 ps, whichever is larger, of the
+finite-difference sigma at every index point that no fit used. signoff does not re-simulate sigma, so
+this check is the project's own and gates CI."""
 from __future__ import annotations
 
 import math

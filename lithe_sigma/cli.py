@@ -1,15 +1,8 @@
-"""`lithe-sigma` (python3 -m lithe_sigma): characterise, judge and write one sample.
-
-    lithe-sigma run   [--cell nand3_1] [--flavour std] [--corner tt_025C_1v80]   every stage, Liberty, results
-                      [--nominal-only]                                            nominal tables only (a fault's build)
-    lithe-sigma check [--cell ...]                                               the sigma gate on the written Liberty
-    lithe-sigma pending [--write]                                                the miss: rows the last run measured
-    lithe-sigma report                                                           reports/<cell>-<flavour>-<corner>.md
-"""
 from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 import time
 from pathlib import Path
@@ -22,62 +15,75 @@ LIB_DIR = cache.BUILD / "lib"
 RESULTS = cache.BUILD / "results"
 PENDING = Path("signoff/pending")
 MISS_HEADER = "# miss: rows below are written by `python3 -m lithe_sigma pending --write` from the last run"
+DEFAULT_CELLS = ["nand3_1"]
 
 
-def _sample(args) -> str:
-    return f"{args.cell}-{args.flavour}-{args.corner}"
+class UsageError(Exception):
+    """Bad input from the command line or the kit: one line, exit 2."""
+
+
+def _sample(cell, flavour, corner) -> str:
+    return f"{cell}-{flavour}-{corner}"
 
 
 def miss_key(cell, related, kind, flavour, corner) -> str:
     return f"miss:{cell}/{related}.{kind}/{flavour}/{corner}"
 
 
-def run(args) -> int:
-    from . import flow
-    from .liberty.write import write_liberty
+def _write_json(path: Path, value):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}")
+    tmp.write_text(json.dumps(value, indent=1, default=float))
+    os.replace(tmp, path)
 
-    t0 = time.time()
-    if args.nominal_only:
-        result = flow.nominal_only(args.cell, args.flavour, args.corner)
-        lib = flow.build_library(result, set())
-        LIB_DIR.mkdir(parents=True, exist_ok=True)
-        path = write_liberty(lib, LIB_DIR / f"{lib.name}.lib")
-        stale = RESULTS / f"{_sample(args)}.json"
-        if stale.exists():
-            stale.unlink()   # no results of a sigma run stand beside a nominal-only Liberty
-        print(f"wrote {path} (nominal tables only, no sigma: --nominal-only)")
-        return 0
-    result = flow.characterise(args.cell, args.flavour, args.corner)
-    ctx = result["ctx"]
-    arcs = {a.key: a for a in ctx.arcs}
+
+def _misses(result, cell, flavour, corner) -> tuple:
+    arcs = {a.key: a for a in result["ctx"].arcs}
     written, misses = set(), []
     for (key, kind), v in sorted(result["verdicts"].items()):
         if v.passed:
             written.add((key, kind))
         else:
             w = v.worst
-            misses.append({"key": miss_key(args.cell, arcs[key].related, kind, args.flavour, args.corner),
+            misses.append({"key": miss_key(cell, arcs[key].related, kind, flavour, corner),
                            "arc": key, "kind": kind, "failing": len(v.failing), "points": v.points,
                            "worst_rel": w.rel, "worst_ps": w.error * 1e12, "at_slew_ps": w.slew * 1e12,
                            "at_load_ff": w.load * 1e15, "predicted_ps": w.predicted * 1e12,
                            "reference_ps": w.reference * 1e12, "median_rel": v.median_rel})
     for (key, kind), lost in sorted(result["unavailable"].items()):
         s0, c0, why = lost[0]
-        misses.append({"key": miss_key(args.cell, arcs[key].related, kind, args.flavour, args.corner),
+        misses.append({"key": miss_key(cell, arcs[key].related, kind, flavour, corner),
                        "arc": key, "kind": kind, "unavailable": len(lost),
                        "reason": f"the surrogate could not be evaluated at {len(lost)} grid points "
                                  f"(first at {s0 * 1e12:.1f} ps, {c0 * 1e15:.2f} fF: {why})"})
-    lib = flow.build_library(result, written)
-    LIB_DIR.mkdir(parents=True, exist_ok=True)
-    path = write_liberty(lib, LIB_DIR / f"{lib.name}.lib")
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    summary = flow.summary(result, written, misses, path)
-    summary["wall_s"] = round(time.time() - t0, 1)
-    out = RESULTS / f"{_sample(args)}.json"
-    out.write_text(json.dumps(summary, indent=1, default=float))
-    print(f"wrote {path} ({len(written)} of {len(result['verdicts'])} sigma tables met the gate) and {out}")
-    for m in misses:
-        print(f"  {m['key']}: {_miss_text(m)}")
+    return written, misses
+
+
+def run(args) -> int:
+    from . import flow
+
+    flow.check_request(args.cell, args.flavour, args.corner)
+    contexts = {cell: flow.context(cell, args.flavour, args.corner) for cell in args.cell}
+    source = flow.source_state()
+    for cell in args.cell:
+        t0 = time.time()
+        out = RESULTS / f"{_sample(cell, args.flavour, args.corner)}.json"
+        if args.nominal_only:
+            result = flow.nominal_only(contexts[cell])
+            _write_json(out, flow.nominal_summary(result, source))
+            print(f"{cell}: nominal tables only, no sigma (--nominal-only); results {out}")
+            continue
+        result = flow.characterise(contexts[cell])
+        written, misses = _misses(result, cell, args.flavour, args.corner)
+        summary = flow.summary(result, written, misses, source)
+        summary["wall_s"] = round(time.time() - t0, 1)
+        _write_json(out, summary)
+        print(f"{cell}: {len(written)} of {len(result['verdicts'])} sigma tables met the gate; results {out}")
+        for m in misses:
+            print(f"  {m['key']}: {_miss_text(m)}")
+    path = flow.write_library(args.flavour, args.corner, RESULTS, LIB_DIR)
+    held = sorted(p.name.split(f"-{args.flavour}-")[0] for p in RESULTS.glob(f"*-{args.flavour}-{args.corner}.json"))
+    print(f"wrote {path} with {len(held)} cells ({', '.join(held)})")
     return 0
 
 
@@ -90,73 +96,107 @@ def _miss_text(m) -> str:
             f"left out of the Liberty")
 
 
-def _results(args) -> Path:
-    path = RESULTS / f"{_sample(args)}.json"
+def _results(cell, flavour, corner) -> Path:
+    path = RESULTS / f"{_sample(cell, flavour, corner)}.json"
     if not path.exists():
-        raise SystemExit(f"{args.command}: no results at {path}: run `python3 -m lithe_sigma run` first")
+        raise UsageError(f"no results for {cell} ({flavour}, {corner}) at {path}: run `python3 -m lithe_sigma run "
+                         f"--cell {cell}` first")
     return path
 
 
-def _load_summary(args) -> dict:
-    return json.loads(_results(args).read_text())
+def _cells(args) -> list:
+    """The cells named, or every cell with results for the flavour and corner."""
+    if args.cell:
+        return args.cell
+    found = sorted(p.name[: -len(f"-{args.flavour}-{args.corner}.json")]
+                   for p in RESULTS.glob(f"*-{args.flavour}-{args.corner}.json"))
+    if not found:
+        raise UsageError(f"no results for {args.flavour} at {args.corner} in {RESULTS}: run `python3 -m lithe_sigma run` first")
+    return found
 
 
 def check(args) -> int:
-    """The gate on what was written: every ocv_sigma table in the Liberty, read back, against sigma_FD
-    at every unseen point; and every measured miss listed in signoff/pending."""
-    from .liberty.read import sigma_tables
-    from .liberty.table import interpolate
-
-    summary = _load_summary(args)
-    lib = Path(summary["liberty"])
-    tables = sigma_tables(lib, summary["cell_name"])
-    rows = []
-    for ref in summary["fd_reference"]:
-        key = (ref["related"], ref["kind"])
-        if key not in tables:
-            continue
-        t = tables[key]
-        predicted = interpolate(t, ref["slew_s"] * 1e9, ref["load_f"] * 1e12) * 1e-9
-        rows.append(gate.Row(ref["arc"], ref["kind"], ref["slew_s"], ref["load_f"], predicted, ref["sigma_fd_s"]))
-    written = {(r["related"], r["kind"]) for r in summary["fd_reference"]} & set(tables)
-    if set(tables) - written:
-        print(f"check: FAIL: sigma tables with no finite-difference reference: {sorted(set(tables) - written)}")
-        return 1
-    failed = 0
-    if rows:
-        for (arc, kind), v in sorted(gate.judge(rows).items()):
-            w = v.worst
-            state = "pass" if v.passed else "FAIL"
-            failed += not v.passed
-            print(f"check: {state} {arc} {kind}: {v.points} unseen points, worst {100 * w.rel:+.2f} % "
-                  f"({w.predicted * 1e12:.3f} ps against {w.reference * 1e12:.3f} ps at {w.slew * 1e12:.1f} ps, "
-                  f"{w.load * 1e15:.2f} fF), median |error| {100 * v.median_rel:.2f} %")
-    else:
-        print("check: the Liberty holds no ocv_sigma table: nothing written to judge")
-    listed = {row.key for row in pending_list.read(PENDING)}
-    for m in summary["misses"]:
-        if m["key"] not in listed:
-            print(f"check: FAIL: {m['key']} missed the gate and is not listed in {PENDING}")
-            failed += 1
-    stale = {k for k in listed if k.startswith("miss:") and k.endswith(f"/{args.flavour}/{args.corner}")
-             and k.split("/")[0] == f"miss:{args.cell}"} - {m["key"] for m in summary["misses"]}
-    for k in sorted(stale):
-        print(f"check: FAIL: {k} is listed in {PENDING} but the run met the gate there")
-        failed += 1
+    failed = sum(check_cell(cell, args.flavour, args.corner) for cell in _cells(args))
     print(f"check: {'FAIL' if failed else 'pass'} ({failed} failing)")
     return 1 if failed else 0
 
 
+def check_cell(cell, flavour, corner) -> int:
+    """The gate on what was written for one cell: the ocv_sigma tables the run says it wrote, read
+    back from the Liberty in the library's own units, against the finite-difference sigma at every
+    unseen point; every measured miss listed in signoff/pending. Returns the number of failures."""
+    from .kit.header import HeaderError, read_header
+    from .liberty.read import sigma_tables
+    from .liberty.table import interpolate
+
+    summary = json.loads(_results(cell, flavour, corner).read_text())
+    where = f"check: {cell}"
+    if summary.get("nominal_only"):
+        print(f"{where}: FAIL: the results are of a nominal-only build, which has no sigma to judge")
+        return 1
+    lib = LIB_DIR / summary["liberty"]
+    try:
+        units = read_header(lib)
+        tables = sigma_tables(lib, summary["cell_name"])
+    except (HeaderError, ValueError, OSError) as error:
+        print(f"{where}: FAIL: {lib} cannot be read: {error}")
+        return 1
+    per_ns, per_pf = units.to_seconds(1.0), units.to_farads(1.0)
+    expected = {tuple(t) for t in summary["written_tables"]}
+    failed = 0
+    for key in sorted(expected - set(tables)):
+        print(f"{where}: FAIL: the run wrote {key[1]} of pin {key[0]} but {lib} does not hold it")
+        failed += 1
+    for key in sorted(set(tables) - expected):
+        print(f"{where}: FAIL: {lib} holds {key[1]} of pin {key[0]}, which the run did not write")
+        failed += 1
+    rows = []
+    for ref in summary["fd_reference"]:
+        key = (ref["related"], ref["kind"])
+        if key not in tables or key not in expected:
+            continue
+        t = tables[key]
+        predicted = interpolate(t, ref["slew_s"] / per_ns, ref["load_f"] / per_pf) * per_ns
+        rows.append(gate.Row(ref["arc"], ref["kind"], ref["slew_s"], ref["load_f"], predicted, ref["sigma_fd_s"]))
+    judged = {(r["related"], r["kind"]) for r in summary["fd_reference"]}
+    for key in sorted(expected - judged):
+        print(f"{where}: FAIL: {key[1]} of pin {key[0]} was written with no finite-difference reference")
+        failed += 1
+    if rows:
+        for (arc, kind), v in sorted(gate.judge(rows).items()):
+            w = v.worst
+            failed += not v.passed
+            print(f"{where}: {'pass' if v.passed else 'FAIL'} {arc} {kind}: {v.points} unseen points, worst "
+                  f"{100 * w.rel:+.2f} % ({w.predicted * 1e12:.3f} ps against {w.reference * 1e12:.3f} ps at "
+                  f"{w.slew * 1e12:.1f} ps, {w.load * 1e15:.2f} fF), median |error| {100 * v.median_rel:.2f} %")
+    else:
+        print(f"{where}: the run wrote no ocv_sigma table; every table it measured is a miss row")
+    listed = {row.key for row in pending_list.read(PENDING)}
+    for m in summary["misses"]:
+        if m["key"] not in listed:
+            print(f"{where}: FAIL: {m['key']} missed the gate and is not listed in {PENDING}")
+            failed += 1
+    stale = {k for k in listed if k.startswith(f"miss:{cell}/") and k.endswith(f"/{flavour}/{corner}")} \
+        - {m["key"] for m in summary["misses"]}
+    for k in sorted(stale):
+        print(f"{where}: FAIL: {k} is listed in {PENDING} but the run met the gate there")
+        failed += 1
+    return failed
+
+
 def pending(args) -> int:
-    summary = _load_summary(args)
-    rows = [f"{m['key']}  {_miss_text(m)}" for m in summary["misses"]]
+    rows = []
+    cells = _cells(args)
+    for cell in cells:
+        summary = json.loads(_results(cell, args.flavour, args.corner).read_text())
+        rows += [f"{m['key']}  {_miss_text(m)}" for m in summary.get("misses", [])]
     if not args.write:
         print("\n".join(rows))
         return 0
     text = PENDING.read_text() if PENDING.exists() else ""
-    prefix = f"/{args.flavour}/{args.corner}"
-    kept = [l for l in text.splitlines()
-            if not (l.startswith(f"miss:{args.cell}/") and l.split()[0].endswith(prefix)) and l != MISS_HEADER]
+    suffix = f"/{args.flavour}/{args.corner}"
+    kept = [line for line in text.splitlines() if line != MISS_HEADER and not (
+        any(line.startswith(f"miss:{cell}/") for cell in cells) and line.split()[0].endswith(suffix))]
     while kept and not kept[-1].strip():
         kept.pop()
     PENDING.write_text("\n".join(kept + ["", MISS_HEADER] + rows) + "\n")
@@ -166,20 +206,26 @@ def pending(args) -> int:
 
 def report(args) -> int:
     from .report import markdown
+    cell = _cells(args)[0] if not args.cell else args.cell[0]
     short = args.corner.split("_")[0]
-    out = Path(args.out) if args.out else Path("reports") / f"{args.cell}-{args.flavour}-{short}.md"
-    markdown.write(_results(args), cache.BUILD / "signoff" / f"hd-{args.flavour}" / "report.json", out, args.command_line,
-                   Path(args.ci_log) if args.ci_log else None)
+    out = Path(args.out) if args.out else Path("reports") / f"{cell}-{args.flavour}-{short}.md"
+    markdown.write(_results(cell, args.flavour, args.corner), cache.BUILD / "signoff" / f"hd-{args.flavour}" / "report.json",
+                   out, args.command_line, Path(args.ci_log) if args.ci_log else None)
     print(f"wrote {out}")
     return 0
 
 
 def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="lithe-sigma", description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    p = argparse.ArgumentParser(prog="lithe-sigma", description="LVF sigma tables for sky130_fd_sc_hd cells from ngspice runs")
     sub = p.add_subparsers(dest="command", required=True)
-    for name in ("run", "check", "pending", "report"):
-        s = sub.add_parser(name)
-        s.add_argument("--cell", default="nand3_1")
+    helps = {"run": "characterise cells and write the flavour and corner's Liberty from every cell characterised",
+             "check": "the sigma gate on the written Liberty, and the miss rows of signoff/pending",
+             "pending": "the miss rows the last run measured (--write puts them in signoff/pending)",
+             "report": "reports/<cell>-<flavour>-<corner>.md from a run's results"}
+    for name, text in helps.items():
+        s = sub.add_parser(name, help=text)
+        s.add_argument("--cell", action="append", help="a sky130_fd_sc_hd cell by its short name; give it again "
+                       f"for more cells (run: default {' '.join(DEFAULT_CELLS)}; others: every cell with results)")
         s.add_argument("--flavour", default="std")
         s.add_argument("--corner", default="tt_025C_1v80")
         if name == "pending":
@@ -193,7 +239,22 @@ def main(argv=None) -> int:
             s.add_argument("--ci-log", help="a .ci/run log of the same run, whose CPU time per step the report quotes")
             s.add_argument("--out", help="the report's path (default reports/<cell>-<flavour>-<corner>.md)")
     args = p.parse_args(argv)
-    return {"run": run, "check": check, "pending": pending, "report": report}[args.command](args)
+    if args.command == "run" and not args.cell:
+        args.cell = list(DEFAULT_CELLS)
+    from .flow import InputError
+    from .kit.header import HeaderError
+    try:
+        return {"run": run, "check": check, "pending": pending, "report": report}[args.command](args)
+    except (UsageError, InputError) as error:
+        print(f"lithe-sigma {args.command}: {error}", file=sys.stderr)
+        return 2
+    except HeaderError as error:
+        print(f"lithe-sigma {args.command}: the kit's Liberty cannot be read ({error}); expected the shipped "
+              f"sky130_fd_sc_hd Liberty under PDK_ROOT", file=sys.stderr)
+        return 2
+    except pending_list.PendingError as error:
+        print(f"lithe-sigma {args.command}: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
-"""One (cell, flavour, corner), end to end: kit -> device fits and nominal tables -> anchors ->
-surrogate -> judged against finite differences -> Liberty (architecture 3, 4).
-
-Each stage's result is cached under build/cache by the hash of its inputs and of its own source files
-(spice/cache.py). Data flows one way; nothing downstream writes upstream.
-"""
 from __future__ import annotations
 
 import dataclasses
+import json
 import os
+import re
 import resource
+import subprocess
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +19,7 @@ from .cell import bench as bench_mod
 from .cell import nominal as nominal_mod
 from .cell import sensitivity as fd_mod
 from .device import fit as fit_mod
+from .device import tables as tables_mod
 from .kit import header as header_mod
 from .kit import models as models_mod
 from .kit import netlist as netlist_mod
@@ -28,13 +27,18 @@ from .kit import sky130
 from .liberty import table as table_mod
 from .liberty import write as write_mod
 from .spice import cache, pool
+from .spice import ngspice as ngspice_mod
 from .surrogate import anchors as anchors_mod
 from .surrogate import compact, trajectory
-from .spice import ngspice as ngspice_mod
-from .device import tables as tables_mod
 
 SIGMA_REL = 0.04
 KINDS = {("rise", 0): "cell_rise", ("fall", 0): "cell_fall", ("rise", 1): "rise_transition", ("fall", 1): "fall_transition"}
+FLAVOURS = ("std", "rvt", "lvt")
+BUILT_FLAVOURS = ("std",)
+
+
+class InputError(ValueError):
+    """A cell, flavour, corner or kit that the flow cannot take; the message says what is expected."""
 
 
 @dataclass
@@ -50,18 +54,55 @@ class Context:
     models_path: Path
     index_1: list          # s
     index_2: list          # F
-    devices: dict          # model -> width in use (one width per device type for now)
+    devices: dict          # model -> width in use
     sigma_rel: float = SIGMA_REL
     cpu: dict = field(default_factory=dict)
+    started: float = field(default_factory=time.time)
+
+
+def progress(text: str, started: float | None = None):
+    stamp = f"[{time.time() - started:7.1f} s] " if started is not None else ""
+    print(f"lithe-sigma: {stamp}{text}", file=sys.stderr, flush=True)
 
 
 def _versions() -> dict:
-    return {"ngspice": "ngspice-45"}
+    return {"ngspice": cache.ngspice_version()}
+
+
+def check_kit():
+    """Raise InputError unless PDK_ROOT holds sky130A with the files the flow reads."""
+    root = os.environ.get("PDK_ROOT")
+    if root is not None and not root.strip():
+        raise InputError("PDK_ROOT is set but empty; set it to the folder that holds sky130A (e.g. /opt/pdk)")
+    needed = [sky130.MODEL_LIBRARY, sky130.CELL_SPICE, sky130.corner("tt_025C_1v80").liberty]
+    missing = [p for p in needed if not p.is_file()]
+    if missing:
+        raise InputError(f"PDK_ROOT={sky130.PDK_ROOT} is wrong: it has no {missing[0].relative_to(sky130.PDK_ROOT)}; "
+                         f"set PDK_ROOT to the folder that holds sky130A")
+
+
+def check_request(cells, flavour: str, corner_name: str):
+    """Raise InputError for an unknown or unbuilt flavour or corner, or a cell the kit does not have."""
+    if flavour not in FLAVOURS:
+        raise InputError(f"unknown flavour {flavour!r}; expected one of {', '.join(FLAVOURS)}")
+    if flavour not in BUILT_FLAVOURS:
+        raise InputError(f"flavour {flavour!r} is not built yet (signoff/pending: todo:flavour-{flavour}); "
+                         f"built: {', '.join(BUILT_FLAVOURS)}")
+    if corner_name not in sky130.CORNERS:
+        raise InputError(f"unknown corner {corner_name!r}; expected one of {', '.join(sky130.CORNERS)}")
+    check_kit()
+    if not cells:
+        raise InputError("no cell given; expected one or more sky130_fd_sc_hd cells such as nand3_1")
+    text = sky130.CELL_SPICE.read_text()
+    for cell in cells:
+        full = sky130.CELL_PREFIX + cell
+        if cell.startswith(sky130.CELL_PREFIX) or not re.search(rf"^\.subckt\s+{re.escape(full)}\s", text, re.M | re.I):
+            raise InputError(f"unknown cell {cell!r}: {sky130.CELL_SPICE.name} has no subcircuit {full}; "
+                             f"give the short name of a sky130_fd_sc_hd cell, such as nand3_1")
 
 
 def context(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80", sigma_rel: float = SIGMA_REL) -> Context:
-    if flavour != "std":
-        raise NotImplementedError(f"flavour {flavour!r} is not built yet (signoff/pending: todo:flavour-rvt, todo:flavour-lvt)")
+    check_request([cell], flavour, corner_name)
     corner = sky130.corner(corner_name)
     tt = sky130.corner("tt_025C_1v80")
     header = header_mod.read_header(tt.liberty)
@@ -70,12 +111,12 @@ def context(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80", 
     netlist = netlist_mod.read_cell(cell)
     inputs = [p.name for p in info.pins if p.direction == "input"]
     outputs = [p for p in info.pins if p.direction == "output"]
-    if len(outputs) != 1 or not outputs[0].function:
-        raise NotImplementedError(f"{cell}: only single-output combinational cells are built yet")
+    if len(outputs) != 1 or not outputs[0].function or any(p.clock for p in info.pins):
+        raise InputError(f"{cell}: only single-output combinational cells are built yet")
     arc_list = arcs_mod.arcs(inputs, outputs[0].name, outputs[0].function)
     grids = {(tuple(g.index_1), tuple(g.index_2)) for t in outputs[0].timings for g in t.grids.values()}
     if len(grids) != 1:
-        raise NotImplementedError(f"{cell}: arcs with different index grids are not built yet")
+        raise InputError(f"{cell}: arcs with different index grids are not built yet")
     (i1, i2), = grids
     widths: dict = {}
     for d in netlist.devices:
@@ -99,25 +140,39 @@ def _cpu() -> float:
 def _timed(ctx, stage, fn):
     """Run a stage; record its wall time and the CPU time of this process and its finished workers."""
     c0, w0 = _cpu(), time.time()
+    progress(f"{ctx.cell}: {stage}", ctx.started)
     out = fn()
     ctx.cpu[stage] = {"wall_s": round(time.time() - w0, 2), "cpu_s": round(_cpu() - c0, 2)}
+    progress(f"{ctx.cell}: {stage} done in {ctx.cpu[stage]['wall_s']:.1f} s", ctx.started)
     return out
 
 
 def _bench_key(ctx) -> dict:
-    return {"deck": ctx.bench.deck(), "models": Path(ctx.models_path).read_text(), **_versions()}
+    """The arcs deck keyed by content: the model library's text stands in for its path under HOME."""
+    deck = ctx.bench.deck()
+    if ctx.bench.models not in deck:
+        raise RuntimeError("the arcs deck does not hold its model library line")
+    return {"deck": deck.replace(ctx.bench.models, "<models>"), "models": Path(ctx.models_path).read_text(),
+            **_versions()}
 
 
-# ------------------------------------------------------------------ stages
+def _kit_key(ctx) -> dict:
+    """What a device stage reads of the kit: the cell's model library text stands for the kit's cards."""
+    return {"models": cache.file_hash(ctx.models_path), **_versions()}
+
+
+BENCH_SOURCES = [bench_mod, pool, ngspice_mod, cache.deck("arcs.sp")]
+SLOPES = trajectory.point_slopes
+
 
 def device_fits(ctx) -> dict:
     """{device model: DeviceFit} at the widths in use, at this corner; missing fits run in parallel."""
-    sources = [fit_mod, models_mod, pool]
+    sources = [fit_mod, models_mod, pool, ngspice_mod, cache.deck("dc_iv.sp")]
     inputs = {}
     for model, width in ctx.devices.items():
         if isinstance(width, list):
             raise NotImplementedError(f"{model}: several widths in one cell are not fitted yet")
-        inputs[model] = {"device": model, "width": width, "corner": dataclasses.asdict(ctx.corner), **_versions()}
+        inputs[model] = {"device": model, "width": width, "corner": dataclasses.asdict(ctx.corner), **_kit_key(ctx)}
     found = {m: cache.lookup("device_fit", i, sources) for m, i in inputs.items()}
     missing = [m for m, v in found.items() if v is None]
     if missing:
@@ -136,11 +191,14 @@ def measure_runs(ctx, stage: str, runs: list, tables=None) -> list:
     """bench.measure for each (slew, load, lengths or None), cached as one stage; with device tables,
     each arc also gets the trajectory surrogate's slopes from the same transient."""
     inputs = {"bench": _bench_key(ctx), "runs": runs}
-    sources = [bench_mod, pool, ngspice_mod]
+    sources = list(BENCH_SOURCES)
     if tables is not None:
         inputs["tables"] = {f"{m}/{w}/{l}": [cache.file_hash(p) for p in paths] for (m, w, l), paths in tables.items()}
         sources.append(trajectory)
-    return cache.cached(stage, inputs, sources, lambda: _runs_result(pool.measure(ctx.bench, runs, tables=tables)))
+    label = f"{ctx.cell}: {stage.replace('_', ' ')}"
+    return cache.cached(stage, inputs, sources, lambda: _runs_result(
+        pool.measure(ctx.bench, runs, tables=tables, slopes=SLOPES if tables is not None else None, report=lambda done, total: progress(
+            f"{label}: {done} of {total} points", ctx.started))))
 
 
 def measure_points(ctx, stage: str, points: list, lengths: dict | None = None, tables=None) -> list:
@@ -178,7 +236,7 @@ def between_cells(ctx, tables: nominal_mod.Tables) -> list:
     return nominal_mod.cell_rows(tables, dict(zip(points, measure_points(ctx, "between_cells", points))))
 
 
-# ------------------------------------------------------------------ floors (design-review R1)
+# floors
 
 def arc_sweep_task(bench, slew, load, deltas):
     """Every arc's delay at one point with every device lengthened by each delta; a run that ngspice
@@ -207,7 +265,8 @@ def floors(ctx) -> dict:
     out = {"devices": [], "arcs": []}
     for model, width in ctx.devices.items():
         l0 = float(np.mean([d.l for d in ctx.netlist.devices if d.model == model]))
-        inputs = {"device": model, "w": width, "l0": l0, "corner": dataclasses.asdict(ctx.corner), "sigma": ctx.sigma_rel}
+        inputs = {"device": model, "w": width, "l0": l0, "corner": dataclasses.asdict(ctx.corner), "sigma": ctx.sigma_rel,
+                  **_kit_key(ctx)}
 
         def one(model=model, width=width, l0=l0):
             with pool.executor(1) as ex:
@@ -215,7 +274,7 @@ def floors(ctx) -> dict:
                 r = f.result()
             return {"device": model, "w_um": width, "l0_um": l0, "sigma_um": r.sigma_um, "floor_um": r.floor_um,
                     "reason": r.reason, "within_3sigma": r.within_3sigma}
-        out["devices"].append(cache.cached("floor_device", inputs, [floor_mod, models_mod, pool], one))
+        out["devices"].append(cache.cached("floor_device", inputs, [floor_mod, models_mod, pool, ngspice_mod], one))
     l0 = min(d.l for d in ctx.netlist.devices)
     step = 1e-3 / l0   # 1 nm on the shortest device
     n = int(np.floor(3 * ctx.sigma_rel / step + 1e-9))
@@ -226,7 +285,7 @@ def floors(ctx) -> dict:
         with pool.executor(1) as ex:
             return ex.submit(arc_sweep_task, ctx.bench, point[0], point[1], deltas).result()
     rows = cache.cached("floor_arcs", {"bench": _bench_key(ctx), "point": point, "deltas": deltas},
-                        [bench_mod, pool, floor_mod], sweep)
+                        BENCH_SOURCES + [floor_mod], sweep)
     ok = [r for r in rows if r[1] is not None]
     for a in ctx.arcs:
         falls = ok[0][1][a.key] > ok[1][1][a.key]   # the delay falls as L falls, just below the longest
@@ -238,7 +297,7 @@ def floors(ctx) -> dict:
     return out
 
 
-# ------------------------------------------------------------------ the surrogate
+# the alpha-power surrogate
 
 def drive_for(ctx, arc, fits) -> compact.Drive:
     """The device type that pulls the arc's output: PMOS for a rising output, NMOS for a falling one."""
@@ -250,18 +309,16 @@ def drive_for(ctx, arc, fits) -> compact.Drive:
     return compact.Drive(fits[models[0]], l0, ctx.corner.vdd)
 
 
-def nominal_only(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80") -> dict:
-    """The nominal tables alone (kit grid and its refinement), no sigma: what a fault's build remakes
-    when its patch touches the netlist, without the references (architecture 8)."""
-    ctx = context(cell, flavour, corner_name)
+def nominal_only(ctx: Context) -> dict:
+    """The nominal tables alone, on the kit grid and its refinement. A fault's build that patches the
+    netlist remakes only these, never the references."""
     nominal, i1, i2, added, _rows = refined_nominal(ctx)
     return {"ctx": ctx, "nominal": nominal, "i1": i1, "i2": i2, "added": added, "floors": None, "sigma": {}}
 
 
-def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v80", sigma_rel: float = SIGMA_REL,
-                 structures: dict | None = None) -> dict:
-    """Every stage for one (cell, flavour, corner); returns a JSON-able summary."""
-    ctx = context(cell, flavour, corner_name, sigma_rel)
+def characterise(ctx: Context, structures: dict | None = None) -> dict:
+    """Every stage for one (cell, flavour, corner)."""
+    sigma_rel = ctx.sigma_rel
     fits = _timed(ctx, "device fits", lambda: device_fits(ctx))
     floor = _timed(ctx, "floors", lambda: floors(ctx))
     dev_tables = _timed(ctx, "device tables", lambda: tables_mod.table_files(ctx))
@@ -288,7 +345,7 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
 
     # structural constants: fitted on std at tt, held elsewhere
     structures = dict(structures or {})
-    fit_here = flavour == "std" and ctx.corner.name == "tt_025C_1v80"
+    fit_here = ctx.flavour == "std" and ctx.corner.name == "tt_025C_1v80"
     drives = {a.key: drive_for(ctx, a, fits) for a in ctx.arcs}
     anchor_rows = {}
     for a in ctx.arcs:
@@ -302,9 +359,9 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
                 st, _ = anchors_mod.fit_structure(rows, drives[a.key])
                 structures[f"{a.key}/{n}"] = dataclasses.asdict(st)
 
-    # sigma tables and the gate. Written: the trajectory surrogate (first order, from each point's own
-    # nominal transient and the device tables). Reported beside it: the compact alpha-power surrogate
-    # with its anchor-fitted constants (architecture 4.3), judged the same way.
+    # sigma tables and the gate
+    # The trajectory slopes (SLOPES) are written. The alpha-power surrogate with its anchor-fitted
+    # constants is judged the same way and only reported.
     sig, sig_compact, unavailable = {}, {}, {}
     verdict_rows, compact_rows = [], []
     for a in ctx.arcs:
@@ -332,10 +389,11 @@ def characterise(cell: str, flavour: str = "std", corner_name: str = "tt_025C_1v
     verdicts_compact = gate.judge(compact_rows)
     return {"ctx": ctx, "fits": fits, "floors": floor, "tables": tables, "added": added, "axis_rows": axis_rows, "between": between,
             "plan": plan, "anchor_rows": anchor_rows, "structures": structures, "sigma": sig, "rows": verdict_rows,
-            "verdicts": verdicts, "verdicts_compact": verdicts_compact, "unavailable": unavailable, "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2}
+            "verdicts": verdicts, "verdicts_compact": verdicts_compact, "unavailable": unavailable, "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2,
+            "method": method_text(SLOPES)}
 
 
-# ------------------------------------------------------------------ Liberty
+# Liberty
 
 def library_name(flavour: str, corner_name: str) -> str:
     return f"lithe_hd_{flavour}__{corner_name}"
@@ -359,9 +417,18 @@ def capacitances(ctx, nominal, i1, i2) -> dict:
     return out
 
 
-def build_library(result: dict, written: set) -> write_mod.Library:
-    """The Liberty of one cell: NLDM tables of the slowest side state, and each ocv_sigma table whose
-    (arc, kind) is in `written` (those that met the gate)."""
+def method_text(function) -> str:
+    """The written tables' method, named from the function that made their slopes."""
+    doc = " ".join((function.__doc__ or "").strip().split("\n\n")[0].split())
+    if not doc:
+        raise RuntimeError(f"{function.__module__}.{function.__qualname__} has no docstring to name the method")
+    return f"{function.__module__}.{function.__qualname__}: {doc}"
+
+
+def cell_record(result: dict, written: set) -> dict:
+    """One cell of the library, JSON-able: its Liberty group and the lines it adds to the header comment.
+    The NLDM tables hold the slowest side state, and each ocv_sigma table whose (arc, kind) is in
+    `written` (those that met the gate)."""
     ctx, nominal, i1, i2 = result["ctx"], result["nominal"], result["i1"], result["i2"]
     h = ctx.header
     ns, pf = 1.0 / h.to_seconds(1.0), 1.0 / h.to_farads(1.0)
@@ -392,42 +459,121 @@ def build_library(result: dict, written: set) -> write_mod.Library:
                                                                   result["sigma"][(a.key, n)] * ns)
         timings.append(write_mod.Timing(pin, senses.pop() if len(senses) == 1 else "non_unate", "combinational", tables))
     pins.append(write_mod.Pin(out_pin.name, "output", None, None, None, out_pin.function, out_pin.related_power_pin,
-                              out_pin.related_ground_pin, out_pin.max_transition, timings))
+                              out_pin.related_ground_pin, out_pin.max_transition, timings,
+                              max_capacitance=max(i2) * pf))
     cell = write_mod.Cell(cell_name(ctx.cell, ctx.flavour), info.area, info.footprint, info.pg_pins, pins)
-    name = library_name(ctx.flavour, ctx.corner.name)
     added = result["added"]
-    comment = "\n".join([
-        f"{name}: {ctx.cell} ({ctx.flavour}) at {ctx.corner.name}, nominal and LVF tables from lithe-sigma's own",
-        "ngspice runs (lithe_sigma.flow); header matched to the kit's tt Liberty; no power or leakage tables.",
-        f"sigma_L = {ctx.sigma_rel:.0%} of each device's drawn length; ocv_sigma_* = standard deviation of the",
-        "delay or slew with every device of the cell lengthened together (compact model, Gauss-Hermite).",
-        f"Index points added to the kit's grid (log-midpoints): index_1 {[round(x * ns, 7) for x in added['index_1']]},",
-        f"index_2 {[round(x * pf, 9) for x in added['index_2']]}.",
-    ] + (["Nominal tables only: no sigma was characterised in this build."] if result["floors"] is None else
-         ["Floors of the kit's cards (shortest length simulated as valid; sweeps of L0 +- 3 sigma_L in 1 nm steps):"]
-         + [f"  {f['device']} W {f['w_um']} um: I_dsat floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
-            for f in result["floors"]["devices"]]
-         + [f"  all devices together, {f['arc']} delay: floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
-            for f in result["floors"]["arcs"]]
-         + ["Finite differences step only upward from the drawn lengths, inside the kit's bins."]))
-    return write_mod.Library(name, h, ctx.corner.name, ctx.corner.vdd, ctx.corner.temp, 1.0, [cell], comment)
+    lines = [f"{cell.name}: nominal tables on the kit's index grid plus log-midpoints index_1 "
+             f"{[round(x * ns, 7) for x in added['index_1']]}, index_2 {[round(x * pf, 9) for x in added['index_2']]}."]
+    if result["floors"] is None:
+        lines.append("  Nominal tables only: no sigma was characterised in this build.")
+    else:
+        lines += [f"  ocv_sigma_* = sigma_L x |dT/d delta| with sigma_L = {ctx.sigma_rel:.0%} of each device's drawn "
+                  "length, every device of the cell lengthened together; dT/d delta from",
+                  f"  {result['method']}",
+                  f"  {len(written)} sigma tables met the gate and are written; the rest are listed in signoff/pending.",
+                  "  Floors of the kit's cards (shortest length simulated as valid; sweeps of L0 +- 3 sigma_L in 1 nm steps):"]
+        lines += [f"    {f['device']} W {f['w_um']} um: I_dsat floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
+                  for f in result["floors"]["devices"]]
+        lines += [f"    all devices together, {f['arc']} delay: floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
+                  for f in result["floors"]["arcs"]]
+    return {"cell": _plain(cell), "comment": lines}
 
 
-def summary(result: dict, written: set, misses: list, liberty_path) -> dict:
-    """What the run measured, JSON-able: the report and `lithe-sigma check` read it."""
+def _plain(x):
+    if dataclasses.is_dataclass(x):
+        return {f.name: _plain(getattr(x, f.name)) for f in dataclasses.fields(x)}
+    if isinstance(x, dict):
+        return {k: _plain(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_plain(v) for v in x]
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    if isinstance(x, np.generic):
+        return x.item()
+    return x
+
+
+def _cell_from(record: dict) -> write_mod.Cell:
+    c = record["cell"]
+    pins = []
+    for p in c["pins"]:
+        timings = [write_mod.Timing(t["related_pin"], t["timing_sense"], t["timing_type"],
+                                    {k: table_mod.Table(**v) for k, v in t["tables"].items()}) for t in p["timings"]]
+        pins.append(write_mod.Pin(**{**p, "timings": timings}))
+    return write_mod.Cell(c["name"], c["area"], c["footprint"], [header_mod.PgPin(**g) for g in c["pg_pins"]], pins)
+
+
+def write_library(flavour: str, corner_name: str, results_dir: Path, lib_dir: Path) -> Path:
+    """The Liberty of a flavour and corner from every cell whose results stand in results_dir, written
+    whole to a temporary file first so that a failure leaves the last library in place."""
+    records = []
+    for path in sorted(results_dir.glob(f"*-{flavour}-{corner_name}.json")):
+        record = json.loads(path.read_text()).get("cell_record")
+        if record is None:
+            raise RuntimeError(f"{path} holds no cell record; rerun that cell")
+        records.append(record)
+    if not records:
+        raise RuntimeError(f"no results for {flavour} at {corner_name} in {results_dir}")
+    header = header_mod.read_header(sky130.corner("tt_025C_1v80").liberty)
+    corner = sky130.corner(corner_name)
+    name = library_name(flavour, corner_name)
+    comment = [f"{name}: nominal and LVF tables from lithe-sigma's own ngspice runs (lithe_sigma.flow), header matched",
+               "to the kit's tt Liberty, no power or leakage tables. Per cell:"]
+    for r in records:
+        comment += r["comment"]
+    lib = write_mod.Library(name, header, corner.name, corner.vdd, corner.temp, header.nom_process,
+                            [_cell_from(r) for r in records], "\n".join(comment))
+    lib_dir.mkdir(parents=True, exist_ok=True)
+    final = lib_dir / f"{name}.lib"
+    tmp = lib_dir / f".{name}.lib.{os.getpid()}"
+    try:
+        write_mod.write_liberty(lib, tmp)
+        os.replace(tmp, final)
+    finally:
+        tmp.unlink(missing_ok=True)
+    return final
+
+
+def source_state() -> dict:
+    """The commit the run started from and whether the tree held changes; None where there is no git."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return {"commit": None, "clean": None}
+    return {"commit": head, "clean": not dirty}
+
+
+def nominal_summary(result: dict, source: dict) -> dict:
+    """The results of a nominal-only build: the cell's record for the library and nothing to judge."""
+    ctx = result["ctx"]
+    return {"cell": ctx.cell, "flavour": ctx.flavour, "corner": ctx.corner.name, "nominal_only": True,
+            "cell_name": cell_name(ctx.cell, ctx.flavour), "source": source,
+            "liberty": library_name(ctx.flavour, ctx.corner.name) + ".lib", "written_tables": [],
+            "cell_record": cell_record(result, set()), "cpu": ctx.cpu}
+
+
+def summary(result: dict, written: set, misses: list, source: dict) -> dict:
+    """What the run measured, JSON-able: the report, the library writer and `lithe-sigma check` read it."""
     ctx = result["ctx"]
     arcs = {a.key: a for a in ctx.arcs}
     ps = 1e12
     fits = {m: {"params": f.params, "stderr": f.stderr, "vt_rms_mV": 1e3 * f.vt_rms, "idsat_rms_pct": 100 * f.idsat_rms,
                 "idsat_max_pct": 100 * f.idsat_max, "S_per_um": float(f.S()),
-                "dvt_dl_vdd": float(f.dvt_dl(f.l_min)), "width": f.width, "l_min": f.l_min}
+                "dvt_dl_vdd": float(f.dvt_dl(f.l_min)), "width": f.width, "l_min": f.l_min,
+                "at_bound": list(f.at_bound)}
             for m, f in result["fits"].items()}
     between = [dict(r, err_pct=100 * (r["table"] - r["sim"]) / r["sim"] if r["sim"] else float("inf"),
                     err_ps=(r["table"] - r["sim"]) * ps) for r in result["between"]]
     return {
         "cell": ctx.cell, "flavour": ctx.flavour, "corner": ctx.corner.name, "sigma_rel": ctx.sigma_rel,
         "cores": len(os.sched_getaffinity(0)), "workers": pool.workers(),
-        "cell_name": cell_name(ctx.cell, ctx.flavour), "liberty": str(liberty_path),
+        "cell_name": cell_name(ctx.cell, ctx.flavour), "liberty": library_name(ctx.flavour, ctx.corner.name) + ".lib",
+        "source": source, "method": result["method"],
+        "written_tables": sorted([arcs[key].related, kind] for key, kind in written),
+        "cell_record": cell_record(result, written),
         "index_1_s": result["i1"], "index_2_f": result["i2"], "added": result["added"],
         "fits": fits, "structures": result["structures"],
         "anchors": [{"i": a.i, "j": a.j, "delta": a.delta, "slew_s": result["i1"][a.i], "load_f": result["i2"][a.j]}

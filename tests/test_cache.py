@@ -1,5 +1,5 @@
-"""Stage results cached by the hash of their inputs and of their own source files (architecture 3,
-design-review R6): computed once, read after; a changed input or source recomputes."""
+"""Stage results cached by the hash of their inputs and of their own source files: computed once,
+read after; a changed input or source recomputes."""
 import json
 
 import pytest
@@ -124,3 +124,56 @@ def test_numpy_results_are_stored_as_lists(source):
     import numpy as np
     compute = Counter({"delay": np.array([[1.0, 2.0], [3.0, 4.0]]), "n": np.int64(3)})
     assert cache.cached("nominal", INPUTS, [source], compute) == {"delay": [[1.0, 2.0], [3.0, 4.0]], "n": 3}
+
+
+def _bench_cache_key(flow, ctx) -> str:
+    return cache.key("nominal", {"bench": flow._bench_key(ctx), "runs": []}, flow.BENCH_SOURCES)
+
+
+@pytest.fixture
+def home(monkeypatch):
+    for name in ("LITHE_CACHE", "XDG_CACHE_HOME"):
+        monkeypatch.delenv(name, raising=False)
+
+    def use(path):
+        monkeypatch.setenv("HOME", str(path))
+    return use
+
+
+def test_the_same_inputs_under_another_home_read_the_cache(tmp_path, home):
+    from lithe_sigma import flow
+    home(tmp_path / "first")
+    first = flow.context("nand3_1")
+    home(tmp_path / "second")
+    second = flow.context("nand3_1")
+    assert first.models_path != second.models_path
+    assert str(tmp_path / "second") in str(second.models_path)
+    assert _bench_cache_key(flow, first) == _bench_cache_key(flow, second)
+    assert flow._kit_key(first) == flow._kit_key(second)
+
+
+def test_a_changed_deck_template_recomputes(tmp_path, monkeypatch):
+    from lithe_sigma import flow
+    from lithe_sigma.cell import bench
+    ctx = flow.context("nand3_1")
+    before = _bench_cache_key(flow, ctx)
+    copy = tmp_path / "arcs.sp"
+    copy.write_text(bench.DECK.read_text() + "* one more line\n")
+    monkeypatch.setattr(bench, "DECK", copy)
+    assert _bench_cache_key(flow, ctx) != before
+
+
+def test_every_deck_template_and_the_binding_are_sources():
+    from lithe_sigma import flow
+    from lithe_sigma.spice import ngspice
+    assert cache.deck("arcs.sp") in flow.BENCH_SOURCES and ngspice in flow.BENCH_SOURCES
+    with pytest.raises(FileNotFoundError):
+        cache.deck("no_such_deck.sp")
+
+
+def test_the_ngspice_key_is_the_library_own_version_string():
+    from lithe_sigma import flow
+    from lithe_sigma.spice.ngspice import NgSpice
+    version = flow._versions()["ngspice"]
+    assert NgSpice.get().version.strip("* ") in version
+    assert "Creation Date" in version and version != "ngspice-45"

@@ -1,62 +1,99 @@
-"""`lithe-sigma check`: the written Liberty's sigma tables, read back and interpolated at each unseen
-point, against the finite-difference reference; every measured miss listed in signoff/pending, and no
-stale miss row. On the synthetic library (formula tables), with references placed just inside and just
-past the gate."""
+"""`lithe-sigma check` on the synthetic library (formula tables) and on the committed sample, with
+references placed just inside and just past the gate."""
+import dataclasses
 import importlib.util
 import json
+import re
+import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lithe_sigma import cli
-from lithe_sigma.liberty.table import interpolate
+from lithe_sigma.liberty.read import sigma_tables
+from lithe_sigma.liberty.table import Table, interpolate
 from lithe_sigma.liberty.write import write_liberty
 
 HERE = Path(__file__).parent
+SAMPLE = HERE.parent / "libs" / "samples" / "lithe_hd_std__tt_025C_1v80.lib"
 _spec = importlib.util.spec_from_file_location("synthetic", HERE / "cases" / "liberty" / "synthetic.py")
 synthetic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(synthetic)
 CELL = synthetic.CELL
+RESULTS_NAME = "nand3_1-std-tt_025C_1v80.json"
 MISS = "miss:nand3_1/B.ocv_sigma_cell_fall/std/tt_025C_1v80"
 TODO = "todo:montecarlo  the Monte Carlo reference is not built yet\n"
 
 
-def setup(tmp_path, monkeypatch, scale, drop=None, misses=(), pending=TODO):
-    """A results file whose references are the written A/ocv_sigma_cell_rise table values at two off-grid
-    points divided by `scale` (so the table misses by scale - 1)."""
-    lib = synthetic.synthetic_library()
+def _place(tmp_path, monkeypatch, pending):
+    (tmp_path / "results").mkdir(exist_ok=True)
+    (tmp_path / "pending").write_text(pending)
+    monkeypatch.setattr(cli, "RESULTS", tmp_path / "results")
+    monkeypatch.setattr(cli, "LIB_DIR", tmp_path / "lib")
+    monkeypatch.setattr(cli, "PENDING", tmp_path / "pending")
+
+
+def _summary(lib_name, refs, written, misses=()):
+    return {"liberty": lib_name, "cell_name": CELL, "fd_reference": refs, "written_tables": sorted(written),
+            "misses": [{"key": k} for k in misses]}
+
+
+def setup(tmp_path, monkeypatch, scale, drop=None, misses=(), pending=TODO, library=None):
+    """Results whose references are the written A ocv_sigma_cell_rise values at two off-grid points
+    divided by `scale`, so the table misses by scale - 1; every other table gets its own value."""
+    _place(tmp_path, monkeypatch, pending)
+    lib = library or synthetic.synthetic_library()
     y = [p for p in lib.cells[0].pins if p.name == "Y"][0]
     if drop:
         for t in y.timings:
             t.tables.pop(drop, None)
-    path = write_liberty(lib, tmp_path / "lithe_test.lib")
+    (tmp_path / "lib").mkdir()
+    write_liberty(lib, tmp_path / "lib" / "lithe_test.lib")
+    ns, pf = lib.header.to_seconds(1.0), lib.header.to_farads(1.0)
     table = [t for t in y.timings if t.related_pin == "A"][0].tables["ocv_sigma_cell_rise"]
-    refs = []
-    for slew_ns, load_pf in ((0.0317, 0.0051), (1.2, 0.11)):
-        value = interpolate(table, slew_ns, load_pf) * 1e-9
-        refs.append({"arc": "a_rise", "related": "A", "kind": "ocv_sigma_cell_rise", "slew_s": slew_ns * 1e-9,
-                     "load_f": load_pf * 1e-12, "sigma_fd_s": value / scale, "sigma_surrogate_s": value})
-    # every other written table gets a reference equal to its own value at one point
+    refs, written = [], []
+    for slew_s, load_f in ((0.0317e-9, 0.0051e-12), (1.2e-9, 0.11e-12)):
+        value = interpolate(table, slew_s / ns, load_f / pf) * ns
+        refs.append({"arc": "a_rise", "related": "A", "kind": "ocv_sigma_cell_rise", "slew_s": slew_s,
+                     "load_f": load_f, "sigma_fd_s": value / scale, "sigma_surrogate_s": value})
     for t in y.timings:
         for kind, tab in t.tables.items():
-            if kind.startswith("ocv_sigma") and (t.related_pin, kind) != ("A", "ocv_sigma_cell_rise"):
-                v = interpolate(tab, 0.1, 0.01) * 1e-9
+            if not kind.startswith("ocv_sigma"):
+                continue
+            written.append([t.related_pin, kind])
+            if (t.related_pin, kind) != ("A", "ocv_sigma_cell_rise"):
+                v = interpolate(tab, 0.1e-9 / ns, 0.01e-12 / pf) * ns
                 refs.append({"arc": f"{t.related_pin}_x", "related": t.related_pin, "kind": kind, "slew_s": 0.1e-9,
                              "load_f": 0.01e-12, "sigma_fd_s": v, "sigma_surrogate_s": v})
-    results = tmp_path / "results"
-    results.mkdir()
-    (results / "nand3_1-std-tt_025C_1v80.json").write_text(json.dumps(
-        {"liberty": str(path), "cell_name": CELL, "fd_reference": refs, "misses": [{"key": k} for k in misses]}))
-    (tmp_path / "pending").write_text(pending)
-    monkeypatch.setattr(cli, "RESULTS", results)
-    monkeypatch.setattr(cli, "PENDING", tmp_path / "pending")
+    (tmp_path / "results" / RESULTS_NAME).write_text(json.dumps(_summary("lithe_test.lib", refs, written, misses)))
 
 
 @pytest.mark.parametrize("scale,code", [(1.0499, 0), (1.0501, 1), (0.9501, 0), (0.9499, 1)])
 def test_just_inside_and_just_past_the_gate(tmp_path, monkeypatch, scale, code):
-    # the table values here are well above 4 ps, so 5 % of the reference governs: predicted = scale x reference
+    # the table values here are well above 4 ps, so 5 % of the reference governs
     setup(tmp_path, monkeypatch, scale)
     assert cli.main(["check"]) == code
+
+
+def test_the_library_units_are_read(tmp_path, monkeypatch):
+    """A library in ps and fF: the same tables scaled by 1000 pass; read as ns and pF they would not."""
+    lib = synthetic.synthetic_library()
+    lib.header = dataclasses.replace(lib.header, time_unit="1ps", capacitive_load_unit=(1.0, "ff"))
+    for pin in lib.cells[0].pins:
+        if pin.capacitance is not None:
+            pin.capacitance, pin.rise_capacitance, pin.fall_capacitance = (
+                1e3 * pin.capacitance, 1e3 * pin.rise_capacitance, 1e3 * pin.fall_capacitance)
+        for t in pin.timings:
+            t.tables = {k: Table(1e3 * v.index_1, 1e3 * v.index_2, 1e3 * v.values) for k, v in t.tables.items()}
+    setup(tmp_path, monkeypatch, 1.0, library=lib)
+    text = (tmp_path / "lib" / "lithe_test.lib").read_text()
+    assert 'time_unit : "1ps"' in text and 'capacitive_load_unit (1, "ff")' in text
+    assert cli.main(["check"]) == 0
+    ps_table = sigma_tables(tmp_path / "lib" / "lithe_test.lib", CELL)[("A", "ocv_sigma_cell_rise")]
+    ref = json.loads((cli.RESULTS / RESULTS_NAME).read_text())["fd_reference"][0]
+    as_if_ns = interpolate(ps_table, ref["slew_s"] * 1e9, ref["load_f"] * 1e12) * 1e-9
+    assert abs(as_if_ns / ref["sigma_fd_s"] - 1) > 0.5
 
 
 def test_a_miss_not_listed_fails_and_a_listed_one_passes(tmp_path, monkeypatch):
@@ -75,23 +112,84 @@ def test_a_stale_miss_row_fails(tmp_path, monkeypatch):
 
 def test_a_written_table_without_reference_fails(tmp_path, monkeypatch):
     setup(tmp_path, monkeypatch, 1.0)
-    summary = json.loads((cli.RESULTS / "nand3_1-std-tt_025C_1v80.json").read_text())
+    summary = json.loads((cli.RESULTS / RESULTS_NAME).read_text())
     summary["fd_reference"] = [r for r in summary["fd_reference"] if r["kind"] != "ocv_sigma_fall_transition"]
-    (cli.RESULTS / "nand3_1-std-tt_025C_1v80.json").write_text(json.dumps(summary))
+    (cli.RESULTS / RESULTS_NAME).write_text(json.dumps(summary))
     assert cli.main(["check"]) == 1
 
 
-def test_missing_results_or_pending_or_garbled_liberty_fail(tmp_path, monkeypatch):
+def test_a_table_the_run_wrote_but_the_library_lost_fails(tmp_path, monkeypatch):
+    setup(tmp_path, monkeypatch, 1.0, drop="ocv_sigma_fall_transition")
+    summary = json.loads((cli.RESULTS / RESULTS_NAME).read_text())
+    summary["written_tables"].append(["A", "ocv_sigma_fall_transition"])
+    (cli.RESULTS / RESULTS_NAME).write_text(json.dumps(summary))
+    assert cli.main(["check"]) == 1
+
+
+def test_a_table_in_the_library_the_run_did_not_write_fails(tmp_path, monkeypatch):
+    setup(tmp_path, monkeypatch, 1.0)
+    summary = json.loads((cli.RESULTS / RESULTS_NAME).read_text())
+    summary["written_tables"].remove(["B", "ocv_sigma_cell_fall"])
+    (cli.RESULTS / RESULTS_NAME).write_text(json.dumps(summary))
+    assert cli.main(["check"]) == 1
+
+
+def _drop_group(text: str, pin: str, kind: str) -> str:
+    """The Liberty text with the `kind` group of pin's timing removed."""
+    start = text.index(f'related_pin : "{pin}";')
+    at = text.index(f"{kind} (", start)
+    end = text.index("}", at) + 1
+    return text[:at] + text[end:]
+
+
+def test_the_sample_with_one_table_removed_fails(tmp_path, monkeypatch):
+    """The committed sample, with references equal to its own table entries, passes; with one
+    ocv_sigma group cut out of the text it fails."""
+    assert SAMPLE.is_file(), f"{SAMPLE} is missing"
+    _place(tmp_path, monkeypatch, TODO)
+    (tmp_path / "lib").mkdir()
+    shutil.copy(SAMPLE, tmp_path / "lib" / SAMPLE.name)
+    tables = sigma_tables(SAMPLE, CELL)
+    assert len(tables) == 12
+    refs = []
+    for (pin, kind), t in tables.items():
+        i, j = len(t.index_1) // 2, len(t.index_2) // 2
+        refs.append({"arc": f"{pin.lower()}_x", "related": pin, "kind": kind, "slew_s": t.index_1[i] * 1e-9,
+                     "load_f": t.index_2[j] * 1e-12, "sigma_fd_s": t.values[i, j] * 1e-9,
+                     "sigma_surrogate_s": t.values[i, j] * 1e-9})
+    summary = _summary(SAMPLE.name, refs, [list(k) for k in tables])
+    (tmp_path / "results" / RESULTS_NAME).write_text(json.dumps(summary))
+    assert cli.main(["check"]) == 0
+    lib = tmp_path / "lib" / SAMPLE.name
+    lib.write_text(_drop_group(lib.read_text(), "B", "ocv_sigma_rise_transition"))
+    assert ("B", "ocv_sigma_rise_transition") not in sigma_tables(lib, CELL)
+    assert cli.main(["check"]) == 1
+
+
+def test_every_sigma_group_removed_fails(tmp_path, monkeypatch):
+    setup(tmp_path, monkeypatch, 1.0)
+    lib = tmp_path / "lib" / "lithe_test.lib"
+    lib.write_text(re.sub(r"\n\s*ocv_sigma_\w+ \([^)]*\) \{[^}]*\}", "", lib.read_text()))
+    assert sigma_tables(lib, CELL) == {}
+    assert cli.main(["check"]) == 1
+
+
+def test_nominal_only_results_fail(tmp_path, monkeypatch):
+    setup(tmp_path, monkeypatch, 1.0)
+    (cli.RESULTS / RESULTS_NAME).write_text(json.dumps({"nominal_only": True, "liberty": "lithe_test.lib"}))
+    assert cli.main(["check"]) == 1
+
+
+def test_missing_results_or_pending_or_garbled_liberty_fail(tmp_path, monkeypatch, capsys):
     setup(tmp_path, monkeypatch, 1.0)
     (tmp_path / "pending").unlink()
-    with pytest.raises(cli.pending_list.PendingError):
-        cli.main(["check"])
+    assert cli.main(["check"]) == 2
     (tmp_path / "c").mkdir()
     setup(tmp_path / "c", monkeypatch, 1.0)
-    lib = tmp_path / "c" / "lithe_test.lib"
+    lib = tmp_path / "c" / "lib" / "lithe_test.lib"
     lib.write_text(lib.read_text()[: len(lib.read_text()) // 2])
-    with pytest.raises(Exception):
-        cli.main(["check"])
+    assert cli.main(["check"]) == 1
     monkeypatch.setattr(cli, "RESULTS", tmp_path / "none")
-    with pytest.raises(SystemExit):
-        cli.main(["check"])
+    assert cli.main(["check"]) == 2
+    assert cli.main(["check", "--cell", "nand3_1"]) == 2
+    assert "no results" in capsys.readouterr().err

@@ -1,4 +1,3 @@
-"""The sky130A kit on this machine: paths and corners (architecture 1, 2)."""
 from __future__ import annotations
 
 import os

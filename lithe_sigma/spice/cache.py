@@ -1,12 +1,11 @@
-"""Stage results cached by hash (architecture 3, design-review R6).
+"""Stage results under build/cache, keyed by the sha256 of their inputs and of their own source files.
 
-A stage's folder under build/ is named by the sha256 of its inputs (rendered deck, parameter values,
-model library, ngspice version, upstream results) and of its own source files, so a rerun with the
-same inputs and code reads the cache, and a planted fault in a copy of the project recomputes what it
-touches. A raised run is never cached.
+A raised run is never cached. Inputs are keyed by content: a model library enters as its text, never
+its path, so the same kit and code under another HOME read the same entries.
 """
 from __future__ import annotations
 
+import functools
 import hashlib
 import json
 import os
@@ -15,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 BUILD = Path(os.environ.get("LITHE_BUILD", "build"))
+DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 
 def _source_text(source) -> bytes:
@@ -24,6 +24,28 @@ def _source_text(source) -> bytes:
 
 def file_hash(path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+@functools.cache
+def ngspice_version() -> str:
+    """libngspice's own full version text (`version -f`): release, build date and options."""
+    from .ngspice import NgSpice
+    ng = NgSpice.get()
+    start = len(ng.lines)
+    ng.command("version -f")
+    lines = [line.strip("* ").strip() for line in ng.lines[start:]]
+    version = " | ".join(line for line in lines if line)
+    if "ngspice" not in version.lower():
+        raise RuntimeError(f"libngspice gave no version string ({version!r})")
+    return version
+
+
+def deck(name: str) -> Path:
+    """A deck template by name; the flow lists the templates a stage renders among its sources."""
+    path = DECKS / name
+    if not path.is_file():
+        raise FileNotFoundError(f"no deck template {path}")
+    return path
 
 
 def key(stage: str, inputs, sources) -> str:
@@ -57,7 +79,7 @@ def store(stage: str, inputs, sources, value):
 
 
 def cached(stage: str, inputs, sources, compute):
-    """compute() -> a JSON-able result, read from the cache when the key matches."""
+    """compute() gives a JSON-able result, read from the cache when the key matches."""
     found = lookup(stage, inputs, sources)
     return found if found is not None else store(stage, inputs, sources, compute())
 

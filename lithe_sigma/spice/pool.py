@@ -1,10 +1,3 @@
-"""Worker processes, one ngspice each, one run folder each, one thread each (architecture 3.1, 9).
-
-libngspice holds one circuit per process and grows with every new deck it loads, so each task is one
-deck in a fresh process (max_tasks_per_child=1): it loads the deck once and runs its list of
-parameter sets. The runner takes any concurrent.futures.Executor; the default is a local process
-pool with min(cores, free memory / measured peak per worker) workers.
-"""
 from __future__ import annotations
 
 import concurrent.futures as cf
@@ -18,18 +11,24 @@ from . import cache
 # the trajectory surrogate at the slowest index point 304 MB; an AC capacitance table build 361 MB.
 # Twice the larger as each worker's share of the free memory.
 PEAK_WORKER_BYTES = 725e6
+# points per task, so that progress is reported often enough and a deck load stays a small share
+POINTS_PER_TASK = 8
 
 
 def workers() -> int:
     """min(cores this process may use, free memory / PEAK_WORKER_BYTES), or LITHE_WORKERS if set."""
     if "LITHE_WORKERS" in os.environ:
-        return max(1, int(os.environ["LITHE_WORKERS"]))
+        text = os.environ["LITHE_WORKERS"]
+        if not text.isdigit() or int(text) < 1:
+            raise ValueError(f"LITHE_WORKERS={text!r} is not a positive whole number")
+        return int(text)
     cores = len(os.sched_getaffinity(0))
     free = os.sysconf("SC_AVPHYS_PAGES") * os.sysconf("SC_PAGE_SIZE")
     return max(1, min(cores, int(free // PEAK_WORKER_BYTES)))
 
 
 def executor(n: int | None = None) -> cf.Executor:
+    # libngspice grows with every deck it loads and holds one circuit, so each task gets a fresh process
     return cf.ProcessPoolExecutor(max_workers=n or workers(), mp_context=mp.get_context("spawn"),
                                   max_tasks_per_child=1)
 
@@ -41,10 +40,9 @@ def _run_folder() -> Path:
     return folder
 
 
-def measure_task(bench, runs, tables=None):
+def measure_task(bench, runs, tables=None, slopes=None):
     """Load the bench's deck once and measure every (slew, load, lengths) in `runs`. With device
-    `tables`, each arc's result gains the trajectory surrogate's d delay/d delta and d transition/d delta
-    from the same transient (surrogate/trajectory.py)."""
+    `tables`, each arc's result gains slopes(ng, bench, load, tables) from the same transient."""
     _run_folder()
     from .ngspice import NgSpice
     ng = NgSpice.get()
@@ -53,11 +51,12 @@ def measure_task(bench, runs, tables=None):
     for s, c, lengths in runs:
         r = bench.measure(ng, s, c, lengths)
         if tables is not None:
-            from ..surrogate import trajectory
+            from ..surrogate.trajectory import TrajectoryError
             try:
-                slopes = trajectory.point_slopes(ng, bench, c, tables)
-                r = {k: tuple(v) + tuple(slopes[k]) for k, v in r.items()}
-            except trajectory.TrajectoryError as e:   # no slope at this point, and the reason
+                found = slopes(ng, bench, c, tables)
+                r = {k: tuple(v) + tuple(found[k]) for k, v in r.items()}
+            except TrajectoryError as e:
+                # no slope at this point: the reason is kept and the table is not written
                 r = {k: tuple(v) + (None, None, str(e)) for k, v in r.items()}
         out.append(r)
     return out
@@ -74,20 +73,28 @@ def chunks(items: list, n: int) -> list:
     return [items[i::n] for i in range(n)]
 
 
-def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = None, tables=None) -> list:
-    """Results of bench.measure for every run, in order, spread over the pool's workers."""
+def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = None, tables=None, slopes=None,
+            report=None) -> list:
+    """Results of bench.measure for every run, in order, spread over the pool's workers; report(done,
+    total) is called as tasks finish."""
+    if tables is not None and slopes is None:
+        raise ValueError("device tables given without the function that takes slopes from them")
     n = n or workers()
-    index = list(range(len(runs)))
-    parts = chunks(index, n)
+    parts = chunks(list(range(len(runs))), max(n, -(-len(runs) // POINTS_PER_TASK)))
     own = pool is None
     pool = pool or executor(n)
     try:
-        futures = [pool.submit(measure_task, bench, [runs[i] for i in part], tables) for part in parts]
+        futures = {pool.submit(measure_task, bench, [runs[i] for i in part], tables, slopes): part for part in parts}
         out = [None] * len(runs)
-        for part, future in zip(parts, futures):
+        done = 0
+        for future in cf.as_completed(futures):
+            part = futures[future]
             for i, result in zip(part, future.result()):
                 out[i] = result
+            done += len(part)
+            if report:
+                report(done, len(runs))
         return out
     finally:
         if own:
-            pool.shutdown()
+            pool.shutdown(cancel_futures=True)
