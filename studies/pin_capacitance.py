@@ -322,7 +322,15 @@ def report(results: dict, notes: dict, revision: tuple) -> str:
     wired = [c.split() for c in results["extracted"]["capacitors"]]
     on_pin = [(w[1] if w[2] == PIN else w[2], float(w[3].rstrip("fF"))) for w in wired if PIN in (w[1], w[2])]
     to_output = sum(v for net, v in on_pin if net == output.name)
-    whole_grid = [mean(edges(v, "whole", pairs)) for v in grid.values()]
+    whole_grid = {k: mean(edges(v, "whole", pairs)) for k, v in grid.items()}
+    least = min(whole_grid, key=whole_grid.get)
+    least_at = " and ".join(f"{float(x) * scale:.3g} {unit}" for x, scale, unit in
+                            zip(least.split(), (1e12, 1e15), ("ps", "fF")))
+    run_on = results["grid"]["settled"].get(least)
+    run_on = float(np.mean(list(run_on.values()))) if run_on else None
+    least_note = (f", least at {least_at}, where running on for {SETTLE * 1e9:.0f} ns gives {run_on * 1e15:.3f} fF, "
+                  "so the bench's transient ends there before the charge has settled"
+                  if run_on and run_on - whole_grid[least] > 1e-3 * plain else f", least at {least_at}")
     shorter = {(k, key): mean(edges(v, key, pairs)) for k, v in grid.items() for key in ("ramp", "thresholds")}
     windows = list(shorter.values())
     top = tuple(float(x) for x in max(shorter, key=shorter.get)[0].split())
@@ -346,6 +354,12 @@ def report(results: dict, notes: dict, revision: tuple) -> str:
         "",
     ] + table + [
         "",
+        f"Across the grid the whole-transient figure moves by "
+        f"{(max(whole_grid.values()) - min(whole_grid.values())) / plain:.1%}{least_note}. "
+        f"Holding {output.name} removes the Miller charge, and a window shorter than the transient gives "
+        f"{min(windows) * 1e15:.3f} to {max(windows) * 1e15:.3f} fF, highest at {top[0] * 1e12:.0f} ps and "
+        f"{top[1] * 1e15:.1f} fF where the output's whole swing falls inside it.",
+        "",
         "## The kit's own record",
         "",
         f"The kit's tt Liberty {'sets' if notes['simulator'] else 'declares but never sets'} its `simulator` "
@@ -359,16 +373,11 @@ def report(results: dict, notes: dict, revision: tuple) -> str:
         "## Why the figure differs",
         "",
         f"The project's {plain * 1e15:.3f} fF is a charge between two settled states of the kit's device-only "
-        f"netlist, so both edges give the same figure, the {len(slews)} x {len(loads)} grid moves it by "
-        f"{(max(whole_grid) - min(whole_grid)) / plain:.1%} and a longer run, a finer step or the untrimmed models by "
-        f"{'less than 0.01%' if moved < 1e-4 else f'{moved:.2%}'}, while holding {output.name} removes the Miller "
-        f"charge ({min(mean(h) for h in held) * 1e15:.3f} to {max(mean(h) for h in held) * 1e15:.3f} fF) and a "
-        f"window shorter than the transient gives {min(windows) * 1e15:.3f} to {max(windows) * 1e15:.3f} fF, "
-        f"highest at {top[0] * 1e12:.0f} ps and {top[1] * 1e15:.1f} fF where the output's whole swing falls "
-        f"inside the window. "
-        f"The largest effect found is the wiring capacitance that the kit's netlist lacks, since the extracted "
-        f"layout adds {(extracted - plain) * 1e15:.3f} fF with the coupling to {output.name} counted about twice "
-        f"because {output.name} swings against {PIN}. "
+        f"netlist, so both edges give the same figure, and a longer run, a finer step or the untrimmed models move "
+        f"it by {'less than 0.01%' if moved < 1e-4 else f'{moved:.2%}'}. "
+        f"The largest effect found is the wiring capacitance that the netlist lacks, since the extracted layout "
+        f"adds {(extracted - plain) * 1e15:.3f} fF with the coupling to {output.name} counted about twice because "
+        f"{output.name} swings against {PIN} (Miller charge). "
         f"The kit's {KIT_FIGURE_FF:.3f} fF lies {between} the device-only and extracted figures"
         + (f", and the kit gives pin {PIN} rise and fall capacitances that differ, which a charge between settled "
            "states cannot give, so its figure points to a netlist with some wiring capacitance measured over a "
