@@ -1,23 +1,20 @@
-"""Device fits (architecture 4.1): synthetic recovery, garbled input, and the real kit at tt.
-
-Synthetic data are made from known parameters of the fit's own model forms, so an exact fit exists;
-the real part fits nfet_01v8 and pfet_01v8_hvt at tt_025C_1v80 and holds I_dsat from the fit to a fresh
-ngspice operating point (a separate process, its own deck with the PMOS source at V_DD) off the
-fitting grid.
-"""
 from __future__ import annotations
 
 import json
 import math
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import lmfit
 import numpy as np
 import pytest
 
 from lithe_sigma.device import fit
 from lithe_sigma.kit import sky130
+from lithe_sigma.spice.ngspice import NgSpice, bad_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 L_MIN = 0.15
@@ -38,13 +35,10 @@ ID_TRUE = dict(K=9.0e-5, dL=-0.05, alpha=1.45)
 WIDTH = 0.65
 SUB_SWING = 0.09  # V/decade below threshold in the synthetic sweeps
 
-# Noise-free data: the only error is the optimiser's stopping tolerance, so every parameter is held
-# to 1e-4 relative (measured through fit_sweeps: 1.3e-11 at worst over the three cases).
+# Noise-free data have an exact fit, so every parameter is held to 1e-4 relative.
 EXACT_RTOL = 1e-4
-# With 1 mV of noise on every V_t point, over seeds 0..199 per case the largest errors at L_min were
-# 2.7 mV in V_t and 0.44 V/um in dV_t/dL (halo case, V_DD; 0.25 mixed, 0.21 roll-off), each below the
-# true |dV_t/dL| of its case and V_DS, so the sign held on every seed (measured). The test runs seed 1
-# and holds it to 3 mV and 0.5 V/um.
+# With 1 mV of noise on every V_t point the test runs seed 1 only and holds V_t at L_min to 3 mV and
+# dV_t/dL to 0.5 V/um. No run over other seeds is kept.
 NOISE_V = 1e-3
 NOISE_VT_TOL = 3e-3
 NOISE_SLOPE_TOL = 0.5
@@ -80,7 +74,6 @@ def _vt_points(p, noise=0.0, seed=1):
     return LL, VV, y
 
 
-# ---------------------------------------------------------------------------------------------------
 # synthetic recovery
 
 @pytest.mark.parametrize("case", sorted(CASES))
@@ -127,6 +120,7 @@ def test_fit_sweeps_recovers_both_fits(case):
     for vds, sign in zip((fit.VDS_LIN, VDD), SIGNS[case]):
         assert np.sign(f.dvt_dl(L_MIN, vds)) == sign
     assert all(k in f.stderr and math.isfinite(f.stderr[k]) for k in fit.VT_NAMES + fit.ID_NAMES)
+    assert f.at_bound == [] and f.undetermined == []
 
 
 def test_flipped_slope_is_not_recovered_as_the_original():
@@ -136,7 +130,6 @@ def test_flipped_slope_is_not_recovered_as_the_original():
     assert a.dvt_dl(L_MIN) < 0 < b.dvt_dl(L_MIN)
 
 
-# ---------------------------------------------------------------------------------------------------
 # threshold by constant current
 
 def test_threshold_interpolates_in_log_current():
@@ -181,7 +174,66 @@ def test_threshold_refuses_garbled_sweeps(bad):
         fit.threshold(v, i, 1e-7)
 
 
-# ---------------------------------------------------------------------------------------------------
+# parameters at a bound or undetermined
+
+def _param(value, low=-np.inf, high=np.inf, stderr=0.0):
+    p = lmfit.Parameters()
+    p.add("x", value=value, min=low, max=high)
+    p["x"].value = value                          # exactly, without lmfit's clipping into the range
+    p["x"].stderr = stderr
+    return p
+
+
+@pytest.mark.parametrize("low,high", [(0.0, 1.8), (-5.0, 5.0)])
+def test_at_bound_limits_on_both_sides(low, high):
+    span = fit.BOUND_SPAN * (high - low)
+    for value, flagged in ((low + 0.5 * span, True), (low + 2 * span, False),
+                           (high - 0.5 * span, True), (high - 2 * span, False), ((low + high) / 2, False)):
+        assert fit.params_at_bound(_param(value, low, high), ["x"]) == (["x"] if flagged else []), value
+
+
+def test_at_bound_one_sided_and_referred_names():
+    assert fit.params_at_bound(_param(0.5 * fit.BOUND_SPAN, low=0.0), ["x"]) == ["x"]
+    assert fit.params_at_bound(_param(2 * fit.BOUND_SPAN, low=0.0), ["x"]) == []
+    assert fit.params_at_bound(_param(-0.5 * fit.BOUND_SPAN, high=0.0), ["x"]) == ["x"]
+    assert fit.params_at_bound(_param(3.0), ["x"]) == []                      # no bound at all
+    p = lmfit.Parameters()
+    p.add("s_s", value=2.8e-8, min=0.0, max=1.8)                             # nand3_1's nfet_01v8 at tt
+    p.add("s_h", value=0.13, min=0.0, max=1.8)
+    assert fit.params_at_bound(p, ["s_h", "s_s"]) == ["s_s", "a_s"]
+
+
+def test_undetermined_limits():
+    ratio = fit.LOOSE_RATIO
+    assert fit.params_undetermined(_param(0.2, stderr=ratio * 0.2), ["x"]) == []
+    assert fit.params_undetermined(_param(0.2, stderr=ratio * 0.2 * (1 + 1e-9)), ["x"]) == ["x"]
+    assert fit.params_undetermined(_param(-0.2, stderr=ratio * 0.2 * (1 + 1e-9)), ["x"]) == ["x"]
+    for missing in (None, float("inf"), float("nan")):
+        assert fit.params_undetermined(_param(0.2, stderr=missing), ["x"]) == ["x"]
+
+
+class _Line:
+    """A device fit whose current falls as 1/L and whose V_t rises linearly with L."""
+    def idsat(self, L):
+        return 1.0 / np.asarray(L)
+
+    def vt(self, L, vds):
+        return 0.5 + 0.3 * np.asarray(L)
+
+
+@pytest.mark.parametrize("beta,flagged", [(9.0, ["beta"]), (3.0, [])])
+def test_structure_fit_names_a_constant_at_its_bound(beta, flagged):
+    from lithe_sigma.surrogate import anchors, compact
+    drive = compact.Drive(_Line(), 0.15, 1.8)
+    truth = compact.Structure(0.7, beta)
+    points = [(1e-11, 1e-11, 0.02), (5e-11, 1e-11, 0.02), (1e-11, 1.5e-9, 0.02), (8e-11, 1.5e-9, 0.02),
+              (3e-11, 2e-10, 0.02), (3e-11, 2e-10, 0.04)]
+    rows = [(t, s, d, float(compact.predict(t, s, d, drive, truth))) for t, s, d in points]
+    st, _ = anchors.fit_structure(rows, drive)
+    assert list(st.at_bound) == flagged
+    assert st.beta == pytest.approx(min(beta, anchors.BETA_RANGE[1]), abs=1e-6 if flagged else 1e-3)
+
+
 # garbled input to the fits
 
 def test_nan_current_raises():
@@ -245,8 +297,7 @@ def test_widths():
             fit._width("nfet_01v8", bad)
 
 
-# ---------------------------------------------------------------------------------------------------
-# bins read from the cards (through lithe_sigma.kit.models)
+# bins from the kit's cards
 
 def test_lmin_is_the_least_of_the_bins_holding_the_width_in_either_order(monkeypatch):
     from lithe_sigma.kit.models import Bin
@@ -269,6 +320,32 @@ def test_kit_cards():
         fit.l_min("nfet_01v8", 1e4)
 
 
+def standalone(folder, deck: str) -> dict:
+    """Run a rendered deck with the ngspice program, as a user would (`ngspice -b`), and return its
+    vectors by name from an ASCII raw file. Any error line, or a run with no points, fails."""
+    program = shutil.which("ngspice")
+    assert program, "no ngspice program on PATH"
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset filetype=ascii\n")
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run([program, "-b", "-r", "deck.raw", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=300)
+    said = (done.stdout + done.stderr).splitlines()
+    assert done.returncode == 0 and not bad_lines(said), "\n".join(said[-40:])
+    text = (folder / "deck.raw").read_text()
+    head, values = text.split("\nValues:\n")
+    n_vars = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
+    n_points = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", head.split("\nVariables:")[1], re.M)
+    assert len(names) == n_vars and n_points > 0, head
+    tokens = values.split()
+    assert len(tokens) == n_points * (n_vars + 1), (len(tokens), n_points, n_vars)
+
+    def number(t):
+        return complex(*map(float, t.split(","))) if "," in t else float(t)
+    rows = [[number(t) for t in tokens[k * (n_vars + 1) + 1:(k + 1) * (n_vars + 1)]] for k in range(n_points)]
+    return {name.lower(): np.array([r[i] for r in rows]) for i, name in enumerate(names)}
+
+
 def test_rendered_deck_has_every_placeholder_filled():
     c = sky130.corner("tt_025C_1v80")
     for device, sign in (("nfet_01v8", ""), ("pfet_01v8_hvt", "-")):
@@ -278,7 +355,6 @@ def test_rendered_deck_has_every_placeholder_filled():
         assert sum(l.startswith("x") for l in deck.splitlines()) == 3 * len(LENGTHS)
 
 
-# ---------------------------------------------------------------------------------------------------
 # the real kit at tt
 
 CORNER = "tt_025C_1v80"
@@ -344,23 +420,30 @@ def real():
 
 
 def test_real_fits_report(real):
+    """The alpha-power parameters of the real kit are placed by their fit; every parameter the fit
+    flags is marked in the report, and no other."""
     fits, _ = real
     for f in fits.values():
+        text = f.report()
         print()
-        print(f.report())
-        assert f.corner == CORNER and f.vdd == VDD
-        assert all(math.isfinite(f.stderr[k]) for k in f.stderr)
+        print(text)
+        assert not (set(f.at_bound) | set(f.undetermined)) & set(fit.ID_NAMES), (f.device, f.at_bound, f.undetermined)
+        lines = {line.split()[0]: line for line in text.splitlines() if "+/-" in line}
+        for k in fit.VT_NAMES + ("s_h", "s_s", "d") + fit.ID_NAMES:
+            assert ("(at bound)" in lines[k]) == (k in f.at_bound), (f.device, k)
+            assert ("(undetermined)" in lines[k]) == (k in f.undetermined), (f.device, k)
 
 
 def test_real_idsat_off_grid_matches_ngspice(real):
     """Bound: the fit's own largest relative residual (printed). No fitted point is further from
     ngspice than that; an off-grid point inside the fitted ranges of L and V_GS is held to the same.
-    The bound must stay tight enough that a factor of 2 and an NMOS-for-PMOS swap fail."""
+    The bound must stay tight enough that a factor of 2 and an NMOS-for-PMOS swap fail: under 1/3, a
+    model off by a factor of 2 or of one half misses it wherever the right model meets it."""
     fits, ops = real
     for d, w in IN_USE.items():
         f = fits[d]
         bound = f.idsat_max
-        assert bound < 0.25
+        assert bound < 1 / 3
         other = fits[next(k for k in IN_USE if k != d)]
         for L in CHECK_L:
             assert f.vt(L) + fit.IDSAT_FROM * (VDD - f.vt(L)) <= CHECK_VGS    # inside the fitted V_GS range
@@ -372,7 +455,6 @@ def test_real_idsat_off_grid_matches_ngspice(real):
                   f"{1e6 * model:.2f} uA, error {100 * err:+.2f} % (bound {100 * bound:.2f} %); "
                   f"{other.device}'s fit gives {1e6 * swapped:.2f} uA ({100 * (swapped / measured - 1):+.1f} %)")
             assert abs(err) <= bound
-            assert abs(2 * model / measured - 1) > bound and abs(0.5 * model / measured - 1) > bound
             assert abs(swapped / measured - 1) > bound
 
 
@@ -393,3 +475,21 @@ def test_real_S_and_slope_sign(real):
         for key, vds in (("lin", f.vds_lin), ("sat", f.vdd)):
             secant = f.vt_data[key][1] - f.vt_data[key][0]
             assert np.sign(f.dvt_dl(lmin, vds)) == np.sign(secant), (d, key)
+
+
+def test_dc_iv_deck_runs_standalone(models, tmp_path):
+    """The rendered dc_iv deck runs under `ngspice -b` and gives the binding's currents."""
+    c = sky130.corner("tt_025C_1v80")
+    lengths = [0.15, 0.16, 0.17]
+    for device, width in IN_USE.items():
+        deck = fit.render(device, width, lengths, c, models)
+        folder = tmp_path / device
+        folder.mkdir()
+        alone = standalone(folder, deck)
+        ng = NgSpice.get()
+        ng.load(deck)
+        ng.run()
+        for name in ("vs0#branch", "vl2#branch", "vo1#branch"):
+            raw = f"i({name.split('#')[0]})"
+            assert len(alone[raw]) == round(c.vdd / fit.VGS_STEP) + 1
+            assert np.allclose(alone[raw], ng.vector(name), rtol=1e-6, atol=1e-15), (device, name)

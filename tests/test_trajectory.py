@@ -1,8 +1,11 @@
-"""The trajectory surrogate's device-table interpolation and its linear solve, on synthetic tables."""
 import numpy as np
 import pytest
 
+from lithe_sigma.device import tables
+from lithe_sigma.kit import sky130
+from lithe_sigma.spice.ngspice import NgSpice
 from lithe_sigma.surrogate.trajectory import DeviceTable, crossing_shift, trajectory_sensitivity
+from test_fit import standalone
 
 V = np.round(np.arange(-0.6, 2.4 + 0.025, 0.05), 6)
 VC = np.round(np.arange(-0.6, 2.4 + 0.05, 0.1), 6)
@@ -56,8 +59,8 @@ def test_interpolation_off_grid(table, point):
 
 def test_capacitance_jump_at_zero_vds_is_kept(tmp_path):
     """A capacitance that jumps where the device changes mode (vds = 0), as nfet_01v8's C_dd does
-    (0.652 fF forward, 0.408 fF reverse at vg = 1.8 V): read just either side of the diagonal, the table
-    gives each side's value, not a spline smeared across the jump."""
+    (0.652 fF forward, 0.408 fF reverse at vg = 1.8 V, studies/device_table_figures.py): read just either
+    side of the diagonal, the table gives each side's value, not a spline smeared across the jump."""
     dc, _ = write_tables(tmp_path)
     cd, cg, cs = np.meshgrid(VC, VC, VC, indexing="ij")
     fwd = cd >= cs
@@ -115,8 +118,8 @@ class Resistor:
 
 def test_rc_discharge_sensitivity_matches_the_closed_form():
     """A load C, settled at V0, discharged from t1 on through a conductance g (1 - delta) to a source that
-    steps to 0: V = V0 exp(-g (1 - delta) (t - t1) / C), so the time to V0/2 is t1 + ln2 C / (g (1 - delta)),
-    and d t_50 / d delta = ln2 C / g at delta = 0 (a hand calculation)."""
+    steps to 0: V = V0 exp(-g (1 - delta) (t - t1) / C), so dV/d delta = V0 exp(-u) u with u = g (t - t1) / C
+    at delta = 0, the time to V0/2 is t1 + ln2 C / (g (1 - delta)), and d t_50 / d delta = ln2 C / g."""
     g, c, v0 = 1e-4, 1e-14, 1.8
     tau = c / g
     t = np.concatenate([[0.0], np.linspace(1e-15, 6 * tau, 20001)])
@@ -124,7 +127,44 @@ def test_rc_discharge_sensitivity_matches_the_closed_form():
     vs = np.concatenate([[v0], np.zeros(len(t) - 1)])
     volt = {"y": v, "s": vs, "g": np.zeros_like(t)}
     x = trajectory_sensitivity(t, volt, [(Resistor(g, c), ("y", "g", "s", "0"))], ["y"], "y", c)[:, 0]
+    u = np.clip((t - t[1]) / tau, 0, None)
+    want = v0 * np.exp(-u) * u
+    assert np.max(np.abs(x - want)) < 1e-3 * np.max(want)
     got = crossing_shift(t, v, x, v0 / 2, "fall")
     assert got == pytest.approx(np.log(2) * tau, rel=2e-3)
-    # the sign and size catch a swapped edge or a factor of 2
-    assert got > 0 and abs(got - 2 * np.log(2) * tau) > 0.4 * np.log(2) * tau
+
+
+TT = sky130.corner("tt_025C_1v80")
+DEVICES = (("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0))     # nand3_1's, at L 0.15 um
+
+
+@pytest.mark.parametrize("device,width", DEVICES)
+def test_device_dc_deck_runs_standalone(models, tmp_path, device, width):
+    """The rendered device_dc deck runs under `ngspice -b` at vs = 0 and the drawn length, and gives the
+    currents and charges of the sweep the table builder runs."""
+    deck = tables.dc_deck(TT, device, width, 0.15, models)
+    alone = standalone(tmp_path, deck)
+    V = tables.grid(TT.vdd, tables.DC_STEP)
+    lo, hi = V[0], V[-1] + tables.DC_STEP / 4
+    ng = NgSpice.get()
+    ng.load(deck)
+    ng.run({"l_d": 0.15, "vsp": 0.0}, analysis=f"dc vd {lo} {hi} {tables.DC_STEP} vg {lo} {hi} {tables.DC_STEP}")
+    inst = f"@m.x1.msky130_fd_pr__{device}"
+    for raw, name in (("i(vd)", "vd#branch"), ("i(vs)", "vs#branch"), (f"{inst}[qd]", f"{inst}[qd]")):
+        assert len(alone[raw]) == len(V) ** 2
+        assert np.allclose(alone[raw], ng.vector(name), rtol=1e-6, atol=1e-21), (device, raw)
+
+
+@pytest.mark.parametrize("device,width", DEVICES)
+def test_device_ac_deck_runs_standalone(models, tmp_path, device, width):
+    """The rendered device_ac deck runs under `ngspice -b` and gives the binding's AC currents."""
+    points = [("0_0", (0.9, 1.8)), ("0_1", (-0.2, 0.6)), ("1_0", (1.7, 0.0))]
+    deck = tables.ac_deck(TT, device, width, 0.15, models, 0.3, "s", points)
+    alone = standalone(tmp_path, deck)
+    ng = NgSpice.get()
+    ng.load(deck)
+    ng.run(analysis=f"ac lin 1 {tables.AC_FREQ:g} {tables.AC_FREQ:g}")
+    for k, _ in points:
+        for source in (f"vd{k}", f"vs{k}"):
+            got, want = alone[f"i({source})"][0], ng.vector_complex(f"{source}#branch")[0]
+            assert want.imag != 0 and abs(got - want) <= 1e-6 * abs(want), (device, source, got, want)

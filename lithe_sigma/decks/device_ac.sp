@@ -1,8 +1,7 @@
-* lithe-sigma capacitance table: {device} W {w} um at its drawn length, one instance per (vd, vg) at
-* vs = {vs} V, AC excitation on the {excited}; rendered from lithe_sigma/decks/device_ac.sp by
-* lithe_sigma.device.tables. C_xy = dQ_x/dV_y = -Im(I_x)/omega with the AC source on y.
+* lithe-sigma capacitance table: {device} W {w} um, one instance per (vd, vg) at vs = {vs} V, AC on the {excited}
 {models}
 .temp {temp}
 vb b 0 {vb}
 {instances}
+.ac lin 1 {freq} {freq}
 .end

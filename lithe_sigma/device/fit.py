@@ -1,28 +1,3 @@
-"""Device fits: K, alpha and V_t(L, V_DS) per device type and corner (architecture 4.1).
-
-The compact model of *Modeling Process Variations Using a Compact Model* (Murali and Meindl, section 2)
-takes the delay from Sakurai's alpha-power law, I_dsat = K*W/L*(V_DD - V_t)^alpha, and carries gate-length
-variation through V_t(L). Here both are fitted to the project's own ngspice DC sweeps of one device type
-at one width and six lengths L_min x LENGTH_FACTORS:
-
-    V_t(L, V_DS) = V_t,long + A_h*exp(-L/lambda_h) - (A_s + eta*V_DS)*exp(-L/lambda_s)
-    I_dsat(L, V_GS) = K*W/(L - dL)*(V_GS - V_t(L, V_DD))^alpha
-
-The first is a halo (reverse short-channel) term and a short-channel/DIBL term; the sign of dV_t/dL at
-any L and V_DS is whatever the fitted terms give, never assumed. V_t is taken by constant current,
-|I_D| = 100 nA*W/L, interpolated in log|I_D| on the Id-Vgs sweep, at |V_DS| = 0.05 V and at V_DD.
-
-PMOS: every voltage and current is a magnitude (|V_GS|, |V_DS|, |V_t|, |I_D|), so an NMOS and a PMOS fit
-have the same form and a PMOS V_t is positive here. Units: lengths and widths in um, voltages in V,
-currents in A, K in A/V^alpha (per unit W/L).
-
-The sweeps come from one deck (decks/dc_iv.sp), loaded once per device type and corner: one DC sweep
-of the gate node gives Id-Vgs at |V_DS| = 0.05 V and V_DD and Id-Vds at |V_GS| = V_DD, each on its own
-set of devices. The deck's models line is an argument (default: the run-time model library of
-lithe_sigma.kit.models). The sweep (`sweep_device`, ngspice) is kept apart from the fit (`fit_sweeps`,
-plain arrays), so the fit is tested on synthetic data. Lengths below the device's L_min (the kit's
-smallest bin, read from its cards) are never simulated here.
-"""
 from __future__ import annotations
 
 import math
@@ -58,10 +33,14 @@ VT_NAMES = ("vt_long", "a_h", "lam_h", "a_s", "eta", "lam_s")   # as in the mode
 VT_FITTED = ("vt_long", "s_h", "lam_h", "s_s", "d", "lam_s")    # as fitted (shifts at L_min)
 ID_NAMES = ("K", "dL", "alpha")
 K_UNIT = 1e-6  # K is fitted in uA/V^alpha so that lmfit's steps are of order one
+# A parameter within BOUND_SPAN of its range (of one unit, for a one-sided bound) is reported as at its
+# bound, and one whose standard error exceeds LOOSE_RATIO times its magnitude as undetermined.
+BOUND_SPAN = 1e-6
+LOOSE_RATIO = 10.0
+REFERRED = {"s_h": "a_h", "s_s": "a_s", "d": "eta"}   # a shift at L_min and its form at L = 0
 
 
-# ---------------------------------------------------------------------------------------------------
-# the kit's cards (read by lithe_sigma.kit.models, never typed)
+# kit cards
 
 def _corner(corner) -> sky130.Corner:
     return sky130.corner(corner) if isinstance(corner, str) else corner
@@ -80,11 +59,10 @@ def l_min(device: str, width: float, corner="tt_025C_1v80") -> float:
     return min(b.lmin for b in holding)
 
 
-# ---------------------------------------------------------------------------------------------------
 # deck and sweeps
 
 def default_models(corner, devices: dict) -> str:
-    """The models line of a deck: `.include` of the run-time model library (architecture 3.2) for
+    """The models line of a deck: `.include` of the trimmed run-time model library for
     devices = {device: [(w_um, lmin_um, lmax_um), ...]}, the widths and length ranges in use."""
     return kit_models.include_line(kit_models.model_library(_corner(corner), devices))
 
@@ -94,7 +72,10 @@ def _v(x: float) -> str:
 
 
 def render(device: str, width: float, lengths, corner, models: str, template: str | None = None) -> str:
-    """The dc_iv deck: sets l, s, o (see the template's header) at every length."""
+    """The dc_iv deck. One DC sweep of the gate node gives three sets of devices at every length, each
+    device with its own 0 V source in its drain: set l is Id-Vgs at |V_DS| = 0.05 V, set s is Id-Vgs at
+    V_DD, and set o is Id-Vds at |V_GS| = V_DD (its drain on the swept node). A PMOS is driven with
+    negative voltages, source and bulk at ground."""
     corner = _corner(corner)
     sign = polarity(device, corner)
     vdd = corner.vdd
@@ -106,8 +87,7 @@ def render(device: str, width: float, lengths, corner, models: str, template: st
                   f"vo{n} g do{n} 0", f"xo{n} do{n} gon 0 0 {dev}"]
     text = DECK.read_text() if template is None else template
     return text.format(models=models, temp=_v(corner.temp), vlin=_v(sign * VDS_LIN), vsat=_v(sign * vdd),
-                       vgon=_v(sign * vdd), devices="\n".join(lines),
-                       sweep=f".dc vgs 0 {_v(sign * vdd)} {_v(sign * VGS_STEP)}")
+                       vgon=_v(sign * vdd), vstep=_v(sign * VGS_STEP), devices="\n".join(lines))
 
 
 @dataclass
@@ -176,7 +156,6 @@ def sweep_device(device: str, corner, width: float, models: str | None = None, l
     return Sweeps(device, c.name, c.vdd, c.temp, width, lmin, lengths, v, sets["l"], sets["s"], sets["o"], sign)
 
 
-# ---------------------------------------------------------------------------------------------------
 # threshold by constant current
 
 def threshold(vgs, current, target: float) -> float:
@@ -204,7 +183,6 @@ def threshold(vgs, current, target: float) -> float:
     return float(vgs[k - 1] + (math.log(target) - y0) * (vgs[k] - vgs[k - 1]) / (y1 - y0))
 
 
-# ---------------------------------------------------------------------------------------------------
 # the two fits
 
 def vt_model(L, vds, p) -> np.ndarray:
@@ -294,7 +272,8 @@ def fit_vt(lengths, vds, vt, l_min: float, n_starts: int = 8) -> lmfit.minimizer
 
 
 def fit_idsat(lengths, vgs, current, vt_at_vdd, width: float, l_min: float) -> lmfit.minimizer.MinimizerResult:
-    """Least squares of the relative error of K*W/(L - dL)*(V_GS - V_t)^alpha over all points.
+    """Least squares of the relative error of Sakurai's alpha-power law, K*W/(L - dL)*(V_GS - V_t)^alpha,
+    over all points.
 
     lengths, vgs, current: one entry per point (|V_GS|, |I_D| at |V_DS| = V_DD); vt_at_vdd: V_t(L, V_DD)
     at each point's length, from the fitted V_t model. K is fitted in uA/V^alpha (K_UNIT)."""
@@ -323,7 +302,6 @@ def fit_idsat(lengths, vgs, current, vt_at_vdd, width: float, l_min: float) -> l
     return lmfit.minimize(resid, p, method="leastsq")
 
 
-# ---------------------------------------------------------------------------------------------------
 # the result
 
 @dataclass
@@ -332,7 +310,8 @@ class DeviceFit:
 
     All values are magnitudes (a PMOS V_t is positive here). params: VT_NAMES (A_h, A_s, eta referred to
     L = 0 as in vt_model), VT_FITTED's s_h, s_s, d (referred to L_min) and ID_NAMES, with K in A/V^alpha
-    and lengths in um; stderr: the same keys."""
+    and lengths in um; stderr: the same keys. at_bound and undetermined name parameters of params as
+    params_at_bound and params_undetermined find them."""
     device: str
     corner: str
     vdd: float
@@ -342,7 +321,8 @@ class DeviceFit:
     polarity: int              # +1 NMOS, -1 PMOS
     params: dict
     stderr: dict
-    at_bound: list             # fitted parameters that ended on a bound
+    at_bound: list
+    undetermined: list
     lengths: list              # um
     vds_lin: float
     vt_data: dict              # {"lin": [...], "sat": [...]}: constant-current |V_t| (V) per length
@@ -396,7 +376,7 @@ class DeviceFit:
         lines = [f"{self.device} ({kind}) at {self.corner}: W = {self.width} um, L_min = {self.l_min} um, "
                  f"V_DD = {self.vdd} V, T = {self.temp} C"]
         for k in VT_NAMES + ("s_h", "s_s", "d") + ID_NAMES:
-            flag = "  (at bound)" if k in self.at_bound else ""
+            flag = ("  (at bound)" if k in self.at_bound else "") + ("  (undetermined)" if k in self.undetermined else "")
             lines.append(f"  {k:8s} = {self.params[k]:11.5g} +/- {self.stderr[k]:.3g} {unit[k]}{flag}")
         lines.append(f"  V_t fit: rms {1e3 * self.vt_rms:.2f} mV, max {1e3 * self.vt_max:.2f} mV over "
                      f"{2 * len(self.lengths)} points")
@@ -437,12 +417,28 @@ def _covariance(res, names, scale=None) -> list:
     return (c * np.outer(s, s)).tolist()
 
 
-def _at_bound(res, names) -> list:
+def params_at_bound(params, names) -> list:
+    """Names of the lmfit parameters that ended within BOUND_SPAN of a bound: of the range between two
+    bounds, or of one unit where only one is set (the fits scale their parameters to order one). A shift
+    at L_min that is at its bound brings its form at L = 0 (REFERRED) into the list as well."""
     out = []
     for k in names:
-        p = res.params[k]
-        span = max(abs(p.value), 1e-9) * 1e-6
-        if (math.isfinite(p.min) and p.value - p.min <= span) or (math.isfinite(p.max) and p.max - p.value <= span):
+        p = params[k]
+        low, high = math.isfinite(p.min), math.isfinite(p.max)
+        span = BOUND_SPAN * ((p.max - p.min) if low and high else 1.0)
+        if (low and p.value - p.min <= span) or (high and p.max - p.value <= span):
+            out += [k] + ([REFERRED[k]] if k in REFERRED else [])
+    return out
+
+
+def params_undetermined(params, names) -> list:
+    """Names of the lmfit parameters whose standard error is missing, not finite, or more than
+    LOOSE_RATIO times the magnitude of the value."""
+    out = []
+    for k in names:
+        p = params[k]
+        e = p.stderr
+        if e is None or not math.isfinite(e) or e > LOOSE_RATIO * abs(p.value):
             out.append(k)
     return out
 
@@ -505,7 +501,8 @@ def fit_sweeps(sw: Sweeps) -> DeviceFit:
     return DeviceFit(
         device=sw.device, corner=sw.corner, vdd=sw.vdd, temp=sw.temp, width=sw.width, l_min=sw.l_min,
         polarity=sw.polarity, params={**pv, **pi}, stderr=stderr,
-        at_bound=_at_bound(r_vt, VT_FITTED) + _at_bound(r_id, ID_NAMES),
+        at_bound=params_at_bound(r_vt.params, VT_FITTED) + params_at_bound(r_id.params, ID_NAMES),
+        undetermined=params_undetermined(r_vt.params, VT_NAMES + VT_FITTED) + params_undetermined(r_id.params, ID_NAMES),
         lengths=[float(x) for x in L], vds_lin=sw.vds_lin,
         vt_data={"lin": [float(x) for x in vt_lin], "sat": [float(x) for x in vt_sat]},
         vt_rms=float(np.sqrt(np.mean(vt_res ** 2))), vt_max=float(np.max(np.abs(vt_res))),

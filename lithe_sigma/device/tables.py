@@ -1,32 +1,21 @@
-"""Device tables for the trajectory surrogate: one device type and width, bulk at its rail.
-
-DC: terminal currents into the drain and source, and BSIM4's drain and source charges, on a regular
-(vd, vg, vs) grid at L0 and L0 * (1 + k h), k = 1, 2 -- the same upward steps as the finite-difference
-reference, so that the surrogate's length derivative is the reference's (the pfet_01v8_hvt current is
-strongly curved in L at its drawn length: d ln I_dsat / d delta is -0.36 at delta = 0 and -0.53 at
-0.02, measured in the study that chose this method).
-AC: the small-signal capacitance matrix of drain and source, C_xy = dQ_x/dV_y, all parts (intrinsic,
-overlap, junction), at L0, from an AC analysis at 1 MHz; DC charges lack the overlap and junction parts.
-Voltages span -0.6 V to V_DD + 0.6 V: a fast input kicks nand3_1's output 0.34 V past the rail, and with
-one of its nfets twice as long (the planted fault) a stack net swings 0.5 V below ground. A waveform
-outside the table raises (trajectory.DeviceTable); every number is from this project's ngspice runs.
-"""
 from __future__ import annotations
 
 import dataclasses
 import json
-from pathlib import Path
 
 import numpy as np
 
 from ..cell.sensitivity import H_REL
 from ..kit import models as models_mod
 from ..spice import cache, pool
+from ..spice import ngspice as ngspice_mod
 
-HERE = Path(__file__).resolve().parent.parent / "decks"
 DC_STEP = 0.05
 AC_STEP = 0.1
 AC_FREQ = 1e6
+# A fast input kicks a cell's output past the rail, and a stack net swings below ground (most of all with
+# one nfet twice as long, the planted fault), so the tables span MARGIN beyond both rails. A waveform
+# outside them raises (trajectory.TrajectoryError).
 MARGIN = 0.6
 
 
@@ -38,18 +27,43 @@ def _bulk(device: str, vdd: float) -> float:
     return vdd if device.startswith("pfet") else 0.0
 
 
+def dc_deck(corner, device: str, w: float, l0: float, models: str, step: float = DC_STEP) -> str:
+    """The device_dc deck; alone it sweeps vd and vg at vs = 0 and the drawn length."""
+    V = grid(corner.vdd, step)
+    return cache.deck("device_dc.sp").read_text().format(device=device, w=w, models=models, temp=corner.temp, l0=l0,
+                                                          vb=_bulk(device, corner.vdd), low=float(V[0]),
+                                                          high=float(V[-1] + step / 4), step=step)
+
+
+def ac_deck(corner, device: str, w: float, l0: float, models: str, vs: float, excited: str, points) -> str:
+    """The device_ac deck: one instance per (vd, vg) in `points` at source voltage vs, the AC source on
+    the drain (excited "d") or the source ("s"). Instance k's sources are vd<k>, vg<k>, vs<k>."""
+    lines = []
+    for k, (vd, vg) in points:
+        lines += [f"vd{k} d{k} 0 dc {vd}" + (" ac 1" if excited == "d" else ""),
+                  f"vg{k} g{k} 0 dc {vg}",
+                  f"vs{k} s{k} 0 dc {vs}" + (" ac 1" if excited == "s" else ""),
+                  f"x{k} d{k} g{k} s{k} b sky130_fd_pr__{device} w={w} l={l0}"]
+    return cache.deck("device_ac.sp").read_text().format(device=device, w=w, models=models, temp=corner.temp, vs=vs,
+                                                          excited="drain" if excited == "d" else "source",
+                                                          vb=_bulk(device, corner.vdd), instances="\n".join(lines),
+                                                          freq=f"{AC_FREQ:g}")
+
+
 def dc_table(corner, device: str, w: float, l0: float, models: str, h: float = H_REL, step: float = DC_STEP) -> dict:
-    """{V, H, L0, idt, ist, qd, qs}: arrays [k, vd, vg, vs] for k = 0, 1, 2 (L0 (1 + k h))."""
+    """{V, H, L0, idt, ist, qd, qs}: terminal currents into drain and source and BSIM4's drain and source
+    charges, arrays [k, vd, vg, vs] at lengths L0 (1 + k h), k = 0, 1, 2. These are the upward steps of
+    the finite-difference reference, so that the surrogate's length derivative is the reference's:
+    pfet_01v8_hvt's current is strongly curved in L at its drawn length (d ln I_dsat / d delta -0.35 at
+    delta = 0 and -0.52 at 0.02, studies/device_table_figures.py)."""
     from ..spice.ngspice import NgSpice
     V = grid(corner.vdd, step)
     n = len(V)
-    deck = (HERE / "device_dc.sp").read_text().format(device=device, w=w, models=models, temp=corner.temp,
-                                                       l0=l0, vb=_bulk(device, corner.vdd))
+    lo, hi = float(V[0]), float(V[-1] + step / 4)
     ng = NgSpice.get()
-    ng.load(deck)
+    ng.load(dc_deck(corner, device, w, l0, models, step))
     inst = f"@m.x1.msky130_fd_pr__{device}"
     out = {q: np.zeros((3, n, n, n)) for q in ("idt", "ist", "qd", "qs")}
-    lo, hi = V[0], V[-1] + step / 4
     for k in range(3):
         for j, vs in enumerate(V):
             ng.run({"l_d": l0 * (1 + k * h), "vsp": float(vs)}, analysis=f"dc vd {lo} {hi} {step} vg {lo} {hi} {step}")
@@ -63,7 +77,9 @@ def dc_table(corner, device: str, w: float, l0: float, models: str, h: float = H
 
 
 def ac_table(corner, device: str, w: float, l0: float, models: str, step: float = AC_STEP) -> dict:
-    """{V, Cdd, Cds, Csd, Css}: arrays [vd, vg, vs] of the small-signal capacitances at L0."""
+    """{V, Cdd, Cds, Csd, Css}: arrays [vd, vg, vs] of the small-signal capacitances C_xy = dQ_x/dV_y at
+    L0, -Im(I_x)/omega with the AC source on y. The AC analysis gives every part (intrinsic, overlap,
+    junction), where BSIM4's DC charges lack the overlap and junction parts."""
     from ..spice.ngspice import NgSpice
     V = grid(corner.vdd, step)
     n = len(V)
@@ -72,18 +88,8 @@ def ac_table(corner, device: str, w: float, l0: float, models: str, step: float 
     out = {q: np.zeros((n, n, n)) for q in ("Cdd", "Cds", "Csd", "Css")}
     for j, vs in enumerate(V):
         for excited in ("d", "s"):
-            lines = []
-            for a, vd in enumerate(V):
-                for b, vg in enumerate(V):
-                    k = f"{a}_{b}"
-                    lines += [f"vd{k} d{k} 0 dc {vd}" + (" ac 1" if excited == "d" else ""),
-                              f"vg{k} g{k} 0 dc {vg}",
-                              f"vs{k} s{k} 0 dc {vs}" + (" ac 1" if excited == "s" else ""),
-                              f"x{k} d{k} g{k} s{k} b sky130_fd_pr__{device} w={w} l={l0}"]
-            deck = (HERE / "device_ac.sp").read_text().format(device=device, w=w, models=models, temp=corner.temp,
-                                                               vs=vs, excited="drain" if excited == "d" else "source",
-                                                               vb=_bulk(device, corner.vdd), instances="\n".join(lines))
-            ng.load(deck)
+            points = [(f"{a}_{b}", (vd, vg)) for a, vd in enumerate(V) for b, vg in enumerate(V)]
+            ng.load(ac_deck(corner, device, w, l0, models, vs, excited, points))
             ng.run(analysis=f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}")
             for a in range(n):
                 for b in range(n):
@@ -100,7 +106,9 @@ def ac_table(corner, device: str, w: float, l0: float, models: str, step: float 
 def table_files(ctx) -> dict:
     """{(device, w, l): (dc npz path, ac npz path)} for every device geometry of the cell, cached (each
     folder also holds the inputs.json its name hashes)."""
-    models_text = Path(ctx.models_path).read_text()
+    models_hash = cache.file_hash(ctx.models_path)
+    sources = {"dc": [__file__, pool, ngspice_mod, cache.deck("device_dc.sp")],
+               "ac": [__file__, pool, ngspice_mod, cache.deck("device_ac.sp")]}
     out = {}
     for d in ctx.netlist.devices:
         key = (d.model, d.w, d.l)
@@ -110,8 +118,8 @@ def table_files(ctx) -> dict:
         paths = []
         for kind in ("dc", "ac"):
             inputs = {"kind": kind, "device": d.model, "w": d.w, "l0": l0, "corner": dataclasses.asdict(ctx.corner),
-                      "models": models_text, "h": H_REL, "ngspice": "ngspice-45"}
-            folder = cache.folder("device_table", inputs, [__file__, pool])
+                      "models": models_hash, "h": H_REL, "ngspice": cache.ngspice_version()}
+            folder = cache.folder("device_table", inputs, sources[kind])
             paths.append((folder / "table.npz", inputs, kind, l0))
         out[key] = paths
     missing = [(key, p) for key, ps in out.items() for p in ps if not p[0].exists()]

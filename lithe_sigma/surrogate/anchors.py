@@ -1,14 +1,3 @@
-"""Anchors: at most 6 per arc and flavour (architecture 4.3, design-review R2 and R10).
-
-An anchor is one transient of the arcs deck at one index point with every device lengthened by
-delta; its nominal partner is the nominal run at that point. Anchor points are the grid's four
-corners and its centre, lengthened by h, and the centre once more at 2h: six transients, each
-measuring every arc, so six anchors per arc. Only these points are seen by the fit; every other
-grid point is unseen and judged by finite differences.
-
-On `std` at tt the anchors fit each arc's structural constants (kappa, beta) with lmfit. On every
-other flavour and corner the constants are held, and that flavour's own anchors only judge.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -16,10 +5,13 @@ from dataclasses import dataclass
 import lmfit
 import numpy as np
 
+from ..device.fit import params_at_bound, params_undetermined
 from .compact import Structure, predict
 
 MAX_ANCHORS = 6
 H_ANCHOR = 0.02
+KAPPA_RANGE = (0.0, 5.0)
+BETA_RANGE = (-5.0, 5.0)
 
 
 @dataclass(frozen=True)
@@ -30,7 +22,9 @@ class Anchor:
 
 
 def anchor_plan(n1: int, n2: int, h: float = H_ANCHOR) -> list:
-    """The grid's corners and centre at +h, and the centre at +2h."""
+    """The grid's corners and centre at +h, and the centre at +2h: one transient of the arcs deck each,
+    every device lengthened by delta, so six anchors per arc. Every other grid point is left to the
+    finite-difference judgement."""
     if n1 < 2 or n2 < 2:
         raise ValueError("a grid needs at least 2 points on each axis")
     ci, cj = n1 // 2, n2 // 2
@@ -45,9 +39,9 @@ def anchor_points(plan) -> set:
 
 
 def fit_structure(rows, drive, floor_s: float = 0.05e-12) -> tuple:
-    """Fit (kappa, beta) to anchor rows (t_nom, slew, delta, t_anchor).
-    The residual is the model's shift error relative to the measured shift, so small and large
-    points weigh alike. Returns (Structure, lmfit result)."""
+    """Fit (kappa, beta) to anchor rows (t_nom, slew, delta, t_anchor) with lmfit. The residual is the
+    model's shift error relative to the measured shift, so small and large points weigh alike. Returns
+    (Structure, lmfit result); the Structure names the constants at a bound or undetermined."""
     rows = [tuple(map(float, r)) for r in rows]
     if not rows or len(rows) > MAX_ANCHORS:
         raise ValueError(f"{len(rows)} anchors: between 1 and {MAX_ANCHORS} are allowed")
@@ -62,9 +56,11 @@ def fit_structure(rows, drive, floor_s: float = 0.05e-12) -> tuple:
         return (predict(t_nom, slew, delta, drive, st) - t_a) / scale
 
     params = lmfit.Parameters()
-    params.add("kappa", value=1.0, min=0.0, max=5.0)
-    params.add("beta", value=0.0, min=-5.0, max=5.0)
+    params.add("kappa", value=1.0, min=KAPPA_RANGE[0], max=KAPPA_RANGE[1])
+    params.add("beta", value=0.0, min=BETA_RANGE[0], max=BETA_RANGE[1])
     result = lmfit.minimize(residual, params, method="leastsq")
     if not result.success:
         raise RuntimeError(f"anchor fit failed: {result.message}")
-    return Structure(result.params["kappa"].value, result.params["beta"].value), result
+    names = ("kappa", "beta")
+    return Structure(result.params["kappa"].value, result.params["beta"].value,
+                     params_at_bound(result.params, names), params_undetermined(result.params, names)), result

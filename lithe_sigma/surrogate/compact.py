@@ -1,14 +1,3 @@
-"""The compact model (architecture 4.3): an arc's delay or slew as a function of gate length.
-
-    T(s, c; L) = sum_g T_g(s, c) * [I_dsat,d(g)(L0) / I_dsat,d(g)(L)]^kappa_g + s * beta * (V_t(L) - V_t(L0)) / V_DD
-
-T_g are the stage delays measured in the flavour's own nominal runs; I_dsat and V_t come from the
-device fits (4.1), at V_GS = V_DS = V_DD, in magnitudes for PMOS; kappa_g and beta are the arc's
-structural constants, fitted once on `std` at tt (anchors.py) and held for every other flavour and
-corner. Every device is lengthened together, L_i = L0_i * (1 + delta), delta ~ N(0, sigma_rel), and
-the sigma written to Liberty is the standard deviation of T over delta, by Gauss-Hermite quadrature,
-so the curvature of T(L) is included (the paper's gate-level sigma_TPD to first order).
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -20,9 +9,16 @@ GH_ORDER = 24
 
 @dataclass(frozen=True)
 class Structure:
-    """An arc's structural constants for one table kind (delay or transition)."""
+    """An arc's structural constants for one table kind (delay or transition), with the names of those
+    that ended at a bound of their fit or whose standard error is missing or large (anchors.fit_structure)."""
     kappa: float
     beta: float
+    at_bound: tuple = ()
+    undetermined: tuple = ()
+
+    def __post_init__(self):
+        object.__setattr__(self, "at_bound", tuple(self.at_bound))
+        object.__setattr__(self, "undetermined", tuple(self.undetermined))
 
 
 @dataclass(frozen=True)
@@ -44,13 +40,19 @@ class Drive:
 
 
 def predict(t_nom, slew, delta, drive: Drive, st: Structure):
-    """T at relative length change delta (scalars or numpy arrays that broadcast)."""
+    """The alpha-power surrogate's delay or slew T at relative length change delta (scalars or numpy
+    arrays that broadcast), every device lengthened together, L = L0 (1 + delta):
+
+        T = T_nom [I_dsat(L0) / I_dsat(L)]^kappa + s beta (V_t(L) - V_t(L0)) / V_DD
+
+    with I_dsat and V_t from the drive's device fit at V_GS = V_DS = V_DD (magnitudes for a PMOS). It
+    is judged beside the written sigma tables, which come from surrogate/trajectory.py."""
     return t_nom * drive.current_ratio(delta) ** st.kappa + slew * st.beta * drive.vt_shift(delta) / drive.vdd
 
 
 def sigma(t_nom, slew, drive: Drive, st: Structure, sigma_rel: float, order: int = GH_ORDER):
-    """Standard deviation of T over delta ~ N(0, sigma_rel), by Gauss-Hermite quadrature. (Truncation at
-    the floors, for the Monte Carlo comparison of 3.2, is todo:montecarlo.)"""
+    """Standard deviation of T over delta ~ N(0, sigma_rel), by Gauss-Hermite quadrature, untruncated
+    (truncation at the floors is todo:montecarlo)."""
     x, w = np.polynomial.hermite_e.hermegauss(order)
     w = w / w.sum()
     t = predict(np.asarray(t_nom, float)[..., None], np.asarray(slew, float)[..., None], sigma_rel * x, drive, st)

@@ -1,41 +1,8 @@
-"""dT/d(delta) of every arc from its one nominal transient: first-order sensitivity along the trajectory.
-
-This is the compact model's sigma_T = sigma_L * |dT/dL| (Modeling Process Variations Using a Compact
-Model, section 2), with dT/dL taken from the cell's own charge equations instead of a one-current
-alpha-power delay. Every device of the cell is lengthened together, L_i = L0_i (1 + delta). Along the
-nominal trajectory V(t) the cell's unknown nets (the output and the internal nets; inputs are ideal
-sources, rails fixed) obey charge conservation d q(V, delta)/dt + f(V, delta) = 0 (q: node charge from
-every device terminal and the load; f: current leaving the node into the channels). To first order in
-delta, x(t) = dV/d(delta) obeys the linear time-varying system
-
-    d/dt [ C(t) x + q_d(t) ] + G(t) x + f_d(t) = 0,
-
-    C   = dq/dV, the small-signal capacitance matrix (intrinsic, overlap, junction; AC device tables),
-    G   = df/dV, the channel conductances seen by the nets (DC device tables),
-    q_d, f_d = dq/d(delta), df/d(delta) at fixed bias: the charge and current a device loses when its
-          length grows, from DC tables at L0 and L0 (1 + k h), k = 1, 2, by the same forward second-order
-          stencil as the finite-difference reference (cell/sensitivity.py).
-
-Series devices need no share rule: the internal nets are unknowns, so each device's current change is
-weighed by the stack itself. The restoring term G x is the output conductance feedback: with a slow
-input the output tracks the quasi-static transfer curve, and the transition is set by the stage gain.
-A crossing at level v_x moves by dt_x = -x_out(t_x) / V_out'(t_x); so d delay/d delta = dt at the output
-threshold (the input is an ideal ramp, its crossing fixed), d transition/d delta = dt_upper - dt_lower
-for a rising output (the reverse for a falling one), over slew_derate. No constant is fitted.
-
-Device tables (device/tables.py): BSIM4 in ngspice reports the drain and source charges in its internal
-frame (swapped when the device conducts in reverse) and a pfet's in n-type sign; both are undone here.
-Method and figures: the study recorded in docs/review.md (trajectory surrogate).
-"""
 from __future__ import annotations
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 from scipy.ndimage import map_coordinates, spline_filter
 
-SUBSTEPS = 1     # resampling the nominal waveforms 3 or 6 times finer (monotone cubic) moved d transition/
-                 # d delta by at most 0.3 % at nand3_1's slowest points (1.5 ns slew), so the transient's
-                 # own time points are used
 PAD = 4          # table points added on each side by odd reflection (exact for a linear trend), so that
                  # the cubic spline's own boundary condition lies outside the table's range
 
@@ -51,7 +18,7 @@ def _spline(a):
 
 class DeviceTable:
     """Terminal currents and charges of one device type and width on a (vd, vg, vs) grid, bulk at its
-    rail, and their length derivatives; plus the AC capacitance table at L0."""
+    rail, and their length derivatives; plus the AC capacitance table at L0 (device/tables.py)."""
 
     def __init__(self, dc_path, ac_path, polarity: str):
         t = np.load(dc_path)
@@ -62,6 +29,8 @@ class DeviceTable:
         vd, vs = V[:, None, None], V[None, None, :]
         fwd = (vd >= vs) if polarity == "n" else (vs >= vd)
         sign = 1.0 if polarity == "n" else -1.0
+        # BSIM4 reports the drain and source charges in its own frame, swapped when the device conducts
+        # in reverse, and a pfet's in n-type sign; both are undone here.
         raw = {}
         for k in range(3):
             raw["Id", k], raw["Is", k] = t["idt"][k], t["ist"][k]
@@ -74,15 +43,14 @@ class DeviceTable:
         a = np.load(ac_path)
         self.cv0, self.cdv = float(a["V"][0]), float(a["V"][1] - a["V"][0])
         self.pol = polarity
-        # nfet_01v8's capacitance matrix jumps where the device changes mode (vds = 0): at vg = 1.8 V,
-        # vs = 0, C_dd is 0.652 fF for vds -> 0+ and 0.408 fF for vds -> 0- (C_ss the reverse). A
-        # spline across the jump is wrong on both sides for a grid step (0.1 V), which is where the
-        # stack nets and the output of nand3_1 sit while a slow input starts to switch. The AC table
-        # is therefore folded into the forward mode, F[vs, vg, w = |vds|] from the grid's own points
-        # with vds >= 0, and a device in reverse mode reads it with drain and source exchanged (the
-        # devices are symmetric: off the diagonal C_dd(vd, vg, vs) = C_ss(vs, vg, vd) to 1e-12 fF in
-        # both tables). pfet_01v8_hvt's tables show the same kind of asymmetry at vds = 0 (C_dd - C_ss
-        # up to 0.58 fF on the diagonal) and are folded the same way.
+        # The capacitance matrix jumps where the device changes mode (vds = 0). For nfet_01v8 at
+        # vg = 1.8 V, vs = 0, C_dd is 0.652 fF at vds = +1 mV and 0.408 fF at -1 mV, and pfet_01v8_hvt's
+        # C_dd and C_ss differ by up to 0.58 fF at vds = 0 (studies/device_table_figures.py). A spline
+        # across the jump is wrong on both sides for a grid step (0.1 V), which is where the stack nets
+        # and the output of nand3_1 sit while a slow input starts to switch. The AC table is therefore
+        # folded into the forward mode, F[vs, vg, w = |vds|] from the grid's own points with vds >= 0,
+        # and a device in reverse mode reads it with drain and source exchanged. The devices are
+        # symmetric (C_dd(vd, vg, vs) = C_ss(vs, vg, vd) to within 1e-12 fF on a 0.3 V grid, same study).
         nv = len(a["V"])
         j = np.arange(nv)[:, None]
         m = np.arange(nv)[None, :]
@@ -122,8 +90,12 @@ class DeviceTable:
 
 
 def trajectory_sensitivity(t, volt, devices, unknown, load_node, load_cap):
-    """x[t, net] = dV/d(delta) along the nominal trajectory (variable-step BDF2, backward Euler start).
-    volt: {net: waveform}; devices: [(DeviceTable, (d, g, s, b))]; unknown: nets solved for."""
+    """x[t, net] = dV/d(delta) along the nominal trajectory, every device lengthened together,
+    L = L0 (1 + delta). Linearising the charge equations d q(V, delta)/dt + f(V, delta) = 0 of the
+    unknown nets gives d/dt [C x + q_d] + G x + f_d = 0 with C = dq/dV (AC tables and the load),
+    G = df/dV, and q_d, f_d the length derivatives at fixed bias (DC tables). Solved by variable-step
+    BDF2 from a backward-Euler start. volt: {net: waveform}; devices: [(DeviceTable, (d, g, s, b))];
+    unknown: nets solved for."""
     n, nt = len(unknown), len(t)
     idx = {u: i for i, u in enumerate(unknown)}
     C = np.zeros((nt, n, n))
@@ -175,27 +147,26 @@ def crossing_shift(t, v, x, level, edge):
     return -(x[k] + f * (x[k + 1] - x[k])) / ((v[k + 1] - v[k]) / (t[k + 1] - t[k]))
 
 
-def arc_slopes(time, node_voltage, netlist, arc, dut, tables, load, vdd, th, sub=SUBSTEPS):
-    """(d delay/d delta, d transition/d delta) of one arc at one point, in s per unit delta.
-    time and node_voltage(net) -> waveform: the nominal transient of the arcs deck (bench.ArcsBench
-    naming: DUT prefix `dut`, ports `<dut>_<port>`, inner nets `x<dut>.<net>`); tables:
-    {(model, w, l): DeviceTable}; th: bench.Thresholds."""
+def arc_slopes(time, node_voltage, netlist, arc, dut, tables, load, vdd, th):
+    """(d delay/d delta, d transition/d delta) of one arc at one point, in s per unit delta, from the
+    shift -x / V' of the output's crossings (the input ramp's crossing is fixed). time and
+    node_voltage(net) -> waveform: the nominal transient of the arcs deck (bench.ArcsBench naming: DUT
+    prefix `dut`, ports `<dut>_<port>`, inner nets `x<dut>.<net>`); tables: {(model, w, l): DeviceTable};
+    th: bench.Thresholds."""
     def net(n):
         if n.upper() in ("VPWR", "VPB"):
             return "vpwr"
         if n.upper() in ("VGND", "VNB", "VSS"):
             return "0"
         return f"{dut}_{n.lower()}" if n in netlist.ports else f"x{dut}.{n.lower()}"
-    t = np.concatenate([np.linspace(time[k], time[k + 1], sub, endpoint=False) for k in range(len(time) - 1)]
-                       + [time[-1:]]) if sub > 1 else np.asarray(time)
+    t = np.asarray(time)
     volt = {"vpwr": np.full_like(t, vdd), "0": np.zeros_like(t)}
     devices = []
     for d in netlist.devices:
         nets = tuple(net(n) for n in d.nets)
         for n in nets:
             if n not in volt:
-                w = node_voltage(n)
-                volt[n] = PchipInterpolator(time, w)(t) if sub > 1 else w
+                volt[n] = node_voltage(n)
         devices.append((tables[(d.model, d.w, d.l)], nets))
     out = net(arc.output)
     inner = [net(n) for n in sorted({n for d in netlist.devices for n in d.nets} - set(netlist.ports))]
@@ -224,7 +195,11 @@ def load_tables(files: dict, netlist) -> dict:
 
 
 def point_slopes(ng, bench, load, files) -> dict:
-    """{arc key: (d delay/d delta, d transition/d delta)} from the transient that `ng` just ran."""
+    """First-order sensitivity along each point's own nominal transient: the cell's charge equations
+    linearised about the nominal waveforms, with device tables of currents and charges at L0, L0 (1 + h)
+    and L0 (1 + 2 h) and of small-signal capacitances at L0, and no fitted constant.
+
+    {arc key: (d delay/d delta, d transition/d delta)} from the transient that `ng` just ran."""
     tables = load_tables(files, bench.netlist)
     time = ng.vector("time")
     return {arc.key: arc_slopes(time, ng.vector, bench.netlist, arc, f"d{i}", tables, load, bench.corner.vdd, bench.th)
