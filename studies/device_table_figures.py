@@ -2,7 +2,7 @@
 tt_025C_1v80 with nand3_1's devices (nfet_01v8 W 0.65 um, pfet_01v8_hvt W 1.0 um, both at L 0.15 um).
 
 Run as `.venv/bin/python studies/device_table_figures.py` from the project folder (one ngspice, in this
-process, about 30 s). Output at commit 1b128bd, a tree with uncommitted changes:
+process, about 30 s). Output at commit 167ef2d, run in a clean clone:
 
     pfet_01v8_hvt I_dsat at |V_GS| = |V_DS| = 1.8 V: d ln I / d delta -0.353 at delta = 0, -0.522 at 0.02
     nfet_01v8 C_dd at vg 1.8 V, vs 0 V: 0.652 fF at vds +1 mV, 0.408 fF at vds -1 mV
