@@ -1,5 +1,3 @@
-# lithe-sigma: the README's two commands. Each sets up what it needs on a fresh machine: a venv in
-# .venv with requirements.txt, and the project's root on PYTHONPATH (no install step).
 VENV := .venv
 PY   := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)

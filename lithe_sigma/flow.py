@@ -563,7 +563,7 @@ def summary(result: dict, written: set, misses: list, source: dict) -> dict:
     fits = {m: {"params": f.params, "stderr": f.stderr, "vt_rms_mV": 1e3 * f.vt_rms, "idsat_rms_pct": 100 * f.idsat_rms,
                 "idsat_max_pct": 100 * f.idsat_max, "S_per_um": float(f.S()),
                 "dvt_dl_vdd": float(f.dvt_dl(f.l_min)), "width": f.width, "l_min": f.l_min,
-                "at_bound": list(f.at_bound)}
+                "at_bound": list(f.at_bound), "undetermined": list(f.undetermined)}
             for m, f in result["fits"].items()}
     between = [dict(r, err_pct=100 * (r["table"] - r["sim"]) / r["sim"] if r["sim"] else float("inf"),
                     err_ps=(r["table"] - r["sim"]) * ps) for r in result["between"]]

@@ -87,17 +87,17 @@ def test_pocv_sigma_is_table_entry(setup, pin, i, j):
         mean = tables[f"cell_{edge}"].values
         other = tables[f"ocv_sigma_cell_{'fall' if edge == 'rise' else 'rise'}"].values
         want = sigma[i, j]
-        # The other edge, a neighbouring grid point or a factor of 2 must each
-        # miss by far more than the tolerance, so the case tells them apart.
+        # the other edge, a neighbouring point or a factor of 2 must each miss
+        # by far more than the tolerance, so the case tells them apart
         assert _rel(other[i, j], want) > 10 * TOL
         for a, b in ((i - 1, j), (i + 1, j), (i, j - 1), (i, j + 1)):
             if 0 <= a < sigma.shape[0] and 0 <= b < sigma.shape[1]:
                 assert _rel(sigma[a, b], want) > 2 * TOL
-        for f in (2.0, 0.5):
-            assert _rel(other[i, j] * f, want) > 10 * TOL
 
         g = got[edge]
         assert _rel(g["sigma"], want) < TOL, (edge, g, want, out)
+        for wrong in (2.0 * want, 0.5 * want, other[i, j]):
+            assert _rel(g["sigma"], wrong) > TOL, (edge, g, wrong, out)
         assert _rel(g["mean"], mean[i, j]) < TOL, (edge, g, mean[i, j], out)
         assert _rel(g["arrival"], mean[i, j] + QUANTILE * want) < TOL, (edge, g, out)
 
