@@ -1,9 +1,3 @@
-"""The arcs bench (architecture 3.3) on nand3_1 at tt: its arcs, one measured point, a second
-simulation from a deck written out in this file and run by the ngspice program, and the step
-convergence rule the bench's STEPS constant was fixed by (design-review R7).
-
-Every ngspice run is in a fresh python in its own folder (libngspice holds one circuit per process).
-"""
 import json
 import math
 import os
@@ -14,6 +8,7 @@ import sys
 import textwrap
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lithe_sigma.cell import arcs as arcs_mod
@@ -21,14 +16,15 @@ from lithe_sigma.cell import bench as bench_mod
 from lithe_sigma.cell.sensitivity import forward_slope
 from lithe_sigma.kit import header as header_mod
 from lithe_sigma.kit import netlist, sky130
+from lithe_sigma.spice.ngspice import MeasureFailed, NgspiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = sky130.corner("tt_025C_1v80")
 CELL = "sky130_fd_sc_hd__nand3_1"
 MARK = "RESULT "
-# the point of the measurement and the second simulation; the two points of the convergence rule
 SLEW, LOAD = 282.3e-12, 22.06e-15
-POINTS = [(282.3e-12, 22.06e-15), (1500e-12, 0.5e-15)]
+# the first try stops before every output has crossed here
+SEARCHED = (10e-12, 0.5e-15)
 SIGMA_REL = 0.04
 DELTAS = (0.0, 0.02, 0.04)
 
@@ -45,7 +41,7 @@ def _result(stdout: str, stderr: str):
     return json.loads(found[0])
 
 
-def child(code: str, cwd: Path, timeout: float = 120):
+def child(code: str, cwd: Path, timeout: float = 300):
     done = subprocess.run([sys.executable, "-c", code], cwd=cwd, capture_output=True, text=True,
                           timeout=timeout, env=_env())
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-3000:]
@@ -68,9 +64,12 @@ def bench_code(models: str, body: str) -> str:
         """) + textwrap.dedent(body)
 
 
-# ---------------------------------------------------------------------------------------------------
-# arcs
+def nand3_bench(models="* no models"):
+    return bench_mod.ArcsBench(netlist.read_cell("nand3_1"), arcs_mod.arcs(["A", "B", "C"], "Y", "(!A) | (!B) | (!C)"),
+                               TT, bench_mod.Thresholds(), models)
 
+
+# arcs
 
 @pytest.fixture(scope="module")
 def kit_function():
@@ -92,7 +91,6 @@ def test_nand3_1_arcs(kit_function, models):
         assert a.sense == "negative_unate"
         assert a.output == "Y"
         assert dict(a.side) == {p: 1 for p in "ABC" if p != a.related}
-    # one DUT per arc, each with its delay, transition and charge measure, and the length read-back
     b = bench_mod.ArcsBench(netlist.read_cell("nand3_1"), found, TT, bench_mod.Thresholds(), models)
     deck = b.deck()
     assert len(re.findall(rf"^xd\d+ .* {CELL}$", deck, re.M)) == 6
@@ -101,20 +99,212 @@ def test_nand3_1_arcs(kit_function, models):
     assert len(re.findall(r"^\.meas tran lsum param=", deck, re.M)) == 1
 
 
-# ---------------------------------------------------------------------------------------------------
-# one point
+# the analysis card
 
+def test_deck_carries_the_analysis_card_of_its_point():
+    b = nand3_bench()
+    deck = b.deck(SLEW, LOAD)
+    cards = re.findall(r"^\.tran .*$", deck, re.M)
+    assert cards == ["." + b.tran(SLEW, LOAD)]
+    assert cards[0].split()[2] == f"{b.first_stop(SLEW, LOAD):.6g}"
+    assert re.findall(r"^\.tran .*$", b.deck(SLEW, LOAD, stop=1.234567891e-9), re.M) == \
+        ["." + b.tran(SLEW, LOAD, stop=1.234567891e-9)]
+    assert " 1.23457e-09 " in b.tran(SLEW, LOAD, stop=1.234567891e-9)
+    # the card sits after every measure, just before .end
+    lines = deck.strip().splitlines()
+    assert lines[-1] == ".end" and lines[-2] == cards[0]
+
+
+# stop-time search
+
+class Waves:
+    """Stands in for the binding. DUT i's output runs linearly from its start rail to the other between
+    moves[i] = (start, end) seconds and never moves when moves[i] is None. Like ngspice, a run raises
+    MeasureFailed when an output has not passed its last slew threshold by the stop."""
+
+    def __init__(self, bench, moves, error=None, fail_measures=False):
+        self.bench, self.moves, self.error, self.fail_measures = bench, moves, error, fail_measures
+        self.stops = []
+
+    def wave(self, i, time):
+        arc = self.bench.arcs[i]
+        vdd = self.bench.corner.vdd
+        v0, v1 = (0.0, vdd) if arc.out_edge == "rise" else (vdd, 0.0)
+        if self.moves[i] is None:
+            return np.full_like(time, v0)
+        a, e = self.moves[i]
+        return v0 + (v1 - v0) * np.clip((time - a) / (e - a), 0.0, 1.0)
+
+    def run(self, params, analysis):
+        self.params = params
+        stop = float(analysis.split()[2])
+        self.stops.append(stop)
+        self.time = np.linspace(0.0, stop, 8001)
+        if self.error:
+            raise NgspiceError(self.error)
+        short = [i for i, arc in enumerate(self.bench.arcs)
+                 if bench_mod.first_crossing(self.time, self.wave(i, self.time),
+                                             self.bench.th.slew_levels(arc.out_edge, self.bench.corner.vdd)[1],
+                                             arc.out_edge) is None]
+        if short or self.fail_measures:
+            raise MeasureFailed(f"{analysis}: .meas tran t_d{(short or [0])[0]} ... failed!")
+
+    def vector(self, name):
+        if name == "time":
+            return self.time
+        i = int(name[1:name.index("_")])
+        return self.wave(i, self.time)
+
+    def measures(self, names):
+        b = self.bench
+        lsum = sum(b.weights[p] * self.params[p] for p in b.names)
+        return {n.lower(): (lsum if n == "lsum" else 1e-11) for n in names}
+
+
+def _needed(bench, moves, slew):
+    """Every output's last crossing plus SETTLE transitions, for made-up linear edges (20-80 %)."""
+    ramp_end = bench_mod.T0 + slew * bench.th.ramp_factor
+    out = ramp_end
+    for a, e in moves:
+        out = max(out, max(a + 0.8 * (e - a), ramp_end) + bench_mod.SETTLE * 0.6 * (e - a))
+    return out
+
+
+def _ladder(bench, slew, load):
+    """The stops the search tries while some output has not crossed."""
+    ramp_end = bench_mod.T0 + slew * bench.th.ramp_factor
+    first = float(f"{bench.first_stop(slew, load):.6g}")
+    return [ramp_end + (first - ramp_end) * 2 ** k for k in range(bench_mod.STOP_RUNS)]
+
+
+def test_search_keeps_a_first_try_that_covers_every_output():
+    b = nand3_bench()
+    first = b.first_stop(SLEW, LOAD)
+    moves = [(0.5e-9, 0.6e-9)] * 6
+    assert _needed(b, moves, SLEW) < first
+    ng = Waves(b, moves)
+    r = b.measure(ng, SLEW, LOAD)
+    assert len(r) == 6
+    assert ng.stops == [pytest.approx(first, rel=1e-6)] and b.last_runs == 1
+    assert b.last_stop == ng.stops[-1]
+
+
+def test_search_runs_on_past_the_last_crossing():
+    """One output crosses after the first try: the stop doubles past the ramp, then the run is
+    repeated to SETTLE transitions past that output's last crossing."""
+    b = nand3_bench()
+    ladder = _ladder(b, SLEW, LOAD)
+    late = (ladder[1] * 0.95 - 0.3e-9, ladder[1] * 0.95)
+    moves = [(0.5e-9, 0.6e-9)] * 3 + [late] + [(0.5e-9, 0.6e-9)] * 2
+    ng = Waves(b, moves)
+    b.measure(ng, SLEW, LOAD)
+    need = _needed(b, moves, SLEW)
+    assert ng.stops[:2] == [pytest.approx(x, rel=1e-6) for x in ladder[:2]]
+    assert len(ng.stops) == 3 and b.last_runs == 3
+    assert ng.stops[-1] == pytest.approx(need, rel=1e-5) and ng.stops[-1] >= need * (1 - 1e-5)
+
+
+@pytest.mark.parametrize("late", [1, 4])
+def test_search_takes_the_latest_output(late):
+    """Two outputs need more than the first try; the later one sets the stop, in either DUT order."""
+    b = nand3_bench()
+    moves = [(0.5e-9, 0.6e-9)] * 6
+    moves[1], moves[late] = (2.0e-9, 2.5e-9), (2.0e-9, 3.0e-9)
+    ng = Waves(b, moves)
+    b.measure(ng, SLEW, LOAD)
+    assert ng.stops[-1] == pytest.approx(_needed(b, moves, SLEW), rel=1e-5)
+    assert ng.stops[-1] == pytest.approx(3.0e-9 - 0.2e-9 + bench_mod.SETTLE * 0.6e-9, rel=1e-5)
+
+
+def test_search_limit_by_count():
+    """Arc 2's output passes its last threshold just before the next-to-last doubled stop, so the
+    last run can settle it. Just after that stop, the last doubled stop sees the crossing but not
+    the settled output, and the runs are used up."""
+    b = nand3_bench()
+    ladder = _ladder(b, SLEW, LOAD)
+    edge = 1.5 * (ladder[-2] - ladder[-3])
+
+    def moves(last):
+        out = [(0.5e-9, 0.6e-9)] * 6
+        out[2] = (last - 0.8 * edge, last + 0.2 * edge)
+        return out
+
+    ng = Waves(b, moves(ladder[-2] * (1 - 1e-3)))
+    b.measure(ng, SLEW, LOAD)
+    assert len(ng.stops) == bench_mod.STOP_RUNS and b.last_runs == bench_mod.STOP_RUNS
+
+    ng = Waves(b, moves(ladder[-2] * (1 + 1e-3)))
+    with pytest.raises(NgspiceError, match="had not settled") as e:
+        b.measure(ng, SLEW, LOAD)
+    print(e.value)
+    assert len(ng.stops) == bench_mod.STOP_RUNS
+    assert ng.stops[-1] == pytest.approx(ladder[-1], rel=1e-6)
+    assert b.last_stop is None
+
+
+def test_an_output_that_never_moves_fails_naming_its_arc():
+    b = nand3_bench()
+    moves = [(0.5e-9, 0.6e-9)] * 6
+    moves[3] = None
+    ng = Waves(b, moves)
+    with pytest.raises(NgspiceError, match="never passed") as e:
+        b.measure(ng, SLEW, LOAD)
+    print(e.value)
+    assert b.arcs[3].key in str(e.value) and b.arcs[2].key not in str(e.value)
+    assert "nand3_1" in str(e.value) and f"{bench_mod.STOP_RUNS} runs up to {ng.stops[-1]:.4g} s" in str(e.value)
+    assert len(ng.stops) == bench_mod.STOP_RUNS
+    assert ng.stops == [pytest.approx(x, rel=1e-6) for x in _ladder(b, SLEW, LOAD)]
+
+
+def test_a_failed_measure_with_every_output_crossed_raises():
+    b = nand3_bench()
+    ng = Waves(b, [(0.5e-9, 0.6e-9)] * 6, fail_measures=True)
+    with pytest.raises(NgspiceError, match="every output crossed, yet") as e:
+        b.measure(ng, SLEW, LOAD)
+    assert not isinstance(e.value, MeasureFailed)
+    assert len(ng.stops) == 1
+
+
+def test_an_ngspice_error_is_not_retried():
+    b = nand3_bench()
+    ng = Waves(b, [(0.5e-9, 0.6e-9)] * 6, error="doAnalyses: TRAN:  Timestep too small")
+    with pytest.raises(NgspiceError, match="Timestep too small"):
+        b.measure(ng, SLEW, LOAD)
+    assert len(ng.stops) == 1
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_first_crossing_just_either_side_of_the_level(edge):
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    sign = 1.0 if edge == "rise" else -1.0
+    wave = sign * np.array([0.0, 0.5, 1.0, 1.0])
+    assert bench_mod.first_crossing(time, wave, sign * 0.75, edge) == pytest.approx(1.5)
+    assert bench_mod.first_crossing(time, wave, sign * 1.0, edge) == pytest.approx(2.0)
+    assert bench_mod.first_crossing(time, wave, sign * 1.0001, edge) is None
+    assert bench_mod.first_crossing(time, wave[::-1], sign * 0.75, edge) is None
+
+
+# one point
 
 @pytest.fixture(scope="module")
 def measured(models, tmp_path_factory):
-    """bench.measure at (SLEW, LOAD), nominal lengths."""
-    code = bench_code(models, f"result(b.measure(ng, {SLEW!r}, {LOAD!r}))")
-    return child(code, tmp_path_factory.mktemp("point"))
+    """bench.measure at (SLEW, LOAD) and at SEARCHED, nominal lengths, each with the stop it found."""
+    code = bench_code(models, f"""
+        out = []
+        for s, c in [({SLEW!r}, {LOAD!r}), {SEARCHED!r}]:
+            r = b.measure(ng, s, c)
+            out.append({{"arcs": r, "stop": b.last_stop, "runs": b.last_runs}})
+        result(out)
+        """)
+    point, searched = child(code, tmp_path_factory.mktemp("point"))
+    return {(SLEW, LOAD): point, SEARCHED: searched}
 
 
 def test_measure_at_one_point(measured):
-    assert len(measured) == 6
-    for key, (delay, transition, charge) in measured.items():
+    arcs = measured[(SLEW, LOAD)]["arcs"]
+    assert len(arcs) == 6
+    print(f"stop {measured[(SLEW, LOAD)]['stop'] * 1e12:.1f} ps after {measured[(SLEW, LOAD)]['runs']} runs")
+    for key, (delay, transition, charge) in arcs.items():
         print(f"{key}: delay {delay * 1e12:.3f} ps, transition {transition * 1e12:.3f} ps, "
               f"charge {charge * 1e15:.4f} fC ({charge / TT.vdd * 1e15:.4f} fF)")
         for x in (delay, transition, charge):
@@ -158,7 +348,8 @@ def test_delay_matches_a_deck_written_here(measured, models, tmp_path):
     lines += [".tran 0.25p 3n"] + meas + [".end"]
     (tmp_path / "nand3_1.sp").write_text("\n".join(lines) + "\n")
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run([ngspice, "-b", "nand3_1.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = subprocess.run([ngspice, "-b", "nand3_1.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env=_env())
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     found = dict(re.findall(r"^\s*([ts]_[ac](?:rise|fall))\s+=\s+([-+0-9.eE]+)", done.stdout, re.M))
     assert len(found) == 8, done.stdout[-3000:]
@@ -167,7 +358,7 @@ def test_delay_matches_a_deck_written_here(measured, models, tmp_path):
         for edge in ("rise", "fall"):
             out = "fall" if edge == "rise" else "rise"
             key = f"{pin}_{out}_" + "".join(f"{p}1" for p in "abc" if p != pin)
-            delay, transition, _ = measured[key]
+            delay, transition, _ = measured[(SLEW, LOAD)]["arcs"][key]
             d_hand, s_hand = float(found[f"t_{pin}{edge}"]), float(found[f"s_{pin}{edge}"])
             print(f"{key}: delay bench {delay * 1e12:.4f} ps, here {d_hand * 1e12:.4f} ps; "
                   f"transition bench {transition * 1e12:.4f} ps, here {s_hand * 1e12:.4f} ps")
@@ -177,23 +368,72 @@ def test_delay_matches_a_deck_written_here(measured, models, tmp_path):
     print(f"largest relative difference {worst:.2e}")
 
 
-# ---------------------------------------------------------------------------------------------------
-# the convergence rule (design-review R7)
+@pytest.mark.parametrize("point", [(SLEW, LOAD), SEARCHED])
+def test_rendered_deck_runs_on_its_own(measured, models, point, tmp_path):
+    """The deck of a measured point, its card stopping where the search stopped, run by the ngspice
+    program in a folder of its own with no .spiceinit: every measure agrees with the binding's."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "the ngspice program is not on PATH"
+    b = nand3_bench(models)
+    got = measured[point]
+    print(f"slew {point[0] * 1e12:g} ps, load {point[1] * 1e15:g} fF: stop {got['stop'] * 1e12:.1f} ps after "
+          f"{got['runs']} runs, first try {b.first_stop(*point) * 1e12:.1f} ps")
+    if point == SEARCHED:
+        assert got["stop"] > b.first_stop(*point)
+    (tmp_path / "arcs.sp").write_text(b.deck(*point, stop=got["stop"]))
+    env = dict(_env(), HOME=str(tmp_path))
+    done = subprocess.run([ngspice, "-b", "arcs.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=env)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    found = {k: float(v) for k, v in re.findall(r"^\s*([tsq]_d\d+|lsum)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
+    n = len(b.arcs)
+    assert len(found) == 3 * n + 1, done.stdout[-3000:]
+    assert "failed" not in done.stdout + done.stderr
+    assert found["lsum"] == pytest.approx(sum(b.weights[p] * v for p, v in b.nominal.items()), rel=1e-5)
+    worst = 0.0
+    for i, arc in enumerate(b.arcs):
+        delay, transition, charge = got["arcs"][arc.key]
+        hand = (found[f"t_d{i}"], found[f"s_d{i}"] / b.th.slew_derate, abs(found[f"q_d{i}"]))
+        print(f"{arc.key}: delay {delay * 1e12:.4f} / {hand[0] * 1e12:.4f} ps, transition "
+              f"{transition * 1e12:.4f} / {hand[1] * 1e12:.4f} ps, charge {charge * 1e15:.5f} / {hand[2] * 1e15:.5f} fC")
+        for value, want in zip((delay, transition, charge), hand):
+            worst = max(worst, abs(value / want - 1))
+            assert value == pytest.approx(want, rel=1e-3)
+    print(f"largest relative difference {worst:.2e}")
 
 
-def test_step_convergence(models, tmp_path):
-    """At each point, the finite-difference delay sigma (SIGMA_REL x |forward slope| from delta 0,
-    0.02, 0.04) moves by no more than max(1 %, 0.01 ps) when the maximum step is halved. The twelve
-    transients are dealt alternately to two processes (each sends every length on every run, so a
-    run does not depend on the process it lands in)."""
-    jobs = [(n, refine, d) for n in range(len(POINTS)) for refine in (1, 2) for d in DELTAS]
+# step convergence
+
+@pytest.fixture(scope="module")
+def kit_grid():
+    """The four corners and the centre of nand3_1's index grid in the kit's tt Liberty, in s and F."""
+    header = header_mod.read_header(TT.liberty)
+    info = header_mod.cell_info(TT.liberty, CELL)
+    (out,) = [p for p in info.pins if p.direction == "output"]
+    grids = {(tuple(g.index_1), tuple(g.index_2)) for t in out.timings for g in t.grids.values()}
+    assert len(grids) == 1
+    (i1, i2), = grids
+    slews = [float(header.to_seconds(x)) for x in i1]
+    loads = [float(header.to_farads(x)) for x in i2]
+    assert len(slews) % 2 == 1 and len(loads) % 2 == 1
+    return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
+            (slews[len(slews) // 2], loads[len(loads) // 2])]
+
+
+def test_step_convergence(models, kit_grid, tmp_path):
+    """At each point, the finite-difference delay and transition sigma (SIGMA_REL x |forward slope|
+    from delta 0, 0.02, 0.04) moves by no more than max(1 %, 0.01 ps) when the maximum step is
+    halved. The transients are dealt alternately to two processes. Each sends every length on every
+    run, so a run does not depend on the process it lands in."""
+    points = kit_grid
+    jobs = [(n, refine, d) for n in range(len(points)) for refine in (1, 2) for d in DELTAS]
     procs = []
     for w in range(2):
         mine = jobs[w::2]
         body = f"""
             out = []
             for n, refine, d in {mine!r}:
-                s, c = {POINTS!r}[n]
+                s, c = {points!r}[n]
                 r = b.measure(ng, s, c, sensitivity.lengthened(b.nominal, d), refine=refine)
                 out.append([n, refine, d, r])
             result(out)
@@ -203,15 +443,15 @@ def test_step_convergence(models, tmp_path):
                                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=_env()))
     runs = {}
     for p in procs:
-        stdout, stderr = p.communicate(timeout=120)
+        stdout, stderr = p.communicate(timeout=3600)
         assert p.returncode == 0, stdout[-2000:] + stderr[-3000:]
         for n, refine, d, r in _result(stdout, stderr):
             runs[(n, refine, d)] = r
     assert set(runs) == set(jobs)
     found = {refine: [{key: [[runs[(n, refine, d)][key][k] for d in DELTAS] for k in (0, 1)]
-                       for key in runs[(n, refine, 0.0)]} for n in range(len(POINTS))] for refine in (1, 2)}
-    worst = 0.0
-    for n, (s, c) in enumerate(POINTS):
+                       for key in runs[(n, refine, 0.0)]} for n in range(len(points))] for refine in (1, 2)}
+    worst, misses = 0.0, []
+    for n, (s, c) in enumerate(points):
         for key in found[1][n]:
             for kind, k in (("delay", 0), ("transition", 1)):
                 sig = {r: SIGMA_REL * abs(forward_slope(*found[r][n][key][k])) for r in (1, 2)}
@@ -220,5 +460,7 @@ def test_step_convergence(models, tmp_path):
                 print(f"slew {s * 1e12:g} ps, load {c * 1e15:g} fF, {key} {kind}: sigma {sig[1] * 1e12:.4f} ps, "
                       f"half step {sig[2] * 1e12:.4f} ps, moved {moved * 1e12:.4f} ps of {limit * 1e12:.4f} ps")
                 worst = max(worst, moved / limit)
-                assert moved <= limit, (s, c, key, kind)
-    print(f"delay and slew sigma: largest share of the limit {worst:.2f}")
+                if moved > limit:
+                    misses.append((s, c, key, kind, moved, limit))
+    print(f"delay and transition sigma: largest share of the limit {worst:.2f}")
+    assert not misses, misses

@@ -1,10 +1,3 @@
-"""The ngspice binding's traps (architecture 3.1, design-review R1 and R4), one test or more each.
-
-libngspice holds one circuit per process and keeps alterparam values across `reset`, so every
-scenario runs in a fresh python in its own folder (ngspice may write bsim4v5.out there) and prints
-one JSON line. The decks use the trimmed run-time model library (nfet_01v8 W 0.65, pfet_01v8_hvt
-W 1.0, L 0.12-0.17 um), which loads in a fraction of a second.
-"""
 import json
 import os
 import subprocess
@@ -17,7 +10,7 @@ import pytest
 
 from lithe_sigma.kit import sky130
 from lithe_sigma.spice import ngspice
-from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
+from lithe_sigma.spice.ngspice import MeasureFailed, NgSpice, NgspiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = sky130.corner("tt_025C_1v80")
@@ -25,7 +18,8 @@ MARK = "RESULT "
 
 
 def child(code: str, cwd: Path, timeout: float = 120):
-    """Run code in a fresh python in cwd; the value it passed to result()."""
+    """Run code in a fresh python in cwd (libngspice holds one circuit per process, and ngspice may
+    write bsim4v5.out there); the value it passed to result()."""
     env = dict(os.environ, OMP_NUM_THREADS="1")
     env["PYTHONPATH"] = str(ROOT) + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
     done = subprocess.run([sys.executable, "-c", code], cwd=cwd, capture_output=True, text=True,
@@ -38,7 +32,7 @@ def child(code: str, cwd: Path, timeout: float = 120):
 
 PRELUDE = f"""
 import json
-from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
+from lithe_sigma.spice.ngspice import MeasureFailed, NgSpice, NgspiceError
 def result(x):
     print({MARK!r} + json.dumps(x), flush=True)
 ng = NgSpice.get()
@@ -58,8 +52,7 @@ def bench_prelude(models: str) -> str:
         """)
 
 
-# A deck of two top-level lengths read back by `.meas ... param`; the resistor only gives the
-# transient something to solve.
+# The resistor only gives the transient something to solve.
 READ_BACK_DECK = """* two lengths read back
 .param l_x0=0.15 l_x1=0.15
 v1 in 0 1
@@ -74,9 +67,7 @@ READ_BACK = ["lx0", "lx1", "lsum"]
 TRAN = "tran 1n 10n"
 
 
-# ---------------------------------------------------------------------------------------------------
-# trap: any error line voids the run
-
+# error lines
 
 def test_bad_lines_pick_the_lines_that_void_a_run():
     bad = [
@@ -139,23 +130,49 @@ def test_unknown_model_raises(tmp_path):
 
 
 def test_meas_that_never_crosses_raises(tmp_path):
+    """A measure that finds no crossing voids the run as MeasureFailed, and the run's own vectors stay
+    readable (the bench reads them to find a longer stop)."""
     code = PRELUDE + textwrap.dedent(f"""
         deck = {READ_BACK_DECK!r}.replace(".end", ".meas tran tx when v(out)=2\\n.end")
         ng.load(deck)
         try:
             ng.run(analysis={TRAN!r})
             result({{"raised": None}})
-        except NgspiceError as e:
-            result({{"raised": str(e)}})
+        except MeasureFailed as e:
+            result({{"raised": str(e), "type": type(e).__name__, "end": float(ng.vector("time")[-1]),
+                     "measured": ng.last_lines}})
         """)
     out = child(code, tmp_path)
-    print(out)
-    assert out["raised"] and "failed" in out["raised"]
+    print(out["raised"])
+    assert out["raised"] and "failed" in out["raised"] and out["type"] == "MeasureFailed"
+    assert out["end"] == pytest.approx(10e-9)
+    assert out["measured"] == []
+
+
+def _checked(lines, exited=None):
+    NgSpice._checked(SimpleNamespace(lines=lines, exited=exited), 0, "tran 1n 10n")
+
+
+def test_only_failed_measures_make_a_measure_failure():
+    failed = [".meas tran t_d1 trig v(d1_a) val=0.9 fall=1 targ v(d1_y) val=0.9 rise=1 failed!",
+              "out of interval",
+              ".meas tran s_d1 trig v(d1_y) val=0.36 rise=1 targ v(d1_y) val=1.44 rise=1 failed!"]
+    _checked(failed[1:2])
+    with pytest.raises(MeasureFailed, match="t_d1"):
+        _checked(failed)
+    for other in ("doAnalyses: TRAN:  Timestep too small; time = 1e-10", "Error: measure  t_d1  :  no such vector",
+                  "Warning: Eta0 = -0.0186422 is negative."):
+        with pytest.raises(NgspiceError) as e:
+            _checked(failed + [other])
+        assert not isinstance(e.value, MeasureFailed)
+    with pytest.raises(NgspiceError) as e:
+        _checked(failed, exited=1)
+    assert not isinstance(e.value, MeasureFailed)
 
 
 def test_model_warning_in_a_perturbed_run_raises(tmp_path, models):
-    """Every device 4 % short (0.144 um): nfet_01v8's eta0 turns negative (design-review R1); the
-    warning voids the run although ngspice finishes it."""
+    """Every device 4 % short (0.144 um): nfet_01v8's eta0 turns negative. The warning voids the run
+    although ngspice finishes it, because a length below a device's floor must never pass as valid."""
     code = bench_prelude(models) + textwrap.dedent("""
         good = b.measure(ng, 100e-12, 5e-15)
         try:
@@ -169,9 +186,7 @@ def test_model_warning_in_a_perturbed_run_raises(tmp_path, models):
     assert out["raised"] and "is negative" in out["raised"]
 
 
-# ---------------------------------------------------------------------------------------------------
-# trap: a failed reset keeps the previous vectors and measures
-
+# stale results after a failed reset
 
 def test_failed_reset_after_a_good_run_raises(tmp_path, models):
     """A good run, then one device at 0.05 um, far below every bin: ngspice refuses the instance at
@@ -207,9 +222,7 @@ def test_failed_reset_after_a_good_run_raises(tmp_path, models):
     assert out["reloaded"] == out["good"]
 
 
-# ---------------------------------------------------------------------------------------------------
-# trap: `alterparam a=1 b=2` sets only a
-
+# two assignments in one alterparam
 
 class _Recorder:
     def __init__(self):
@@ -288,9 +301,7 @@ def test_read_back_catches_a_length_that_did_not_take(tmp_path, models):
     assert "3.174" in out["raised"] and "3.15" in out["raised"]
 
 
-# ---------------------------------------------------------------------------------------------------
-# trap: alterparam values persist across reset
-
+# alterparam across reset
 
 def test_alterparam_values_persist_across_reset(tmp_path):
     """Why the bench sends every l_* on every run: a run that sends nothing keeps the last values."""
@@ -324,22 +335,24 @@ def test_bench_sends_every_length_on_every_run(models):
     assert ".meas tran lsum param='1*l_x0+2*l_x1+3*l_x2+4*l_x3+5*l_x4+6*l_x5'" in b.deck()
 
 
-# ---------------------------------------------------------------------------------------------------
-# one sample rerun as a freshly rendered deck in another process
-
+# a sample against a fresh deck
 SLEW, LOAD = 122.5e-12, 5.1e-15
 
 
 def test_alterparam_sample_matches_a_fresh_deck(tmp_path, models):
     """Process 1 loads the deck at nominal, runs another point, then the sample (each device its own
     length, 1-6 % long) by alterparam. Process 2 renders the deck with the sample's lengths, slew and
-    load written in as the .param defaults and runs it with no alterparam."""
+    load written in as the .param defaults and process 1's stop in its card, and runs that card with
+    no alterparam."""
     lengths = {f"l_x{i}": round(0.15 * (1 + 0.01 * (i + 1)), 6) for i in range(6)}
     one = bench_prelude(models) + textwrap.dedent(f"""
         b.measure(ng, 282.3e-12, 22.06e-15)
         r = b.measure(ng, {SLEW!r}, {LOAD!r}, {lengths!r})
-        result({{k: v[:2] for k, v in r.items()}})
+        result({{"arcs": {{k: v[:2] for k, v in r.items()}}, "stop": b.last_stop}})
         """)
+    (tmp_path / "one").mkdir()
+    (tmp_path / "two").mkdir()
+    altered = child(one, tmp_path / "one")
     two = PRELUDE + textwrap.dedent(f"""
         from lithe_sigma.kit import netlist, sky130
         from lithe_sigma.cell import arcs, bench
@@ -347,23 +360,21 @@ def test_alterparam_sample_matches_a_fresh_deck(tmp_path, models):
                             arcs.arcs(["A", "B", "C"], "Y", "(!A) | (!B) | (!C)"),
                             sky130.corner("tt_025C_1v80"), bench.Thresholds(), {models!r})
         b.nominal = {lengths!r}
-        deck = b.deck({SLEW!r}, {LOAD!r})
+        deck = b.deck({SLEW!r}, {LOAD!r}, stop={altered["stop"]!r})
         assert " sl={SLEW:.9g} cl={LOAD:.9g} " in deck and ".param l_x5=0.159\\n" in deck
         ng.load(deck)
-        ng.run(analysis=b.tran({SLEW!r}, {LOAD!r}))
+        ng.run()
         n = len(b.arcs)
         m = ng.measures([f"t_d{{i}}" for i in range(n)] + [f"s_d{{i}}" for i in range(n)] + ["lsum"])
         result({{"arcs": {{a.key: [m[f"t_d{{i}}"], m[f"s_d{{i}}"]] for i, a in enumerate(b.arcs)}},
-                 "lsum": m["lsum"]}})
+                 "lsum": m["lsum"], "end": float(ng.vector("time")[-1])}})
         """)
-    (tmp_path / "one").mkdir()
-    (tmp_path / "two").mkdir()
-    altered = child(one, tmp_path / "one")
     fresh = child(two, tmp_path / "two")
+    assert fresh["end"] == pytest.approx(altered["stop"], rel=1e-9)
     assert fresh["lsum"] == pytest.approx(sum((i + 1) * v for i, v in enumerate(lengths.values())), rel=2e-6)
-    assert set(altered) == set(fresh["arcs"]) and len(altered) == 6
+    assert set(altered["arcs"]) == set(fresh["arcs"]) and len(altered["arcs"]) == 6
     worst = 0.0
-    for key, (d1, s1) in altered.items():
+    for key, (d1, s1) in altered["arcs"].items():
         d2, s2 = fresh["arcs"][key]
         print(f"{key}: delay {d1 * 1e12:.4f} / {d2 * 1e12:.4f} ps, transition {s1 * 1e12:.4f} / {s2 * 1e12:.4f} ps")
         for a, b in ((d1, d2), (s1, s2)):

@@ -1,37 +1,40 @@
-"""The arcs deck (architecture 3.3): one DUT per (arc, side state), its own ideal sources and load.
-
-Slew, load and every device length are deck parameters, so one deck is loaded once and each index
-point, finite-difference step, anchor or sample is a set of `alterparam` values and one transient.
-The input is the library's driver waveform (the kit's `ramp`: full swing over `ramp_factor` x slew),
-delay is taken between the library's input and output thresholds, slew between its lower and upper
-slew thresholds, divided by slew_derate_from_library.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from ..kit.netlist import CellNetlist
-from ..spice.ngspice import NgspiceError
+from ..spice.ngspice import MeasureFailed, NgspiceError
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "arcs.sp"
 
-# Transient settings, fixed by the convergence test (tests/test_bench.py::test_step_convergence):
-# halving the maximum step moves no finite-difference sigma by more than 1 %.
+# STEPS is set so that halving the maximum step moves no finite-difference sigma by more than
+# max(1 %, 0.01 ps), the rule of tests/test_bench.py::test_step_convergence.
 STEPS = 160
 RELTOL = 1e-4
 T0 = 20e-12
+
 # ngspice prints a `.meas ... param` with 6 significant digits, so the length read-back resolves 1e-5
-# relative; a bench refuses a cell whose smallest length change of interest (1 % of one device's
+# relative. A bench refuses a cell whose smallest length change of interest (1 % of one device's
 # length, at its weight) would move the weighted sum by less than twice that.
 READBACK_RTOL = 1e-5
-# A generous bound on the output's settling: the weakest pull of a sky130_fd_sc_hd x1 cell is below
-# 20 kOhm at every corner in use; the stop time is 3 such time constants past the ramp.
-R_BOUND = 20e3
-# The maximum step follows the shorter of the input ramp and a rough output edge (R_EDGE x load),
-# over STEPS, but never below a quarter of the output edge over STEPS: a fast ramp into a large load
-# is resolved by the ramp's breakpoints and the truncation-error control, not by the global step.
+
+# The maximum step follows the shorter of the input ramp and a rough output edge (R_EDGE x load), over
+# STEPS, but never below a quarter of the output edge over STEPS. A fast ramp into a large load is
+# resolved by the ramp's breakpoints and the truncation-error control, not by the global step.
 R_EDGE = 6e3
+
+# The transient runs SETTLE output transitions (20-80 %) past the later of the input ramp's end and
+# the last slew crossing of each output, so the input charge and the trajectory surrogate see the
+# settled waveform. The first try, FIRST_EDGES rough output edges and FIRST_RAMP ramps past the ramp's
+# end, is only a guess. While an output has not crossed, the time past the ramp is doubled. A point
+# gets STOP_RUNS runs at most.
+SETTLE = 3.0
+FIRST_EDGES = 4.0
+FIRST_RAMP = 0.3
+STOP_RUNS = 8
 
 
 @dataclass(frozen=True)
@@ -55,6 +58,26 @@ class Thresholds:
                    h.output_threshold_pct_fall, h.slew_lower_threshold_pct_rise, h.slew_upper_threshold_pct_rise,
                    h.slew_lower_threshold_pct_fall, h.slew_upper_threshold_pct_fall, h.slew_derate_from_library, ramp)
 
+    def slew_levels(self, edge: str, vdd: float) -> tuple:
+        """The output's slew thresholds in volts, in the order a `edge` output passes them."""
+        lo = vdd * (self.slew_lower_rise if edge == "rise" else self.slew_lower_fall) / 100
+        hi = vdd * (self.slew_upper_rise if edge == "rise" else self.slew_upper_fall) / 100
+        return (lo, hi) if edge == "rise" else (hi, lo)
+
+
+def first_crossing(time, wave, level: float, edge: str):
+    """The time `wave` first passes `level` going `edge`, linear between points, or None."""
+    v = np.asarray(wave) - level
+    found = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) if edge == "rise" else (v[:-1] > 0) & (v[1:] <= 0))[0]
+    if not len(found):
+        return None
+    k = found[0]
+    return float(time[k] + (time[k + 1] - time[k]) * v[k] / (v[k] - v[k + 1]))
+
+
+def _stop_text(stop: float) -> str:
+    return f"{stop:.6g}"
+
 
 class ArcsBench:
     """One deck for one (cell, flavour, corner) and a list of arcs."""
@@ -66,6 +89,8 @@ class ArcsBench:
         self.nominal = netlist.lengths()
         self.names = list(self.nominal)
         self.weights = {p: float(i + 1) for i, p in enumerate(self.names)}
+        self.last_stop = None
+        self.last_runs = 0
         total = sum(self.weights[p] * v for p, v in self.nominal.items())
         least = min(self.weights[p] * v for p, v in self.nominal.items()) * 0.01
         if least < 2 * READBACK_RTOL * total:
@@ -102,16 +127,17 @@ class ArcsBench:
         vin = vdd * (th.input_rise if arc.in_edge == "rise" else th.input_fall) / 100
         vout = vdd * (th.output_rise if arc.out_edge == "rise" else th.output_fall) / 100
         edge = arc.out_edge
-        lo = vdd * (th.slew_lower_rise if edge == "rise" else th.slew_lower_fall) / 100
-        hi = vdd * (th.slew_upper_rise if edge == "rise" else th.slew_upper_fall) / 100
-        first, second = (lo, hi) if edge == "rise" else (hi, lo)
+        first, second = th.slew_levels(edge, vdd)
         return [
             f".meas tran t_{k} trig v({inp}) val={vin:.6g} {arc.in_edge}=1 targ v({out}) val={vout:.6g} {edge}=1",
             f".meas tran s_{k} trig v({out}) val={first:.6g} {edge}=1 targ v({out}) val={second:.6g} {edge}=1",
             f".meas tran q_{k} integ i(v{k}_{arc.related.lower()})",
         ]
 
-    def deck(self, slew: float = 0.1e-9, load: float = 5e-15) -> str:
+    def deck(self, slew: float = 0.1e-9, load: float = 5e-15, stop: float | None = None) -> str:
+        """The deck with `slew`, `load` and the nominal lengths as its defaults and a `.tran` card for
+        that point, so `ngspice -b` runs it as it stands. The card stops at `stop` (the `last_stop` of a
+        measurement reruns that point exactly), else at the search's first try."""
         duts, measures = [], []
         for i, arc in enumerate(self.arcs):
             lines, nodes = self._dut(i, arc)
@@ -124,14 +150,23 @@ class ArcsBench:
             temp=self.corner.temp, vdd=self.corner.vdd, slew=f"{slew:.9g}", load=f"{load:.9g}", t0=f"{T0:.6g}",
             ramp_factor=f"{self.th.ramp_factor:.12g}", lengths=lengths, subckt=self.netlist.render(),
             duts="\n".join(duts), measures="\n".join(measures), lsum=lsum, reltol=f"{RELTOL:g}",
+            analysis="." + self.tran(slew, load, stop=stop),
         )
 
-    def tran(self, slew: float, load: float, refine: float = 1.0) -> str:
+    def _edge(self, load: float) -> float:
+        return 10e-12 + 2 * R_EDGE * load
+
+    def first_stop(self, slew: float, load: float) -> float:
         ramp = slew * self.th.ramp_factor
-        tail = 30e-12 + 3 * R_BOUND * load
-        edge = 10e-12 + 2 * R_EDGE * load
+        return T0 + ramp + FIRST_RAMP * ramp + FIRST_EDGES * self._edge(load)
+
+    def tran(self, slew: float, load: float, refine: float = 1.0, stop: float | None = None) -> str:
+        """The `tran` command of one point: its maximum step, and `stop` or the search's first try."""
+        ramp = slew * self.th.ramp_factor
+        edge = self._edge(load)
         tmax = max(min(ramp, edge), edge / 4) / STEPS / refine
-        return f"tran {tmax:.4g} {T0 + ramp + tail:.6g} 0 {tmax:.4g}"
+        stop = self.first_stop(slew, load) if stop is None else stop
+        return f"tran {tmax:.4g} {_stop_text(stop)} 0 {tmax:.4g}"
 
     # running
     def lengths_sent(self, lengths: dict | None) -> dict:
@@ -143,13 +178,55 @@ class ArcsBench:
             full[p] = v
         return full
 
+    def settled_stop(self, time, voltage, ramp_end: float):
+        """(the stop every output needs, the arcs whose output has not passed its last slew threshold)
+        from one run's waveforms; voltage(net) gives a node's vector."""
+        needed, short = ramp_end, []
+        for i, arc in enumerate(self.arcs):
+            wave = voltage(f"d{i}_{arc.output.lower()}")
+            first, last = (first_crossing(time, wave, level, arc.out_edge)
+                           for level in self.th.slew_levels(arc.out_edge, self.corner.vdd))
+            if last is None:
+                short.append(arc)
+                continue
+            transition = last - (first if first is not None and first <= last else last)
+            needed = max(needed, max(last, ramp_end) + SETTLE * transition)
+        return needed, short
+
+    def _run(self, ng, params: dict, slew: float, load: float, refine: float) -> float:
+        """Run the point until every output has crossed and settled; returns the stop of the last run,
+        whose vectors and measures are the ones left in `ng`."""
+        ramp_end = T0 + slew * self.th.ramp_factor
+        stop = self.first_stop(slew, load)
+        for run in range(1, STOP_RUNS + 1):
+            self.last_runs = run
+            stop = float(_stop_text(stop))
+            try:
+                ng.run(params, analysis=self.tran(slew, load, refine, stop))
+                failed = None
+            except MeasureFailed as e:
+                failed = e
+            needed, short = self.settled_stop(ng.vector("time"), ng.vector, ramp_end)
+            if not short and stop >= needed * (1 - 1e-5):
+                if failed is not None:
+                    raise NgspiceError(f"{self.netlist.name}: every output crossed, yet {failed}")
+                return stop
+            ran, stop = stop, (needed if not short else ramp_end + 2 * (stop - ramp_end))
+        where = f"{self.netlist.name} at slew {slew:.4g} s, load {load:.4g} F"
+        if short:
+            raise NgspiceError(f"{where}: the output of " + ", ".join(a.key for a in short)
+                               + f" never passed its last slew threshold in {STOP_RUNS} runs up to {ran:.4g} s")
+        raise NgspiceError(f"{where}: the outputs had not settled in {STOP_RUNS} runs up to {ran:.4g} s, "
+                           f"{needed:.4g} s needed")
+
     def measure(self, ng, slew: float, load: float, lengths: dict | None = None, refine: float = 1.0) -> dict:
         """{arc.key: (delay s, transition s, input charge C)} at one point. The charge is what the
         related pin's source delivers over the whole transient (charge over swing gives the pin's
-        capacitance). Raises on any ngspice error, a measure that did not cross, or a read-back of
+        capacitance). Raises on any ngspice error, an output that never crosses, or a read-back of
         the lengths that does not match what was sent."""
         full = self.lengths_sent(lengths)
-        ng.run({"sl": slew, "cl": load, **full}, analysis=self.tran(slew, load, refine))
+        self.last_stop = None
+        stop = self._run(ng, {"sl": slew, "cl": load, **full}, slew, load, refine)
         names = [f"t_d{i}" for i in range(len(self.arcs))] + [f"s_d{i}" for i in range(len(self.arcs))] \
             + [f"q_d{i}" for i in range(len(self.arcs))] + ["lsum"]
         m = ng.measures(names)
@@ -162,4 +239,5 @@ class ArcsBench:
             if not (delay > -slew * self.th.ramp_factor and slew_out > 0):
                 raise NgspiceError(f"{arc.key}: implausible measure delay {delay:g} transition {slew_out:g}")
             out[arc.key] = (delay, slew_out, abs(m[f"q_d{i}"]))
+        self.last_stop = stop
         return out

@@ -1,6 +1,4 @@
 * lithe-sigma arcs deck: {cell} ({flavour}, {corner}), one DUT per (arc, side state)
-* rendered from lithe_sigma/decks/arcs.sp by lithe_sigma.cell.bench; slew, load and lengths are
-* parameters set by alterparam before each transient
 {models}
 .temp {temp}
 .param vdd={vdd} sl={slew} cl={load} t0={t0} rf={ramp_factor}
@@ -11,4 +9,7 @@ vdd vpwr 0 {{vdd}}
 {measures}
 .option reltol={reltol}
 .meas tran lsum param='{lsum}'
+* This card runs the point written in .param above. The bench sets sl, cl and the lengths by
+* alterparam and runs its own tran command at each point instead.
+{analysis}
 .end

@@ -1,15 +1,3 @@
-"""ctypes binding to libngspice (architecture 3.1).
-
-One circuit per process: libngspice keeps global state, so parallel work is one process per worker.
-Traps handled here, each with a test in tests/test_ngspice.py:
-- a failed `reset` keeps the previous vectors and measures: every run starts by destroying all plots,
-  and a vector or measure that is missing afterwards raises;
-- any stderr/stdout line with an error word raises (ERROR_PATTERNS), and so does a model-parameter
-  warning inside a run (`Warning: ... is negative`, `too small`);
-- `alterparam a=1 b=2` sets only `a`, silently: `alter()` sends one `alterparam` per parameter and
-  refuses a name or value that holds a second assignment;
-- ngspice lowercases names: parameters and measures are handled in lower case.
-"""
 from __future__ import annotations
 
 import ctypes
@@ -22,8 +10,7 @@ import numpy as np
 
 LIBRARY = os.environ.get("LITHE_LIBNGSPICE", "libngspice.so")
 
-# Lines that void a run. A `.meas` that does not cross prints "failed"; a model card pushed past its
-# range prints "Warning: ... is negative" or "too small".
+# lines that void a run
 ERROR_PATTERNS = [
     re.compile(p, re.I)
     for p in (
@@ -42,7 +29,7 @@ ERROR_PATTERNS = [
         r"undefined parameter",
     )
 ]
-# Lines libngspice prints on every healthy run that would otherwise match.
+# printed on every healthy run
 HARMLESS = [
     re.compile(p, re.I)
     for p in (
@@ -51,9 +38,10 @@ HARMLESS = [
         r"Using SPARSE 1.3 as Direct Linear Solver",
     )
 ]
+MEASURE_FAILED = re.compile(r"^\s*\.meas\S*\s.*\bfailed\b", re.I)
 
-# No `ng_nomodcheck`: the model check must stay on, so that a card pushed past its range (a length
-# below a device's floor) prints its warning and the run raises (design-review R1).
+# No `ng_nomodcheck` here. The model check must stay on, so that a length below a device's floor
+# prints its warning and the run raises.
 INIT_COMMANDS = (
     "set num_threads=1",
     "set norefvalue",
@@ -64,6 +52,10 @@ INIT_COMMANDS = (
 
 class NgspiceError(RuntimeError):
     """ngspice printed an error, a measure failed, or a result is missing."""
+
+
+class MeasureFailed(NgspiceError):
+    """The analysis ran, and every line that voids it is a `.meas` that found no crossing."""
 
 
 class _VectorInfo(ctypes.Structure):
@@ -100,7 +92,8 @@ def bad_lines(lines, extra=()):
 
 
 class NgSpice:
-    """The one libngspice of this process. Use `NgSpice.get()`."""
+    """The one libngspice of this process, which holds one circuit, so parallel work takes one process
+    per worker. Use `NgSpice.get()`."""
 
     def __init__(self, library=LIBRARY):
         self.lib = ctypes.CDLL(ctypes.util.find_library("ngspice") if library == "libngspice.so" and not Path(library).exists() and ctypes.util.find_library("ngspice") else library)
@@ -163,6 +156,8 @@ class NgSpice:
 
     def _checked(self, start, what, extra=()):
         bad = bad_lines(self.lines[start:], extra)
+        if bad and self.exited is None and all(MEASURE_FAILED.search(line) for line in bad):
+            raise MeasureFailed(f"{what}: " + "; ".join(bad[:5]))
         if bad or self.exited is not None:
             raise NgspiceError(f"{what}: " + "; ".join(bad[:5]) + (f" (ngspice exited {self.exited})" if self.exited is not None else ""))
 
@@ -183,7 +178,8 @@ class NgSpice:
         self.deck = deck
 
     def alter(self, params: dict):
-        """One `alterparam` per parameter; takes effect at the next `run`, which resets."""
+        """One `alterparam` per parameter, taking effect at the next `run`. ngspice takes
+        `alterparam a=1 b=2` without a word and sets only `a`, and a value persists across `reset`."""
         for name, value in params.items():
             if not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
                 raise NgspiceError(f"parameter name {name!r} is not a plain lower-case name")
@@ -191,9 +187,9 @@ class NgSpice:
             self.command(f"alterparam {name}={text}")
 
     def run(self, params: dict | None = None, warnings=(), analysis: str = "run"):
-        """reset (after any alterparam) and run the deck's analysis (or `analysis`, e.g. a `tran` line
-        whose step and stop follow the point). Old vectors are destroyed first, so a failed reset
-        cannot hand back the previous run's results."""
+        """reset (after any alterparam) and run `analysis`, by default the deck's own analysis card.
+        Old vectors are destroyed first, so a failed reset cannot hand back the previous run's results.
+        When only measures failed, MeasureFailed is raised and this run's vectors stay readable."""
         if self.deck is None:
             raise NgspiceError("no deck loaded")
         self.last_lines = []
