@@ -153,12 +153,20 @@ class Waves:
         if name == "time":
             return self.time
         i = int(name[1:name.index("_")])
-        return self.wave(i, self.time)
+        arc = self.bench.arcs[i]
+        if name.endswith("_" + arc.output.lower()):
+            return self.wave(i, self.time)
+        vdd, t0 = self.bench.corner.vdd, bench_mod.T0
+        ramp = np.clip((self.time - t0) / (self.params["sl"] * self.bench.th.ramp_factor), 0.0, 1.0)
+        return vdd * ramp if arc.in_edge == "rise" else vdd * (1.0 - ramp)
 
     def measures(self, names):
         b = self.bench
-        lsum = sum(b.weights[p] * self.params[p] for p in b.names)
-        return {n.lower(): (lsum if n == "lsum" else 1e-11) for n in names}
+        out = {"lsum": sum(b.weights[p] * self.params[p] for p in b.names)}
+        for i, arc in enumerate(b.arcs):
+            delay, transition = b.crossings(self.time, self.vector, i, arc)
+            out.update({f"t_d{i}": delay, f"s_d{i}": transition, f"q_d{i}": 1e-15})
+        return {n.lower(): out[n.lower()] for n in names}
 
 
 def _needed(bench, moves, slew):
@@ -187,6 +195,30 @@ def test_search_keeps_a_first_try_that_covers_every_output():
     assert len(r) == 6
     assert ng.stops == [pytest.approx(first, rel=1e-6)] and b.last_runs == 1
     assert b.last_stop == ng.stops[-1]
+
+
+class Skewed(Waves):
+    """.meas that prints every delay and transition off by `factor` from the waveforms."""
+
+    def __init__(self, bench, moves, factor):
+        super().__init__(bench, moves)
+        self.factor = factor
+
+    def measures(self, names):
+        return {n: v * self.factor if n[0] in "ts" and n != "lsum" else v for n, v in super().measures(names).items()}
+
+
+@pytest.mark.parametrize("factor,raises", [(1 + 0.9e-5, False), (1 - 0.9e-5, False), (1 + 1.1e-5, True),
+                                           (1 - 1.1e-5, True)])
+def test_meas_must_agree_with_the_waveforms(factor, raises):
+    b = nand3_bench()
+    moves = [(0.5e-9, 0.6e-9)] * 6
+    if raises:
+        with pytest.raises(NgspiceError, match="from the waveforms"):
+            b.measure(Skewed(b, moves, factor), SLEW, LOAD)
+    else:
+        plain = b.measure(Waves(b, moves), SLEW, LOAD)
+        assert b.measure(Skewed(b, moves, factor), SLEW, LOAD) == plain
 
 
 def test_search_runs_on_past_the_last_crossing():

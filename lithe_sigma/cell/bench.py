@@ -20,11 +20,18 @@ T0 = 20e-12
 # relative. A bench refuses a cell whose smallest length change of interest (1 % of one device's
 # length, at its weight) would move the weighted sum by less than twice that.
 READBACK_RTOL = 1e-5
+# .meas prints 6 significant digits, which at a 1 ns transition is 10 fs and swamps the sigma of a
+# 2 % length step there. Delay and transition are taken from the vectors, and .meas must agree with
+# them to its print resolution.
+MEASURE_RTOL = 1e-5
 
 # The maximum step follows the shorter of the input ramp and a rough output edge (R_EDGE x load), over
 # STEPS, but never below a quarter of the output edge over STEPS. A fast ramp into a large load is
 # resolved by the ramp's breakpoints and the truncation-error control, not by the global step.
 R_EDGE = 6e3
+# At a slow input into a large load that rule gives 11 ps (1.5 ns, 146.5 fF), where halving the step
+# moved a_rise transition sigma by 4 %, and a 5 ps cap still by 1.4 %. MAX_STEP meets the rule there.
+MAX_STEP = 2.5e-12
 
 # The transient runs SETTLE output transitions (20-80 %) past the later of the input ramp's end and
 # the last slew crossing of each output, so the input charge and the trajectory surrogate see the
@@ -164,7 +171,7 @@ class ArcsBench:
         """The `tran` command of one point: its maximum step, and `stop` or the search's first try."""
         ramp = slew * self.th.ramp_factor
         edge = self._edge(load)
-        tmax = max(min(ramp, edge), edge / 4) / STEPS / refine
+        tmax = min(max(min(ramp, edge), edge / 4) / STEPS, MAX_STEP) / refine
         stop = self.first_stop(slew, load) if stop is None else stop
         return f"tran {tmax:.4g} {_stop_text(stop)} 0 {tmax:.4g}"
 
@@ -234,10 +241,28 @@ class ArcsBench:
         if abs(m["lsum"] - intended) > READBACK_RTOL * abs(intended):
             raise NgspiceError(f"length read-back {m['lsum']:.7g} differs from the intended {intended:.7g}")
         out = {}
+        time = ng.vector("time")
         for i, arc in enumerate(self.arcs):
-            delay, slew_out = m[f"t_d{i}"], m[f"s_d{i}"] / self.th.slew_derate
-            if not (delay > -slew * self.th.ramp_factor and slew_out > 0):
-                raise NgspiceError(f"{arc.key}: implausible measure delay {delay:g} transition {slew_out:g}")
-            out[arc.key] = (delay, slew_out, abs(m[f"q_d{i}"]))
+            delay, transition = self.crossings(time, ng.vector, i, arc)
+            for name, value, printed in (("delay", delay, m[f"t_d{i}"]), ("transition", transition, m[f"s_d{i}"])):
+                if abs(value - printed) > MEASURE_RTOL * abs(printed) + 1e-18:
+                    raise NgspiceError(f"{arc.key}: {name} {value:.9g} s from the waveforms, {printed:.9g} s from .meas")
+            transition /= self.th.slew_derate
+            if not (delay > -slew * self.th.ramp_factor and transition > 0):
+                raise NgspiceError(f"{arc.key}: implausible measure delay {delay:g} transition {transition:g}")
+            out[arc.key] = (delay, transition, abs(m[f"q_d{i}"]))
         self.last_stop = stop
         return out
+
+    def crossings(self, time, voltage, i: int, arc) -> tuple:
+        """(delay, undivided transition) of DUT i from the run's vectors, crossed as .meas crosses them."""
+        vdd, th = self.corner.vdd, self.th
+        vin = vdd * (th.input_rise if arc.in_edge == "rise" else th.input_fall) / 100
+        vout = vdd * (th.output_rise if arc.out_edge == "rise" else th.output_fall) / 100
+        wave = voltage(f"d{i}_{arc.output.lower()}")
+        times = [first_crossing(time, voltage(f"d{i}_{arc.related.lower()}"), vin, arc.in_edge),
+                 first_crossing(time, wave, vout, arc.out_edge)]
+        times += [first_crossing(time, wave, level, arc.out_edge) for level in th.slew_levels(arc.out_edge, vdd)]
+        if any(t is None for t in times):
+            raise NgspiceError(f"{arc.key}: a threshold was not crossed in the waveforms")
+        return times[1] - times[0], times[3] - times[2]
