@@ -76,9 +76,11 @@ Findings
        ``test_alterparam_values_persist_across_reset``, ``test_bench_sends_every_length_on_every_run``,
        ``test_read_back_catches_a_length_that_did_not_take``,
        ``test_alterparam_sample_matches_a_fresh_deck``. The read-back is checked on every run of the
-       arcs deck (``lithe_sigma/cell/bench.py``).
-     - The fresh-deck rerun is a test on one sample, not yet a step of each run. The same checks on the
-       chain decks come with ``todo:chains``.
+       arcs deck (``lithe_sigma/cell/bench.py``). Each run of ``python3 -m lithe_sigma run`` reruns one
+       lengthened finite-difference point as a freshly rendered deck under the ngspice program, and
+       fails unless delay and transition match the pooled run to 1e-5 (``lithe_sigma.flow.fresh_deck``,
+       ``tests/test_fresh_deck.py``).
+     - The same checks on the chain decks come with ``todo:chains``.
    * - R5
      - Lengthening a whole 3-stage chain by 6 nm moved stage 2's rise by +2.89 ps, its own devices
        alone by +1.86 ps, so gate-level sums of σ are about 35 % low.
@@ -104,11 +106,14 @@ Findings
      - high
      - Points are deck parameters with a step and stop time each, and the step is fixed by a
        convergence test over the grid's extremes (3.3).
-     - ``lithe_sigma/cell/bench.py`` sets the step and stop time per index point. The convergence test
-       in ``tests/test_bench.py`` holds the finite-difference σ within max(1 %, 0.01 ps) when the step
-       is halved, at two index points (282.3 ps, 22.06 fF and 1500 ps, 0.5 fF).
-     - The grid's four corners and centre in the convergence test, and a stop time that follows the
-       cell's own delay.
+     - ``lithe_sigma/cell/bench.py`` sets the step per index point and runs each point on until every
+       output has crossed and settled (at most 8 runs). ``tests/test_bench.py::test_step_convergence``
+       holds the finite-difference σ within max(1 %, 0.01 ps) when the step is halved, at the kit
+       grid's four corners and its centre. It failed at 1500 ps and 146.5 fF with the 11 ps step of the
+       step rule there (a_rise transition σ moved 4 %), so the step is capped at 2.5 ps, where the
+       largest share of the limit over the five points is 0.34. Delay and transition are read from the
+       run's vectors, because the 6 digits that ``.meas`` prints are 10 fs at a 1 ns transition.
+     - None.
    * - R8
      - One deck for every arc, side state and point of a222oi_1 holds about 32,000 devices and needs
        about 28 GB. mux2i_2 needs 4.7 GB.

@@ -256,6 +256,51 @@ def arc_sweep_task(bench, slew, load, deltas):
     return out
 
 
+FRESH_RTOL = 1e-5
+
+
+def fresh_deck_task(bench, slew, load, lengths):
+    """One point rendered as a deck of its own, lengths written in, and run by the ngspice program;
+    the .meas lines it prints."""
+    import shutil
+    folder = pool._run_folder()
+    program = shutil.which("ngspice")
+    if program is None:
+        raise RuntimeError("the ngspice program is not on PATH")
+    from .spice.ngspice import NgSpice
+    ng = NgSpice.get()
+    ng.load(bench.deck())
+    bench.measure(ng, slew, load, lengths)
+    (folder / "fresh.sp").write_text(bench.deck(slew, load, stop=bench.last_stop, lengths=lengths))
+    done = subprocess.run([program, "-b", "fresh.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, HOME=str(folder)))
+    if done.returncode != 0 or "failed" in done.stdout + done.stderr:
+        raise RuntimeError(f"ngspice -b on the fresh deck failed (exit {done.returncode}): {done.stderr[-500:]}")
+    return {k: float(v) for k, v in re.findall(r"^\s*([tsq]_d\d+|lsum)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
+
+
+def fresh_deck(ctx, point, lengths, pooled) -> dict:
+    """The pooled result of a lengthened point against the same point run as a freshly rendered deck
+    in another process. alterparam keeps its values across reset, so a pooled run that kept a stale
+    length would show here. Raises on a difference past the print resolution of .meas."""
+    def run():
+        with pool.executor(1) as ex:
+            return ex.submit(fresh_deck_task, ctx.bench, point[0], point[1], lengths).result()
+    found = cache.cached("fresh_deck", {"bench": _bench_key(ctx), "point": point, "lengths": lengths},
+                         BENCH_SOURCES + [Path(__file__)], run)
+    rows = []
+    for i, arc in enumerate(ctx.arcs):
+        delay, transition = pooled[arc.key][0], pooled[arc.key][1] * ctx.bench.th.slew_derate
+        for name, value, printed in (("delay", delay, found.get(f"t_d{i}")), ("transition", transition, found.get(f"s_d{i}"))):
+            if printed is None:
+                raise RuntimeError(f"fresh deck: no {name} of {arc.key} in the ngspice -b output")
+            if abs(value - printed) > FRESH_RTOL * abs(printed):
+                raise RuntimeError(f"fresh deck: {arc.key} {name} {value:.9g} s pooled, {printed:.9g} s fresh")
+            rows.append({"arc": arc.key, "what": name, "pooled_s": value, "fresh_s": printed})
+    return {"slew_s": point[0], "load_f": point[1], "lengths": lengths, "rows": rows,
+            "worst_rel": max(abs(r["pooled_s"] / r["fresh_s"] - 1) for r in rows)}
+
+
 def floors(ctx) -> dict:
     """Device floors (I_dsat, device.floor) for each device type in use, and the arc floor: the
     shortest common lengthening down to which every arc's delay at the grid's centre keeps moving the
@@ -342,6 +387,8 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
         up2 = measure_points(ctx, "fd_2h", pts, fd_mod.lengthened(ctx.bench.nominal, 2 * fd_mod.H_REL))
         return up1, up2
     up1, up2 = _timed(ctx, "finite differences", fd)
+    fresh = _timed(ctx, "fresh deck", lambda: fresh_deck(
+        ctx, pts[len(pts) // 2], fd_mod.lengthened(ctx.bench.nominal, fd_mod.H_REL), up1[len(pts) // 2]))
 
     # structural constants: fitted on std at tt, held elsewhere
     structures = dict(structures or {})
@@ -390,7 +437,7 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
     return {"ctx": ctx, "fits": fits, "floors": floor, "tables": tables, "added": added, "axis_rows": axis_rows, "between": between,
             "plan": plan, "anchor_rows": anchor_rows, "structures": structures, "sigma": sig, "rows": verdict_rows,
             "verdicts": verdicts, "verdicts_compact": verdicts_compact, "unavailable": unavailable, "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2,
-            "method": method_text(SLOPES)}
+            "method": method_text(SLOPES), "fresh_deck": fresh}
 
 
 # Liberty
@@ -571,7 +618,7 @@ def summary(result: dict, written: set, misses: list, source: dict) -> dict:
         "cell": ctx.cell, "flavour": ctx.flavour, "corner": ctx.corner.name, "sigma_rel": ctx.sigma_rel,
         "cores": len(os.sched_getaffinity(0)), "workers": pool.workers(),
         "cell_name": cell_name(ctx.cell, ctx.flavour), "liberty": library_name(ctx.flavour, ctx.corner.name) + ".lib",
-        "source": source, "method": result["method"],
+        "source": source, "method": result["method"], "fresh_deck": result["fresh_deck"],
         "written_tables": sorted([arcs[key].related, kind] for key, kind in written),
         "cell_record": cell_record(result, written),
         "index_1_s": result["i1"], "index_2_f": result["i2"], "added": result["added"],

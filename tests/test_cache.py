@@ -177,3 +177,16 @@ def test_the_ngspice_key_is_the_library_own_version_string():
     version = flow._versions()["ngspice"]
     assert NgSpice.get().version.strip("* ") in version
     assert "Creation Date" in version and version != "ngspice-45"
+
+
+def test_workers_start_with_one_thread_of_each_library():
+    from lithe_sigma.spice import pool
+    with pool.executor(1) as ex:
+        seen = ex.submit(pool.call_task, _thread_settings).result()
+    assert seen == {name: "1" for name in pool.THREAD_VARIABLES}
+
+
+def _thread_settings():
+    import os
+    from lithe_sigma.spice import pool
+    return {name: os.environ.get(name) for name in pool.THREAD_VARIABLES}

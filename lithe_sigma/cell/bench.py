@@ -141,16 +141,17 @@ class ArcsBench:
             f".meas tran q_{k} integ i(v{k}_{arc.related.lower()})",
         ]
 
-    def deck(self, slew: float = 0.1e-9, load: float = 5e-15, stop: float | None = None) -> str:
-        """The deck with `slew`, `load` and the nominal lengths as its defaults and a `.tran` card for
-        that point, so `ngspice -b` runs it as it stands. The card stops at `stop` (the `last_stop` of a
-        measurement reruns that point exactly), else at the search's first try."""
+    def deck(self, slew: float = 0.1e-9, load: float = 5e-15, stop: float | None = None,
+             lengths: dict | None = None) -> str:
+        """The deck with `slew`, `load` and the lengths (nominal unless given) as its defaults and a
+        `.tran` card for that point, so `ngspice -b` runs it as it stands. The card stops at `stop` (the
+        `last_stop` of a measurement reruns that point exactly), else at the search's first try."""
         duts, measures = [], []
         for i, arc in enumerate(self.arcs):
             lines, nodes = self._dut(i, arc)
             duts += lines
             measures += self._measures(i, arc, nodes)
-        lengths = "\n".join(f".param {p}={v:.9g}" for p, v in self.nominal.items())
+        lengths = "\n".join(f".param {p}={v:.12g}" for p, v in self.lengths_sent(lengths).items())
         lsum = "+".join(f"{self.weights[p]:g}*{p}" for p in self.names)
         return DECK.read_text().format(
             cell=self.netlist.name, flavour=self.flavour, corner=self.corner.name, models=self.models,

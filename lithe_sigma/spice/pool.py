@@ -13,6 +13,7 @@ from . import cache
 PEAK_WORKER_BYTES = 725e6
 # points per task, so that progress is reported often enough and a deck load stays a small share
 POINTS_PER_TASK = 8
+THREAD_VARIABLES = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
 
 
 def workers() -> int:
@@ -28,7 +29,10 @@ def workers() -> int:
 
 
 def executor(n: int | None = None) -> cf.Executor:
-    # libngspice grows with every deck it loads and holds one circuit, so each task gets a fresh process
+    # libngspice grows with every deck it loads and holds one circuit, so each task gets a fresh process.
+    # libngspice is built with OpenMP and numpy with a threaded BLAS; their idle threads spin on a
+    # loaded machine, so every worker starts with one thread of each.
+    os.environ.update({name: "1" for name in THREAD_VARIABLES})
     return cf.ProcessPoolExecutor(max_workers=n or workers(), mp_context=mp.get_context("spawn"),
                                   max_tasks_per_child=1)
 
