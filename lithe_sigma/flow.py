@@ -518,7 +518,8 @@ def cell_record(result: dict, written: set) -> dict:
         lines += [f"  ocv_sigma_* = sigma_L x |dT/d delta| with sigma_L = {ctx.sigma_rel:.0%} of each device's drawn "
                   "length, every device of the cell lengthened together; dT/d delta from",
                   f"  {result['method']}",
-                  f"  {len(written)} sigma tables met the gate and are written; the rest are listed in signoff/pending.",
+                  f"  {len(written)} of {len(result['verdicts']) + len(result['unavailable'])} sigma tables met the gate "
+                  "and are written; any other is listed in signoff/pending with its measured error.",
                   "  Floors of the kit's cards (shortest length simulated as valid; sweeps of L0 +- 3 sigma_L in 1 nm steps):"]
         lines += [f"    {f['device']} W {f['w_um']} um: I_dsat floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
                   for f in result["floors"]["devices"]]
@@ -565,8 +566,8 @@ def write_library(flavour: str, corner_name: str, results_dir: Path, lib_dir: Pa
     header = header_mod.read_header(sky130.corner("tt_025C_1v80").liberty)
     corner = sky130.corner(corner_name)
     name = library_name(flavour, corner_name)
-    comment = [f"{name}: nominal and LVF tables from lithe-sigma's own ngspice runs (lithe_sigma.flow), header matched",
-               "to the kit's tt Liberty, no power or leakage tables. Per cell:"]
+    comment = [f"{name}: written by `python3 -m lithe_sigma run` (lithe_sigma.flow) from lithe-sigma's own ngspice",
+               "runs, header matched to the kit's tt Liberty, no power or leakage tables. Per cell:"]
     for r in records:
         comment += r["comment"]
     lib = write_mod.Library(name, header, corner.name, corner.vdd, corner.temp, header.nom_process,
