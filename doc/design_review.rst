@@ -111,7 +111,8 @@ Findings
        holds the finite-difference σ within max(1 %, 0.01 ps) when the step is halved, at the kit
        grid's four corners and its centre. It failed at 1500 ps and 146.5 fF with the 11 ps step of the
        step rule there (a_rise transition σ moved 4 %), so the step is capped at 2.5 ps, where the
-       largest share of the limit over the five points is 0.34. Delay and transition are read from the
+       largest share of the limit over the five points is 0.34 (``pytest -s tests/test_bench.py -k
+       step_convergence`` on the tree committed as 79e5f46). Delay and transition are read from the
        run's vectors, because the 6 digits that ``.meas`` prints are 10 fs at a 1 ns transition.
      - None.
    * - R8
