@@ -110,3 +110,9 @@ def test_pin_capacitance_and_method_are_stated():
     del results["method"]
     with pytest.raises(ValueError, match="method"):
         _render(results)
+
+
+def test_a_name_listed_twice_is_marked_once():
+    from lithe_sigma.report.markdown import _flags
+    got = _flags({"at_bound": ["a_s"], "undetermined": ["lam_h", "lam_h", "a_s"]}, "the fit")
+    assert got == {"a_s": " (at bound) (undetermined)", "lam_h": " (undetermined)"}

@@ -32,7 +32,7 @@ def _flags(entry: dict, what: str) -> dict:
         names = entry.get(field)
         if not isinstance(names, (list, tuple)) or not all(isinstance(n, str) for n in names):
             raise ValueError(f"report: {what} has no {field} list (got {names!r})")
-        for n in names:
+        for n in dict.fromkeys(names):
             out[n] = out.get(n, "") + f" ({mark})"
     return out
 
