@@ -79,3 +79,19 @@ def test_run_takes_several_cells(monkeypatch):
     seen.clear()
     cli.main(["run"])
     assert seen["cells"] == ["nand3_1"]
+
+
+def test_the_header_names_the_function_that_made_the_slopes():
+    from lithe_sigma.surrogate import trajectory
+    text = flow.method_text(trajectory.point_slopes)
+    first = trajectory.point_slopes.__doc__.strip().split("\n\n")[0]
+    assert text == "lithe_sigma.surrogate.trajectory.point_slopes: " + " ".join(first.split())
+    assert flow.SLOPES is trajectory.point_slopes
+    assert "Gauss" not in text
+
+
+def test_a_slope_function_without_a_docstring_fails():
+    def slopes(ng, bench, load, tables):
+        return {}
+    with pytest.raises(RuntimeError, match="no docstring"):
+        flow.method_text(slopes)
