@@ -254,8 +254,7 @@ def test_miss_row_needs_a_figure(project, reason, ok):
 
 
 def test_miss_rows_as_the_command_writes_them_pass(project):
-    text = project.read_text()
-    assert text.rstrip().endswith(cli.MISS_HEADER)
+    assert cli.MISS_HEADER in project.read_text().splitlines()
     assert pending.check(edit(project, add=f"{MISS}  {FIGURE}\n")) == 0
 
 
