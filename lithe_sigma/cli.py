@@ -82,7 +82,7 @@ def run(args) -> int:
         for m in misses:
             print(f"  {m['key']}: {_miss_text(m)}")
     path = flow.write_library(args.flavour, args.corner, RESULTS, LIB_DIR)
-    held = sorted(p.name.split(f"-{args.flavour}-")[0] for p in RESULTS.glob(f"*-{args.flavour}-{args.corner}.json"))
+    held = list(flow.results_for(args.flavour, args.corner, RESULTS))
     print(f"wrote {path} with {len(held)} cells ({', '.join(held)})")
     return 0
 
@@ -108,8 +108,8 @@ def _cells(args) -> list:
     """The cells named, or every cell with results for the flavour and corner."""
     if args.cell:
         return args.cell
-    found = sorted(p.name[: -len(f"-{args.flavour}-{args.corner}.json")]
-                   for p in RESULTS.glob(f"*-{args.flavour}-{args.corner}.json"))
+    from .flow import results_for
+    found = list(results_for(args.flavour, args.corner, RESULTS))
     if not found:
         raise UsageError(f"no results for {args.flavour} at {args.corner} in {RESULTS}: run `python3 -m lithe_sigma run` first")
     return found

@@ -33,7 +33,7 @@ from .surrogate import compact, trajectory
 
 SIGMA_REL = 0.04
 KINDS = {("rise", 0): "cell_rise", ("fall", 0): "cell_fall", ("rise", 1): "rise_transition", ("fall", 1): "fall_transition"}
-FLAVOURS = ("std", "rvt", "lvt")
+FLAVOURS = sky130.FLAVOURS
 BUILT_FLAVOURS = ("std",)
 
 
@@ -446,10 +446,6 @@ def library_name(flavour: str, corner_name: str) -> str:
     return f"lithe_hd_{flavour}__{corner_name}"
 
 
-def cell_name(cell: str, flavour: str) -> str:
-    return sky130.CELL_PREFIX + cell if flavour == "std" else f"lithe_hd_{flavour}__{cell}"
-
-
 def capacitances(ctx, nominal, i1, i2) -> dict:
     """{pin: (rise, fall)} in F: charge over swing from the nominal run at the kit grid's centre slew and
     smallest load, averaged over the pin's arcs of each input edge."""
@@ -508,7 +504,7 @@ def cell_record(result: dict, written: set) -> dict:
     pins.append(write_mod.Pin(out_pin.name, "output", None, None, None, out_pin.function, out_pin.related_power_pin,
                               out_pin.related_ground_pin, out_pin.max_transition, timings,
                               max_capacitance=max(i2) * pf))
-    cell = write_mod.Cell(cell_name(ctx.cell, ctx.flavour), info.area, info.footprint, info.pg_pins, pins)
+    cell = write_mod.Cell(sky130.cell_name(ctx.cell, ctx.flavour), info.area, info.footprint, info.pg_pins, pins)
     added = result["added"]
     lines = [f"{cell.name}: nominal tables on the kit's index grid plus log-midpoints index_1 "
              f"{[round(x * ns, 7) for x in added['index_1']]}, index_2 {[round(x * pf, 9) for x in added['index_2']]}."]
@@ -552,11 +548,17 @@ def _cell_from(record: dict) -> write_mod.Cell:
     return write_mod.Cell(c["name"], c["area"], c["footprint"], [header_mod.PgPin(**g) for g in c["pg_pins"]], pins)
 
 
+def results_for(flavour: str, corner_name: str, results_dir: Path) -> dict:
+    """{cell: results file} of every cell characterised for the flavour and corner."""
+    tail = f"-{flavour}-{corner_name}.json"
+    return {p.name[: -len(tail)]: p for p in sorted(results_dir.glob("*" + tail))}
+
+
 def write_library(flavour: str, corner_name: str, results_dir: Path, lib_dir: Path) -> Path:
     """The Liberty of a flavour and corner from every cell whose results stand in results_dir, written
     whole to a temporary file first so that a failure leaves the last library in place."""
     records = []
-    for path in sorted(results_dir.glob(f"*-{flavour}-{corner_name}.json")):
+    for path in results_for(flavour, corner_name, results_dir).values():
         record = json.loads(path.read_text()).get("cell_record")
         if record is None:
             raise RuntimeError(f"{path} holds no cell record; rerun that cell")
@@ -598,7 +600,7 @@ def nominal_summary(result: dict, source: dict) -> dict:
     """The results of a nominal-only build: the cell's record for the library and nothing to judge."""
     ctx = result["ctx"]
     return {"cell": ctx.cell, "flavour": ctx.flavour, "corner": ctx.corner.name, "nominal_only": True,
-            "cell_name": cell_name(ctx.cell, ctx.flavour), "source": source,
+            "cell_name": sky130.cell_name(ctx.cell, ctx.flavour), "source": source,
             "liberty": library_name(ctx.flavour, ctx.corner.name) + ".lib", "written_tables": [],
             "cell_record": cell_record(result, set()), "cpu": ctx.cpu}
 
@@ -618,7 +620,7 @@ def summary(result: dict, written: set, misses: list, source: dict) -> dict:
     return {
         "cell": ctx.cell, "flavour": ctx.flavour, "corner": ctx.corner.name, "sigma_rel": ctx.sigma_rel,
         "cores": len(os.sched_getaffinity(0)), "workers": pool.workers(),
-        "cell_name": cell_name(ctx.cell, ctx.flavour), "liberty": library_name(ctx.flavour, ctx.corner.name) + ".lib",
+        "cell_name": sky130.cell_name(ctx.cell, ctx.flavour), "liberty": library_name(ctx.flavour, ctx.corner.name) + ".lib",
         "source": source, "method": result["method"], "fresh_deck": result["fresh_deck"],
         "written_tables": sorted([arcs[key].related, kind] for key, kind in written),
         "cell_record": cell_record(result, written),

@@ -14,7 +14,7 @@ USAGE = "usage: python3 -m lithe_sigma.pending check|list [signoff/pending]"
 
 # the specification's parts
 CELLS = ("nand3_1", "a222oi_1", "mux2i_2", "fa_1", "dfrtp_4", "clkbuf_8", "inv_1", "nand2_1")
-FLAVOURS = ("std", "rvt", "lvt")
+FLAVOURS = sky130.FLAVOURS
 CORNERS = tuple(sky130.CORNERS)
 FAULTS = ("wid-linear-sum", "dvt-sign", "nmos-for-pmos") + tuple(f"l-doubled-{f}" for f in FLAVOURS)
 TABLES = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
@@ -184,10 +184,6 @@ def _kind(root: Path, data: dict, depth: int = 0):
     return None
 
 
-def cell_name(cell: str, flavour: str) -> str:
-    return f"{sky130.CELL_PREFIX}{cell}" if flavour == "std" else f"lithe_hd_{flavour}__{cell}"
-
-
 def fault_name(patch: str, flavour: str | None) -> str:
     words = Path(patch).stem.split("_")
     if words[0] in FLAVOURS:
@@ -220,7 +216,7 @@ def read_project(folder) -> Project:
             raise PendingError(f"{config.path}: [[corner]] names and [library] cells can't be read") from None
         for cell in CELLS:
             for corner in CORNERS:
-                if corner in corners and cell_name(cell, config.flavour) in cells:
+                if corner in corners and sky130.cell_name(cell, config.flavour) in cells:
                     project.built[("cell", cell, config.flavour, corner)] = config.path.name
 
     # faults whose patch exists
@@ -267,7 +263,7 @@ def covers(todo: str) -> set:
 def describe(part: tuple) -> str:
     if part[0] == "cell":
         _, cell, flavour, corner = part
-        return (f"{cell} {flavour} {corner} is neither built (cell {cell_name(cell, flavour)} and corner {corner} "
+        return (f"{cell} {flavour} {corner} is neither built (cell {sky130.cell_name(cell, flavour)} and corner {corner} "
                 f"in hd-{flavour}.toml) nor listed (todo:cell-{cell}, todo:flavour-{flavour} or "
                 f"todo:corner-{corner})")
     if part[0] == "fault":

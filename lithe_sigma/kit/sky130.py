@@ -11,6 +11,12 @@ MODEL_LIBRARY = COMBINED / "sky130.lib.spice"
 CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd"
 CELL_SPICE = CELLS / "spice" / "sky130_fd_sc_hd.spice"
 CELL_PREFIX = "sky130_fd_sc_hd__"
+FLAVOURS = ("std", "rvt", "lvt")
+
+
+def cell_name(cell: str, flavour: str) -> str:
+    """std keeps the kit's names; written flavours are renamed so that flavours load together."""
+    return CELL_PREFIX + cell if flavour == "std" else f"lithe_hd_{flavour}__{cell}"
 
 
 @dataclass(frozen=True)

@@ -48,6 +48,7 @@ def measure_task(bench, runs, tables=None, slopes=None):
     """Load the bench's deck once and measure every (slew, load, lengths) in `runs`. With device
     `tables`, each arc's result gains slopes(ng, bench, load, tables) from the same transient."""
     _run_folder()
+    from ..surrogate.trajectory import TrajectoryError
     from .ngspice import NgSpice
     ng = NgSpice.get()
     ng.load(bench.deck())
@@ -55,7 +56,6 @@ def measure_task(bench, runs, tables=None, slopes=None):
     for s, c, lengths in runs:
         r = bench.measure(ng, s, c, lengths)
         if tables is not None:
-            from ..surrogate.trajectory import TrajectoryError
             try:
                 found = slopes(ng, bench, c, tables)
                 r = {k: tuple(v) + tuple(found[k]) for k, v in r.items()}
