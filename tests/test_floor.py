@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import os
 import subprocess
 import sys
@@ -11,6 +12,7 @@ import pytest
 from lithe_sigma.device import floor
 from lithe_sigma.device.floor import FloorError, pick_floor
 from lithe_sigma.kit import sky130
+from lithe_sigma.spice import accepted
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = sky130.corner("tt_025C_1v80")
@@ -22,76 +24,88 @@ def cache(tmp_path, monkeypatch):
     monkeypatch.setenv("LITHE_CACHE", str(tmp_path / "cache"))
 
 
-def _rising(ls, start=1.0e-4, gain=0.004):
-    """I rising as L falls, a different step each time."""
-    out, i = [], start
-    for k, l in enumerate(sorted(ls, reverse=True)):
-        out.append((l, i, None))
-        i *= 1 + gain * (1 + 0.1 * k)
-    return out
+ETA0 = "nshort_model.40: Warning: Eta0 = -0.01 is negative."
+PDIBL1 = "Warning: Pdibl1 = -0.00887863 is negative."
+VSAT = "Fatal: Vsat at current temperature = -2458.58 is not positive."
+LS = floor.lengths(L0, 0.04, 1.0, 0.075)
 
 
-LS = floor.lengths(L0, 0.04 * L0, 1.0)
+def _sweep(ls=LS, peak=0.147):
+    """A current that peaks at `peak` and falls on either side, each step a different size."""
+    return [(l, 1e-4 * (1 - 30 * (l - peak) ** 2) * (1 + 1e-9 * k), [], None) for k, l in enumerate(ls)]
+
+
+def _stopped(points, length, line):
+    return [(l, None, [], line) if l == length else p for p, l in zip(points, (p[0] for p in points))]
 
 
 # the pick
 
 
-def test_lengths_span_three_sigma_with_l0():
-    assert LS[0] == 0.168 and LS[-1] == 0.132 and len(LS) == 37 and L0 in LS
-    odd = floor.lengths(L0, 0.006, 0.7)  # a step that does not divide 3 sigma
-    assert L0 in odd and odd[0] <= L0 + 0.018 and odd[-1] >= L0 - 0.018 and len(odd) == 51
+def test_lengths_run_from_four_sigma_above_to_the_deepest():
+    assert LS[0] == 0.174 and LS[-1] == 0.075 and len(LS) == 100 and L0 in LS and 0.126 in LS
+    assert all(abs(a - b - 0.001) < 1e-9 for a, b in zip(LS, LS[1:]))
+    odd = floor.lengths(L0, 0.04, 0.7, 0.12)  # a step that does not divide 4 sigma
+    assert L0 in odd and odd[0] <= 0.174 and odd[-1] >= 0.12 and len(odd) == 77
     assert all(a > b for a, b in zip(odd, odd[1:]))
 
 
-def test_monotonic_list_has_no_floor():
-    assert pick_floor(_rising(LS)) == (None, "none within range")
+def test_a_sweep_with_no_stop_floors_at_its_deepest_length():
+    pick = pick_floor(_sweep())
+    assert pick.floor_um == 0.075 and pick.reason == "no stop down to 0.075 um" and pick.stop_um is None
+    assert pick.peak_um == 0.147 and pick.peak_inside
 
 
-def test_a_dip_just_below_nominal_ends_the_floor_at_nominal():
-    points = _rising(LS)
-    k = LS.index(0.149)
-    points[k] = (0.149, points[k - 1][1] * (1 - 1e-6), None)  # just below I at 0.150
-    assert pick_floor(points) == (0.15, "non-monotonic at 0.149 um")
+def test_the_floor_is_the_length_just_above_the_first_stop():
+    for length in (0.129, 0.130):
+        pick = pick_floor(_stopped(_sweep(), length, PDIBL1))
+        assert pick.floor_um == round(length + 0.001, 6) and pick.stop_um == length and pick.stop_line == PDIBL1
+        assert pick.reason == f"stopped at {length:g} um: {PDIBL1}"
 
 
-def test_equal_current_is_not_a_rise_and_a_tiny_rise_is():
-    points = _rising(LS)
-    k = LS.index(0.149)
-    flat = list(points)
-    flat[k] = (0.149, points[k - 1][1], None)
-    assert pick_floor(flat) == (0.15, "non-monotonic at 0.149 um")
-    tiny = list(points)
-    tiny[k] = (0.149, points[k - 1][1] * (1 + 1e-12), None)
-    for j in range(k + 1, len(tiny)):  # keep the rest rising above it
-        tiny[j] = (tiny[j][0], tiny[j - 1][1] * 1.001, None)
-    assert pick_floor(tiny) == (None, "none within range")
+def test_a_fall_in_current_does_not_stop_the_floor():
+    points = _sweep(peak=0.160)
+    assert all(b[1] < a[1] for a, b in zip(points[14:], points[15:]))
+    pick = pick_floor(_stopped(points, 0.129, PDIBL1))
+    assert pick.floor_um == 0.13 and pick.peak_um == 0.16 and pick.peak_inside
 
 
-def test_a_warning_puts_the_floor_above_it():
-    points = _rising(LS)
-    k = LS.index(0.14)
-    points[k] = (0.14, math.nan, "Warning: Eta0 = -0.01 is negative.")
-    assert pick_floor(points) == (0.141, "model warning at 0.14 um: Warning: Eta0 = -0.01 is negative.")
-    # warning and dip, the longer one wins
-    points[LS.index(0.145)] = (0.145, points[LS.index(0.146)][1] / 2, None)
-    assert pick_floor(points) == (0.146, "non-monotonic at 0.145 um")
+def test_the_peak_is_the_greatest_current_in_either_order():
+    rising = [(0.152, 1.0e-4, [], None), (0.151, 1.2e-4, [], None), (0.150, 1.1e-4, [], None)]
+    falling = [(0.152, 1.2e-4, [], None), (0.151, 1.0e-4, [], None), (0.150, 1.1e-4, [], None)]
+    assert pick_floor(rising).peak_um == 0.151 and pick_floor(rising).peak_inside
+    assert pick_floor(falling).peak_um == 0.152 and not pick_floor(falling).peak_inside
+    at_floor = [(0.152, 1.0e-4, [], None), (0.151, 1.1e-4, [], None), (0.150, 1.2e-4, [], None)]
+    assert pick_floor(at_floor).peak_um == 0.150 and not pick_floor(at_floor).peak_inside
+    # a greater current below the stop does not count
+    below = rising + [(0.149, None, [], VSAT), (0.148, 9e-4, [], None)]
+    assert pick_floor(below).peak_um == 0.151 and pick_floor(below).floor_um == 0.150
 
 
-def test_order_of_the_input_does_not_matter():
-    points = _rising(LS)
-    k = LS.index(0.147)
-    points[k] = (0.147, points[k - 1][1] * 0.99, None)
-    down = pick_floor(points)
-    up = pick_floor(list(reversed(points)))
-    assert down == up == (0.148, "non-monotonic at 0.147 um")
-    shuffled = points[1::2] + points[::2]
-    assert pick_floor(shuffled) == down
+def test_accepted_warnings_are_kept_with_their_lengths_in_any_order():
+    points = _sweep()
+    for k, p in enumerate(points):
+        if p[0] <= 0.149:
+            points[k] = (p[0], p[1], [ETA0, ETA0], None)
+    points = _stopped(points, 0.102, "Fatal: Pclm = -0.00500603 is not positive.")
+    expected = pick_floor(points)
+    assert expected.floor_um == 0.103
+    assert [l for l, _ in expected.accepted_seen] == [round(0.149 - 0.001 * k, 6) for k in range(47)]
+    assert {line for _, line in expected.accepted_seen} == {ETA0}
+    assert pick_floor(list(reversed(points))) == expected
+    assert pick_floor(points[1::2] + points[::2]) == expected
 
 
-def test_warning_at_the_longest_length_fails():
-    points = _rising(LS)
-    points[0] = (LS[0], math.nan, "Warning: Eta0 = -0.06 is negative.")
+def test_only_the_first_stop_counts():
+    points = _stopped(_stopped(_sweep(), 0.140, PDIBL1), 0.135, VSAT)
+    pick = pick_floor(points)
+    assert pick.floor_um == 0.141 and pick.stop_line == PDIBL1
+    pick = pick_floor(list(reversed(_stopped(_stopped(_sweep(), 0.140, VSAT), 0.145, PDIBL1))))
+    assert pick.floor_um == 0.146 and pick.stop_line == PDIBL1
+
+
+def test_a_stop_at_the_longest_length_fails():
+    points = _stopped(_sweep(), LS[0], VSAT)
     with pytest.raises(FloorError, match="longest length"):
         pick_floor(points)
 
@@ -99,16 +113,24 @@ def test_warning_at_the_longest_length_fails():
 @pytest.mark.parametrize("points", [
     [],
     None,
-    [(0.15, 1e-4, None)],
-    [(0.15, 1e-4, None), (0.149, math.nan, None)],
-    [(0.15, 1e-4, None), (math.nan, 2e-4, None)],
-    [(0.15, 1e-4, None), (0.149, -2e-4, None)],
-    [(0.15, 1e-4, None), (0.149, 2e-4, None), (0.15, 1.1e-4, None)],  # a length twice, unsorted
-    [(0.15, 1e-4, None), (0.149, 2e-4)],
-    [(0.15, 1e-4, None), (0.149, "2e-4 A", None)],
-    [(0.15, 1e-4, None), (0.149, math.nan, "")],
-    [(0.15, 1e-4, None), (0.149, math.nan, 3)],
     "0.15 1e-4",
+    [(0.15, 1e-4, [], None)],
+    [(0.15, 1e-4, [], None), (0.149, math.nan, [], None)],
+    [(0.15, 1e-4, [], None), (0.149, None, [], None)],
+    [(0.15, 1e-4, [], None), (math.nan, 2e-4, [], None)],
+    [(0.15, 1e-4, [], None), (-0.149, 2e-4, [], None)],
+    [(0.15, 1e-4, [], None), (0.149, -2e-4, [], None)],
+    [(0.15, 1e-4, [], None), (0.149, 2e-4, [], None), (0.15, 1.1e-4, [], None)],  # a length twice, unsorted
+    [(0.15, 1e-4, [], None), (0.149, 2e-4, [])],
+    [(0.15, 1e-4, [], None), (0.149, 2e-4, None)],
+    [(0.15, 1e-4, [], None), (0.149, "2e-4 A", [], None)],
+    [(0.15, 1e-4, [], None), (0.149, True, [], None)],
+    [(0.15, 1e-4, [], None), (0.149, None, [], "")],
+    [(0.15, 1e-4, [], None), (0.149, None, [], 3)],
+    [(0.15, 1e-4, [], None), (0.149, 2e-4, [], PDIBL1)],  # a stopped length with a current
+    [(0.15, 1e-4, [], None), (0.149, 2e-4, ETA0, None)],  # lines as a bare text
+    [(0.15, 1e-4, [], None), (0.149, 2e-4, [""], None)],
+    [(0.15, 1e-4, [], None), (0.149, 2e-4, [None], None)],
 ])
 def test_empty_or_garbled_sweep_fails(points):
     with pytest.raises(FloorError):
@@ -135,13 +157,13 @@ Xa da g 0 0 syn l={{l_dut}} w=1
 """
 
 
-def test_sweep_sees_a_warning_after_clean_runs():
+def test_sweep_stops_at_a_warning_after_clean_runs():
     deck = SYNTHETIC.format(twin="Xb db g 0 0 syn l={l_dut} w=1")
-    points = floor.run_sweep(deck, [0.148, 0.147, 0.146, 0.145, 0.144, 0.143])
-    warned = [(l, w) for l, _, w in points if w]
-    assert [l for l, _ in warned] == [0.144, 0.143]
-    assert "Eta0" in warned[0][1] and "is negative" in warned[0][1]
-    assert pick_floor(points)[0] == 0.145
+    points = floor.run_sweep(deck, [0.148, 0.147, 0.146, 0.145, 0.144, 0.143], "syn", TT.name)
+    assert [p[0] for p in points] == [0.148, 0.147, 0.146, 0.145, 0.144]
+    assert all(p[1] > 0 and p[3] is None for p in points[:-1])
+    assert points[-1][1] is None and "Eta0" in points[-1][3] and "is negative" in points[-1][3]
+    assert pick_floor(points).floor_um == 0.145
 
 
 def test_ngspice_skips_the_check_with_one_instance_or_nomodcheck():
@@ -183,16 +205,22 @@ def test_ngspice_skips_the_check_with_one_instance_or_nomodcheck():
 def test_an_error_that_is_no_model_warning_fails_the_sweep():
     deck = SYNTHETIC.format(twin="Xb db g 0 0 nosuchsubckt")
     with pytest.raises(FloorError, match="sweep failed"):
-        floor.run_sweep(deck, [0.148, 0.147])
+        floor.run_sweep(deck, [0.148, 0.147], "syn", TT.name)
 
 
 def test_bad_arguments_fail():
     with pytest.raises(FloorError):
-        floor.idsat_floor(TT, "nfet_01v8", 0.65, 0.15, sigma_rel=0.0)
-    with pytest.raises(FloorError, match="holds no step"):
-        floor.idsat_floor(TT, "nfet_01v8", 0.65, 0.15, sigma_rel=0.001, step_nm=1.0)
+        floor.device_floor(TT, "nfet_01v8", 0.65, 0.15, sigma_rel=0.0)
+    with pytest.raises(FloorError, match="below l0 / 2"):
+        floor.device_floor(TT, "nfet_01v8", 0.65, 0.15, sigma_rel=0.2)
+    with pytest.raises(FloorError, match="fewer than four steps"):
+        floor.device_floor(TT, "nfet_01v8", 0.65, 0.15, step_nm=6.1)
     with pytest.raises(FloorError):
-        floor.idsat_floor(TT, "nfet_01v8", math.nan, 0.15)
+        floor.device_floor(TT, "nfet_01v8", math.nan, 0.15)
+    with pytest.raises(FloorError):
+        floor.device_floor(TT, "nfet_01v8", 0.65, True)
+    with pytest.raises(KeyError):
+        floor.device_floor("nokit_025C_1v80", "nfet_01v8", 0.65, 0.15)
 
 
 # real sweeps
@@ -200,27 +228,26 @@ def test_bad_arguments_fail():
 
 @pytest.mark.parametrize("device, w", [("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)])
 def test_real_sweep_floor_is_consistent_with_its_data(device, w):
-    f = floor.idsat_floor(TT, device, w, L0)
-    sigma = 0.04 * L0
-    assert f.sigma_um == pytest.approx(sigma)
-    assert [l for l, _ in f.sweep] == LS
-    print(f"{device} W {w} um at {TT.name}: floor {f.floor_um} um ({f.reason}); within 3 sigma: {f.within_3sigma}")
+    f = floor.device_floor(TT, device, w, L0)
+    print(f"{f.device} W {w} um at {TT.name}: floor {f.floor_um} um, z = {f.floor_z:.3f}, {f.reason}; "
+          f"peak {f.peak_um} um; accepted from {f.accepted_seen[0][0] if f.accepted_seen else None} um")
     print("  L um, I_dsat A: " + ", ".join(f"{l}: {i:.5e}" for l, i in f.sweep))
-    # floor agrees with the data
-    warned = dict(f.warnings)
-    points = [(l, i, warned.get(l)) for l, i in f.sweep]
-    assert pick_floor(points) == (f.floor_um, f.reason)
-    if f.floor_um is None:
-        assert f.reason == "none within range" and not f.within_3sigma and not f.warnings
-        assert all(b > a for (_, a), (_, b) in zip(f.sweep, f.sweep[1:]))
-    else:
-        assert L0 - 3 * sigma - 1e-9 <= f.floor_um <= L0 + 3 * sigma + 1e-9 and f.within_3sigma
-        k = LS.index(f.floor_um)
-        above = f.sweep[:k + 1]
-        assert all(l not in warned for l, _ in above)
-        assert all(b > a for (_, a), (_, b) in zip(above, above[1:]))
-        below_l, below_i = f.sweep[k + 1]
-        assert below_l in warned or not below_i > above[-1][1]
-        assert (f"model warning at {below_l:g} um" in f.reason) == (below_l in warned)
-    # parameter-check warnings only
-    assert all(floor.MODEL_WARNING.search(t) for _, t in f.warnings)
+    ls = [l for l, _ in f.sweep]
+    assert ls == LS[:len(ls)]
+    assert f.floor_z == pytest.approx((f.floor_um / L0 - 1) / 0.04)
+
+    # the floor agrees with the data
+    seen = {}
+    for l, line in f.accepted_seen:
+        seen.setdefault(l, []).append(line)
+    points = [(l, None if l == f.stop_um else i, seen.get(l, []), f.stop_line if l == f.stop_um else None)
+              for l, i in f.sweep]
+    pick = pick_floor(points)
+    assert (pick.floor_um, pick.reason, pick.peak_um, pick.accepted_seen) == \
+        (f.floor_um, f.reason, f.peak_um, f.accepted_seen)
+
+    # the sweep ran to the stop, and every warning it took is on the list
+    assert f.stop_um == ls[-1] and f.floor_um == ls[-2]
+    assert f.stop_line.startswith(("Warning", "Fatal"))
+    patterns = accepted.allowed({device: f.floor_um}, TT.name)
+    assert all(any(re.search(p, line, re.I) for p in patterns) for _, line in f.accepted_seen)

@@ -170,20 +170,50 @@ def test_only_failed_measures_make_a_measure_failure():
     assert not isinstance(e.value, MeasureFailed)
 
 
-def test_model_warning_in_a_perturbed_run_raises(tmp_path, models):
-    """Every device 4 % short (0.144 um): nfet_01v8's eta0 turns negative. The warning voids the run
-    although ngspice finishes it, because a length below a device's floor must never pass as valid."""
+def test_an_accepted_line_no_longer_voids_the_run_and_a_fatal_still_does():
+    header = "Checking parameters for BSIM 4.5 model xb:nshort_model.40"
+    eta0 = "Warning: Eta0 = -0.00627131 is negative."
+    pattern = [r"^nshort_model\.\d+: Warning: Eta0 = \S+ is negative\.$"]
+    ok = SimpleNamespace(lines=[header, eta0, "No. of Data Rows : 1"], exited=None)
+    assert NgSpice._checked(ok, 0, "op", accept=pattern) == ["nshort_model.40: " + eta0]
+    with pytest.raises(NgspiceError, match="Eta0") as e:
+        NgSpice._checked(ok, 0, "op")
+    assert e.value.lines == (eta0,)
+    # another line beside the accepted one
+    other = SimpleNamespace(lines=[header, eta0, "Warning: Pdibl1 = -0.0089 is negative."], exited=None)
+    with pytest.raises(NgspiceError, match="Pdibl1") as e:
+        NgSpice._checked(other, 0, "op", accept=pattern)
+    assert e.value.lines == ("Warning: Pdibl1 = -0.0089 is negative.",)
+    # a fatal line, whatever the patterns
+    fatal = SimpleNamespace(lines=[header, "Fatal: Pclm = -0.005 is not positive.", eta0], exited=None)
+    with pytest.raises(NgspiceError, match="Pclm"):
+        NgSpice._checked(fatal, 0, "op", accept=pattern + [r"Pclm", r"."])
+    # the card is the one named just above
+    moved = SimpleNamespace(lines=[header, "Reset re-loads circuit", eta0], exited=None)
+    with pytest.raises(NgspiceError, match="Eta0"):
+        NgSpice._checked(moved, 0, "op", accept=pattern)
+
+
+def test_model_warning_in_a_perturbed_run_raises_unless_accepted(tmp_path, models):
+    """Every device 4 % short (0.144 um): nfet_01v8's eta0 turns negative, a warning on the accepted
+    list, and the run passes with it recorded. Every device 14 % short (0.129 um): pfet_01v8_hvt's
+    pdibl1 turns negative too. That warning voids the run although ngspice finishes it, because a
+    length below a device's floor must never pass as valid."""
     code = bench_prelude(models) + textwrap.dedent("""
-        good = b.measure(ng, 100e-12, 5e-15)
+        out = {}
+        b.measure(ng, 100e-12, 5e-15, sensitivity.lengthened(b.nominal, -0.04))
+        out["accepted"] = ng.accepted
         try:
-            b.measure(ng, 100e-12, 5e-15, sensitivity.lengthened(b.nominal, -0.04))
-            result({"raised": None})
+            b.measure(ng, 100e-12, 5e-15, sensitivity.lengthened(b.nominal, -0.14))
+            out["raised"] = None
         except NgspiceError as e:
-            result({"raised": str(e), "good": good})
+            out["raised"] = str(e)
+        result(out)
         """)
     out = child(code, tmp_path)
-    print(out["raised"][:300])
-    assert out["raised"] and "is negative" in out["raised"]
+    print(out["accepted"][:2], out["raised"][:300] if out["raised"] else None)
+    assert out["accepted"] and all("nshort_model" in a and "Eta0" in a for a in out["accepted"])
+    assert out["raised"] and "Pdibl1" in out["raised"] and "is negative" in out["raised"]
 
 
 # stale results after a failed reset

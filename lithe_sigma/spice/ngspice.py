@@ -39,6 +39,10 @@ HARMLESS = [
     )
 ]
 MEASURE_FAILED = re.compile(r"^\s*\.meas\S*\s.*\bfailed\b", re.I)
+FATAL = re.compile(r"\bfatal\b", re.I)
+# BSIM4v5 names the card it checks on the line before its warnings
+CHECK_HEADER = re.compile(r"^\s*Checking parameters for BSIM\s+\S+\s+model\s+(?:\S*:)?(\S+)\s*$", re.I)
+CHECK_LINE = re.compile(r"^\s*(?:warning|fatal)\s*:", re.I)
 
 # No `ng_nomodcheck` here. The model check must stay on, so that a length below a device's floor
 # prints its warning and the run raises.
@@ -51,7 +55,12 @@ INIT_COMMANDS = (
 
 
 class NgspiceError(RuntimeError):
-    """ngspice printed an error, a measure failed, or a result is missing."""
+    """ngspice printed an error, a measure failed, or a result is missing. `lines` holds the lines
+    that voided the run."""
+
+    def __init__(self, message: str, lines=()):
+        super().__init__(message)
+        self.lines = tuple(lines)
 
 
 class MeasureFailed(NgspiceError):
@@ -80,15 +89,34 @@ _instance: "NgSpice | None" = None
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s+=\s+([-+0-9.eE]+)(\s|$)")
 
 
-def bad_lines(lines, extra=()):
-    """The lines of ngspice output that void a run."""
-    found = []
+def sorted_lines(lines, extra=(), accept=()):
+    """Split ngspice output into the lines that void a run and the accepted ones. A model-check line
+    is matched against the `accept` patterns as "card: line" (nshort_model.40: Warning: ...), with the
+    card from the check's header line above it, so a pattern can name the device that printed it. A
+    line holding `fatal` is never accepted."""
+    accept = [re.compile(p, re.I) if isinstance(p, str) else p for p in accept]
+    bad, accepted, card = [], [], None
     for line in lines:
+        header = CHECK_HEADER.match(line)
+        if header:
+            card = header.group(1).lower()
+            continue
+        if not CHECK_LINE.match(line):
+            card = None
         if any(p.search(line) for p in HARMLESS):
             continue
         if any(p.search(line) for p in ERROR_PATTERNS) or any(re.search(e, line, re.I) for e in extra):
-            found.append(line)
-    return found
+            named = f"{card}: {line.strip()}" if card else line.strip()
+            if not FATAL.search(line) and any(p.search(named) for p in accept):
+                accepted.append(named)
+            else:
+                bad.append(line)
+    return bad, accepted
+
+
+def bad_lines(lines, extra=(), accept=()):
+    """The lines of ngspice output that void a run."""
+    return sorted_lines(lines, extra, accept)[0]
 
 
 class NgSpice:
@@ -99,6 +127,7 @@ class NgSpice:
         self.lib = ctypes.CDLL(ctypes.util.find_library("ngspice") if library == "libngspice.so" and not Path(library).exists() and ctypes.util.find_library("ngspice") else library)
         self.lines: list[str] = []
         self.last_lines: list[str] = []
+        self.accepted: list[str] = []
         self.exited = None
         self._callbacks = (
             _SendChar(self._char),
@@ -154,12 +183,13 @@ class NgSpice:
         if rc != 0:
             raise NgspiceError(f"ngspice refused command {text!r} (rc {rc})")
 
-    def _checked(self, start, what, extra=()):
-        bad = bad_lines(self.lines[start:], extra)
+    def _checked(self, start, what, extra=(), accept=()):
+        bad, accepted = sorted_lines(self.lines[start:], extra, accept)
         if bad and self.exited is None and all(MEASURE_FAILED.search(line) for line in bad):
-            raise MeasureFailed(f"{what}: " + "; ".join(bad[:5]))
+            raise MeasureFailed(f"{what}: " + "; ".join(bad[:5]), bad)
         if bad or self.exited is not None:
-            raise NgspiceError(f"{what}: " + "; ".join(bad[:5]) + (f" (ngspice exited {self.exited})" if self.exited is not None else ""))
+            raise NgspiceError(f"{what}: " + "; ".join(bad[:5]) + (f" (ngspice exited {self.exited})" if self.exited is not None else ""), bad)
+        return accepted
 
     # circuit
     def load(self, deck: str):
@@ -186,22 +216,25 @@ class NgSpice:
             text = f"{float(value):.12g}"
             self.command(f"alterparam {name}={text}")
 
-    def run(self, params: dict | None = None, warnings=(), analysis: str = "run"):
+    def run(self, params: dict | None = None, warnings=(), analysis: str = "run", accept=()):
         """reset (after any alterparam) and run `analysis`, by default the deck's own analysis card.
         Old vectors are destroyed first, so a failed reset cannot hand back the previous run's results.
-        When only measures failed, MeasureFailed is raised and this run's vectors stay readable."""
+        When only measures failed, MeasureFailed is raised and this run's vectors stay readable.
+        `accept` holds the patterns of warnings that do not void this run (see sorted_lines); the
+        lines they matched are left in `accepted`."""
         if self.deck is None:
             raise NgspiceError("no deck loaded")
         self.last_lines = []
+        self.accepted = []
         start = len(self.lines)
         self.command("destroy all")
         if params:
             self.alter(params)
-        self._checked(start, "alterparam", warnings)
+        self._checked(start, "alterparam", warnings, accept)
         self.command("reset")
-        self._checked(start, "reset", warnings)
+        self._checked(start, "reset", warnings, accept)
         self.command(analysis)
-        self._checked(start, analysis, warnings)
+        self.accepted = self._checked(start, analysis, warnings, accept)
         self.last_lines = self.lines[start:]
 
     def vectors(self):
