@@ -1,10 +1,10 @@
-"""The sigma gate: a written ocv_sigma table within 5 % or 0.2 ps, whichever is larger, of the
-finite-difference sigma at every index point that no fit used. signoff does not re-simulate sigma, so
-this check is the project's own and gates CI."""
+"""The sigma gate on each early and each late ocv_sigma table, which signoff does not re-simulate."""
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+
+from .liberty.write import SIGMA
 
 SIGMA_PCT = 5.0
 SIGMA_ABS_S = 0.2e-12
@@ -26,7 +26,7 @@ def within(predicted: float, reference: float, pct: float = SIGMA_PCT, abs_s: fl
 @dataclass(frozen=True)
 class Row:
     arc: str          # arc key
-    kind: str         # ocv_sigma_cell_rise, ...
+    kind: str         # ocv_sigma_cell_rise.late, ocv_sigma_cell_rise.early, ...
     slew: float       # s
     load: float       # F
     predicted: float  # s
@@ -58,12 +58,15 @@ class Verdict:
 
 
 def judge(rows) -> dict:
-    """{(arc, kind): Verdict}. The worst row is the one using most of its allowance."""
+    """{(arc, kind): Verdict}, where kind carries the sigma type, so the early and the late table of one
+    arc are judged apart. The worst row is the one using most of its allowance."""
     rows = list(rows)
     if not rows:
         raise ValueError("no sigma rows to judge")
     groups: dict = {}
     for r in rows:
+        if r.kind not in SIGMA:
+            raise ValueError(f"{r.arc}: {r.kind!r} is no sigma table with its type ({', '.join(SIGMA)})")
         within(r.predicted, r.reference)  # raises on a garbled value
         groups.setdefault((r.arc, r.kind), []).append(r)
     out = {}

@@ -68,7 +68,7 @@ ACCURACY = (
 
 KEY = re.compile(r"[!-~]+")
 FIGURE = re.compile(r"[-+]?\d+(?:\.\d+)?\s*(?:%|ps\b)")
-MISS = re.compile(r"miss:([^/.]+)/([^/.]+)\.([a-z_]+)/([a-z]+)/([A-Za-z0-9_]+)")
+MISS = re.compile(r"miss:([^/.]+)/([^/.]+)\.([a-z_]+)\.(?:early|late)/([a-z]+)/([A-Za-z0-9_]+)")
 SUPPLIES = {"VGND", "VNB", "VPB", "VPWR"}
 
 
@@ -115,8 +115,8 @@ def parse(text: str, source: str = "signoff/pending") -> list:
                                f"(a space after a colon splits the key)")
         if fields[0] not in ("todo", "miss", "kit") and fields[1] not in SIGNOFF_CHECKS:
             raise PendingError(f"{where}: the key {key!r} is garbled. Expected todo:<part>, miss:<cell>/<pin>."
-                               f"<table>/<flavour>/<corner> or NAME:CHECK[:ITEM] with one of signoff's checks "
-                               f"({', '.join(SIGNOFF_CHECKS)})")
+                               f"<table>.<early|late>/<flavour>/<corner> or NAME:CHECK[:ITEM] with one of "
+                               f"signoff's checks ({', '.join(SIGNOFF_CHECKS)})")
         if not reason:
             raise PendingError(f"{where}: {key} has no reason")
         if len(reason.split()) < 3:
@@ -300,7 +300,8 @@ def gates(key: str) -> list:
 def miss_problems(row: Row) -> list:
     found = MISS.fullmatch(row.key)
     if not found:
-        return ["a miss row is miss:<cell>/<pin>.<table>/<flavour>/<corner>"]
+        return ["a miss row is miss:<cell>/<pin>.<table>.<early|late>/<flavour>/<corner>, with the sigma_type of "
+                "the table left out"]
     cell, pin, table, flavour, corner = found.groups()
     out = []
     try:

@@ -7,6 +7,7 @@ from lithe_sigma.check import Row, allowed, judge, within
 
 PS = 1e-12
 EPS = 1e-4 * PS   # a hair, far above float rounding at these sizes
+TYPES = ("late", "early")
 
 
 def test_sigma_limits():
@@ -44,8 +45,21 @@ def test_relative_limit_is_on_the_reference_not_the_prediction():
     assert not within(100 * PS, 95.1 * PS)
 
 
-def _row(arc, predicted, reference, kind="ocv_sigma_cell_rise", slew=0.1e-9, load=5e-15):
+def _row(arc, predicted, reference, kind="ocv_sigma_cell_rise.late", slew=0.1e-9, load=5e-15):
     return Row(arc, kind, slew, load, predicted, reference)
+
+
+@pytest.mark.parametrize("sigma_type", TYPES)
+@pytest.mark.parametrize("reference", [100 * PS, 1 * PS, 4 * PS, 4.4 * PS, 3.6 * PS])
+def test_verdict_just_inside_and_just_past_each_limit_for_both_types(sigma_type, reference):
+    kind = f"ocv_sigma_cell_fall.{sigma_type}"
+    a = allowed(reference)
+    for sign in (1, -1):
+        inside = _row("a", reference + sign * (a - EPS), reference, kind)
+        outside = _row("a", reference + sign * (a + EPS), reference, kind)
+        assert judge([inside])[("a", kind)].passed
+        verdict = judge([inside, outside])[("a", kind)]
+        assert not verdict.passed and verdict.failing == [outside] and verdict.worst is outside
 
 
 def test_usage_is_the_share_of_the_allowance():
@@ -54,23 +68,27 @@ def test_usage_is_the_share_of_the_allowance():
     assert _row("a", 0.9 * PS, 1 * PS).error == pytest.approx(-0.1 * PS)
 
 
+@pytest.mark.parametrize("sigma_type", TYPES)
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_row_by_usage_in_both_orders(order):
+def test_worst_row_by_usage_in_both_orders(order, sigma_type):
     """The 0.15 ps error on 1 ps (75 % of the 0.2 ps floor) is worse than the larger 0.3 ps error on
     100 ps (6 % of its allowance)."""
-    big = _row("a", 100.3 * PS, 100 * PS, load=5e-15)
-    small = _row("a", 0.85 * PS, 1.0 * PS, load=10e-15)
+    kind = f"ocv_sigma_rise_transition.{sigma_type}"
+    big = _row("a", 100.3 * PS, 100 * PS, kind, load=5e-15)
+    small = _row("a", 0.85 * PS, 1.0 * PS, kind, load=10e-15)
     rows = [big, small][::order]
     (verdict,) = judge(rows).values()
     assert verdict.worst is small
     assert verdict.passed and verdict.points == 2 and verdict.failing == []
 
 
+@pytest.mark.parametrize("sigma_type", TYPES)
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_row_with_a_failing_one_in_both_orders(order):
-    fine = _row("a", 101 * PS, 100 * PS, load=5e-15)
-    bad = _row("a", 50 * PS, 55 * PS, load=10e-15)   # 5 ps off where 2.75 ps is allowed
-    worse_but_same_arc = _row("a", 10 * PS, 12 * PS, load=20e-15)   # 2 ps off where 0.6 ps is allowed
+def test_worst_row_with_a_failing_one_in_both_orders(order, sigma_type):
+    kind = f"ocv_sigma_cell_rise.{sigma_type}"
+    fine = _row("a", 101 * PS, 100 * PS, kind, load=5e-15)
+    bad = _row("a", 50 * PS, 55 * PS, kind, load=10e-15)   # 5 ps off where 2.75 ps is allowed
+    worse_but_same_arc = _row("a", 10 * PS, 12 * PS, kind, load=20e-15)   # 2 ps off where 0.6 ps is allowed
     rows = [fine, bad, worse_but_same_arc][::order]
     (verdict,) = judge(rows).values()
     assert verdict.worst is worse_but_same_arc
@@ -79,14 +97,38 @@ def test_worst_row_with_a_failing_one_in_both_orders(order):
 
 
 def test_judge_groups_by_arc_and_kind():
-    rows = [_row("a_fall", 1.0 * PS, 1.0 * PS), _row("a_fall", 2.0 * PS, 1.0 * PS, kind="ocv_sigma_cell_fall"),
+    rows = [_row("a_fall", 1.0 * PS, 1.0 * PS), _row("a_fall", 2.0 * PS, 1.0 * PS, kind="ocv_sigma_cell_fall.late"),
             _row("b_fall", 3.0 * PS, 3.1 * PS)]
     out = judge(rows)
-    assert set(out) == {("a_fall", "ocv_sigma_cell_rise"), ("a_fall", "ocv_sigma_cell_fall"),
-                        ("b_fall", "ocv_sigma_cell_rise")}
-    assert out[("a_fall", "ocv_sigma_cell_rise")].passed
-    assert not out[("a_fall", "ocv_sigma_cell_fall")].passed
-    assert out[("b_fall", "ocv_sigma_cell_rise")].passed
+    assert set(out) == {("a_fall", "ocv_sigma_cell_rise.late"), ("a_fall", "ocv_sigma_cell_fall.late"),
+                        ("b_fall", "ocv_sigma_cell_rise.late")}
+    assert out[("a_fall", "ocv_sigma_cell_rise.late")].passed
+    assert not out[("a_fall", "ocv_sigma_cell_fall.late")].passed
+    assert out[("b_fall", "ocv_sigma_cell_rise.late")].passed
+
+
+@pytest.mark.parametrize("failing_type", TYPES)
+@pytest.mark.parametrize("order", [1, -1])
+def test_early_and_late_of_one_arc_are_judged_apart(order, failing_type):
+    """At one point the late sigma is 4 ps and the early one 2 ps. The table that is 0.3 ps off fails
+    and the other, exactly right, passes whichever comes first."""
+    reference = {"late": 4 * PS, "early": 2 * PS}
+    rows = [_row("a", reference[t] + (0.3 * PS if t == failing_type else 0.0), reference[t],
+                 f"ocv_sigma_cell_rise.{t}") for t in TYPES][::order]
+    out = judge(rows)
+    assert set(out) == {("a", "ocv_sigma_cell_rise.late"), ("a", "ocv_sigma_cell_rise.early")}
+    for t in TYPES:
+        verdict = out[("a", f"ocv_sigma_cell_rise.{t}")]
+        assert verdict.points == 1 and verdict.kind == f"ocv_sigma_cell_rise.{t}"
+        assert verdict.passed == (t != failing_type)
+        assert verdict.worst.reference == reference[t]
+
+
+@pytest.mark.parametrize("kind", ["ocv_sigma_cell_rise", "ocv_sigma_cell_rise.early_and_late",
+                                  "ocv_sigma_cell_rise.typical", "cell_rise", "ocv_sigma_cell_rse.late"])
+def test_judge_refuses_a_kind_without_its_type(kind):
+    with pytest.raises(ValueError, match="no sigma table with its type"):
+        judge([_row("a", 1 * PS, 1 * PS), _row("a", 1 * PS, 1 * PS, kind)])
 
 
 def test_median_of_relative_errors():

@@ -10,6 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from lithe_sigma.kit.header import cell_info, read_header
+from lithe_sigma.liberty.read import sigma_tables
 from lithe_sigma.liberty.table import Table
 from lithe_sigma.liberty.write import write_liberty
 
@@ -52,6 +53,11 @@ def written(tmp_path_factory):
     return lib, path
 
 
+def _sigma_type(group) -> str:
+    value = group["sigma_type"]
+    return "" if value is None else str(value).strip('"')
+
+
 def _array(group, key):
     return np.asarray(group.get_array(key), dtype=float)
 
@@ -72,15 +78,18 @@ def test_tables_round_trip(written):
         for tg, t in zip(timings, want[name].timings):
             assert str(tg["related_pin"]).strip('"') == t.related_pin
             for k, tab in t.tables.items():
-                (g,) = tg.get_groups(k)
-                used.add(str(g.args[0]).strip('"'))
-                if k.startswith("ocv_sigma"):
-                    assert str(g["sigma_type"]).strip('"') == "early_and_late"
+                group, _, sigma_type = k.partition(".")
+                (g,) = [g for g in tg.get_groups(group) if _sigma_type(g) == sigma_type]
+                template = str(g.args[0]).strip('"')
+                used.add(template)
+                if sigma_type:
+                    (nominal,) = tg.get_groups(group[len("ocv_sigma_"):])
+                    assert template == str(nominal.args[0]).strip('"'), (name, t.related_pin, k)
                 np.testing.assert_allclose(_array(g, "index_1").ravel(), tab.index_1, rtol=1e-9)
                 np.testing.assert_allclose(_array(g, "index_2").ravel(), tab.index_2, rtol=1e-9)
                 np.testing.assert_allclose(_array(g, "values"), tab.values, rtol=1e-9)
                 ntables += 1
-    assert ntables == 3 * 8
+    assert ntables == 3 * 12
 
     # templates named and defined
     defined = {str(g.args[0]).strip('"') for g in parsed.get_groups("lu_table_template")}
@@ -90,6 +99,34 @@ def test_tables_round_trip(written):
     for group in ("wire_load", "internal_power", "leakage_power", "rise_power", "fall_power"):
         assert not re.search(rf"\b{group}\s*\(", text), group
     assert "default_wire_load" not in text
+
+
+def test_reader_keys_sigma_tables_by_type(written):
+    lib, path = written
+    tables = sigma_tables(path, lib.cells[0].name)
+    want = {(t.related_pin, k): tab for t in _output(lib).timings for k, tab in t.tables.items()
+            if k.startswith("ocv_sigma_")}
+    assert sorted(tables) == sorted(want) and len(tables) == 3 * 8
+    for key, tab in want.items():
+        np.testing.assert_allclose(tables[key].values, tab.values, rtol=1e-9)
+    late, early = tables[("A", "ocv_sigma_cell_rise.late")], tables[("A", "ocv_sigma_cell_rise.early")]
+    assert np.all(late.values > 1.5 * early.values)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('sigma_type : "late";', "", "has no sigma_type"),
+    ('sigma_type : "late";', 'sigma_type : "early_and_late";', "sigma_type 'early_and_late'"),
+    ('sigma_type : "late";', 'sigma_type : "typical";', "sigma_type 'typical'"),
+    ('sigma_type : "late";', 'sigma_type : "early";', "two ocv_sigma_cell_rise.early tables for A"),
+])
+def test_reader_refuses_a_garbled_sigma_type(written, tmp_path, old, new, message):
+    lib, path = written
+    bad = tmp_path / "bad.lib"
+    text = path.read_text()
+    assert old in text
+    bad.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match=message):
+        sigma_tables(bad, lib.cells[0].name)
 
 
 def test_header_round_trip(written):
@@ -182,12 +219,30 @@ def _first_timing(lib):
     return _output(lib).timings[0]
 
 
+def _negative(t, k):
+    grid = t.tables["cell_rise"]
+    values = t.tables[k].values.copy()
+    values[1, 2] = -1e-4
+    t.tables[k] = Table(grid.index_1, grid.index_2, values)
+
+
+def _off_grid(t, k):
+    grid = t.tables["cell_rise"]
+    t.tables[k] = Table(grid.index_1 * 1.01, grid.index_2, t.tables[k].values)
+
+
 @pytest.mark.parametrize("garble, message", [
-    (lambda t: t.tables.__setitem__("ocv_sigma_cell_rise",
-                                    Table([0.1, 0.2], [1.0, 2.0], [[1e-3, -1e-4], [1e-3, 2e-3]])),
-     "negative sigma"),
+    (lambda t: _negative(t, "ocv_sigma_cell_rise.late"), "negative sigma in ocv_sigma_cell_rise.late"),
+    (lambda t: _negative(t, "ocv_sigma_cell_rise.early"), "negative sigma in ocv_sigma_cell_rise.early"),
+    (lambda t: _off_grid(t, "ocv_sigma_cell_rise.early"), "ocv_sigma_cell_rise.early is not on the grid of cell_rise"),
     (lambda t: t.tables.__setitem__("cell_rsie", t.tables["cell_rise"]), "unknown table"),
-    (lambda t: t.tables.pop("cell_fall"), "ocv_sigma_cell_fall without cell_fall"),
+    (lambda t: t.tables.pop("cell_fall"), "ocv_sigma_cell_fall.late without cell_fall"),
+    (lambda t: t.tables.__setitem__("ocv_sigma_cell_rise", t.tables.pop("ocv_sigma_cell_rise.late")),
+     "ocv_sigma_cell_rise names no sigma_type"),
+    (lambda t: t.tables.__setitem__("ocv_sigma_cell_rise.early_and_late", t.tables.pop("ocv_sigma_cell_rise.late")),
+     "unknown table ocv_sigma_cell_rise.early_and_late"),
+    (lambda t: t.tables.__setitem__("ocv_sigma_cell_rise.typical", t.tables["ocv_sigma_cell_rise.late"]),
+     "unknown table ocv_sigma_cell_rise.typical"),
 ])
 def test_writer_refuses_garbled_input(tmp_path, garble, message):
     lib = copy.deepcopy(synthetic.synthetic_library())

@@ -10,7 +10,7 @@ from lithe_sigma import cli, pending
 
 ROOT = Path(__file__).resolve().parents[1]
 ITEM = "sky130_fd_sc_hd__nand3_1/tt_025C_1v80"
-MISS = cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise", "std", "tt_025C_1v80")
+MISS = cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise.late", "std", "tt_025C_1v80")
 FIGURE = "worst +32.5 % (12.570 ps against 9.483 ps), left out of the Liberty"
 
 CLEAN = f"""# open items
@@ -229,15 +229,19 @@ def test_partly_built_row_stands_and_wholly_built_row_fails(project, capsys):
 
 @pytest.mark.parametrize("key,ok", [
     (MISS, True),
-    (cli.miss_key("nor3_1", "C", "ocv_sigma_fall_transition", "lvt", "ff_n40C_1v95"), True),
-    (cli.miss_key("nand4_1", "D", "ocv_sigma_rise_transition", "rvt", "ss_100C_1v60"), True),
-    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise", "std", "tt_025C_1v8"), False),
-    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise", "hvt", "tt_025C_1v80"), False),
-    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rse", "std", "tt_025C_1v80"), False),
-    (cli.miss_key("nand9_1", "A", "ocv_sigma_cell_rise", "std", "tt_025C_1v80"), False),
-    (cli.miss_key("nand3_1", "D", "ocv_sigma_cell_rise", "std", "tt_025C_1v80"), False),
-    ("miss:nand3_1/ocv_sigma_cell_rise/std/tt_025C_1v80", False),
-    ("miss:nand3_1/A.ocv_sigma_cell_rise/std", False),
+    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise.early", "std", "tt_025C_1v80"), True),
+    (cli.miss_key("nor3_1", "C", "ocv_sigma_fall_transition.early", "lvt", "ff_n40C_1v95"), True),
+    (cli.miss_key("nand4_1", "D", "ocv_sigma_rise_transition.late", "rvt", "ss_100C_1v60"), True),
+    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise.late", "std", "tt_025C_1v8"), False),
+    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise.late", "hvt", "tt_025C_1v80"), False),
+    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rse.late", "std", "tt_025C_1v80"), False),
+    (cli.miss_key("nand9_1", "A", "ocv_sigma_cell_rise.late", "std", "tt_025C_1v80"), False),
+    (cli.miss_key("nand3_1", "D", "ocv_sigma_cell_rise.late", "std", "tt_025C_1v80"), False),
+    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise", "std", "tt_025C_1v80"), False),
+    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise.early_and_late", "std", "tt_025C_1v80"), False),
+    (cli.miss_key("nand3_1", "A", "ocv_sigma_cell_rise.Late", "std", "tt_025C_1v80"), False),
+    ("miss:nand3_1/ocv_sigma_cell_rise.late/std/tt_025C_1v80", False),
+    ("miss:nand3_1/A.ocv_sigma_cell_rise.late/std", False),
 ])
 def test_miss_row_names_known_parts(project, key, ok):
     assert pending.check(edit(project, add=f"{key}  {FIGURE}\n")) == (0 if ok else 1)

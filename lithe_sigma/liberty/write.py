@@ -9,7 +9,8 @@ from lithe_sigma.kit.header import Header, PgPin, Template
 from lithe_sigma.liberty.table import Table
 
 NOMINAL = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SIGMA = {f"ocv_sigma_{k}": k for k in NOMINAL}
+SIGMA_TYPES = ("late", "early")
+SIGMA = {f"ocv_sigma_{k}.{t}": (k, t) for k in NOMINAL for t in SIGMA_TYPES}
 TABLE_KEYS = NOMINAL + tuple(SIGMA)
 DELAY_VARIABLES = ["input_net_transition", "total_output_net_capacitance"]
 GENERATOR = "lithe-sigma"
@@ -93,13 +94,19 @@ def _template_for(shape, kit: dict[str, Template], own: dict[str, Template]) -> 
 def _check_timing(cell: str, pin: str, timing: Timing):
     where = f"{cell}/{pin} timing from {timing.related_pin}"
     for k, table in timing.tables.items():
+        if k in (f"ocv_sigma_{n}" for n in NOMINAL):
+            raise ValueError(f"{where}: {k} names no sigma_type ({k}.late or {k}.early)")
         if k not in TABLE_KEYS:
             raise ValueError(f"{where}: unknown table {k}")
         if not isinstance(table, Table):
             raise ValueError(f"{where}: {k} is not a Table")
         if k in SIGMA:
-            if SIGMA[k] not in timing.tables:
-                raise ValueError(f"{where}: {k} without {SIGMA[k]}")
+            nominal = SIGMA[k][0]
+            if nominal not in timing.tables:
+                raise ValueError(f"{where}: {k} without {nominal}")
+            grid = timing.tables[nominal]
+            if not (np.array_equal(table.index_1, grid.index_1) and np.array_equal(table.index_2, grid.index_2)):
+                raise ValueError(f"{where}: {k} is not on the grid of {nominal}")
             if np.any(table.values < 0):
                 raise ValueError(f"{where}: negative sigma in {k}")
     if not timing.tables:
@@ -134,10 +141,11 @@ def write_liberty(lib: Library, path) -> Path:
     def table(k: str, values: Table, indent: str):
         t = _template_for(values.values.shape, header.templates, own)
         used[t.name] = t
-        body.append(f"{indent}{k} ({_quoted(t.name)}) {{")
-        # the form OpenSTA's Liberty reader takes for LVF, with a template of the delay kind
+        group = f"ocv_sigma_{SIGMA[k][0]}" if k in SIGMA else k
+        body.append(f"{indent}{group} ({_quoted(t.name)}) {{")
+        # OpenSTA takes the late table on max paths and the early one on min paths
         if k in SIGMA:
-            body.append(f'{indent}  sigma_type : "early_and_late";')
+            body.append(f"{indent}  sigma_type : {_quoted(SIGMA[k][1])};")
         body.append(f"{indent}  index_1 ({_row(values.index_1)});")
         body.append(f"{indent}  index_2 ({_row(values.index_2)});")
         separator = ", \\\n" + indent + "          "

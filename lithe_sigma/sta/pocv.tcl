@@ -29,31 +29,34 @@ set_input_transition $slew [all_inputs]
 set_load -pin_load $load [get_ports $to_port]
 
 # Path arrival (end minus start) in library time units. In normal mode the
-# arrival at quantile q is mean + q * sigma.
-proc lithe_arrival {from_port to_port edge q} {
+# arrival at quantile q is mean + q * sigma on a max path and mean - q * sigma
+# on a min path, where sigma comes from the late or the early table.
+proc lithe_arrival {from_port to_port edge delay q} {
   set ::sta_pocv_quantile $q
   set ends [find_timing_paths -from [get_ports $from_port] -${edge}_to [get_ports $to_port] \
-              -path_delay max]
+              -path_delay $delay]
   if {[llength $ends] != 1} {
-    error "pocv.tcl: [llength $ends] paths from $from_port to $edge $to_port"
+    error "pocv.tcl: [llength $ends] $delay paths from $from_port to $edge $to_port"
   }
   set path [[lindex $ends 0] path]
   return [sta::time_sta_ui [expr {[$path arrival] - [[$path start_path] arrival]}]]
 }
 
-foreach edge {rise fall} {
-  # mean at quantile 0, sigma from the variation column
-  set mean [lithe_arrival $from_port $to_port $edge 0]
-  set arrival [lithe_arrival $from_port $to_port $edge $quantile]
+foreach delay {max min} {
+  foreach edge {rise fall} {
+    # mean at quantile 0, sigma from the variation column
+    set mean [lithe_arrival $from_port $to_port $edge $delay 0]
+    set arrival [lithe_arrival $from_port $to_port $edge $delay $quantile]
 
-  sta::redirect_string_begin
-  report_checks -from [get_ports $from_port] -${edge}_to [get_ports $to_port] \
-    -path_delay max -fields {variation cap slew} -digits 8
-  set text [sta::redirect_string_end]
-  puts $text
-  set sigmas [regexp -all -inline -line {^\s*([-+0-9.eE]+)\s+sigma\s*$} $text]
-  if {[llength $sigmas] != 2} {
-    error "pocv.tcl: expected one sigma line for $edge $to_port, found [expr {[llength $sigmas] / 2}]"
+    sta::redirect_string_begin
+    report_checks -from [get_ports $from_port] -${edge}_to [get_ports $to_port] \
+      -path_delay $delay -fields {variation cap slew} -digits 8
+    set text [sta::redirect_string_end]
+    puts $text
+    set sigmas [regexp -all -inline -line {^\s*([-+0-9.eE]+)\s+sigma\s*$} $text]
+    if {[llength $sigmas] != 2} {
+      error "pocv.tcl: expected one sigma line for $delay $edge $to_port, found [expr {[llength $sigmas] / 2}]"
+    }
+    puts "lithe_pocv path=$delay edge=$edge mean=$mean sigma=[lindex $sigmas 1] arrival=$arrival quantile=$quantile"
   }
-  puts "lithe_pocv edge=$edge mean=$mean sigma=[lindex $sigmas 1] arrival=$arrival quantile=$quantile"
 }

@@ -22,10 +22,14 @@ FORMULAS = {
     "cell_fall":                 (0.0110, 0.170, 3.10, 0.90, 0.0050),
     "rise_transition":           (0.0120, 0.050, 7.30, 0.00, 0.0010),
     "fall_transition":           (0.0090, 0.040, 5.20, 0.00, 0.0015),
-    "ocv_sigma_cell_rise":       (0.0012, 0.021, 0.38, 0.20, 0.0003),
-    "ocv_sigma_cell_fall":       (0.0007, 0.013, 0.21, 0.10, 0.0002),
-    "ocv_sigma_rise_transition": (0.0009, 0.011, 0.52, 0.00, 0.0001),
-    "ocv_sigma_fall_transition": (0.0006, 0.008, 0.33, 0.00, 0.0001),
+    "ocv_sigma_cell_rise.late":        (0.0012, 0.021, 0.38, 0.20, 0.0003),
+    "ocv_sigma_cell_rise.early":       (0.0005, 0.011, 0.17, 0.11, 0.0002),
+    "ocv_sigma_cell_fall.late":        (0.0007, 0.013, 0.21, 0.10, 0.0002),
+    "ocv_sigma_cell_fall.early":       (0.0004, 0.006, 0.10, 0.05, 0.0001),
+    "ocv_sigma_rise_transition.late":  (0.0009, 0.011, 0.52, 0.00, 0.0001),
+    "ocv_sigma_rise_transition.early": (0.0004, 0.006, 0.27, 0.00, 0.0001),
+    "ocv_sigma_fall_transition.late":  (0.0006, 0.008, 0.33, 0.00, 0.0001),
+    "ocv_sigma_fall_transition.early": (0.0003, 0.004, 0.16, 0.00, 0.0001),
 }
 
 
