@@ -27,7 +27,7 @@ class Accepted:
 
 # Each corner's shortest length is the last one before a Fatal (`Pclm ... is not positive`), so an
 # entry never reaches a length its sweep did not run. Figures from `python -m lithe_sigma.device.floor
-# CORNER nfet_01v8 0.65`.
+# CORNER nfet_01v8 0.65` at 2f3227c.
 ACCEPTED = (
     Accepted(
         device="nfet_01v8",
