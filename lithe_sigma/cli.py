@@ -90,8 +90,8 @@ def run(args) -> int:
 def _miss_text(m) -> str:
     if "reason" in m:
         return m["reason"] + "; left out of the Liberty"
-    return (f"measured: {m['failing']} of {m['points']} unseen points miss 5 % / 0.2 ps; worst "
-            f"{100 * m['worst_rel']:+.1f} % ({m['predicted_ps']:.3f} ps against finite differences {m['reference_ps']:.3f} ps "
+    return (f"measured: {m['failing']} of {m['points']} points on and between the grid miss 5 % / 0.2 ps; worst "
+            f"{100 * m['worst_rel']:+.1f} % ({m['predicted_ps']:.3f} ps against the direct reference {m['reference_ps']:.3f} ps "
             f"at slew {m['at_slew_ps']:.1f} ps, load {m['at_load_ff']:.2f} fF); median |error| {100 * m['median_rel']:.1f} %; "
             f"left out of the Liberty")
 
@@ -123,8 +123,9 @@ def check(args) -> int:
 
 def check_cell(cell, flavour, corner) -> int:
     """The gate on what was written for one cell: the ocv_sigma tables the run says it wrote, read
-    back from the Liberty in the library's own units, against the finite-difference sigma at every
-    unseen point; every measured miss listed in signoff/pending. Returns the number of failures."""
+    back from the Liberty in the library's own units, against the direct reference's early and late
+    sigma at every grid point and every cell's log-midpoint; every measured miss listed in
+    signoff/pending. Returns the number of failures."""
     from .kit.header import HeaderError, read_header
     from .liberty.read import sigma_tables
     from .liberty.table import interpolate
@@ -151,22 +152,22 @@ def check_cell(cell, flavour, corner) -> int:
         print(f"{where}: FAIL: {lib} holds {key[1]} of pin {key[0]}, which the run did not write")
         failed += 1
     rows = []
-    for ref in summary["fd_reference"]:
+    for ref in summary["references"]:
         key = (ref["related"], ref["kind"])
         if key not in tables or key not in expected:
             continue
         t = tables[key]
         predicted = interpolate(t, ref["slew_s"] / per_ns, ref["load_f"] / per_pf) * per_ns
-        rows.append(gate.Row(ref["arc"], ref["kind"], ref["slew_s"], ref["load_f"], predicted, ref["sigma_fd_s"]))
-    judged = {(r["related"], r["kind"]) for r in summary["fd_reference"]}
+        rows.append(gate.Row(ref["arc"], ref["kind"], ref["slew_s"], ref["load_f"], predicted, ref["sigma_reference_s"]))
+    judged = {(r["related"], r["kind"]) for r in summary["references"]}
     for key in sorted(expected - judged):
-        print(f"{where}: FAIL: {key[1]} of pin {key[0]} was written with no finite-difference reference")
+        print(f"{where}: FAIL: {key[1]} of pin {key[0]} was written with no direct reference")
         failed += 1
     if rows:
         for (arc, kind), v in sorted(gate.judge(rows).items()):
             w = v.worst
             failed += not v.passed
-            print(f"{where}: {'pass' if v.passed else 'FAIL'} {arc} {kind}: {v.points} unseen points, worst "
+            print(f"{where}: {'pass' if v.passed else 'FAIL'} {arc} {kind}: {v.points} points on and between the grid, worst "
                   f"{100 * w.rel:+.2f} % ({w.predicted * 1e12:.3f} ps against {w.reference * 1e12:.3f} ps at "
                   f"{w.slew * 1e12:.1f} ps, {w.load * 1e15:.2f} fF), median |error| {100 * v.median_rel:.2f} %")
     else:

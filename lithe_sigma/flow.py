@@ -12,11 +12,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.special import ndtr
 
 from . import check as gate
 from .cell import arcs as arcs_mod
 from .cell import bench as bench_mod
 from .cell import nominal as nominal_mod
+from .cell import reference as reference_mod
 from .cell import sensitivity as fd_mod
 from .device import fit as fit_mod
 from .device import tables as tables_mod
@@ -29,7 +31,7 @@ from .liberty import write as write_mod
 from .spice import cache, pool
 from .spice import ngspice as ngspice_mod
 from .surrogate import anchors as anchors_mod
-from .surrogate import compact, trajectory
+from .surrogate import compact, quantiles, trajectory
 
 SIGMA_REL = 0.04
 KINDS = {("rise", 0): "cell_rise", ("fall", 0): "cell_fall", ("rise", 1): "rise_transition", ("fall", 1): "fall_transition"}
@@ -147,12 +149,13 @@ def _timed(ctx, stage, fn):
     return out
 
 
-def _bench_key(ctx) -> dict:
+def _bench_key(ctx, bench=None) -> dict:
     """The arcs deck keyed by content: the model library's text stands in for its path under HOME."""
-    deck = ctx.bench.deck()
-    if ctx.bench.models not in deck:
+    bench = bench or ctx.bench
+    deck = bench.deck()
+    if bench.models not in deck:
         raise RuntimeError("the arcs deck does not hold its model library line")
-    return {"deck": deck.replace(ctx.bench.models, "<models>"), "models": Path(ctx.models_path).read_text(),
+    return {"deck": deck.replace(bench.models, "<models>"), "models": Path(ctx.models_path).read_text(),
             **_versions()}
 
 
@@ -162,7 +165,7 @@ def _kit_key(ctx) -> dict:
 
 
 BENCH_SOURCES = [bench_mod, pool, ngspice_mod, cache.deck("arcs.sp")]
-SLOPES = trajectory.point_slopes
+METHOD = trajectory.point_nodes
 
 
 def device_fits(ctx) -> dict:
@@ -187,28 +190,33 @@ def _runs_result(results) -> list:
     return [{k: list(v) for k, v in r.items()} for r in results]
 
 
-def measure_runs(ctx, stage: str, runs: list, tables=None) -> list:
-    """bench.measure for each (slew, load, lengths or None), cached as one stage; with device tables,
-    each arc also gets the trajectory surrogate's slopes from the same transient."""
-    inputs = {"bench": _bench_key(ctx), "runs": runs}
-    sources = list(BENCH_SOURCES)
-    if tables is not None:
-        inputs["tables"] = {f"{m}/{w}/{l}": [cache.file_hash(p) for p in paths] for (m, w, l), paths in tables.items()}
-        sources.append(trajectory)
-    label = f"{ctx.cell}: {stage.replace('_', ' ')}"
-    return cache.cached(stage, inputs, sources, lambda: _runs_result(
-        pool.measure(ctx.bench, runs, tables=tables, slopes=SLOPES if tables is not None else None, report=lambda done, total: progress(
-            f"{label}: {done} of {total} points", ctx.started))))
+def measure_runs(ctx, stage: str, runs: list, bench=None, waves: bool = False):
+    """bench.measure for each (slew, load, lengths or None), cached as one stage. With `waves`, every run's
+    waveforms are kept in the stage's folder as <index>.npz, and (results, folder) is returned."""
+    bench = bench or ctx.bench
+    inputs = {"bench": _bench_key(ctx, bench), "runs": runs, "waves": waves}
+    where = cache.folder(stage, inputs, BENCH_SOURCES)
+    found = cache.lookup(stage, inputs, BENCH_SOURCES)
+    if found is not None and waves and not all((where / f"{i}.npz").exists() for i in range(len(runs))):
+        found = None
+    if found is None:
+        where.mkdir(parents=True, exist_ok=True)
+        label = f"{ctx.cell}: {stage.replace('_', ' ')}"
+        found = cache.store(stage, inputs, BENCH_SOURCES, _runs_result(pool.measure(
+            bench, runs, save=str(where.resolve()) if waves else None,
+            report=lambda done, total: progress(f"{label}: {done} of {total} points", ctx.started))))
+    return (found, where) if waves else found
 
 
-def measure_points(ctx, stage: str, points: list, lengths: dict | None = None, tables=None) -> list:
-    return measure_runs(ctx, stage, [(s, c, lengths) for s, c in points], tables)
+def measure_points(ctx, stage: str, points: list, lengths: dict | None = None, waves: bool = False):
+    return measure_runs(ctx, stage, [(s, c, lengths) for s, c in points], waves=waves)
 
 
-def nominal_grid(ctx, index_1, index_2, tables=None) -> dict:
+def nominal_grid(ctx, index_1, index_2) -> tuple:
+    """({point: results}, {point: waveform file}) on a grid."""
     points = [(s, c) for s in index_1 for c in index_2]
-    res = measure_points(ctx, "nominal", points, tables=tables)
-    return {p: r for p, r in zip(points, res)}
+    res, where = measure_points(ctx, "nominal", points, waves=True)
+    return dict(zip(points, res)), {p: str(where / f"{i}.npz") for i, p in enumerate(points)}
 
 
 def refine_grid(ctx, nominal: dict):
@@ -218,41 +226,152 @@ def refine_grid(ctx, nominal: dict):
     return nominal_mod.refine_axes(ctx.index_1, ctx.index_2, nominal, found)
 
 
-def refined_nominal(ctx, dev_tables=None) -> tuple:
+def refined_nominal(ctx, waves: bool = False) -> tuple:
     """Nominal results on the kit's grid and on the points its refinement adds: (nominal, i1, i2, added,
-    axis rows). With device tables, each result carries the trajectory surrogate's slopes."""
-    nominal0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2, dev_tables))
+    axis rows, waveform files)."""
+    nominal0, files0 = _timed(ctx, "nominal (kit grid)", lambda: nominal_grid(ctx, ctx.index_1, ctx.index_2))
     i1, i2, added, axis_rows = _timed(ctx, "grid refinement", lambda: refine_grid(ctx, nominal0))
     new_points = [(s, c) for s in i1 for c in i2 if (s, c) not in nominal0]
-    nominal = dict(nominal0)
-    nominal.update(zip(new_points, _timed(ctx, "nominal (added points)",
-                                          lambda: measure_points(ctx, "nominal_added", new_points, tables=dev_tables))))
-    return nominal, i1, i2, added, axis_rows
+    nominal, files = dict(nominal0), dict(files0)
+    res, where = _timed(ctx, "nominal (added points)", lambda: measure_points(ctx, "nominal_added", new_points, waves=True))
+    nominal.update(zip(new_points, res))
+    files.update({p: str(where / f"{i}.npz") for i, p in enumerate(new_points)})
+    return nominal, i1, i2, added, axis_rows, files
 
 
-def between_cells(ctx, tables: nominal_mod.Tables) -> list:
-    """The final between-point figure: every grid cell's log-midpoint against bilinear interpolation."""
+def between_cells(ctx, tables: nominal_mod.Tables) -> tuple:
+    """The final between-point figure: every grid cell's log-midpoint against bilinear interpolation,
+    and the nominal results there."""
     points = nominal_mod.cell_points(tables)
-    return nominal_mod.cell_rows(tables, dict(zip(points, measure_points(ctx, "between_cells", points))))
+    found = dict(zip(points, measure_points(ctx, "between_cells", points)))
+    return nominal_mod.cell_rows(tables, found), found
 
 
-# floors
+# sensitivity along each point's nominal transient
 
-def arc_sweep_task(bench, slew, load, deltas):
-    """Every arc's delay at one point with every device lengthened by each delta; a run that ngspice
-    refuses or warns on is recorded with its first error line (and the deck reloaded)."""
-    from .spice.ngspice import NgSpice, NgspiceError
-    pool._run_folder()
-    ng = NgSpice.get()
-    ng.load(bench.deck())
-    out = []
-    for d in deltas:
-        try:
-            r = bench.measure(ng, slew, load, fd_mod.lengthened(bench.nominal, d))
-            out.append([d, {k: v[0] for k, v in r.items()}, None])
-        except NgspiceError as e:
-            out.append([d, None, str(e)[:300]])
-            ng.load(bench.deck())
+def sensitivity_item(item, bench, files, nodes):
+    """T at the nodes for one point from its saved waveforms, or the reason there is none."""
+    path, load = item
+    data = np.load(path)
+    try:
+        return trajectory.point_nodes({k: data[k] for k in data.files}, bench, load, files, nodes)
+    except trajectory.TrajectoryError as e:
+        return {"error": str(e)}
+
+
+def sensitivity(ctx, points: list, waves: dict, files: dict, nodes: list) -> dict:
+    """{point: {arc: {"delay": [T(z)], "transition": [T(z)]}} or {"error": why}} from the nominal
+    stage's waveforms, read by net name, and the device tables at the nodes."""
+    inputs = {"waves": [cache.file_hash(waves[p]) for p in points], "points": points, "nodes": nodes,
+              "tables": {f"{m}/{w}/{l}": [cache.file_hash(p) for p in paths] for (m, w, l), paths in files.items()},
+              "bench": _bench_key(ctx)}
+    sources = [trajectory, bench_mod, pool, quantiles]
+    label = f"{ctx.cell}: sensitivity"
+    found = cache.cached("sensitivity", inputs, sources, lambda: pool.spread(
+        lambda part: (pool.items_task, sensitivity_item, part, ctx.bench, files, nodes),
+        [(waves[p], p[1]) for p in points], report=lambda done, total: progress(f"{label}: {done} of {total} points", ctx.started)))
+    return dict(zip(points, found))
+
+
+def surrogate_spreads(ctx, nodes, found: dict, floor_z) -> tuple:
+    """({(arc, n): {point: Spread}}, {(arc, kind): [(slew, load, why)]}) from the nodes' T."""
+    out, lost = {}, {}
+    for p, r in found.items():
+        for a in ctx.arcs:
+            for n, name in ((0, "delay"), (1, "transition")):
+                if "error" in r:
+                    for typ in ("early", "late"):
+                        lost.setdefault((a.key, f"ocv_sigma_{KINDS[(a.out_edge, n)]}.{typ}"), []).append((p[0], p[1], r["error"]))
+                    continue
+                out.setdefault((a.key, n), {})[p] = quantiles.spread(nodes, r[a.key][name], floor_z)
+    return out, lost
+
+
+# direct reference
+
+def direct_reference(ctx, points: list, base: dict, nodes: list, turning: dict) -> tuple:
+    """({point: {arc: {n: {z: T}}}}, the second pass's bench or None): direct runs of the arcs deck at the first-pass nodes at every point,
+    then at the other nodes, with only the arcs that turn, where the surrogate (`turning`: {point: set of
+    arc keys}) or the first pass finds T turning. `base` holds the nominal results at each point."""
+    out = {p: {a.key: {n: {0.0: base[p][a.key][n]} for n in (0, 1)} for a in ctx.arcs} for p in points}
+    first = reference_mod.first_pass(nodes)
+    runs = [(p[0], p[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z)) for p in points for z in first]
+    res = measure_runs(ctx, "reference_first", runs)
+    for k, r in enumerate(res):
+        p, z = points[k // len(first)], first[k % len(first)]
+        for key, v in r.items():
+            for n in (0, 1):
+                out[p][key][n][z] = v[n]
+    second = reference_mod.second_pass(nodes)
+    wanted = {}
+    for p in points:
+        keys = set(turning.get(p, ()))
+        keys |= {key for key in out[p] for n in (0, 1) if reference_mod.turns(out[p][key][n])}
+        if keys:
+            wanted[p] = keys
+    arcs = [a for a in ctx.arcs if any(a.key in keys for keys in wanted.values())]
+    bench = None
+    if second and arcs:
+        bench = bench_mod.ArcsBench(ctx.netlist, arcs, ctx.corner, ctx.bench.th, ctx.bench.models, ctx.flavour)
+        pts = sorted(wanted)
+        runs = [(p[0], p[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z)) for p in pts for z in second]
+        res = measure_runs(ctx, "reference_second", runs, bench=bench)
+        for k, r in enumerate(res):
+            p, z = pts[k // len(second)], second[k % len(second)]
+            for key, v in r.items():
+                for n in (0, 1):
+                    out[p][key][n][z] = v[n]
+    return out, bench
+
+
+def judged_rows(ctx, sig: dict, i1, i2, direct: dict, floor_z) -> tuple:
+    """Gate rows of every written candidate against the direct reference at the grid points and the
+    cells' log-midpoints (bilinear interpolation of the table there), and the reference rows kept in
+    the results for `check`."""
+    rows, refs = [], []
+    spreads = {}
+    for (key, n, typ), values in sig.items():
+        arc = next(a for a in ctx.arcs if a.key == key)
+        kind = f"ocv_sigma_{KINDS[(arc.out_edge, n)]}.{typ}"
+        table = table_mod.Table(list(i1), list(i2), values)
+        for p, by_arc in direct.items():
+            by_z = by_arc[key][n]
+            if (p, key, n) not in spreads:
+                spreads[p, key, n] = reference_mod.spread(by_z, floor_z)
+            reference = getattr(spreads[p, key, n], typ)
+            on_grid = p[0] in i1 and p[1] in i2
+            predicted = float(values[i1.index(p[0]), i2.index(p[1])]) if on_grid else table_mod.interpolate(table, *p)
+            rows.append(gate.Row(key, kind, p[0], p[1], predicted, reference))
+            refs.append({"arc": key, "related": arc.related, "kind": kind, "slew_s": p[0], "load_f": p[1],
+                         "on_grid": on_grid, "nodes": sorted(by_z), "sigma_reference_s": reference,
+                         "sigma_surrogate_s": predicted,
+                         "first_order_s": reference_mod.forward_difference(by_z) if 0.5 in by_z else None})
+    return rows, refs
+
+
+def floors(ctx) -> dict:
+    """The floor of each device type and width in use at this corner (device.floor): the shortest drawn
+    length at which the cards run with no Fatal and no warning outside the accepted list. The cell's
+    floor in z is the highest of its devices'. Nothing below it is simulated as if valid."""
+    from .device import floor as floor_mod
+    from .spice import accepted
+    out = {"devices": []}
+    for model, width in ctx.devices.items():
+        l0 = float(np.mean([d.l for d in ctx.netlist.devices if d.model == model]))
+        inputs = {"device": model, "w": width, "l0": l0, "corner": dataclasses.asdict(ctx.corner), "sigma": ctx.sigma_rel,
+                  **_kit_key(ctx)}
+
+        def one(model=model, width=width, l0=l0):
+            with pool.executor(1) as ex:
+                r = ex.submit(pool.call_task, floor_mod.device_floor, ctx.corner, model, width, l0, ctx.sigma_rel).result()
+            return {"device": model, "w_um": width, "l0_um": l0, "floor_um": r.floor_um, "floor_z": r.floor_z,
+                    "reason": r.reason, "stop_line": r.stop_line, "peak_um": r.peak_um, "peak_inside": r.peak_inside,
+                    "accepted_seen": [list(x) for x in r.accepted_seen[:1]]}
+        out["devices"].append(cache.cached("floor_device", inputs, [floor_mod, models_mod, accepted, pool, ngspice_mod], one))
+    out["floor_z"] = max(f["floor_z"] for f in out["devices"])
+    out["below_floor"] = float(ndtr(out["floor_z"]))
+    out["accepted"] = [{"device": e.device, "warning": e.warning, "shortest_um": e.shortest_um.get(ctx.corner.name),
+                        "reason": e.reason} for e in accepted.ACCEPTED if e.device in ctx.devices]
     return out
 
 
@@ -279,67 +398,50 @@ def fresh_deck_task(bench, slew, load, lengths):
     return {k: float(v) for k, v in re.findall(r"^\s*([tsq]_d\d+|lsum)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
 
 
-def fresh_deck(ctx, point, lengths, pooled) -> dict:
-    """The pooled result of a lengthened point against the same point run as a freshly rendered deck
-    in another process. alterparam keeps its values across reset, so a pooled run that kept a stale
-    length would show here. Raises on a difference past the print resolution of .meas."""
+def fresh_reference(ctx, point, by_arc: dict, second_bench, floor_z) -> dict:
+    """The direct runs of one point rerun as freshly rendered decks, each node its own `ngspice -b`
+    process, against the pooled runs: every node's delay and transition, and the early and late sigma
+    and median shift taken from the fresh values. alterparam keeps its values across reset, so a pooled
+    run that kept a stale length would show here. Raises on a difference past FRESH_RTOL."""
+    first = set(reference_mod.first_pass(sorted({z for v in by_arc.values() for z in v[0]})))
+    zs = sorted({z for v in by_arc.values() for z in v[0]} - {0.0})
+    jobs = [(z, ctx.bench if z in first else second_bench) for z in zs]
+
     def run():
-        with pool.executor(1) as ex:
-            return ex.submit(fresh_deck_task, ctx.bench, point[0], point[1], lengths).result()
-    found = cache.cached("fresh_deck", {"bench": _bench_key(ctx), "point": point, "lengths": lengths},
-                         BENCH_SOURCES + [Path(__file__)], run)
-    rows = []
-    for i, arc in enumerate(ctx.arcs):
-        delay, transition = pooled[arc.key][0], pooled[arc.key][1] * ctx.bench.th.slew_derate
-        for name, value, printed in (("delay", delay, found.get(f"t_d{i}")), ("transition", transition, found.get(f"s_d{i}"))):
-            if printed is None:
-                raise RuntimeError(f"fresh deck: no {name} of {arc.key} in the ngspice -b output")
-            if abs(value - printed) > FRESH_RTOL * abs(printed):
-                raise RuntimeError(f"fresh deck: {arc.key} {name} {value:.9g} s pooled, {printed:.9g} s fresh")
-            rows.append({"arc": arc.key, "what": name, "pooled_s": value, "fresh_s": printed})
-    return {"slew_s": point[0], "load_f": point[1], "lengths": lengths, "rows": rows,
-            "worst_rel": max(abs(r["pooled_s"] / r["fresh_s"] - 1) for r in rows)}
-
-
-def floors(ctx) -> dict:
-    """Device floors (I_dsat, device.floor) for each device type in use, and the arc floor: the
-    shortest common lengthening down to which every arc's delay at the grid's centre keeps moving the
-    way it moves just above nominal, with no model warning. Recorded in the report and the Liberty's
-    header comment; nothing below a floor is simulated as if valid."""
-    from .device import floor as floor_mod
-    out = {"devices": [], "arcs": []}
-    for model, width in ctx.devices.items():
-        l0 = float(np.mean([d.l for d in ctx.netlist.devices if d.model == model]))
-        inputs = {"device": model, "w": width, "l0": l0, "corner": dataclasses.asdict(ctx.corner), "sigma": ctx.sigma_rel,
-                  **_kit_key(ctx)}
-
-        def one(model=model, width=width, l0=l0):
-            with pool.executor(1) as ex:
-                f = ex.submit(pool.call_task, floor_mod.idsat_floor, ctx.corner, model, width, l0, ctx.sigma_rel)
-                r = f.result()
-            return {"device": model, "w_um": width, "l0_um": l0, "sigma_um": r.sigma_um, "floor_um": r.floor_um,
-                    "reason": r.reason, "within_3sigma": r.within_3sigma}
-        out["devices"].append(cache.cached("floor_device", inputs, [floor_mod, models_mod, pool, ngspice_mod], one))
-    l0 = min(d.l for d in ctx.netlist.devices)
-    step = 1e-3 / l0   # 1 nm on the shortest device
-    n = int(np.floor(3 * ctx.sigma_rel / step + 1e-9))
-    deltas = [k * step for k in range(n, -n - 1, -1)]
-    point = (ctx.index_1[len(ctx.index_1) // 2], ctx.index_2[len(ctx.index_2) // 2])
-
-    def sweep():
-        with pool.executor(1) as ex:
-            return ex.submit(arc_sweep_task, ctx.bench, point[0], point[1], deltas).result()
-    rows = cache.cached("floor_arcs", {"bench": _bench_key(ctx), "point": point, "deltas": deltas},
-                        BENCH_SOURCES + [floor_mod], sweep)
-    ok = [r for r in rows if r[1] is not None]
-    for a in ctx.arcs:
-        falls = ok[0][1][a.key] > ok[1][1][a.key]   # the delay falls as L falls, just below the longest
-        pts = [(l0 * (1 + d), None, w) if r is None else (l0 * (1 + d), 1.0 / r[a.key] if falls else r[a.key], None)
-               for d, r, w in rows]
-        floor, reason = floor_mod.pick_floor(pts)
-        out["arcs"].append({"arc": a.key, "slew_s": point[0], "load_f": point[1], "l0_um": l0, "floor_um": floor,
-                            "reason": reason, "within_3sigma": floor is not None and floor >= l0 * (1 - 3 * ctx.sigma_rel) - 1e-9})
-    return out
+        with pool.executor(min(len(jobs), pool.workers())) as ex:
+            futures = [ex.submit(fresh_deck_task, bench, point[0], point[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z))
+                       for z, bench in jobs]
+            return [f.result() for f in futures]
+    found = cache.cached("fresh_reference", {"bench": _bench_key(ctx), "second": _bench_key(ctx, second_bench) if second_bench else None,
+                                             "point": point, "nodes": zs}, BENCH_SOURCES + [Path(__file__)], run)
+    rows, fresh = [], {key: {0: {0.0: v[0][0.0]}, 1: {0.0: v[1][0.0]}} for key, v in by_arc.items()}
+    for (z, bench), printed in zip(jobs, found):
+        for i, arc in enumerate(bench.arcs):
+            for n, name, label in ((0, "delay", "t"), (1, "transition", "s")):
+                value = printed.get(f"{label}_d{i}")
+                if value is None:
+                    raise RuntimeError(f"fresh deck: no {name} of {arc.key} at z = {z:+g} in the ngspice -b output")
+                if n == 1:
+                    value /= ctx.bench.th.slew_derate
+                pooled = by_arc[arc.key][n][z]
+                if abs(value - pooled) > FRESH_RTOL * abs(value):
+                    raise RuntimeError(f"fresh deck: {arc.key} {name} at z = {z:+g}: {pooled:.9g} s pooled, {value:.9g} s fresh")
+                fresh[arc.key][n][z] = value
+                rows.append({"arc": arc.key, "what": f"{name} at z = {z:+g}", "pooled_s": pooled, "fresh_s": value})
+    for key, v in by_arc.items():
+        for n in (0, 1):
+            if set(fresh[key][n]) != set(v[n]):
+                raise RuntimeError(f"fresh deck: {key} has pooled nodes {sorted(v[n])} and fresh {sorted(fresh[key][n])}")
+            # a node may move by FRESH_RTOL of its T, so a spread by twice that of the largest T
+            pooled, again = reference_mod.spread(v[n], floor_z), reference_mod.spread(fresh[key][n], floor_z)
+            limit = 2 * FRESH_RTOL * max(abs(x) for x in v[n].values())
+            for what in ("early", "late", "median_shift"):
+                a, b = getattr(pooled, what), getattr(again, what)
+                if abs(a - b) > limit:
+                    raise RuntimeError(f"fresh deck: {key}/{n} {what} {a:.9g} s pooled, {b:.9g} s fresh")
+                rows.append({"arc": key, "what": f"{('delay', 'transition')[n]} {what}", "pooled_s": a, "fresh_s": b})
+    return {"slew_s": point[0], "load_f": point[1], "nodes": zs, "rows": rows,
+            "worst_rel": max(abs(r["pooled_s"] / r["fresh_s"] - 1) for r in rows if " at z = " in r["what"])}
 
 
 # the alpha-power surrogate
@@ -357,8 +459,15 @@ def drive_for(ctx, arc, fits) -> compact.Drive:
 def nominal_only(ctx: Context) -> dict:
     """The nominal tables alone, on the kit grid and its refinement. A fault's build that patches the
     netlist remakes only these, never the references."""
-    nominal, i1, i2, added, _rows = refined_nominal(ctx)
+    nominal, i1, i2, added, _rows, _waves = refined_nominal(ctx)
     return {"ctx": ctx, "nominal": nominal, "i1": i1, "i2": i2, "added": added, "floors": None, "sigma": {}}
+
+
+def _cell_corners(point, i1, i2) -> list:
+    """The four grid points around a cell's log-midpoint."""
+    a = max(k for k, s in enumerate(i1[:-1]) if s < point[0])
+    b = max(k for k, c in enumerate(i2[:-1]) if c < point[1])
+    return [(i1[x], i2[y]) for x in (a, a + 1) for y in (b, b + 1)]
 
 
 def characterise(ctx: Context, structures: dict | None = None) -> dict:
@@ -366,78 +475,102 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
     sigma_rel = ctx.sigma_rel
     fits = _timed(ctx, "device fits", lambda: device_fits(ctx))
     floor = _timed(ctx, "floors", lambda: floors(ctx))
-    dev_tables = _timed(ctx, "device tables", lambda: tables_mod.table_files(ctx))
-    nominal, i1, i2, added, axis_rows = refined_nominal(ctx, dev_tables)
+    floor_z = floor["floor_z"]
+    nodes = [z for z, _ratio in quantiles.nodes(sigma_rel, floor_z)]
+    dev_tables = _timed(ctx, "device tables", lambda: tables_mod.table_files(ctx, nodes))
+    nominal, i1, i2, added, axis_rows, waves = refined_nominal(ctx)
     keys = [a.key for a in ctx.arcs]
     tables = nominal_mod.tables_from({(a, b): nominal[(s, c)] for a, s in enumerate(i1) for b, c in enumerate(i2)}, keys, i1, i2)
-    between = _timed(ctx, "between points", lambda: between_cells(ctx, tables))
+    between, mids = _timed(ctx, "between points", lambda: between_cells(ctx, tables))
 
-    # anchors: six transients at the grid's corners and centre
+    # T at the nodes along every grid point's nominal transient, its spread, and the direct reference at
+    # every grid point and cell midpoint; then one round of refinement where the written sigma's
+    # interpolation misses half the bound at a cell's midpoint
+    found, direct, benches = {}, {}, {}
+    added_sigma = {"index_1": [], "index_2": []}
+    for round_ in (0, 1):
+        label = "" if round_ == 0 else " (sigma refinement)"
+        grid = [(s, c) for s in i1 for c in i2]
+        new = [p for p in grid if p not in found]
+        found.update(_timed(ctx, "sensitivity" + label, lambda: sensitivity(ctx, new, waves, dev_tables, nodes)))
+        spreads, unavailable = surrogate_spreads(ctx, nodes, {p: found[p] for p in grid}, floor_z)
+        sig = {}
+        for (key, n), by_point in spreads.items():
+            arc = next(a for a in ctx.arcs if a.key == key)
+            for typ in ("early", "late"):
+                if (key, f"ocv_sigma_{KINDS[(arc.out_edge, n)]}.{typ}") not in unavailable:
+                    sig[(key, n, typ)] = np.array([[getattr(by_point[(s, c)], typ) for c in i2] for s in i1])
+
+        turning = {p: {key for (key, n), by_point in spreads.items() if by_point[p].turning} for p in grid}
+        cells = nominal_mod.cell_points(tables)
+        for m in cells:
+            turning[m] = set().union(*(turning[c] for c in _cell_corners(m, i1, i2)))
+        judged = [p for p in grid + cells if p not in direct]
+        base = {p: nominal[p] if p in nominal else mids[p] for p in judged}
+        more, bench = _timed(ctx, "direct reference" + label, lambda: direct_reference(ctx, judged, base, nodes, turning))
+        direct.update(more)
+        benches.update({p: bench for p in judged})
+        rows, refs = judged_rows(ctx, sig, i1, i2, {p: direct[p] for p in grid + cells}, floor_z)
+        if round_ == 1:
+            break
+        more_points = reference_mod.refinement(rows, i1, i2)
+        if not more_points["index_1"] and not more_points["index_2"]:
+            break
+        added_sigma = more_points
+        i1 = sorted(set(i1) | set(more_points["index_1"]))
+        i2 = sorted(set(i2) | set(more_points["index_2"]))
+        new_points = [(s, c) for s in i1 for c in i2 if (s, c) not in nominal]
+        res, where = _timed(ctx, "nominal (sigma refinement)", lambda: measure_points(ctx, "nominal_sigma_added", new_points, waves=True))
+        nominal.update(zip(new_points, res))
+        waves.update({p: str(where / f"{i}.npz") for i, p in enumerate(new_points)})
+        tables = nominal_mod.tables_from({(a, b): nominal[(s, c)] for a, s in enumerate(i1) for b, c in enumerate(i2)}, keys, i1, i2)
+        new_cells = [m for m in nominal_mod.cell_points(tables) if m not in mids]
+        found_cells = dict(zip(new_cells, _timed(ctx, "between points (sigma refinement)",
+                                                  lambda: measure_points(ctx, "between_cells_added", new_cells))))
+        mids.update(found_cells)
+        between = nominal_mod.cell_rows(tables, {m: mids[m] for m in nominal_mod.cell_points(tables)})
+    verdicts = gate.judge(rows) if rows else {}
+    centre = (i1[len(i1) // 2], i2[len(i2) // 2])
+    fresh = _timed(ctx, "fresh deck", lambda: fresh_reference(ctx, centre, direct[centre], benches[centre], floor_z))
+
+    # the alpha-power comparison: anchors at the grid's corners and centre, constants fitted on std at tt
     plan = anchors_mod.anchor_plan(len(i1), len(i2))
     anchor_runs = [((i1[a.i], i2[a.j]), fd_mod.lengthened(ctx.bench.nominal, a.delta)) for a in plan]
     anchor_res = _timed(ctx, "anchors", lambda: measure_runs(ctx, "anchors", [(p[0], p[1], L) for p, L in anchor_runs]))
-    seen = anchors_mod.anchor_points(plan)
-
-    # finite differences at every grid point no anchor used
-    unseen = [(a, b) for a in range(len(i1)) for b in range(len(i2)) if (a, b) not in seen]
-    pts = [(i1[a], i2[b]) for a, b in unseen]
-
-    def fd():
-        up1 = measure_points(ctx, "fd_h", pts, fd_mod.lengthened(ctx.bench.nominal, fd_mod.H_REL))
-        up2 = measure_points(ctx, "fd_2h", pts, fd_mod.lengthened(ctx.bench.nominal, 2 * fd_mod.H_REL))
-        return up1, up2
-    up1, up2 = _timed(ctx, "finite differences", fd)
-    fresh = _timed(ctx, "fresh deck", lambda: fresh_deck(
-        ctx, pts[len(pts) // 2], fd_mod.lengthened(ctx.bench.nominal, fd_mod.H_REL), up1[len(pts) // 2]))
-
-    # structural constants: fitted on std at tt, held elsewhere
+    seen = {(i1[a.i], i2[a.j]) for a in plan}
     structures = dict(structures or {})
     fit_here = ctx.flavour == "std" and ctx.corner.name == "tt_025C_1v80"
     drives = {a.key: drive_for(ctx, a, fits) for a in ctx.arcs}
     anchor_rows = {}
     for a in ctx.arcs:
         for n in (0, 1):
-            rows = []
-            for an, r in zip(plan, anchor_res):
-                p = (i1[an.i], i2[an.j])
-                rows.append((nominal[p][a.key][n], p[0], an.delta, r[a.key][n]))
-            anchor_rows[(a.key, n)] = rows
+            rows_a = [(nominal[(i1[an.i], i2[an.j])][a.key][n], i1[an.i], an.delta, r[a.key][n]) for an, r in zip(plan, anchor_res)]
+            anchor_rows[(a.key, n)] = rows_a
             if fit_here:
-                st, _ = anchors_mod.fit_structure(rows, drives[a.key])
+                st, _ = anchors_mod.fit_structure(rows_a, drives[a.key])
                 structures[f"{a.key}/{n}"] = dataclasses.asdict(st)
-
-    # sigma tables and the gate
-    # The trajectory slopes (SLOPES) are written. The alpha-power surrogate with its anchor-fitted
-    # constants is judged the same way and only reported.
-    sig, sig_compact, unavailable = {}, {}, {}
-    verdict_rows, compact_rows = [], []
+    compact_rows = []
     for a in ctx.arcs:
         for n in (0, 1):
             st = compact.Structure(**structures[f"{a.key}/{n}"])
             t_nom = np.array([[nominal[(s, c)][a.key][n] for c in i2] for s in i1])
             slews = np.array([[s for _c in i2] for s in i1])
-            sig_compact[(a.key, n)] = compact.sigma(t_nom, slews, drives[a.key], st, sigma_rel)
-            for (ia, ib), p, r1, r2 in zip(unseen, pts, up1, up2):
-                ref = fd_mod.sigma_fd(fd_mod.forward_slope(nominal[p][a.key][n], r1[a.key][n], r2[a.key][n]), sigma_rel)
-                compact_rows.append(gate.Row(a.key, "ocv_sigma_" + KINDS[(a.out_edge, n)], p[0], p[1],
-                                             float(sig_compact[(a.key, n)][ia, ib]), ref))
-            kind = "ocv_sigma_" + KINDS[(a.out_edge, n)]
-            slopes = [[nominal[(s, c)][a.key][3 + n] for c in i2] for s in i1]
-            lost = [(s, c, nominal[(s, c)][a.key][5]) for s in i1 for c in i2 if nominal[(s, c)][a.key][3 + n] is None]
-            if lost:
-                unavailable[(a.key, kind)] = lost
-                continue
-            sig[(a.key, n)] = sigma_rel * np.abs(np.array(slopes, float))
-            for (ia, ib), p, r1, r2 in zip(unseen, pts, up1, up2):
-                slope = fd_mod.forward_slope(nominal[p][a.key][n], r1[a.key][n], r2[a.key][n])
-                ref = fd_mod.sigma_fd(slope, sigma_rel)
-                verdict_rows.append(gate.Row(a.key, kind, p[0], p[1], float(sig[(a.key, n)][ia, ib]), ref))
-    verdicts = gate.judge(verdict_rows) if verdict_rows else {}
+            predicted = compact.sigma(t_nom, slews, drives[a.key], st, sigma_rel)
+            for (ia, s) in enumerate(i1):
+                for (ib, c) in enumerate(i2):
+                    if (s, c) in seen:
+                        continue
+                    reference = reference_mod.spread(direct[(s, c)][a.key][n], floor_z).late
+                    compact_rows.append(gate.Row(a.key, f"ocv_sigma_{KINDS[(a.out_edge, n)]}.late", s, c,
+                                                 float(predicted[ia, ib]), reference))
     verdicts_compact = gate.judge(compact_rows)
-    return {"ctx": ctx, "fits": fits, "floors": floor, "tables": tables, "added": added, "axis_rows": axis_rows, "between": between,
-            "plan": plan, "anchor_rows": anchor_rows, "structures": structures, "sigma": sig, "rows": verdict_rows,
-            "verdicts": verdicts, "verdicts_compact": verdicts_compact, "unavailable": unavailable, "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2,
-            "method": method_text(SLOPES), "fresh_deck": fresh}
+    return {"ctx": ctx, "fits": fits, "floors": floor, "nodes": nodes, "tables": tables, "added": added,
+            "added_sigma": added_sigma,
+            "axis_rows": axis_rows, "between": between, "plan": plan, "anchor_rows": anchor_rows,
+            "structures": structures, "sigma": sig, "spreads": spreads, "rows": rows, "references": refs,
+            "verdicts": verdicts, "verdicts_compact": verdicts_compact, "unavailable": unavailable,
+            "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2, "direct": direct,
+            "method": method_text(METHOD), "fresh_deck": fresh}
 
 
 # Liberty
@@ -497,9 +630,10 @@ def cell_record(result: dict, written: set) -> dict:
                 if kind in tables:
                     raise NotImplementedError(f"{pin}: several side states per edge are not merged yet")
                 tables[kind] = table_mod.Table([s * ns for s in i1], [c * pf for c in i2], values)
-                if (a.key, "ocv_sigma_" + kind) in written:
-                    tables["ocv_sigma_" + kind] = table_mod.Table([s * ns for s in i1], [c * pf for c in i2],
-                                                                  result["sigma"][(a.key, n)] * ns)
+                for typ in ("late", "early"):
+                    if (a.key, f"ocv_sigma_{kind}.{typ}") in written:
+                        tables[f"ocv_sigma_{kind}.{typ}"] = table_mod.Table([s * ns for s in i1], [c * pf for c in i2],
+                                                                            result["sigma"][(a.key, n, typ)] * ns)
         timings.append(write_mod.Timing(pin, senses.pop() if len(senses) == 1 else "non_unate", "combinational", tables))
     pins.append(write_mod.Pin(out_pin.name, "output", None, None, None, out_pin.function, out_pin.related_power_pin,
                               out_pin.related_ground_pin, out_pin.max_transition, timings,
@@ -508,19 +642,26 @@ def cell_record(result: dict, written: set) -> dict:
     added = result["added"]
     lines = [f"{cell.name}: nominal tables on the kit's index grid plus log-midpoints index_1 "
              f"{[round(x * ns, 7) for x in added['index_1']]}, index_2 {[round(x * pf, 9) for x in added['index_2']]}."]
+    more = result.get("added_sigma") or {"index_1": [], "index_2": []}
+    if more["index_1"] or more["index_2"]:
+        lines.append(f"  The sigma tables' between-point test added index_1 {[round(x * ns, 7) for x in more['index_1']]}, "
+                     f"index_2 {[round(x * pf, 9) for x in more['index_2']]}.")
     if result["floors"] is None:
         lines.append("  Nominal tables only: no sigma was characterised in this build.")
     else:
-        lines += [f"  ocv_sigma_* = sigma_L x |dT/d delta| with sigma_L = {ctx.sigma_rel:.0%} of each device's drawn "
-                  "length, every device of the cell lengthened together; dT/d delta from",
+        fl = result["floors"]
+        lines += [f"  ocv_sigma_* late = Q+ - Q0 and early = Q0 - Q-, the 84.1, 50 and 15.9 % quantiles of T over every "
+                  f"device of the cell lengthened together, L = L0 (1 + {ctx.sigma_rel:g} z), z ~ N(0, 1);",
+                  f"  T at z = {', '.join(f'{z:+g}' for z in result['nodes'])} from",
                   f"  {result['method']}",
                   f"  {len(written)} of {len(result['verdicts']) + len(result['unavailable'])} sigma tables met the gate "
                   "and are written; any other is listed in signoff/pending with its measured error.",
-                  "  Floors of the kit's cards (shortest length simulated as valid; sweeps of L0 +- 3 sigma_L in 1 nm steps):"]
-        lines += [f"    {f['device']} W {f['w_um']} um: I_dsat floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
-                  for f in result["floors"]["devices"]]
-        lines += [f"    all devices together, {f['arc']} delay: floor {f['floor_um']} um ({f['reason'].split(':')[0]})"
-                  for f in result["floors"]["arcs"]]
+                  f"  Floors of the kit's cards (shortest drawn length with no Fatal and no warning outside the accepted "
+                  f"list; {100 * fl['below_floor']:.2g} % of the distribution lies below the cell's floor z = {fl['floor_z']:+.2f}):"]
+        lines += [f"    {f['device']} W {f['w_um']} um: floor {f['floor_um']} um, z = {f['floor_z']:+.2f} "
+                  f"({f['reason'].split(':')[0]})" for f in fl["devices"]]
+        lines += [f"    accepted: {e['device']} '{e['warning']}' down to {e['shortest_um']} um"
+                  for e in fl["accepted"]]
     return {"cell": _plain(cell), "comment": lines}
 
 
@@ -605,6 +746,28 @@ def nominal_summary(result: dict, source: dict) -> dict:
             "cell_record": cell_record(result, set()), "cpu": ctx.cpu}
 
 
+def spread_ranges(result: dict) -> list:
+    """Per arc and table, the range over the grid of the surrogate's median shift and quantile skewness,
+    and how many points turn."""
+    out = []
+    for (key, n), by_point in sorted(result["spreads"].items()):
+        shifts = [v.median_shift for v in by_point.values()]
+        skews = [v.skewness for v in by_point.values()]
+        out.append({"arc": key, "n": n, "median_shift_s": [min(shifts), max(shifts)], "skewness": [min(skews), max(skews)],
+                    "turning": sum(v.turning for v in by_point.values()), "points": len(by_point)})
+    return out
+
+
+def _figures(rows) -> dict | None:
+    if not rows:
+        return None
+    worst = max(rows, key=lambda r: r.usage)
+    rels = sorted(abs(r.rel) for r in rows)
+    return {"points": len(rows), "failing": sum(not gate.within(r.predicted, r.reference) for r in rows),
+            "worst_rel": worst.rel, "worst_ps": worst.error * 1e12, "worst_slew_ps": worst.slew * 1e12,
+            "worst_load_ff": worst.load * 1e15, "median_rel": float(np.median(rels))}
+
+
 def summary(result: dict, written: set, misses: list, source: dict) -> dict:
     """What the run measured, JSON-able: the report, the library writer and `lithe-sigma check` read it."""
     ctx = result["ctx"]
@@ -624,16 +787,17 @@ def summary(result: dict, written: set, misses: list, source: dict) -> dict:
         "source": source, "method": result["method"], "fresh_deck": result["fresh_deck"],
         "written_tables": sorted([arcs[key].related, kind] for key, kind in written),
         "cell_record": cell_record(result, written),
-        "index_1_s": result["i1"], "index_2_f": result["i2"], "added": result["added"],
+        "index_1_s": result["i1"], "index_2_f": result["i2"], "added": result["added"], "added_sigma": result["added_sigma"],
         "fits": fits, "structures": result["structures"],
         "anchors": [{"i": a.i, "j": a.j, "delta": a.delta, "slew_s": result["i1"][a.i], "load_f": result["i2"][a.j]}
                     for a in result["plan"]],
-        "fd_reference": [{"arc": r.arc, "related": arcs[r.arc].related, "kind": r.kind, "slew_s": r.slew,
-                          "load_f": r.load, "sigma_fd_s": r.reference, "sigma_surrogate_s": r.predicted}
-                         for r in result["rows"]],
+        "references": result["references"], "nodes": result["nodes"],
+        "spread_ranges": spread_ranges(result),
         "verdicts": [{"arc": k[0], "kind": k[1], "passed": v.passed, "points": v.points, "failing": len(v.failing),
                       "worst_rel": v.worst.rel, "worst_ps": v.worst.error * ps, "worst_slew_ps": v.worst.slew * ps,
-                      "worst_load_ff": v.worst.load * 1e15, "median_rel": v.median_rel}
+                      "worst_load_ff": v.worst.load * 1e15, "median_rel": v.median_rel,
+                      "on": _figures([r for r in result["rows"] if (r.arc, r.kind) == k and r.slew in result["i1"] and r.load in result["i2"]]),
+                      "between": _figures([r for r in result["rows"] if (r.arc, r.kind) == k and not (r.slew in result["i1"] and r.load in result["i2"])])}
                      for k, v in sorted(result["verdicts"].items())],
         "verdicts_compact": [{"arc": k[0], "kind": k[1], "passed": v.passed, "points": v.points, "failing": len(v.failing),
                               "worst_rel": v.worst.rel, "worst_ps": v.worst.error * ps, "worst_slew_ps": v.worst.slew * ps,

@@ -135,7 +135,7 @@ class Waves:
         a, e = self.moves[i]
         return v0 + (v1 - v0) * np.clip((time - a) / (e - a), 0.0, 1.0)
 
-    def run(self, params, analysis):
+    def run(self, params, analysis, accept=()):
         self.params = params
         stop = float(analysis.split()[2])
         self.stops.append(stop)

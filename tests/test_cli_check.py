@@ -22,7 +22,7 @@ synthetic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(synthetic)
 CELL = synthetic.CELL
 RESULTS_NAME = "nand3_1-std-tt_025C_1v80.json"
-MISS = "miss:nand3_1/B.ocv_sigma_cell_fall/std/tt_025C_1v80"
+MISS = "miss:nand3_1/B.ocv_sigma_cell_fall.early/std/tt_025C_1v80"
 TODO = "todo:montecarlo  the Monte Carlo reference is not built yet\n"
 
 
@@ -35,7 +35,7 @@ def _place(tmp_path, monkeypatch, pending):
 
 
 def _summary(lib_name, refs, written, misses=()):
-    return {"liberty": lib_name, "cell_name": CELL, "fd_reference": refs, "written_tables": sorted(written),
+    return {"liberty": lib_name, "cell_name": CELL, "references": refs, "written_tables": sorted(written),
             "misses": [{"key": k} for k in misses]}
 
 
@@ -51,21 +51,21 @@ def setup(tmp_path, monkeypatch, scale, drop=None, misses=(), pending=TODO, libr
     (tmp_path / "lib").mkdir()
     write_liberty(lib, tmp_path / "lib" / "lithe_test.lib")
     ns, pf = lib.header.to_seconds(1.0), lib.header.to_farads(1.0)
-    table = [t for t in y.timings if t.related_pin == "A"][0].tables["ocv_sigma_cell_rise"]
+    table = [t for t in y.timings if t.related_pin == "A"][0].tables["ocv_sigma_cell_rise.late"]
     refs, written = [], []
     for slew_s, load_f in ((0.0317e-9, 0.0051e-12), (1.2e-9, 0.11e-12)):
         value = interpolate(table, slew_s / ns, load_f / pf) * ns
-        refs.append({"arc": "a_rise", "related": "A", "kind": "ocv_sigma_cell_rise", "slew_s": slew_s,
-                     "load_f": load_f, "sigma_fd_s": value / scale, "sigma_surrogate_s": value})
+        refs.append({"arc": "a_rise", "related": "A", "kind": "ocv_sigma_cell_rise.late", "slew_s": slew_s,
+                     "load_f": load_f, "sigma_reference_s": value / scale, "sigma_surrogate_s": value})
     for t in y.timings:
         for kind, tab in t.tables.items():
             if not kind.startswith("ocv_sigma"):
                 continue
             written.append([t.related_pin, kind])
-            if (t.related_pin, kind) != ("A", "ocv_sigma_cell_rise"):
+            if (t.related_pin, kind) != ("A", "ocv_sigma_cell_rise.late"):
                 v = interpolate(tab, 0.1e-9 / ns, 0.01e-12 / pf) * ns
                 refs.append({"arc": f"{t.related_pin}_x", "related": t.related_pin, "kind": kind, "slew_s": 0.1e-9,
-                             "load_f": 0.01e-12, "sigma_fd_s": v, "sigma_surrogate_s": v})
+                             "load_f": 0.01e-12, "sigma_reference_s": v, "sigma_surrogate_s": v})
     (tmp_path / "results" / RESULTS_NAME).write_text(json.dumps(_summary("lithe_test.lib", refs, written, misses)))
 
 
@@ -90,10 +90,10 @@ def test_the_library_units_are_read(tmp_path, monkeypatch):
     text = (tmp_path / "lib" / "lithe_test.lib").read_text()
     assert 'time_unit : "1ps"' in text and 'capacitive_load_unit (1, "ff")' in text
     assert cli.main(["check"]) == 0
-    ps_table = sigma_tables(tmp_path / "lib" / "lithe_test.lib", CELL)[("A", "ocv_sigma_cell_rise")]
-    ref = json.loads((cli.RESULTS / RESULTS_NAME).read_text())["fd_reference"][0]
+    ps_table = sigma_tables(tmp_path / "lib" / "lithe_test.lib", CELL)[("A", "ocv_sigma_cell_rise.late")]
+    ref = json.loads((cli.RESULTS / RESULTS_NAME).read_text())["references"][0]
     as_if_ns = interpolate(ps_table, ref["slew_s"] * 1e9, ref["load_f"] * 1e12) * 1e-9
-    assert abs(as_if_ns / ref["sigma_fd_s"] - 1) > 0.5
+    assert abs(as_if_ns / ref["sigma_reference_s"] - 1) > 0.5
 
 
 def test_a_miss_not_listed_fails_and_a_listed_one_passes(tmp_path, monkeypatch):
@@ -113,15 +113,15 @@ def test_a_stale_miss_row_fails(tmp_path, monkeypatch):
 def test_a_written_table_without_reference_fails(tmp_path, monkeypatch):
     setup(tmp_path, monkeypatch, 1.0)
     summary = json.loads((cli.RESULTS / RESULTS_NAME).read_text())
-    summary["fd_reference"] = [r for r in summary["fd_reference"] if r["kind"] != "ocv_sigma_fall_transition"]
+    summary["references"] = [r for r in summary["references"] if r["kind"] != "ocv_sigma_fall_transition.late"]
     (cli.RESULTS / RESULTS_NAME).write_text(json.dumps(summary))
     assert cli.main(["check"]) == 1
 
 
 def test_a_table_the_run_wrote_but_the_library_lost_fails(tmp_path, monkeypatch):
-    setup(tmp_path, monkeypatch, 1.0, drop="ocv_sigma_fall_transition")
+    setup(tmp_path, monkeypatch, 1.0, drop="ocv_sigma_fall_transition.late")
     summary = json.loads((cli.RESULTS / RESULTS_NAME).read_text())
-    summary["written_tables"].append(["A", "ocv_sigma_fall_transition"])
+    summary["written_tables"].append(["A", "ocv_sigma_fall_transition.late"])
     (cli.RESULTS / RESULTS_NAME).write_text(json.dumps(summary))
     assert cli.main(["check"]) == 1
 
@@ -129,7 +129,7 @@ def test_a_table_the_run_wrote_but_the_library_lost_fails(tmp_path, monkeypatch)
 def test_a_table_in_the_library_the_run_did_not_write_fails(tmp_path, monkeypatch):
     setup(tmp_path, monkeypatch, 1.0)
     summary = json.loads((cli.RESULTS / RESULTS_NAME).read_text())
-    summary["written_tables"].remove(["B", "ocv_sigma_cell_fall"])
+    summary["written_tables"].remove(["B", "ocv_sigma_cell_fall.early"])
     (cli.RESULTS / RESULTS_NAME).write_text(json.dumps(summary))
     assert cli.main(["check"]) == 1
 
@@ -150,19 +150,22 @@ def test_the_sample_with_one_table_removed_fails(tmp_path, monkeypatch):
     (tmp_path / "lib").mkdir()
     shutil.copy(SAMPLE, tmp_path / "lib" / SAMPLE.name)
     tables = sigma_tables(SAMPLE, CELL)
-    assert len(tables) == 12
+    late = sorted(k for k in tables if k[1].endswith(".late"))
+    assert late, f"{SAMPLE} holds no late sigma table"
     refs = []
     for (pin, kind), t in tables.items():
         i, j = len(t.index_1) // 2, len(t.index_2) // 2
         refs.append({"arc": f"{pin.lower()}_x", "related": pin, "kind": kind, "slew_s": t.index_1[i] * 1e-9,
-                     "load_f": t.index_2[j] * 1e-12, "sigma_fd_s": t.values[i, j] * 1e-9,
+                     "load_f": t.index_2[j] * 1e-12, "sigma_reference_s": t.values[i, j] * 1e-9,
                      "sigma_surrogate_s": t.values[i, j] * 1e-9})
     summary = _summary(SAMPLE.name, refs, [list(k) for k in tables])
     (tmp_path / "results" / RESULTS_NAME).write_text(json.dumps(summary))
     assert cli.main(["check"]) == 0
     lib = tmp_path / "lib" / SAMPLE.name
-    lib.write_text(_drop_group(lib.read_text(), "B", "ocv_sigma_rise_transition"))
-    assert ("B", "ocv_sigma_rise_transition") not in sigma_tables(lib, CELL)
+    pin, kind = late[0]
+    # the writer puts the late table of a kind first, so the first group of that kind is the late one
+    lib.write_text(_drop_group(lib.read_text(), pin, kind.split(".")[0]))
+    assert (pin, kind) not in sigma_tables(lib, CELL)
     assert cli.main(["check"]) == 1
 
 

@@ -1,5 +1,5 @@
-"""The pooled result of one lengthened point against the same point as a fresh deck run by the ngspice
-program: the comparison's limit, both ways, and a missing measure."""
+"""The pooled direct runs of one point against the same runs as fresh decks run by the ngspice program:
+each node's delay and transition, and the early, late and median shift taken from the fresh values."""
 from types import SimpleNamespace
 
 import pytest
@@ -9,33 +9,45 @@ from lithe_sigma.cell.arcs import Arc
 
 ARCS = [Arc("A", "Y", "fall", "rise", (("B", 1),), "negative_unate"),
         Arc("A", "Y", "rise", "fall", (("B", 1),), "negative_unate")]
-POOLED = {ARCS[0].key: [31.2e-12, 40.1e-12, 2e-15], ARCS[1].key: [55.7e-12, 88.9e-12, 2e-15]}
+ZS = [-1.0, 0.5, 1.0]
+# delay and transition of each arc at z = 0, -1, +0.5, +1 (s); the first rises with z, the second falls
+POOLED = {ARCS[0].key: {0: {0.0: 31.2e-12, -1.0: 30.1e-12, 0.5: 31.8e-12, 1.0: 32.5e-12},
+                        1: {0.0: 40.1e-12, -1.0: 38.0e-12, 0.5: 41.0e-12, 1.0: 42.3e-12}},
+          ARCS[1].key: {0: {0.0: 55.7e-12, -1.0: 58.9e-12, 0.5: 54.6e-12, 1.0: 53.8e-12},
+                        1: {0.0: 88.9e-12, -1.0: 93.0e-12, 0.5: 87.1e-12, 1.0: 85.5e-12}}}
 
 
 def fresh(monkeypatch, found):
-    ctx = SimpleNamespace(arcs=ARCS, bench=SimpleNamespace(th=SimpleNamespace(slew_derate=0.5)))
-    monkeypatch.setattr(flow, "_bench_key", lambda ctx: {})
+    bench = SimpleNamespace(th=SimpleNamespace(slew_derate=0.5), arcs=ARCS, nominal={})
+    ctx = SimpleNamespace(arcs=ARCS, bench=bench, sigma_rel=0.04)
+    monkeypatch.setattr(flow, "_bench_key", lambda ctx, bench=None: {})
     monkeypatch.setattr(flow.cache, "cached", lambda stage, inputs, sources, compute: found)
-    return flow.fresh_deck(ctx, (1e-10, 5e-15), {"l_x0": 0.153}, POOLED)
+    return flow.fresh_reference(ctx, (1e-10, 5e-15), POOLED, None, None)
 
 
-def printed(scale_delay=1.0, scale_transition=1.0):
-    out = {"lsum": 1.0}
-    for i, arc in enumerate(ARCS):
-        out[f"t_d{i}"] = POOLED[arc.key][0] * scale_delay
-        out[f"s_d{i}"] = POOLED[arc.key][1] * 0.5 * scale_transition
+def printed(scale_delay=1.0, scale_transition=1.0, swap=False):
+    out = []
+    for z in ZS:
+        at = -z if swap and z != 0.5 else z
+        row = {"lsum": 1.0}
+        for i, arc in enumerate(ARCS):
+            row[f"t_d{i}"] = POOLED[arc.key][0][at] * scale_delay
+            row[f"s_d{i}"] = POOLED[arc.key][1][at] * 0.5 * scale_transition
+        out.append(row)
     return out
 
 
-def test_a_match_passes_and_reports_its_worst(monkeypatch):
+def test_a_match_passes_and_names_every_figure(monkeypatch):
     got = fresh(monkeypatch, printed(1 + 0.5e-5))
-    assert len(got["rows"]) == 4
-    assert got["worst_rel"] == pytest.approx(0.5e-5 / (1 + 0.5e-5), rel=1e-6)
+    whats = {r["what"] for r in got["rows"]}
+    assert {"delay at z = -1", "transition at z = +0.5", "delay early", "delay late", "transition median_shift"} <= whats
+    assert len(got["rows"]) == 2 * 2 * 3 + 2 * 2 * 3
+    assert got["worst_rel"] == pytest.approx(0.5e-5 / (1 + 0.5e-5), rel=1e-3)
 
 
 @pytest.mark.parametrize("delay,transition,fails", [
     (1 + 0.99e-5, 1.0, False), (1 - 0.99e-5, 1.0, False), (1.0, 1 + 0.99e-5, False),
-    (1 + 1.01e-5, 1.0, True), (1 - 1.01e-5, 1.0, True), (1.0, 1 + 1.01e-5, True), (1.0, 0.5, True),
+    (1 + 1.01e-5, 1.0, True), (1 - 1.01e-5, 1.0, True), (1.0, 1 + 1.01e-5, True), (1.0, 0.5, True), (2.0, 1.0, True),
 ])
 def test_just_inside_and_just_past_the_limit(monkeypatch, delay, transition, fails):
     if fails:
@@ -45,8 +57,13 @@ def test_just_inside_and_just_past_the_limit(monkeypatch, delay, transition, fai
         fresh(monkeypatch, printed(delay, transition))
 
 
+def test_swapped_early_and_late_fails(monkeypatch):
+    with pytest.raises(RuntimeError, match="pooled"):
+        fresh(monkeypatch, printed(swap=True))
+
+
 def test_a_missing_measure_fails(monkeypatch):
     found = printed()
-    del found["s_d1"]
+    del found[1]["s_d1"]
     with pytest.raises(RuntimeError, match="no transition"):
         fresh(monkeypatch, found)

@@ -81,16 +81,16 @@ def test_run_takes_several_cells(monkeypatch):
     assert seen["cells"] == ["nand3_1"]
 
 
-def test_the_header_names_the_function_that_made_the_slopes():
+def test_the_header_names_the_function_that_made_the_node_delays():
     from lithe_sigma.surrogate import trajectory
-    text = flow.method_text(trajectory.point_slopes)
-    first = trajectory.point_slopes.__doc__.strip().split("\n\n")[0]
-    assert text == "lithe_sigma.surrogate.trajectory.point_slopes: " + " ".join(first.split())
-    assert flow.SLOPES is trajectory.point_slopes
+    text = flow.method_text(trajectory.point_nodes)
+    first = trajectory.point_nodes.__doc__.strip().split("\n\n")[0]
+    assert text == "lithe_sigma.surrogate.trajectory.point_nodes: " + " ".join(first.split())
+    assert flow.METHOD is trajectory.point_nodes
     assert "Gauss" not in text
 
 
-def test_a_slope_function_without_a_docstring_fails():
+def test_a_method_function_without_a_docstring_fails():
     def slopes(ng, bench, load, tables):
         return {}
     with pytest.raises(RuntimeError, match="no docstring"):

@@ -4,16 +4,20 @@ import pytest
 from lithe_sigma.device import tables
 from lithe_sigma.kit import sky130
 from lithe_sigma.spice.ngspice import NgSpice
-from lithe_sigma.surrogate.trajectory import DeviceTable, crossing_shift, trajectory_sensitivity
+from lithe_sigma.cell.bench import first_crossing
+from lithe_sigma.surrogate.trajectory import DeviceTable, trajectory_response
 from test_fit import standalone
 
 V = np.round(np.arange(-0.6, 2.4 + 0.025, 0.05), 6)
 VC = np.round(np.arange(-0.6, 2.4 + 0.05, 0.1), 6)
 
 
-def smooth(vd, vg, vs, k=0):
+NODES = (-2.0, -1.0, 0.0, 0.5, 1.0)
+
+
+def smooth(vd, vg, vs, z=0.0):
     """A smooth function whose grid corners all differ, with a length dependence."""
-    return (1e-4 * (1 + 0.03 * k) * (0.2 + 0.7 * vd + 0.3 * vg - 0.5 * vs + 0.4 * vd * vg - 0.2 * vg * vs
+    return (1e-4 * (1 + 0.03 * z) * (0.2 + 0.7 * vd + 0.3 * vg - 0.5 * vs + 0.4 * vd * vg - 0.2 * vg * vs
                                      + 0.1 * np.sin(vd) * np.cos(vs)))
 
 
@@ -25,11 +29,11 @@ def cap_ds(vd, vg, vs):
     return -1e-16 * (1 + 0.2 * vd + 0.1 * vg + 0.3 * vs)
 
 
-def write_tables(folder, h=0.02):
+def write_tables(folder, nodes=NODES):
     vd, vg, vs = np.meshgrid(V, V, V, indexing="ij")
-    dc = {q: np.stack([smooth(vd, vg, vs, k) * f for k in range(3)]) for q, f in
+    dc = {q: np.stack([smooth(vd, vg, vs, z) * f for z in nodes]) for q, f in
           (("idt", 1.0), ("ist", -1.0), ("qd", 1e-11), ("qs", 2e-11))}
-    np.savez(folder / "dc.npz", V=V, H=h, L0=0.15, **dc)
+    np.savez(folder / "dc.npz", V=V, Z=np.array(nodes), SIGMA=0.04, L0=0.15, **dc)
     cd, cg, cs = np.meshgrid(VC, VC, VC, indexing="ij")
     # a symmetric device, as the kit's are: C_dd(vd, vg, vs) = C_ss(vs, vg, vd), C_ds(vd, vg, vs) = C_sd(vs, vg, vd)
     ac = {"Cdd": cap_dd(cd, cg, cs), "Css": cap_dd(cs, cg, cd), "Cds": cap_ds(cd, cg, cs), "Csd": cap_ds(cs, cg, cd)}
@@ -51,8 +55,10 @@ def table(tmp_path_factory):
 def test_interpolation_off_grid(table, point):
     vd, vg, vs = (np.array([x]) for x in point)
     assert table.ev("Id", vd, vg, vs)[0] == pytest.approx(smooth(*point), rel=2e-4)
-    # the length derivative: forward second order of (1 + 0.03 k) -> 0.03 / h
-    assert table.ev("Id_dl", vd, vg, vs)[0] == pytest.approx(smooth(*point) * 0.03 / 0.02, rel=2e-4)
+    # the exact change to each node: 0.03 z of the value at L0
+    for z in (-2.0, 0.5, 1.0):
+        assert table.ev(("Id", z), vd, vg, vs)[0] == pytest.approx(smooth(*point) * 0.03 * z, rel=2e-4)
+        assert table.ev(("Qs", z), vd, vg, vs)[0] == pytest.approx(2e-11 * smooth(*point) * 0.03 * z, rel=2e-4)
     assert table.ev("Cdd", vd, vg, vs)[0] == pytest.approx(cap_dd(*point), rel=1e-3)
     assert table.ev("Csd", vd, vg, vs)[0] == pytest.approx(cap_ds(point[2], point[1], point[0]), rel=1e-3)
 
@@ -95,18 +101,23 @@ def test_pfet_charges_are_mirrored(tmp_path):
     assert p.ev("Qd", *a)[0] == pytest.approx(-2e-11 * smooth(1.2, 0.4, 0.3), rel=2e-4)
 
 
+def test_a_table_without_z_zero_is_refused(tmp_path):
+    dc, ac = write_tables(tmp_path, nodes=(-1.0, 0.5, 1.0))
+    with pytest.raises(ValueError, match="lack z = 0"):
+        DeviceTable(dc, ac, "n")
+
+
 class Resistor:
-    """A linear 'device' from drain to source: I = g (1 - delta) (vd - vs), no charge, fixed C."""
-    def __init__(self, g, c):
-        self.g, self.c = g, c
+    """A linear 'device' from drain to source: I = g (1 - sigma z) (vd - vs), no charge, fixed C."""
+    def __init__(self, g, c, sigma):
+        self.g, self.c, self.sigma = g, c, sigma
 
     def ev(self, q, vd, vg, vs):
-        if q == "Id_dl":
-            return -self.g * (vd - vs)
-        if q == "Is_dl":
-            return self.g * (vd - vs)
-        if q in ("Qd_dl", "Qs_dl"):
-            return np.zeros_like(vd)
+        if isinstance(q, tuple):
+            name, z = q
+            if name in ("Qd", "Qs"):
+                return np.zeros_like(vd)
+            return (-1.0 if name == "Id" else 1.0) * self.g * self.sigma * z * (vd - vs)
         if q.startswith("C"):
             return np.zeros_like(vd)
         raise KeyError(q)
@@ -116,22 +127,30 @@ class Resistor:
         return s * self.g * np.ones_like(vd), -s * self.g * np.ones_like(vd)
 
 
-def test_rc_discharge_sensitivity_matches_the_closed_form():
+def test_rc_discharge_response_matches_the_closed_form():
     """A load C, settled at V0, discharged from t1 on through a conductance g (1 - delta) to a source that
-    steps to 0: V = V0 exp(-g (1 - delta) (t - t1) / C), so dV/d delta = V0 exp(-u) u with u = g (t - t1) / C
-    at delta = 0, the time to V0/2 is t1 + ln2 C / (g (1 - delta)), and d t_50 / d delta = ln2 C / g."""
-    g, c, v0 = 1e-4, 1e-14, 1.8
+    steps to 0: V = V0 exp(-g (1 - delta) (t - t1) / C). To first order in delta the response is
+    V0 exp(-u) u delta with u = g (t - t1) / C, and the crossing of V0/2 solved on V + x moves by
+    ln2 C delta / g plus a term of second order."""
+    g, c, v0, sigma = 1e-4, 1e-14, 1.8, 0.01
     tau = c / g
     t = np.concatenate([[0.0], np.linspace(1e-15, 6 * tau, 20001)])
     v = np.concatenate([[v0], v0 * np.exp(-g * (t[1:] - t[1]) / c)])
     vs = np.concatenate([[v0], np.zeros(len(t) - 1)])
     volt = {"y": v, "s": vs, "g": np.zeros_like(t)}
-    x = trajectory_sensitivity(t, volt, [(Resistor(g, c), ("y", "g", "s", "0"))], ["y"], "y", c)[:, 0]
+    nodes = [-1.0, 1.0, 2.0]
+    x = trajectory_response(t, volt, [(Resistor(g, c, sigma), ("y", "g", "s", "0"))], ["y"], "y", c, nodes)[:, 0, :]
     u = np.clip((t - t[1]) / tau, 0, None)
-    want = v0 * np.exp(-u) * u
-    assert np.max(np.abs(x - want)) < 1e-3 * np.max(want)
-    got = crossing_shift(t, v, x, v0 / 2, "fall")
-    assert got == pytest.approx(np.log(2) * tau, rel=2e-3)
+    t50 = first_crossing(t, v, v0 / 2, "fall")
+    for k, z in enumerate(nodes):
+        delta = sigma * z
+        want = v0 * np.exp(-u) * u * delta
+        assert np.max(np.abs(x[:, k] - want)) < 1e-3 * np.max(np.abs(want)), z
+        shift = first_crossing(t, v + x[:, k], v0 / 2, "fall") - t50
+        assert shift == pytest.approx(np.log(2) * tau * delta, rel=3 * abs(delta)), z
+    # the nodes are solved apart: z = 2 moves twice as far as z = 1, and z = -1 the other way
+    assert np.max(np.abs(x[:, 2] - 2 * x[:, 1])) < 1e-9 * np.max(np.abs(x[:, 1]))
+    assert np.max(np.abs(x[:, 0] + x[:, 1])) < 1e-9 * np.max(np.abs(x[:, 1]))
 
 
 TT = sky130.corner("tt_025C_1v80")

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from ..kit.netlist import CellNetlist
+from ..spice import accepted as accepted_mod
 from ..spice.ngspice import MeasureFailed, NgspiceError
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "arcs.sp"
@@ -25,10 +26,14 @@ READBACK_RTOL = 1e-5
 # them to its print resolution.
 MEASURE_RTOL = 1e-5
 
-# The maximum step follows the shorter of the input ramp and a rough output edge (R_EDGE x load), over
-# STEPS, but never below a quarter of the output edge over STEPS. A fast ramp into a large load is
-# resolved by the ramp's breakpoints and the truncation-error control, not by the global step.
+# The maximum step follows the shorter of the input ramp and a rough output edge, over STEPS, but never
+# below a quarter of the output edge over STEPS. A fast ramp into a large load is resolved by the ramp's
+# breakpoints and the truncation-error control, not by the global step. The output edge is R_EDGE x load,
+# but never under a SLOW_EDGE-th of the ramp: a slow input drags the output with it, and the bare RC edge
+# gave a 0.1 ps step at 1.5 ns, 0.5 fF (33,000 steps, 15 CPU-s a run) where the sigma of a 2 % length step
+# moved by at most 0.008 ps against a 1.6 ps step.
 R_EDGE = 6e3
+SLOW_EDGE = 10.0
 # At a slow input into a large load that rule gives 11 ps (1.5 ns, 146.5 fF), where halving the step
 # moved a_rise transition sigma by 4 %, and a 5 ps cap still by 1.4 %. MAX_STEP meets the rule there.
 MAX_STEP = 2.5e-12
@@ -161,8 +166,8 @@ class ArcsBench:
             analysis="." + self.tran(slew, load, stop=stop),
         )
 
-    def _edge(self, load: float) -> float:
-        return 10e-12 + 2 * R_EDGE * load
+    def _edge(self, load: float, slew: float = 0.0) -> float:
+        return max(10e-12 + 2 * R_EDGE * load, slew * self.th.ramp_factor / SLOW_EDGE)
 
     def first_stop(self, slew: float, load: float) -> float:
         ramp = slew * self.th.ramp_factor
@@ -171,7 +176,7 @@ class ArcsBench:
     def tran(self, slew: float, load: float, refine: float = 1.0, stop: float | None = None) -> str:
         """The `tran` command of one point: its maximum step, and `stop` or the search's first try."""
         ramp = slew * self.th.ramp_factor
-        edge = self._edge(load)
+        edge = self._edge(load, slew)
         tmax = min(max(min(ramp, edge), edge / 4) / STEPS, MAX_STEP) / refine
         stop = self.first_stop(slew, load) if stop is None else stop
         return f"tran {tmax:.4g} {_stop_text(stop)} 0 {tmax:.4g}"
@@ -201,16 +206,24 @@ class ArcsBench:
             needed = max(needed, max(last, ramp_end) + SETTLE * transition)
         return needed, short
 
+    def accepted(self, lengths: dict) -> list:
+        """The accepted model warnings (spice/accepted.py) of a run at these lengths."""
+        shortest = {}
+        for d in self.netlist.devices:
+            shortest[d.model] = min(shortest.get(d.model, float("inf")), lengths[d.param])
+        return accepted_mod.allowed(shortest, self.corner.name)
+
     def _run(self, ng, params: dict, slew: float, load: float, refine: float) -> float:
         """Run the point until every output has crossed and settled; returns the stop of the last run,
         whose vectors and measures are the ones left in `ng`."""
         ramp_end = T0 + slew * self.th.ramp_factor
         stop = self.first_stop(slew, load)
+        accept = self.accepted(params)
         for run in range(1, STOP_RUNS + 1):
             self.last_runs = run
             stop = float(_stop_text(stop))
             try:
-                ng.run(params, analysis=self.tran(slew, load, refine, stop))
+                ng.run(params, analysis=self.tran(slew, load, refine, stop), accept=accept)
                 failed = None
             except MeasureFailed as e:
                 failed = e
@@ -254,6 +267,17 @@ class ArcsBench:
             out[arc.key] = (delay, transition, abs(m[f"q_d{i}"]))
         self.last_stop = stop
         return out
+
+    def waveform_nets(self) -> list:
+        """Every net of every DUT that the trajectory surrogate reads: signal ports and inner nets."""
+        inner = sorted({n for d in self.netlist.devices for n in d.nets} - set(self.netlist.ports))
+        ports = [p for p in self.netlist.ports if p.upper() not in ("VGND", "VNB", "VSS", "VPWR", "VPB")]
+        return [f"d{i}_{p.lower()}" for i in range(len(self.arcs)) for p in ports] \
+            + [f"xd{i}.{n.lower()}" for i in range(len(self.arcs)) for n in inner]
+
+    def waveforms(self, ng) -> dict:
+        """{"time": .., net: ..} of the last run, for the sensitivity stage."""
+        return {"time": ng.vector("time"), **{n: ng.vector(n) for n in self.waveform_nets()}}
 
     def crossings(self, time, voltage, i: int, arc) -> tuple:
         """(delay, undivided transition) of DUT i from the run's vectors, crossed as .meas crosses them."""

@@ -5,7 +5,6 @@ import json
 
 import numpy as np
 
-from ..cell.sensitivity import H_REL
 from ..kit import models as models_mod
 from ..spice import cache, pool
 from ..spice import ngspice as ngspice_mod
@@ -50,30 +49,37 @@ def ac_deck(corner, device: str, w: float, l0: float, models: str, vs: float, ex
                                                           freq=f"{AC_FREQ:g}")
 
 
-def dc_table(corner, device: str, w: float, l0: float, models: str, h: float = H_REL, step: float = DC_STEP) -> dict:
-    """{V, H, L0, idt, ist, qd, qs}: terminal currents into drain and source and BSIM4's drain and source
-    charges, arrays [k, vd, vg, vs] at lengths L0 (1 + k h), k = 0, 1, 2. These are the upward steps of
-    the finite-difference reference, so that the surrogate's length derivative is the reference's:
-    pfet_01v8_hvt's current is strongly curved in L at its drawn length (d ln I_dsat / d delta -0.35 at
-    delta = 0 and -0.52 at 0.02, studies/device_table_figures.py)."""
+def dc_table(corner, device: str, w: float, l0: float, models: str, nodes, sigma_rel: float, step: float = DC_STEP) -> dict:
+    """{V, Z, SIGMA, L0, idt, ist, qd, qs}: terminal currents into drain and source and BSIM4's drain and
+    source charges, arrays [k, vd, vg, vs] at the length nodes L0 (1 + sigma_rel z_k). The surrogate takes
+    the exact change of each from L0 to a node, because pfet_01v8_hvt's current is strongly curved in L
+    at its drawn length (d ln I_dsat / d delta -0.35 at delta = 0 and -0.52 at 0.02,
+    studies/device_table_figures.py)."""
+    from ..spice import accepted
     from ..spice.ngspice import NgSpice
+    nodes = [float(z) for z in nodes]
+    if 0.0 not in nodes or len(set(nodes)) != len(nodes):
+        raise ValueError(f"length nodes {nodes} must hold z = 0 once")
     V = grid(corner.vdd, step)
     n = len(V)
     lo, hi = float(V[0]), float(V[-1] + step / 4)
     ng = NgSpice.get()
     ng.load(dc_deck(corner, device, w, l0, models, step))
     inst = f"@m.x1.msky130_fd_pr__{device}"
-    out = {q: np.zeros((3, n, n, n)) for q in ("idt", "ist", "qd", "qs")}
-    for k in range(3):
+    out = {q: np.zeros((len(nodes), n, n, n)) for q in ("idt", "ist", "qd", "qs")}
+    for k, z in enumerate(nodes):
+        length = l0 * (1 + sigma_rel * z)
+        accept = accepted.allowed({device: length}, corner.name)
         for j, vs in enumerate(V):
-            ng.run({"l_d": l0 * (1 + k * h), "vsp": float(vs)}, analysis=f"dc vd {lo} {hi} {step} vg {lo} {hi} {step}")
+            ng.run({"l_d": length, "vsp": float(vs)}, analysis=f"dc vd {lo} {hi} {step} vg {lo} {hi} {step}",
+                   accept=accept)
             # outer sweep vg, inner vd: reshape to [vg, vd] and transpose to [vd, vg]
             for q, name, sign in (("idt", "vd#branch", -1), ("ist", "vs#branch", -1), ("qd", f"{inst}[qd]", 1), ("qs", f"{inst}[qs]", 1)):
                 a = ng.vector(name)
                 if a.size != n * n:
                     raise ValueError(f"{device}: {name} has {a.size} points, not {n * n}")
                 out[q][k, :, :, j] = sign * a.reshape(n, n).T
-    return {"V": V, "H": h, "L0": l0, **out}
+    return {"V": V, "Z": np.array(nodes), "SIGMA": sigma_rel, "L0": l0, **out}
 
 
 def ac_table(corner, device: str, w: float, l0: float, models: str, step: float = AC_STEP) -> dict:
@@ -103,12 +109,14 @@ def ac_table(corner, device: str, w: float, l0: float, models: str, step: float 
     return {"V": V, **out}
 
 
-def table_files(ctx) -> dict:
-    """{(device, w, l): (dc npz path, ac npz path)} for every device geometry of the cell, cached (each
-    folder also holds the inputs.json its name hashes)."""
+def table_files(ctx, nodes) -> dict:
+    """{(device, w, l): (dc npz path, ac npz path)} for every device geometry of the cell, the DC tables at
+    the length nodes, cached (each folder also holds the inputs.json its name hashes)."""
+    from ..spice import accepted
     models_hash = cache.file_hash(ctx.models_path)
-    sources = {"dc": [__file__, pool, ngspice_mod, cache.deck("device_dc.sp")],
+    sources = {"dc": [__file__, pool, ngspice_mod, accepted, cache.deck("device_dc.sp")],
                "ac": [__file__, pool, ngspice_mod, cache.deck("device_ac.sp")]}
+    nodes = [float(z) for z in nodes]
     out = {}
     for d in ctx.netlist.devices:
         key = (d.model, d.w, d.l)
@@ -118,15 +126,19 @@ def table_files(ctx) -> dict:
         paths = []
         for kind in ("dc", "ac"):
             inputs = {"kind": kind, "device": d.model, "w": d.w, "l0": l0, "corner": dataclasses.asdict(ctx.corner),
-                      "models": models_hash, "h": H_REL, "ngspice": cache.ngspice_version()}
+                      "models": models_hash, "ngspice": cache.ngspice_version()}
+            if kind == "dc":
+                inputs.update(nodes=nodes, sigma=ctx.sigma_rel)
             folder = cache.folder("device_table", inputs, sources[kind])
             paths.append((folder / "table.npz", inputs, kind, l0))
         out[key] = paths
     missing = [(key, p) for key, ps in out.items() for p in ps if not p[0].exists()]
     if missing:
+        models_line = models_mod.include_line(ctx.models_path)
         with pool.executor(min(len(missing), pool.workers())) as ex:
-            futures = [(p, ex.submit(pool.call_task, (dc_table if p[2] == "dc" else ac_table), ctx.corner, key[0], key[1], p[3],
-                                     models_mod.include_line(ctx.models_path))) for key, p in missing]
+            futures = [(p, ex.submit(pool.call_task, dc_table, ctx.corner, key[0], key[1], p[3], models_line, nodes, ctx.sigma_rel)
+                        if p[2] == "dc" else ex.submit(pool.call_task, ac_table, ctx.corner, key[0], key[1], p[3], models_line))
+                       for key, p in missing]
             for p, f in futures:
                 data = f.result()
                 p[0].parent.mkdir(parents=True, exist_ok=True)

@@ -44,26 +44,28 @@ def _run_folder() -> Path:
     return folder
 
 
-def measure_task(bench, runs, tables=None, slopes=None):
-    """Load the bench's deck once and measure every (slew, load, lengths) in `runs`. With device
-    `tables`, each arc's result gains slopes(ng, bench, load, tables) from the same transient."""
+def measure_task(bench, runs, save=None):
+    """Load the bench's deck once and measure every (index, (slew, load, lengths)) in `runs`. With `save`,
+    each run's waveforms go to <save>/<index>.npz for the sensitivity stage."""
     _run_folder()
-    from ..surrogate.trajectory import TrajectoryError
+    import numpy as np
     from .ngspice import NgSpice
     ng = NgSpice.get()
     ng.load(bench.deck())
     out = []
-    for s, c, lengths in runs:
-        r = bench.measure(ng, s, c, lengths)
-        if tables is not None:
-            try:
-                found = slopes(ng, bench, c, tables)
-                r = {k: tuple(v) + tuple(found[k]) for k, v in r.items()}
-            except TrajectoryError as e:
-                # no slope at this point: the reason is kept and the table is not written
-                r = {k: tuple(v) + (None, None, str(e)) for k, v in r.items()}
-        out.append(r)
+    for index, (s, c, lengths) in runs:
+        out.append(bench.measure(ng, s, c, lengths))
+        if save is not None:
+            tmp = Path(save) / f".{index}.{os.getpid()}.npz"
+            np.savez(tmp, **bench.waveforms(ng))
+            tmp.replace(Path(save) / f"{index}.npz")
     return out
+
+
+def items_task(function, items, *args):
+    """function(item, *args) for each item, in one worker."""
+    _run_folder()
+    return [function(item, *args) for item in items]
 
 
 def call_task(function, *args):
@@ -77,19 +79,21 @@ def chunks(items: list, n: int) -> list:
     return [items[i::n] for i in range(n)]
 
 
-def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = None, tables=None, slopes=None,
-            report=None) -> list:
+def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = None, save=None, report=None) -> list:
     """Results of bench.measure for every run, in order, spread over the pool's workers; report(done,
-    total) is called as tasks finish."""
-    if tables is not None and slopes is None:
-        raise ValueError("device tables given without the function that takes slopes from them")
+    total) is called as tasks finish. With `save`, a folder, every run's waveforms are kept there."""
+    return spread(lambda part: (measure_task, bench, part, save), list(enumerate(runs)), pool, n, report)
+
+
+def spread(task, items: list, pool: cf.Executor | None = None, n: int | None = None, report=None) -> list:
+    """Results of task(part) -> (function, *args) over chunks of items, one result per item, in order."""
     n = n or workers()
-    parts = chunks(list(range(len(runs))), max(n, -(-len(runs) // POINTS_PER_TASK)))
+    parts = chunks(list(range(len(items))), max(n, -(-len(items) // POINTS_PER_TASK)))
     own = pool is None
     pool = pool or executor(n)
     try:
-        futures = {pool.submit(measure_task, bench, [runs[i] for i in part], tables, slopes): part for part in parts}
-        out = [None] * len(runs)
+        futures = {pool.submit(*task([items[i] for i in part])): part for part in parts}
+        out = [None] * len(items)
         done = 0
         for future in cf.as_completed(futures):
             part = futures[future]
@@ -97,7 +101,7 @@ def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = 
                 out[i] = result
             done += len(part)
             if report:
-                report(done, len(runs))
+                report(done, len(items))
         return out
     finally:
         if own:

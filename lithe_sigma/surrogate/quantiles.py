@@ -13,7 +13,7 @@ BASE_NODES = (-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0)
 
 # The grid edges are k / STEPS_PER_UNIT, so every whole and half z is an exact edge and a monotonic T
 # gives back its node values as quantiles. The mass beyond TAIL_Z (1e-19 each side) is left out.
-STEPS_PER_UNIT = 1000
+STEPS_PER_UNIT = 100
 TAIL_Z = 9.0
 
 

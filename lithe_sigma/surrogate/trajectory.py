@@ -3,6 +3,8 @@ from __future__ import annotations
 import numpy as np
 from scipy.ndimage import map_coordinates, spline_filter
 
+from ..cell.bench import first_crossing
+
 PAD = 4          # table points added on each side by odd reflection (exact for a linear trend), so that
                  # the cubic spline's own boundary condition lies outside the table's range
 
@@ -18,11 +20,11 @@ def _spline(a):
 
 class DeviceTable:
     """Terminal currents and charges of one device type and width on a (vd, vg, vs) grid, bulk at its
-    rail, and their length derivatives; plus the AC capacitance table at L0 (device/tables.py)."""
+    rail, at L0 and their exact changes to each length node; plus the AC capacitance table at L0
+    (device/tables.py)."""
 
     def __init__(self, dc_path, ac_path, polarity: str):
         t = np.load(dc_path)
-        self.h = float(t["H"])
         V = t["V"]
         self.v0, self.dv = float(V[0]), float(V[1] - V[0])
         self.vmax = float(V[-1])
@@ -31,15 +33,22 @@ class DeviceTable:
         sign = 1.0 if polarity == "n" else -1.0
         # BSIM4 reports the drain and source charges in its own frame, swapped when the device conducts
         # in reverse, and a pfet's in n-type sign; both are undone here.
+        self.nodes = [float(z) for z in t["Z"]]
+        self.sigma = float(t["SIGMA"])
+        if 0.0 not in self.nodes:
+            raise ValueError(f"{dc_path}: the length nodes {self.nodes} lack z = 0")
         raw = {}
-        for k in range(3):
+        for k in range(len(self.nodes)):
             raw["Id", k], raw["Is", k] = t["idt"][k], t["ist"][k]
             raw["Qd", k] = sign * np.where(fwd, t["qd"][k], t["qs"][k])
             raw["Qs", k] = sign * np.where(fwd, t["qs"][k], t["qd"][k])
+        zero = self.nodes.index(0.0)
         self.c = {}
         for q in ("Id", "Is", "Qd", "Qs"):
-            self.c[q] = _spline(raw[q, 0])
-            self.c[q + "_dl"] = _spline((-3 * raw[q, 0] + 4 * raw[q, 1] - raw[q, 2]) / (2 * self.h))
+            self.c[q] = _spline(raw[q, zero])
+            for k, z in enumerate(self.nodes):
+                if k != zero:
+                    self.c[q, z] = _spline(raw[q, k] - raw[q, zero])
         a = np.load(ac_path)
         self.cv0, self.cdv = float(a["V"][0]), float(a["V"][1] - a["V"][0])
         self.pol = polarity
@@ -74,7 +83,7 @@ class DeviceTable:
                                order=3, mode="nearest", prefilter=False)
 
     def ev(self, q, vd, vg, vs):
-        if q.startswith("C"):
+        if isinstance(q, str) and q.startswith("C"):
             vd, vg, vs = (np.broadcast_to(np.asarray(v, float), np.broadcast(vd, vg, vs).shape) for v in (vd, vg, vs))
             fwd = (vd >= vs) if self.pol == "n" else (vs >= vd)
             w = np.abs(vd - vs)
@@ -89,19 +98,20 @@ class DeviceTable:
                 (self.ev(q, vd, vg, vs + e) - self.ev(q, vd, vg, vs - e)) / (2 * e))
 
 
-def trajectory_sensitivity(t, volt, devices, unknown, load_node, load_cap):
-    """x[t, net] = dV/d(delta) along the nominal trajectory, every device lengthened together,
-    L = L0 (1 + delta). Linearising the charge equations d q(V, delta)/dt + f(V, delta) = 0 of the
-    unknown nets gives d/dt [C x + q_d] + G x + f_d = 0 with C = dq/dV (AC tables and the load),
-    G = df/dV, and q_d, f_d the length derivatives at fixed bias (DC tables). Solved by variable-step
+def trajectory_response(t, volt, devices, unknown, load_node, load_cap, nodes):
+    """x[t, net, m] = V(z_m) - V(0) along the nominal trajectory, every device at L0 (1 + sigma z_m).
+    The charge equations d q(V, z)/dt + f(V, z) = 0 of the unknown nets, linear in x about the nominal
+    waveforms but with the exact changes of the device charges and currents at each node, give
+    d/dt [C x + dq] + G x + df = 0, with C = dq/dV (AC tables and the load), G = df/dV, and dq, df the
+    differences of the DC tables between the node and L0 at the nominal bias. Solved by variable-step
     BDF2 from a backward-Euler start. volt: {net: waveform}; devices: [(DeviceTable, (d, g, s, b))];
-    unknown: nets solved for."""
-    n, nt = len(unknown), len(t)
+    unknown: nets solved for; nodes: z values, none of them 0."""
+    n, nt, m = len(unknown), len(t), len(nodes)
     idx = {u: i for i, u in enumerate(unknown)}
     C = np.zeros((nt, n, n))
     G = np.zeros((nt, n, n))
-    qd = np.zeros((nt, n))
-    fd = np.zeros((nt, n))
+    dq = np.zeros((nt, n, m))
+    df = np.zeros((nt, n, m))
     C[:, idx[load_node], idx[load_node]] += load_cap
     for tb, (d, g, s, _b) in devices:
         vd, vg, vs = volt[d], volt[g], volt[s]
@@ -115,10 +125,11 @@ def trajectory_sensitivity(t, volt, devices, unknown, load_node, load_cap):
                 if other in idx:
                     G[:, i, idx[other]] += gi
                     C[:, i, idx[other]] += ci
-            fd[:, i] += tb.ev("I" + term + "_dl", vd, vg, vs)
-            qd[:, i] += tb.ev("Q" + term + "_dl", vd, vg, vs)
-    x = np.zeros((nt, n))
-    x[0] = np.linalg.solve(G[0] + C[0] / 1e-6, -fd[0])     # the settled start: one long backward-Euler step
+            for k, z in enumerate(nodes):
+                df[:, i, k] += tb.ev(("I" + term, z), vd, vg, vs)
+                dq[:, i, k] += tb.ev(("Q" + term, z), vd, vg, vs)
+    x = np.zeros((nt, n, m))
+    x[0] = np.linalg.solve(G[0] + C[0] / 1e-6, -df[0])     # the settled start: one long backward-Euler step
     # variable-step BDF2 coefficients and the step matrices, for every step at once
     h = np.diff(t)
     rr = np.ones(nt - 1)
@@ -126,33 +137,22 @@ def trajectory_sensitivity(t, volt, devices, unknown, load_node, load_cap):
     a0, a1, a2 = (1 + 2 * rr) / (1 + rr), -(1 + rr), rr * rr / (1 + rr)
     a0[0], a1[0], a2[0] = 1.0, -1.0, 0.0                      # the first step is backward Euler
     Ainv = np.linalg.inv(a0[:, None, None] * C[1:] + h[:, None, None] * G[1:])
-    rhs0 = -a0[:, None] * qd[1:] - h[:, None] * fd[1:]
-    y = C[0] @ x[0] + qd[0]
+    rhs0 = -a0[:, None, None] * dq[1:] - h[:, None, None] * df[1:]
+    y = C[0] @ x[0] + dq[0]
     yprev = y
     for k in range(nt - 1):
         r = rhs0[k] - a1[k] * y - a2[k] * yprev
         x[k + 1] = Ainv[k] @ r
-        yprev, y = y, C[k + 1] @ x[k + 1] + qd[k + 1]
+        yprev, y = y, C[k + 1] @ x[k + 1] + dq[k + 1]
     return x
 
 
-def crossing_shift(t, v, x, level, edge):
-    """-x / V' at the first crossing of `level` in the direction of `edge`."""
-    s = v - level
-    ii = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if edge == "rise" else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    if not len(ii):
-        raise TrajectoryError(f"the output never crosses {level:.3f} V ({edge})")
-    k = ii[0]
-    f = (level - v[k]) / (v[k + 1] - v[k])
-    return -(x[k] + f * (x[k + 1] - x[k])) / ((v[k + 1] - v[k]) / (t[k + 1] - t[k]))
-
-
-def arc_slopes(time, node_voltage, netlist, arc, dut, tables, load, vdd, th):
-    """(d delay/d delta, d transition/d delta) of one arc at one point, in s per unit delta, from the
-    shift -x / V' of the output's crossings (the input ramp's crossing is fixed). time and
-    node_voltage(net) -> waveform: the nominal transient of the arcs deck (bench.ArcsBench naming: DUT
-    prefix `dut`, ports `<dut>_<port>`, inner nets `x<dut>.<net>`); tables: {(model, w, l): DeviceTable};
-    th: bench.Thresholds."""
+def arc_nodes(time, node_voltage, netlist, arc, dut, tables, load, vdd, th, nodes) -> dict:
+    """{"delay": [T(z)], "transition": [T(z)]} of one arc at one point, z over `nodes` (0 among them),
+    each crossing solved on V_nom + x, the input ramp's crossing fixed. time and node_voltage(net) ->
+    waveform: the nominal transient of the arcs deck (bench.ArcsBench naming: DUT prefix `dut`, ports
+    `<dut>_<port>`, inner nets `x<dut>.<net>`); tables: {(model, w, l): DeviceTable}; th:
+    bench.Thresholds."""
     def net(n):
         if n.upper() in ("VPWR", "VPB"):
             return "vpwr"
@@ -166,18 +166,28 @@ def arc_slopes(time, node_voltage, netlist, arc, dut, tables, load, vdd, th):
         nets = tuple(net(n) for n in d.nets)
         for n in nets:
             if n not in volt:
-                volt[n] = node_voltage(n)
+                volt[n] = np.asarray(node_voltage(n))
         devices.append((tables[(d.model, d.w, d.l)], nets))
     out = net(arc.output)
     inner = [net(n) for n in sorted({n for d in netlist.devices for n in d.nets} - set(netlist.ports))]
-    x = trajectory_sensitivity(t, volt, devices, [out] + inner, out, load)[:, 0]
+    moved = [z for z in nodes if z != 0.0]
+    x = trajectory_response(t, volt, devices, [out] + inner, out, load, moved)[:, 0, :]
     v, e = volt[out], arc.out_edge
+    vin = vdd * (th.input_rise if arc.in_edge == "rise" else th.input_fall) / 100
     mid = vdd * (th.output_rise if e == "rise" else th.output_fall) / 100
-    lo = vdd * (th.slew_lower_rise if e == "rise" else th.slew_lower_fall) / 100
-    hi = vdd * (th.slew_upper_rise if e == "rise" else th.slew_upper_fall) / 100
-    d_delay = crossing_shift(t, v, x, mid, e)
-    d_lo, d_hi = crossing_shift(t, v, x, lo, e), crossing_shift(t, v, x, hi, e)
-    return d_delay, ((d_hi - d_lo) if e == "rise" else (d_lo - d_hi)) / th.slew_derate
+    first, last = th.slew_levels(e, vdd)
+    t_in = first_crossing(t, volt[net(arc.related)], vin, arc.in_edge)
+    if t_in is None:
+        raise TrajectoryError(f"{arc.key}: the input never crosses {vin:.3f} V")
+    delays, transitions = [], []
+    for z in nodes:
+        wave = v if z == 0.0 else v + x[:, moved.index(z)]
+        times = [first_crossing(t, wave, level, e) for level in (mid, first, last)]
+        if any(c is None for c in times):
+            raise TrajectoryError(f"{arc.key}: the output at z = {z:+g} never crosses a threshold ({e})")
+        delays.append(times[0] - t_in)
+        transitions.append((times[2] - times[1]) / th.slew_derate)
+    return {"delay": delays, "transition": transitions}
 
 
 _TABLES: dict = {}
@@ -194,13 +204,15 @@ def load_tables(files: dict, netlist) -> dict:
     return out
 
 
-def point_slopes(ng, bench, load, files) -> dict:
-    """First-order sensitivity along each point's own nominal transient: the cell's charge equations
-    linearised about the nominal waveforms, with device tables of currents and charges at L0, L0 (1 + h)
-    and L0 (1 + 2 h) and of small-signal capacitances at L0, and no fitted constant.
+def point_nodes(waves, bench, load, files, nodes) -> dict:
+    """Delay and transition at each length node from one point's own nominal transient: the cell's
+    charge equations about the nominal waveforms, driven by the exact changes of the device charges and
+    currents between L0 and each node (device tables at every node, small-signal capacitances at L0),
+    each crossing solved on V_nom + x, and no fitted constant.
 
-    {arc key: (d delay/d delta, d transition/d delta)} from the transient that `ng` just ran."""
+    {arc key: {"delay": [T(z)], "transition": [T(z)]}} over `nodes`; waves: {"time": .., net: ..}, the
+    saved waveforms of that point."""
     tables = load_tables(files, bench.netlist)
-    time = ng.vector("time")
-    return {arc.key: arc_slopes(time, ng.vector, bench.netlist, arc, f"d{i}", tables, load, bench.corner.vdd, bench.th)
+    return {arc.key: arc_nodes(waves["time"], lambda n: waves[n], bench.netlist, arc, f"d{i}", tables, load,
+                               bench.corner.vdd, bench.th, nodes)
             for i, arc in enumerate(bench.arcs)}
