@@ -1,8 +1,9 @@
 import copy
+import re
 
 import pytest
 
-from lithe_sigma.report.markdown import ci_times, render
+from lithe_sigma.report.markdown import ci_times, cpu_ratio, first_order, render
 
 BLOCK = """== CPU time per step (seconds, children included)
 make-test        user     50.0  sys     3.0  wall     40.0
@@ -18,22 +19,92 @@ FIT = {"width": 0.65, "vt_rms_mV": 11.2, "idsat_rms_pct": 3.0, "idsat_max_pct": 
        "stderr": {"K": 2.8e-07, "dL": 0.001, "alpha": 0.0056, "vt_long": 0.034, "a_h": 5.8e3, "lam_h": 41.0,
                   "a_s": 6.0e3, "eta": 0.046, "lam_s": 0.14},
        "at_bound": ["s_s", "a_s"], "undetermined": ["a_h", "lam_h", "a_s"]}
-VERDICT = {"arc": "a_fall_b1c1", "kind": "ocv_sigma_cell_fall", "passed": True, "points": 116, "failing": 0,
-           "worst_rel": 0.016, "worst_ps": 0.07, "worst_slew_ps": 1500.0, "worst_load_ff": 2.07, "median_rel": 0.003}
+
+# figures trimmed from a nand3_1 std tt run, rounded
+ON = {"points": 121, "failing": 4, "worst_rel": -0.0598, "worst_ps": -0.2548, "worst_slew_ps": 1500.0,
+      "worst_load_ff": 1.28858, "median_rel": 0.0172}
+BETWEEN = {"points": 100, "failing": 8, "worst_rel": 0.5216, "worst_ps": 0.7128, "worst_slew_ps": 1217.37,
+           "worst_load_ff": 1.6327, "median_rel": 0.0118}
+VERDICT = {"arc": "a_fall_b1c1", "kind": "ocv_sigma_cell_fall.early", "passed": False, "points": 221, "failing": 12,
+           "worst_rel": 0.5216, "worst_ps": 0.7128, "worst_slew_ps": 1217.37, "worst_load_ff": 1.6327,
+           "median_rel": 0.0150, "on": ON, "between": BETWEEN}
+PASSED = {"arc": "c_fall_a1b1", "kind": "ocv_sigma_fall_transition.early", "passed": True, "points": 221, "failing": 0,
+          "worst_rel": 0.573, "worst_ps": 0.114, "worst_slew_ps": 1500.0, "worst_load_ff": 1.28858, "median_rel": 0.024,
+          "on": dict(ON, failing=0, worst_rel=0.573, worst_ps=0.114, median_rel=0.025),
+          "between": dict(BETWEEN, failing=0, worst_rel=0.267, worst_ps=0.2, worst_slew_ps=1217.37, worst_load_ff=17.41,
+                          median_rel=0.024)}
+COMPACT = {"arc": "a_fall_b1c1", "kind": "ocv_sigma_cell_fall.late", "passed": False, "points": 116, "failing": 65,
+           "worst_rel": 7.5624, "worst_ps": 2.5551, "worst_slew_ps": 1500.0, "worst_load_ff": 1.28858, "median_rel": 0.1415}
+MISS = {"key": "miss:nand3_1/A.ocv_sigma_cell_fall.early/std/tt_025C_1v80", "arc": "a_fall_b1c1",
+        "kind": "ocv_sigma_cell_fall.early", "failing": 12, "points": 221, "worst_rel": 0.5216, "worst_ps": 0.7128,
+        "at_slew_ps": 1217.37, "at_load_ff": 1.6327, "predicted_ps": 2.0793, "reference_ps": 1.3665, "median_rel": 0.0150}
+
+
+def reference(kind, reference_s, first_order_s, on_grid=True):
+    return {"arc": "a_fall_b1c1", "related": "A", "kind": kind, "slew_s": 1e-11, "load_f": 5e-16, "on_grid": on_grid,
+            "nodes": [-2.0, -1.0, 0.0, 0.5, 1.0, 2.0], "sigma_reference_s": reference_s,
+            "sigma_surrogate_s": reference_s, "first_order_s": first_order_s}
+
+
 RESULTS = {
     "cell": "nand3_1", "flavour": "std", "corner": "tt_025C_1v80", "sigma_rel": 0.04, "cores": 2, "workers": 2,
+    "cell_name": "sky130_fd_sc_hd__nand3_1",
     "source": {"commit": COMMIT, "clean": True},
-    "method": "lithe_sigma.surrogate.trajectory.point_slopes: First-order sensitivity along each point's own nominal transient.",
+    "method": "lithe_sigma.surrogate.trajectory.point_nodes: Delay and transition at each length node from one "
+              "point's own nominal transient.",
     "fits": {"nfet_01v8": FIT},
-    "floors": {"devices": [], "arcs": []},
-    "added": {"index_1": [], "index_2": []}, "index_1_s": [1e-11, 1.5e-9], "index_2_f": [5e-16, 1.5e-13],
-    "between": [{"err_pct": 1.0, "err_ps": 0.1, "arc": "a_fall_b1c1", "n": 0, "slew": 1e-10, "load": 1e-15}],
-    "anchors": [{"slew_s": 1e-11, "load_f": 5e-16, "delta": 0.02}],
+    "floors": {"devices": [{"device": "pfet_01v8_hvt", "w_um": 1.0, "l0_um": 0.15, "floor_um": 0.13,
+                            "floor_z": -3.3333, "reason": "stopped at 0.129 um: Warning: Pdibl1 = -0.00887863 is negative.",
+                            "stop_line": "Warning: Pdibl1 = -0.00887863 is negative.", "peak_um": 0.147,
+                            "peak_inside": True, "accepted_seen": []},
+                           {"device": "nfet_01v8", "w_um": 0.65, "l0_um": 0.15, "floor_um": 0.103, "floor_z": -7.8333,
+                            "reason": "stopped at 0.102 um: Fatal: Pclm = -0.00500603 is not positive.",
+                            "stop_line": "Fatal: Pclm = -0.00500603 is not positive.", "peak_um": 0.103,
+                            "peak_inside": False,
+                            "accepted_seen": [[0.149, "nshort_model.40: Warning: Eta0 = -0.00276075 is negative."]]}],
+               "floor_z": -3.3333, "below_floor": 0.000429,
+               "accepted": [{"device": "nfet_01v8", "warning": "Warning: Eta0 = -[0-9.]+ is negative\\.",
+                             "shortest_um": 0.103, "reason": "The card's eta0 turns negative just below 0.15 um."}]},
+    "nodes": [-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0],
+    "added": {"index_1": [1.8594557648408847e-10], "index_2": [8.55846e-15]},
+    "added_sigma": {"index_1": [], "index_2": []},
+    "index_1_s": [1e-11, 1.8594557648408847e-10, 1.5e-09], "index_2_f": [5e-16, 8.55846e-15, 1.46494e-13],
+    "between": [{"err_pct": 1.0, "err_ps": 0.1, "arc": "a_fall_b1c1", "n": 0, "slew": 1e-10, "load": 1e-15},
+                {"err_pct": -4.5, "err_ps": -1.68, "arc": "a_fall_b1c1", "n": 0, "slew": 1.21737e-9, "load": 8.0e-16}],
+    "anchors": [{"i": 0, "j": 0, "slew_s": 1e-11, "load_f": 5e-16, "delta": 0.02}],
     "structures": {"a_fall_b1c1/0": {"kappa": 0.6955, "beta": 5.0, "at_bound": ["beta"], "undetermined": []},
                    "a_rise_b1c1/0": {"kappa": 0.2662, "beta": 2.68, "at_bound": [], "undetermined": []}},
-    "verdicts": [VERDICT], "verdicts_compact": [dict(VERDICT, passed=False, failing=71)], "misses": [],
-    "cpu": {"device fits": {"cpu_s": 4.9, "wall_s": 2.7}},
+    "verdicts": [VERDICT, PASSED], "verdicts_compact": [COMPACT], "misses": [MISS],
+    "references": [reference("ocv_sigma_cell_fall.late", 1.0e-12, 0.9e-12),
+                   reference("ocv_sigma_cell_fall.late", 2.0e-12, 3.0e-12, on_grid=False),
+                   reference("ocv_sigma_cell_fall.late", 1.5e-12, None),
+                   reference("ocv_sigma_cell_fall.early", 1.0e-12, None)],
+    "spread_ranges": [{"arc": "a_fall_b1c1", "n": 0, "median_shift_s": [-1.8772e-12, 4.5e-24],
+                       "skewness": [-0.9150, -0.0104], "turning": 16, "points": 121}],
+    "centre": [{"arc": "a_fall_b1c1", "n": 0, "slew_s": 1.8594557648408847e-10, "load_f": 8.55846e-15, "t0_s": 1.2345e-10,
+                "early_s": 1.101e-12, "late_s": 1.302e-12, "early_half_s": 0.551e-12, "late_half_s": 0.652e-12,
+                "direct_early_s": 1.121e-12, "direct_late_s": 1.311e-12,
+                "direct_early_half_s": None, "direct_late_half_s": None},
+               {"arc": "a_rise_b1c1", "n": 1, "slew_s": 1.8594557648408847e-10, "load_f": 8.55846e-15, "t0_s": 1.0e-10,
+                "early_s": 2.0e-12, "late_s": 3.0e-12, "early_half_s": 1.0e-12, "late_half_s": 1.5e-12,
+                "direct_early_s": 2.1e-12, "direct_late_s": 3.1e-12,
+                "direct_early_half_s": 1.05e-12, "direct_late_half_s": 1.55e-12}],
+    "fresh_deck": {"slew_s": 1.8594557648408847e-10, "load_f": 8.55846e-15, "nodes": [-1.0, 1.0],
+                   "rows": [{"arc": "a_fall_b1c1", "what": "delay at z = -1", "pooled_s": 1.3e-10, "fresh_s": 1.3e-10},
+                            {"arc": "a_fall_b1c1", "what": "delay late", "pooled_s": 1.30e-12, "fresh_s": 1.31e-12}],
+                   "worst_rel": 4.6e-07},
+    "cpu": {"device fits": {"cpu_s": 4.9, "wall_s": 2.7},
+            "device tables": {"cpu_s": 100.0, "wall_s": 50.0},
+            "nominal (kit grid)": {"cpu_s": 60.0, "wall_s": 30.0},
+            "grid refinement": {"cpu_s": 20.0, "wall_s": 10.0},
+            "nominal (added points)": {"cpu_s": 40.0, "wall_s": 20.0},
+            "sensitivity": {"cpu_s": 200.0, "wall_s": 100.0},
+            "direct reference": {"cpu_s": 480.0, "wall_s": 240.0}},
 }
+
+REFINEMENT_CPU = {"nominal (sigma refinement)": {"cpu_s": 30.0, "wall_s": 15.0},
+                  "sensitivity (sigma refinement)": {"cpu_s": 70.0, "wall_s": 35.0},
+                  "direct reference (sigma refinement)": {"cpu_s": 120.0, "wall_s": 60.0}}
 
 
 def _render(results):
@@ -105,7 +176,9 @@ def test_pin_capacitance_and_method_are_stated():
     text = _render(RESULTS)
     assert "## Pin capacitance" in text and "reports/pin-capacitance.md" in text
     assert "`capacitances` in lithe_sigma/flow.py" in text
-    assert "come from " + RESULTS["method"] in text
+    assert "The written tables come from " + RESULTS["method"] in text
+    assert "z = -2, -1.5, -1, -0.5, +0, +0.5, +1, +1.5, +2 and interpolated" in text
+    assert "holds Q+ - Q0 and the early table (sigma_type early) holds Q0 - Q-" in text
     results = copy.deepcopy(RESULTS)
     del results["method"]
     with pytest.raises(ValueError, match="method"):
@@ -116,3 +189,170 @@ def test_a_name_listed_twice_is_marked_once():
     from lithe_sigma.report.markdown import _flags
     got = _flags({"at_bound": ["a_s"], "undetermined": ["lam_h", "lam_h", "a_s"]}, "the fit")
     assert got == {"a_s": " (at bound) (undetermined)", "lam_h": " (undetermined)"}
+
+
+@pytest.mark.parametrize("key", ["floors", "nodes", "added", "added_sigma", "between", "verdicts", "misses", "centre",
+                                 "spread_ranges", "references", "fresh_deck", "anchors", "verdicts_compact", "cpu",
+                                 "cell_name", "index_1_s", "cores"])
+def test_a_missing_section_fails(key):
+    results = copy.deepcopy(RESULTS)
+    del results[key]
+    with pytest.raises(ValueError, match=f"report: the results of nand3_1, std, tt_025C_1v80 hold no {key};"):
+        _render(results)
+
+
+@pytest.mark.parametrize("path,key", [(("floors", "devices", 1), "peak_um"), (("floors",), "below_floor"),
+                                      (("floors", "accepted", 0), "shortest_um"), (("verdicts", 0), "between"),
+                                      (("verdicts", 0, "on"), "median_rel"), (("centre", 0), "direct_late_half_s"),
+                                      (("references", 2), "first_order_s"), (("fresh_deck",), "worst_rel"),
+                                      (("spread_ranges", 0), "turning"), (("misses", 0), "reference_ps")])
+def test_a_missing_figure_fails_with_its_path(path, key):
+    results = copy.deepcopy(RESULTS)
+    entry = results
+    for step in path:
+        entry = entry[step]
+    del entry[key]
+    where = "".join(f"[{p}]" if isinstance(p, int) else f".{p}" for p in path).lstrip(".")
+    with pytest.raises(ValueError, match=f"hold no {re.escape(where)}.{key};"):
+        _render(results)
+
+
+def test_a_garbled_figure_fails():
+    results = copy.deepcopy(RESULTS)
+    results["floors"]["below_floor"] = "small"
+    with pytest.raises(ValueError, match="below_floor .* is not a number"):
+        _render(results)
+
+
+def test_on_and_between_figures_are_printed_per_table():
+    text = _render(RESULTS)
+    assert ("| a_fall_b1c1 | ocv_sigma_cell_fall.early | 121, 4 | -6.0 % (-0.255 ps) at 1500.0 ps, 1.29 fF | 1.7 % | "
+            "100, 8 | +52.2 % (+0.713 ps) at 1217.4 ps, 1.63 fF | 1.2 % | no |") in text
+    assert "| c_fall_a1b1 | ocv_sigma_fall_transition.early | 121, 0 |" in text and "| 2.4 % | yes |" in text
+    assert "1 of 2 judged tables meet the gate and are written." in text
+    assert ("| miss:nand3_1/A.ocv_sigma_cell_fall.early/std/tt_025C_1v80 | 12 of 221 | +52.2 % (+0.713 ps) at 1217.4 ps, "
+            "1.63 fF | 2.079 / 1.367 | 1.5 % |") in text
+
+
+@pytest.mark.parametrize("where", ["on", "between"])
+def test_a_table_judged_at_no_point_on_or_between_fails(where):
+    results = copy.deepcopy(RESULTS)
+    results["verdicts"][0][where] = None
+    with pytest.raises(ValueError, match="judged at no point"):
+        _render(results)
+
+
+@pytest.mark.parametrize("field,value", [("points", 120), ("failing", 5)])
+def test_on_and_between_counts_must_add_up(field, value):
+    results = copy.deepcopy(RESULTS)
+    results["verdicts"][0]["on"][field] = value
+    with pytest.raises(ValueError, match="on and between"):
+        _render(results)
+
+
+def test_cpu_ratio_on_a_hand_case():
+    got = cpu_ratio(RESULTS["cpu"], refined=False)
+    assert got["nominal_s"] == pytest.approx(120.0)
+    assert got["sigma_s"] == pytest.approx(300.0)
+    assert got["ratio"] == pytest.approx(2.5)
+    assert got["direct_s"] == pytest.approx(480.0) and got["direct_ratio"] == pytest.approx(4.0)
+    text = _render(RESULTS)
+    assert "| sigma tables | device tables; sensitivity | 300.0 | R = 2.50 |" in text
+    assert "| direct reference | direct reference | 480.0 | 4.00 |" in text
+    assert "| nominal tables | nominal (kit grid); grid refinement; nominal (added points) | 120.0 | 1 |" in text
+
+
+def test_cpu_ratio_counts_the_sigma_refinement():
+    got = cpu_ratio({**RESULTS["cpu"], **REFINEMENT_CPU}, refined=True)
+    assert got["sigma_s"] == pytest.approx(400.0) and got["ratio"] == pytest.approx(400.0 / 120.0)
+    assert got["direct_s"] == pytest.approx(600.0) and got["direct_ratio"] == pytest.approx(5.0)
+    results = copy.deepcopy(RESULTS)
+    results["cpu"].update(REFINEMENT_CPU)
+    results["added_sigma"] = {"index_1": [1.2e-9], "index_2": []}
+    results["index_1_s"] = sorted(results["index_1_s"] + [1.2e-9])
+    text = _render(results)
+    assert "R = 3.33 |" in text and "added [1200.0] ps to index_1" in text
+
+
+def test_refinement_stages_must_match_the_added_points():
+    with pytest.raises(ValueError, match="added grid points"):
+        cpu_ratio(RESULTS["cpu"], refined=True)
+    with pytest.raises(ValueError, match="added no grid point"):
+        cpu_ratio({**RESULTS["cpu"], **REFINEMENT_CPU}, refined=False)
+
+
+@pytest.mark.parametrize("stage", ["device tables", "sensitivity", "nominal (kit grid)", "direct reference"])
+def test_a_missing_stage_fails(stage):
+    cpu = copy.deepcopy(RESULTS["cpu"])
+    del cpu[stage]
+    with pytest.raises(ValueError, match="no stage"):
+        cpu_ratio(cpu, refined=False)
+    cpu = copy.deepcopy(RESULTS["cpu"])
+    del cpu[stage]["cpu_s"]
+    with pytest.raises(ValueError, match="no CPU time"):
+        cpu_ratio(cpu, refined=False)
+
+
+def test_nominal_tables_read_from_the_cache_give_no_ratio():
+    cpu = copy.deepcopy(RESULTS["cpu"])
+    for stage in ("nominal (kit grid)", "grid refinement", "nominal (added points)"):
+        cpu[stage]["cpu_s"] = 0.0
+    with pytest.raises(ValueError, match="took no CPU time"):
+        cpu_ratio(cpu, refined=False)
+
+
+def test_first_order_ratio_per_late_table():
+    from lithe_sigma.report.markdown import Record
+    rows = [Record(r, "the test") for r in RESULTS["references"]]
+    got, = first_order(rows)
+    assert (got["arc"], got["kind"], got["points"], got["compared"], got["zero"]) == \
+        ("a_fall_b1c1", "ocv_sigma_cell_fall.late", 3, 2, 0)
+    assert (got["least"], got["greatest"]) == (pytest.approx(0.9), pytest.approx(1.5))
+    swapped, = first_order(list(reversed(rows)))
+    assert (swapped["least"], swapped["greatest"]) == (pytest.approx(0.9), pytest.approx(1.5))
+    zero, = first_order(rows + [Record(reference("ocv_sigma_cell_fall.late", 0.0, 1e-13), "the test")])
+    assert zero["zero"] == 1 and zero["compared"] == 2
+    assert "| a_fall_b1c1 | ocv_sigma_cell_fall.late | 2 of 3 | 1.200 | 0.900 | 1.500 |" in _render(RESULTS)
+
+
+def test_floors_centre_spreads_and_fresh_deck_are_printed():
+    text = _render(RESULTS)
+    assert ("| pfet_01v8_hvt | 1.0 | 0.15 | 0.13 | -3.33 | stopped at 0.129 um: Warning: Pdibl1 = -0.00887863 is negative. "
+            "| 0.147 (inside the sweep) | none |") in text
+    assert "| 0.103 (at an end of the clean sweep) | 0.149 um, nshort_model.40: Warning: Eta0" in text
+    assert "z = -3.33, and 0.043 % of the distribution of z lies below it" in text
+    assert "- nfet_01v8, `Warning: Eta0 = -[0-9.]+ is negative\\.`, down to 0.103 um. The card's eta0" in text
+    assert "| a_fall_b1c1 | delay | 123.45 | 1.101 / 1.302 | 1.121 / 1.311 | 0.551 / 0.652 | not run |" in text
+    assert "| a_rise_b1c1 | transition | 100.00 | 2.000 / 3.000 | 2.100 / 3.100 | 1.000 / 1.500 | 1.050 / 1.550 |" in text
+    assert "| a_fall_b1c1 | delay | -1.877 to +0.000 | -0.915 to -0.010 | 16 of 121 points |" in text
+    assert "worst relative difference from the pooled runs is 4.6e-07" in text
+    assert "differ from the pooled ones by at most 0.01 ps" in text
+    assert "The kit's 2 x 2 grid" in text and "The sigma tables' between-point test added no point." in text
+    assert "| a_fall_b1c1 | ocv_sigma_cell_fall.late | 116 | 65 | +756.2 % (+2.555 ps) at 1500.0 ps, 1.29 fF | 14.1 % |" in text
+
+
+@pytest.mark.parametrize("err_pct,err_ps,over", [(2.6, 1.1, 1), (2.4, 1.1, 0), (2.6, 0.9, 0)])
+def test_between_points_over_half_the_bound(err_pct, err_ps, over):
+    results = copy.deepcopy(RESULTS)
+    results["between"] = [{"err_pct": err_pct, "err_ps": err_ps, "arc": "a_fall_b1c1", "n": 1, "slew": 1e-10, "load": 1e-15},
+                          {"err_pct": 0.1, "err_ps": 0.01, "arc": "a_fall_b1c1", "n": 0, "slew": 1e-10, "load": 1e-15}]
+    text = _render(results)
+    assert f"{over} are over half the 5 % or 2 ps bound" in text
+    assert f"worst is {err_pct:+.2f} % ({err_ps:+.2f} ps), a_fall_b1c1 slew" in text
+
+
+def test_a_fresh_deck_without_spread_rows_fails():
+    results = copy.deepcopy(RESULTS)
+    results["fresh_deck"]["rows"] = results["fresh_deck"]["rows"][:1]
+    with pytest.raises(ValueError, match="fresh-deck"):
+        _render(results)
+
+
+def test_signoff_verdict_and_kit_median_are_quoted():
+    signoff = {"verdict": "PASS", "figures": {"kit_median_error_tt_025C_1v80_plain_pct": 7.028}}
+    text = render(RESULTS, signoff, "make main")
+    assert "gave the verdict PASS, with kit_median_error_tt_025C_1v80_plain_pct = 7.03 %." in text
+    for key in signoff:
+        broken = {k: v for k, v in signoff.items() if k != key}
+        with pytest.raises(ValueError, match=f"signoff report.json holds no {key}"):
+            render(RESULTS, broken, "make main")

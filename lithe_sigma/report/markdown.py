@@ -4,6 +4,10 @@ import json
 import re
 from pathlib import Path
 
+import numpy as np
+
+from ..cell.nominal import HALF_BOUND_PCT, HALF_BOUND_S
+from ..check import SIGMA_ABS_S, SIGMA_PCT
 from ..device.fit import BOUND_SPAN, LOOSE_RATIO
 from ..surrogate.anchors import BETA_RANGE, KAPPA_RANGE
 
@@ -37,12 +41,6 @@ def _flags(entry: dict, what: str) -> dict:
     return out
 
 
-def _first_warning(reason: str) -> str:
-    m = re.search(r"(Warning: [^;]*?(?:negative|too small|not positive)\.?)", reason)
-    head = reason.split(":")[0]
-    return f"{head}: {m.group(1)}" if m else reason[:120]
-
-
 def ci_times(log: Path) -> list:
     """The `== CPU time per step` block of a .ci/run log, and its verdict line; a log without them fails."""
     lines = Path(log).read_text().splitlines()
@@ -57,21 +55,193 @@ def ci_times(log: Path) -> list:
     raise ValueError(f"{log}: the CPU time block has no verdict line")
 
 
+class Record(dict):
+    """A mapping of the results whose missing key fails with the path to it."""
+
+    def __init__(self, data: dict, root: str, path: str = ""):
+        super().__init__(data)
+        self.root, self.path = root, path
+
+    def _at(self, key) -> str:
+        return f"{self.path}.{key}" if self.path else str(key)
+
+    def __getitem__(self, key):
+        if key not in self:
+            raise ValueError(f"report: the results of {self.root} hold no {self._at(key)}; they come from an older "
+                             "run or another format, so rerun `python3 -m lithe_sigma run`")
+        return _strict(dict.__getitem__(self, key), self.root, self._at(key))
+
+    def items(self):
+        return [(k, self[k]) for k in self.keys()]
+
+    def values(self):
+        return [self[k] for k in self.keys()]
+
+    def number(self, key) -> float:
+        value = self[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"report: {self._at(key)} in the results of {self.root} is not a number ({value!r})")
+        return float(value)
+
+    def optional(self, key) -> float | None:
+        """A figure that the results may hold as null, where its run was not made."""
+        return None if self[key] is None else self.number(key)
+
+    def record(self, key) -> "Record":
+        value = self[key]
+        if not isinstance(value, Record):
+            raise ValueError(f"report: {self._at(key)} in the results of {self.root} is not a record ({value!r})")
+        return value
+
+
+def _strict(value, root: str, path: str):
+    if isinstance(value, dict) and not isinstance(value, Record):
+        return Record(value, root, path)
+    if isinstance(value, list):
+        return [_strict(v, root, f"{path}[{i}]") for i, v in enumerate(value)]
+    return value
+
+
+def _cell(text) -> str:
+    return str(text).replace("|", "\\|")
+
+
+def _ps(seconds: float) -> str:
+    return f"{seconds * PS:.3f}"
+
+
+def _nodes(nodes) -> str:
+    return ", ".join(f"{z:+g}" for z in nodes)
+
+
+NOMINAL_STAGES = ("nominal (kit grid)", "grid refinement", "nominal (added points)")
+SIGMA_STAGES = ("device tables", "sensitivity")
+SIGMA_REFINEMENT_STAGES = ("nominal (sigma refinement)", "sensitivity (sigma refinement)")
+DIRECT_STAGES = ("direct reference",)
+DIRECT_REFINEMENT_STAGES = ("direct reference (sigma refinement)",)
+
+
+def cpu_ratio(cpu: dict, refined: bool) -> dict:
+    """R = CPU(sigma) / CPU(nominal tables) and the direct reference's CPU time beside it, from the CPU
+    seconds per stage. `refined` says whether the sigma tables' between-point test added grid points,
+    whose stages must then be present, and absent otherwise."""
+    present = [stage for stage in SIGMA_REFINEMENT_STAGES + DIRECT_REFINEMENT_STAGES if stage in cpu]
+    if refined and len(present) != len(SIGMA_REFINEMENT_STAGES + DIRECT_REFINEMENT_STAGES):
+        raise ValueError(f"report: the sigma refinement added grid points, yet the results' cpu holds only "
+                         f"{present or 'none'} of its stages")
+    if not refined and present:
+        raise ValueError(f"report: the results' cpu holds {present}, yet the sigma refinement added no grid point")
+
+    def total(stages):
+        seconds = 0.0
+        for stage in stages:
+            entry = cpu[stage] if stage in cpu else None
+            if not isinstance(entry, dict):
+                raise ValueError(f"report: the results' cpu holds no stage {stage!r}")
+            value = entry.get("cpu_s")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+                raise ValueError(f"report: the results' cpu stage {stage!r} has no CPU time (cpu_s = {value!r})")
+            seconds += value
+        return seconds
+
+    sigma_stages = SIGMA_STAGES + (SIGMA_REFINEMENT_STAGES if refined else ())
+    direct_stages = DIRECT_STAGES + (DIRECT_REFINEMENT_STAGES if refined else ())
+    nominal = total(NOMINAL_STAGES)
+    if nominal <= 0:
+        raise ValueError("report: the nominal tables' stages took no CPU time, so the run read them from the cache "
+                         "and R cannot be formed; run from an empty build/")
+    sigma, direct = total(sigma_stages), total(direct_stages)
+    return {"sigma_s": sigma, "nominal_s": nominal, "direct_s": direct, "ratio": sigma / nominal,
+            "direct_ratio": direct / nominal, "sigma_stages": sigma_stages, "nominal_stages": NOMINAL_STAGES,
+            "direct_stages": direct_stages}
+
+
+def first_order(references: list) -> list:
+    """Per late table, the ratio of the first-order forward difference to the direct late sigma over the
+    points where z = +0.5 ran: [{arc, kind, points, compared, zero, median, least, greatest}]."""
+    tables: dict = {}
+    for row in references:
+        if not row["kind"].endswith(".late"):
+            continue
+        entry = tables.setdefault((row["arc"], row["kind"]), {"points": 0, "zero": 0, "ratios": []})
+        entry["points"] += 1
+        forward, reference = row.optional("first_order_s"), row.number("sigma_reference_s")
+        if forward is None:
+            continue
+        if reference == 0:
+            entry["zero"] += 1
+            continue
+        entry["ratios"].append(forward / reference)
+    if not tables:
+        raise ValueError("report: the results' references hold no late table")
+    out = []
+    for (arc, kind), entry in tables.items():
+        ratios = sorted(entry["ratios"])
+        out.append({"arc": arc, "kind": kind, "points": entry["points"], "compared": len(ratios), "zero": entry["zero"],
+                    "median": float(np.median(ratios)) if ratios else None,
+                    "least": ratios[0] if ratios else None, "greatest": ratios[-1] if ratios else None})
+    return out
+
+
+def _figure(verdict: Record, where: str) -> Record:
+    fig = verdict[where]
+    if not isinstance(fig, Record):
+        raise ValueError(f"report: {verdict['arc']} {verdict['kind']} was judged at no point "
+                         f"{'on the grid' if where == 'on' else 'between the grid points'}")
+    return fig
+
+
+def _worst(fig: Record) -> str:
+    return (f"{100 * fig.number('worst_rel'):+.1f} % ({fig.number('worst_ps'):+.3f} ps) at "
+            f"{fig.number('worst_slew_ps'):.1f} ps, {fig.number('worst_load_ff'):.2f} fF")
+
+
+def _gate_rows(verdicts: list) -> list:
+    lines = ["| arc | table | grid points, failing | worst on the grid | median | midpoints, failing | worst between points "
+             "| median | written |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for v in verdicts:
+        on, between = _figure(v, "on"), _figure(v, "between")
+        if on["points"] + between["points"] != v["points"] or on["failing"] + between["failing"] != v["failing"]:
+            raise ValueError(f"report: {v['arc']} {v['kind']} is judged at {v['points']} points ({v['failing']} failing), "
+                             f"but its figures on and between the grid points count {on['points']} and "
+                             f"{between['points']} ({on['failing']} and {between['failing']} failing)")
+        lines.append(f"| {v['arc']} | {v['kind']} | {on['points']}, {on['failing']} | {_worst(on)} | "
+                     f"{100 * on.number('median_rel'):.1f} % | {between['points']}, {between['failing']} | {_worst(between)} | "
+                     f"{100 * between.number('median_rel'):.1f} % | {'yes' if v['passed'] else 'no'} |")
+    return lines
+
+
+def _compact_rows(verdicts: list) -> list:
+    lines = ["| arc | table | points | failing | worst error | median abs error |", "|---|---|---|---|---|---|"]
+    for v in verdicts:
+        lines.append(f"| {v['arc']} | {v['kind']} | {v['points']} | {v['failing']} | {_worst(v)} | "
+                     f"{100 * v.number('median_rel'):.1f} % |")
+    return lines
+
+
 def render(s: dict, signoff: dict | None, command: str, ci: list | None = None) -> str:
-    cell, fl, corner = s["cell"], s["flavour"], s["corner"]
+    root = f"{s.get('cell', '?')}, {s.get('flavour', '?')}, {s.get('corner', '?')}"
     commit = source(s)
+    s = Record(s, root)
     if not s.get("method"):
-        raise ValueError(f"report: the results of {cell}, {fl}, {corner} do not name the method of the written tables")
+        raise ValueError(f"report: the results of {root} do not name the method of the written tables")
+    cell, fl, corner = s["cell"], s["flavour"], s["corner"]
+    sigma_rel = s.number("sigma_rel")
     fit_flags = {m: _flags(f, f"the fit of {m}") for m, f in s["fits"].items()}
     structure_flags = {k: _flags(v, f"the structure {k}") for k, v in s["structures"].items()}
     out = [f"# {cell} ({fl}, {corner}) nominal and LVF sigma tables",
            "",
+           f"{s['cell_name']} is characterised from lithe-sigma's own ngspice runs into nominal NLDM tables and, for every",
+           "arc and table, an early and a late ocv_sigma table for a change of every drawn length of the cell together,",
+           f"L = L0 (1 + {100 * sigma_rel:g} % z) with z ~ N(0, 1).",
+           "",
            f"Generated by `python3 -m lithe_sigma report` from the results of `{command}`, a run that started at",
-           f"commit {commit}, on " + (f"{s['cores']} cores with {s['workers']} workers." if "cores" in s
-                                        else "cores its results do not record.")
-           + " Every figure below is from that run unless it names another.",
+           f"commit {commit}, on {s['cores']} cores with {s['workers']} workers. Every figure below is from that run",
+           "unless it names another.",
            ""]
 
+    # device fits
     out += ["## Device fits", "",
             "| device | W um | K (A/V^alpha) | dL um | alpha | V_t rms mV | I_dsat rms / max % | dV_t/dL at V_DD (V/um) | S(V_DD) 1/um |",
             "|---|---|---|---|---|---|---|---|---|"]
@@ -90,27 +260,65 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None) 
             "range, or of one unit where only one bound is set. One marked undetermined has a standard error more than",
             f"{LOOSE_RATIO:g} times its magnitude, or none. Such a value is where its fit stopped, not a property of the device."]
 
+    # floors
+    floors = s.record("floors")
     out += ["", "## Floors", "",
-            "Sweeps run from L0 + 3 sigma_L down to L0 - 3 sigma_L in 1 nm steps. The floor is the shortest length down to",
-            "which I_dsat (device) or every arc's delay at the grid's centre (all devices lengthened together) keeps",
-            "moving monotonically with no model warning. Finite differences step only upward, inside the kit's bins.",
-            "", "| what | L0 um | floor um | within 3 sigma_L | reason |", "|---|---|---|---|---|"]
-    for f in s["floors"]["devices"]:
-        out.append(f"| {f['device']} (W {f['w_um']} um), I_dsat | {f['l0_um']} | {f['floor_um']} | {f['within_3sigma']} | {_first_warning(f['reason'])} |")
-    for f in s["floors"]["arcs"]:
-        out.append(f"| {f['arc']} delay at {f['slew_s'] * PS:.1f} ps, {f['load_f'] * FF:.2f} fF | {f['l0_um']} | {f['floor_um']} | "
-                   f"{f['within_3sigma']} | {_first_warning(f['reason'])} |")
+            "The floor of a device is the shortest drawn length at which the kit's cards run with no Fatal and no warning",
+            "outside the accepted list. It is found by a sweep of the drawn length in 1 nm steps, at the device's width and",
+            "this corner. The I_dsat peak is the length of the greatest saturation current at or above the floor.", "",
+            "| device | W um | L0 um | floor um | floor z | stop | I_dsat peak um | first accepted warning |",
+            "|---|---|---|---|---|---|---|---|"]
+    for f in floors["devices"]:
+        seen = f["accepted_seen"]
+        first = f"{seen[0][0]:g} um, {seen[0][1]}" if seen else "none"
+        peak = f"{f.number('peak_um'):g} " + ("(inside the sweep)" if f["peak_inside"] else "(at an end of the clean sweep)")
+        out.append(f"| {f['device']} | {f['w_um']} | {f.number('l0_um'):g} | {f.number('floor_um'):g} | "
+                   f"{f.number('floor_z'):+.2f} | {_cell(f['reason'])} | {peak} | {_cell(first)} |")
+    out += ["", f"The cell's floor is the highest of its devices', z = {floors.number('floor_z'):+.2f}, and "
+            f"{100 * floors.number('below_floor'):.2g} % of the distribution of z lies below it. Nothing below the floor",
+            "is simulated, and that share of the distribution is counted on the side to which T heads there.", ""]
+    accepted = floors["accepted"]
+    if accepted:
+        out += ["These model warnings are accepted, each down to the shortest length given:", ""]
+        for a in accepted:
+            shortest = a.optional("shortest_um")
+            down = f"down to {shortest:g} um" if shortest is not None else f"with no shortest length at {corner}"
+            out.append(f"- {a['device']}, `{a['warning']}`, {down}. {a['reason']}")
+    else:
+        out.append("No model warning is accepted for the devices of this cell.")
 
-    added = s["added"]
-    over = [r for r in s["between"] if abs(r["err_pct"]) > 2.5 and abs(r["err_ps"]) > 1.0]
-    worst = max(s["between"], key=lambda r: min(abs(r["err_pct"]) / 5.0, abs(r["err_ps"]) / 2.0))
+    # grid
+    i1, i2 = s["index_1_s"], s["index_2_f"]
+    added, added_sigma = s.record("added"), s.record("added_sigma")
+    kit = (len(i1) - len(added["index_1"]) - len(added_sigma["index_1"]),
+           len(i2) - len(added["index_2"]) - len(added_sigma["index_2"]))
+    if min(kit) < 2:
+        raise ValueError(f"report: the final grid of {root} is {len(i1)} x {len(i2)}, which cannot hold the points "
+                         "it says were added")
+    between = s["between"]
+    if not between:
+        raise ValueError(f"report: the results of {root} hold no between-point rows of the nominal tables")
+    over = [r for r in between if abs(r.number("err_pct")) > HALF_BOUND_PCT and abs(r.number("err_ps")) > HALF_BOUND_S * PS]
+    worst = max(between, key=lambda r: min(abs(r["err_pct"]) / (2 * HALF_BOUND_PCT), abs(r["err_ps"]) / (2 * HALF_BOUND_S * PS)))
+    refined = bool(added_sigma["index_1"] or added_sigma["index_2"])
     out += ["", "## Grid", "",
-            "The kit's 7 x 7 grid from its shipped tt Liberty is refined with log-midpoints where the between-point test",
-            f"on an axis found interpolation error over 2.5 % and 1 ps. Added to index_1 {[round(x * PS, 2) for x in added['index_1']]} ps",
-            f"and to index_2 {[round(x * FF, 3) for x in added['index_2']]} fF, the final grid is {len(s['index_1_s'])} x {len(s['index_2_f'])}.",
-            f"Every cell's log-midpoint of the final grid is compared with bilinear interpolation ({len(s['between'])} comparisons over",
-            f"all arcs, delay and slew). {len(over)} are over half the 5 % or 2 ps bound, and the worst is {worst['err_pct']:+.2f} %",
-            f"({worst['err_ps']:+.2f} ps), {worst['arc']} {'delay' if worst['n'] == 0 else 'slew'} at {worst['slew'] * PS:.1f} ps and {worst['load'] * FF:.2f} fF.", ""]
+            f"The kit's {kit[0]} x {kit[1]} grid from its shipped tt Liberty is refined with log-midpoints where the between-point",
+            f"test on an axis found interpolation error over {HALF_BOUND_PCT:g} % and {HALF_BOUND_S * PS:g} ps. This added "
+            f"{[round(x * PS, 2) for x in added['index_1']]} ps to index_1",
+            f"and {[round(x * FF, 3) for x in added['index_2']]} fF to index_2."]
+    if refined:
+        out += [f"The sigma tables' between-point test added {[round(x * PS, 2) for x in added_sigma['index_1']]} ps to index_1",
+                f"and {[round(x * FF, 3) for x in added_sigma['index_2']]} fF to index_2, where the interpolated late or early",
+                f"sigma missed half the {SIGMA_PCT:g} % or {SIGMA_ABS_S * PS:g} ps bound at a grid cell's log-midpoint."]
+    else:
+        out.append("The sigma tables' between-point test added no point.")
+    out += [f"The final grid is {len(i1)} x {len(i2)}.",
+            "",
+            "Every cell's log-midpoint of the final grid is compared with bilinear interpolation of the nominal tables",
+            f"({len(between)} comparisons over all arcs, delay and slew). {len(over)} are over half the {2 * HALF_BOUND_PCT:g} % or "
+            f"{2 * HALF_BOUND_S * PS:g} ps bound, and the",
+            f"worst is {worst.number('err_pct'):+.2f} % ({worst.number('err_ps'):+.2f} ps), {worst['arc']} "
+            f"{'delay' if worst['n'] == 0 else 'slew'} at {worst.number('slew') * PS:.1f} ps and {worst.number('load') * FF:.2f} fF.", ""]
 
     out += ["## Pin capacitance", "",
             "The capacitance of an input pin is the charge its ideal source delivers over the whole nominal transient,",
@@ -121,54 +329,153 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None) 
 
     out += ["## Kit median and signoff", ""]
     if signoff:
-        figs = signoff.get("figures", {})
-        med = {k: v for k, v in figs.items() if k.startswith("kit_median_error")}
-        out.append(f"`signoff run signoff/hd-{fl}.toml` (report.json of that run) gave the verdict {signoff.get('verdict')}, with "
+        for key in ("verdict", "figures"):
+            if key not in signoff:
+                raise ValueError(f"report: the signoff report.json holds no {key}")
+        med = {k: v for k, v in signoff["figures"].items() if k.startswith("kit_median_error")}
+        out.append(f"`signoff run signoff/hd-{fl}.toml` (report.json of that run) gave the verdict {signoff['verdict']}, with "
                    + (", ".join(f"{k} = {v:.2f} %" for k, v in med.items()) or "no kit median figure") + ".")
     else:
         out.append("signoff was not run for this report.")
 
-    out += ["", "## Anchors", "",
+    # method
+    nodes = s["nodes"]
+    out += ["", "## Method", "",
+            f"Every device of the cell is lengthened together, L = L0 (1 + {100 * sigma_rel:g} % z). Q-, Q0 and Q+ are the",
+            "15.9, 50 and 84.1 % quantiles of the delay or slew T over z ~ N(0, 1). The late table (sigma_type late)",
+            "holds Q+ - Q0 and the early table (sigma_type early) holds Q0 - Q-. T is taken at the length nodes",
+            f"z = {_nodes(nodes)} and interpolated between them before the quantiles are integrated.", "",
+            f"The written tables come from {s['method']}"]
+
+    # gate
+    verdicts = s["verdicts"]
+    written = sum(bool(v["passed"]) for v in verdicts)
+    out += ["", "## Sigma against the direct reference", "",
+            "The direct reference runs the arcs deck with every device lengthened together at z = -1 and +1, and at the",
+            "other nodes wherever the surrogate or those two runs find T turning, and takes the quantiles in the same way.",
+            "It is run at every grid point and at each grid cell's log-midpoint, where the table is interpolated",
+            f"bilinearly. The gate is {SIGMA_PCT:g} % or {SIGMA_ABS_S * PS:g} ps, whichever is larger, on the early and the late",
+            "table, on and between the grid points. A table that misses is left out of the Liberty and listed in",
+            "signoff/pending.", ""]
+    out += _gate_rows(verdicts)
+    out += ["", f"{written} of {len(verdicts)} judged tables meet the gate and are written.", ""]
+
+    misses = s["misses"]
+    out += ["### Misses", ""]
+    failed = [m for m in misses if "reason" not in m]
+    if failed:
+        out += ["| pending key | failing points | worst error | table / reference ps | median abs error |",
+                "|---|---|---|---|---|"]
+        for m in failed:
+            out.append(f"| {m['key']} | {m['failing']} of {m['points']} | {100 * m.number('worst_rel'):+.1f} % "
+                       f"({m.number('worst_ps'):+.3f} ps) at {m.number('at_slew_ps'):.1f} ps, {m.number('at_load_ff'):.2f} fF | "
+                       f"{m.number('predicted_ps'):.3f} / {m.number('reference_ps'):.3f} | {100 * m.number('median_rel'):.1f} % |")
+    lost = [m for m in misses if "reason" in m]
+    if failed and lost:
+        out.append("")
+    for m in lost:
+        out.append(f"- {m['key']}: {m['reason']}")
+    if not misses:
+        out.append("No table missed the gate.")
+
+    # centre
+    centre = s["centre"]
+    if not centre:
+        raise ValueError(f"report: the results of {root} hold no early and late sigma at the grid's centre")
+    half = 100 * sigma_rel / 2
+    out += ["", "## Early and late at the grid's centre", "",
+            f"At the grid's centre ({centre[0].number('slew_s') * PS:.1f} ps, {centre[0].number('load_f') * FF:.2f} fF) "
+            f"the surrogate's early and late sigma at sigma_L = {100 * sigma_rel:g} %",
+            f"and at {half:g} % stand beside the direct reference's. The {half:g} % figures use the nodes of {100 * sigma_rel:g} % "
+            "within z = -1 and +1,",
+            "which are z = -2 and +2 of the smaller spread. The direct reference has them only where z = -0.5 and +0.5",
+            "ran (its second pass, at points where T turns), and elsewhere the entry reads not run.", "",
+            f"| arc | T | T(0) ps | early / late ps at {100 * sigma_rel:g} % | direct | early / late ps at {half:g} % | direct |",
+            "|---|---|---|---|---|---|---|"]
+    for c in centre:
+        direct_half = [c.optional("direct_early_half_s"), c.optional("direct_late_half_s")]
+        direct_half = "not run" if None in direct_half else f"{_ps(direct_half[0])} / {_ps(direct_half[1])}"
+        out.append(f"| {c['arc']} | {('delay', 'transition')[c['n']]} | {c.number('t0_s') * PS:.2f} | "
+                   f"{_ps(c.number('early_s'))} / {_ps(c.number('late_s'))} | "
+                   f"{_ps(c.number('direct_early_s'))} / {_ps(c.number('direct_late_s'))} | "
+                   f"{_ps(c.number('early_half_s'))} / {_ps(c.number('late_half_s'))} | {direct_half} |")
+
+    # median shift and skewness
+    out += ["", "## Median shift and skewness", "",
+            "The median shift is Q0 - T(0) and the quantile skewness is (Q+ + Q- - 2 Q0) / (Q+ - Q-). Their ranges over the",
+            "final grid come from the surrogate, beside the number of grid points at which T turns between the nodes.", "",
+            "| arc | T | median shift ps | skewness | T turns at |", "|---|---|---|---|---|"]
+    for r in s["spread_ranges"]:
+        shift, skew = r["median_shift_s"], r["skewness"]
+        out.append(f"| {r['arc']} | {('delay', 'transition')[r['n']]} | {shift[0] * PS:+.3f} to {shift[1] * PS:+.3f} | "
+                   f"{skew[0]:+.3f} to {skew[1]:+.3f} | {r['turning']} of {r['points']} points |")
+
+    # first order
+    out += ["", "## First-order forward difference", "",
+            "The first-order sigma |T(+0.5) - T(0)| / 0.5 (a forward step of h = "
+            f"{100 * sigma_rel / 2:g} % of L) is taken from the direct runs wherever z = +0.5 ran,",
+            "and set beside the late table of the direct reference as their ratio.", "",
+            "| arc | table | points compared | median ratio | least | greatest |", "|---|---|---|---|---|---|"]
+    for r in first_order(s["references"]):
+        if r["compared"]:
+            figures = f"{r['median']:.3f} | {r['least']:.3f} | {r['greatest']:.3f}"
+        else:
+            figures = "not run | not run | not run"
+        zero = f" ({r['zero']} with a zero reference)" if r["zero"] else ""
+        out.append(f"| {r['arc']} | {r['kind']} | {r['compared']} of {r['points']}{zero} | {figures} |")
+
+    # fresh deck
+    fresh = s.record("fresh_deck")
+    node_rows = [r for r in fresh["rows"] if " at z = " in r["what"]]
+    spread_rows = [r for r in fresh["rows"] if " at z = " not in r["what"]]
+    if not node_rows or not spread_rows:
+        raise ValueError(f"report: the fresh-deck comparison of {root} holds {len(node_rows)} node rows and "
+                         f"{len(spread_rows)} spread rows; it needs both")
+    spread_worst = max(abs(r.number("pooled_s") - r.number("fresh_s")) for r in spread_rows)
+    out += ["", "## A second simulation", "",
+            f"At {fresh.number('slew_s') * PS:.1f} ps and {fresh.number('load_f') * FF:.2f} fF the direct runs at z = "
+            f"{_nodes(fresh['nodes'])} were rendered",
+            "again as decks of their own, lengths written in, and each was run in its own `ngspice -b` process. Over",
+            f"{len(node_rows)} node values the worst relative difference from the pooled runs is "
+            f"{fresh.number('worst_rel'):.2g}. The early and late sigma",
+            f"and median shift taken from the fresh values ({len(spread_rows)} figures) differ from the pooled ones by at most "
+            f"{spread_worst * PS:.2g} ps."]
+
+    # alpha-power
+    out += ["", "## Alpha-power comparison", "",
+            "The alpha-power surrogate (lithe_sigma/surrogate/compact.py) takes the device fits above and two structural",
+            "constants per arc and table, fitted to direct runs at these anchors:", "",
             "| index_1 slew ps | index_2 load fF | delta |", "|---|---|---|"]
     for a in s["anchors"]:
-        out.append(f"| {a['slew_s'] * PS:.2f} | {a['load_f'] * FF:.3f} | {a['delta']:+.3f} |")
-    out += ["", f"lmfit fits the structural constants kappa (bounded to {KAPPA_RANGE[0]:g}..{KAPPA_RANGE[1]:g}) and beta "
+        out.append(f"| {a.number('slew_s') * PS:.2f} | {a.number('load_f') * FF:.3f} | {a.number('delta'):+.3f} |")
+    out += ["", f"lmfit fits kappa (bounded to {KAPPA_RANGE[0]:g}..{KAPPA_RANGE[1]:g}) and beta "
             f"(bounded to {BETA_RANGE[0]:g}..{BETA_RANGE[1]:g}) of each arc",
-            "and table (0 delay, 1 slew) to those anchors. The marks are those defined under the device fits.", ""]
+            "and table (0 delay, 1 slew). The marks are those defined under the device fits.", ""]
     for k, v in s["structures"].items():
         flag = structure_flags[k]
         out.append(f"- {k}: kappa = {v['kappa']:.4g}{flag.get('kappa', '')}, beta = {v['beta']:.4g}{flag.get('beta', '')}")
+    out += ["", "It is judged against the late sigma of the direct reference at every grid point that no anchor used,",
+            "by the same gate, and is never written.", ""]
+    out += _compact_rows(s["verdicts_compact"])
 
-    def verdict_table(rows, written_col):
-        head = "| arc | table | unseen points | failing | worst error | at slew ps, load fF | median abs error |"
-        lines = [head + (" written |" if written_col else ""), "|---|---|---|---|---|---|---|" + ("---|" if written_col else "")]
-        for v in rows:
-            lines.append(f"| {v['arc']} | {v['kind']} | {v['points']} | {v['failing']} | {100 * v['worst_rel']:+.1f} % ({v['worst_ps']:+.3f} ps) | "
-                         f"{v['worst_slew_ps']:.1f}, {v['worst_load_ff']:.2f} | {100 * v['median_rel']:.1f} % |"
-                         + (f" {'yes' if v['passed'] else 'no'} |" if written_col else ""))
-        return lines
-
-    out += ["", "## Sigma against finite differences", "",
-            f"sigma_L is {s['sigma_rel']:.0%}. The reference is a forward second-order difference (h = 2 % of L, every device",
-            "together) at every grid point no anchor used. The gate is 5 % or 0.2 ps, whichever is larger. A table that misses",
-            "is left out of the Liberty and listed in signoff/pending.", "",
-            f"The written tables come from {s['method']}", ""]
-    out += verdict_table(s["verdicts"], True)
-    for m in s["misses"]:
-        if "reason" in m:
-            out.append(f"- {m['key']}: {m['reason']}")
-    out += ["", "The alpha-power surrogate (lithe_sigma/surrogate/compact.py) with the anchor-fitted constants above is",
-            "judged on the same points and reported beside it. It is not written.", ""]
-    out += verdict_table(s["verdicts_compact"], False)
-
+    # cpu
+    cpu = s["cpu"]
+    ratio = cpu_ratio(cpu, refined)
     out += ["", "## CPU time per stage", "",
             "These are a benchmark of this run, not a timed test.", "",
             "| stage | CPU s | wall s |", "|---|---|---|"]
-    for k, v in s["cpu"].items():
-        out.append(f"| {k} | {v.get('cpu_s', float('nan')):.1f} | {v['wall_s']:.1f} |")
-    out.append("")
-    out.append("A stage read from the cache shows about 0 s, so the figures are those of a run from an empty build/ only")
-    out.append("when the command above started from one.")
+    for k, v in cpu.items():
+        out.append(f"| {k} | {v.number('cpu_s'):.1f} | {v.number('wall_s'):.1f} |")
+    out += ["",
+            "R is the CPU time of the sigma tables over that of the nominal tables. The direct reference, run at every",
+            "grid point and cell midpoint, stands beside it.", "",
+            "| work | stages | CPU s | ratio to the nominal tables |", "|---|---|---|---|",
+            f"| nominal tables | {'; '.join(ratio['nominal_stages'])} | {ratio['nominal_s']:.1f} | 1 |",
+            f"| sigma tables | {'; '.join(ratio['sigma_stages'])} | {ratio['sigma_s']:.1f} | R = {ratio['ratio']:.2f} |",
+            f"| direct reference | {'; '.join(ratio['direct_stages'])} | {ratio['direct_s']:.1f} | {ratio['direct_ratio']:.2f} |",
+            "",
+            "A stage read from the cache shows about 0 s, so these figures are those of a run from an empty build/ only",
+            "when the command above started from one."]
     if ci:
         out += ["", "## CPU time per step of .ci/run in the same run", "", "```"] + ci + ["```"]
     return "\n".join(out) + "\n"
