@@ -1,9 +1,13 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
 from scipy.ndimage import map_coordinates
 
+from lithe_sigma.cell.bench import Thresholds, first_crossing
 from lithe_sigma.surrogate import nonlinear
-from lithe_sigma.surrogate.nonlinear import ConvergenceError, capacitances, gathers, shifted_response
+from lithe_sigma.surrogate.nonlinear import ConvergenceError, arc_nodes, capacitances, gathers, shifted_response
 from lithe_sigma.surrogate.trajectory import PAD, DeviceTable, TrajectoryError, trajectory_response
 
 V = np.round(np.arange(-0.6, 2.4 + 0.025, 0.05), 6)
@@ -87,10 +91,10 @@ def test_square_law_discharge_matches_the_closed_form(square):
         want = exact[z] - exact[0.0]
         assert np.max(np.abs(x[:, k] - want)) < 1e-3 * np.max(np.abs(want)), z
         crossing = LOAD / (GAIN * (1 + STEP * z) * V0)
-        got = nonlinear.first_crossing(t, exact[0.0] + x[:, k], V0 / 2, "fall") - t[1]
+        got = first_crossing(t, exact[0.0] + x[:, k], V0 / 2, "fall") - t[1]
         assert got == pytest.approx(crossing, rel=1e-3), z
     linear = trajectory_response(t, volt, devices, ["y"], "y", LOAD, MOVED)[:, 0, 0]
-    missed = nonlinear.first_crossing(t, exact[0.0] + linear, V0 / 2, "fall") - t[1]
+    missed = first_crossing(t, exact[0.0] + linear, V0 / 2, "fall") - t[1]
     assert abs(missed / (LOAD / (GAIN * (1 - 2 * STEP) * V0)) - 1) > 0.05
 
 
@@ -129,7 +133,7 @@ def test_steep_capacitance_step_is_integrated(tmp_path):
 
 def test_small_shift_agrees_with_the_linear_response(tmp_path):
     """Where the length barely moves the conductance, the Newton solution and the linear response agree
-    to second order in the shift."""
+    to 0.1 % of the shift."""
     table = write_tables(tmp_path, lambda vd, vg, vs, z: GAIN * (1 + 1e-4 * z) * (vd - vs) ** 2, flat)
     t = grid()
     u = np.clip(t - t[1], 0, None)
@@ -222,3 +226,49 @@ def test_waveform_leaving_the_table_raises(square):
     volt = bench(t, np.full_like(t, 2.45))
     with pytest.raises(TrajectoryError, match="outside the table"):
         shifted_response(t, volt, [(square, ("y", "g", "s", "0"))], ["y"], "y", LOAD, MOVED)
+
+
+def gated(vd, vg, vs, z):
+    return GAIN * (1 + STEP * z) * np.clip(vg, 0, None) / V0 * (vd - vs) ** 2
+
+
+def test_arc_nodes_match_a_direct_solution(tmp_path):
+    """One gated square-law device pulls the output Y of DUT d0 down while its input A ramps up. Delay
+    and transition at every node agree with an ODE solver run at that node's own conductance, to 0.01 ps
+    on shifts of up to 40 ps."""
+    table = write_tables(tmp_path, gated, flat, name="gated")
+    device = SimpleNamespace(nets=("Y", "A", "VGND", "VNB"), model="gate", w=1.0, l=0.15)
+    netlist = SimpleNamespace(devices=[device], ports=("A", "VGND", "VNB", "Y"))
+    arc = SimpleNamespace(output="Y", related="A", in_edge="rise", out_edge="fall", key="a_fall_y")
+    th = Thresholds()
+    ramp = lambda t: np.clip((t - 10e-12) / 30e-12, 0, 1) * V0
+    t = grid()
+
+    def solve(z):
+        run = solve_ivp(lambda u, v: -gated(v, ramp(u), 0.0, z) / LOAD, (0, t[-1]), [V0], method="Radau",
+                        t_eval=t, rtol=1e-10, atol=1e-13, max_step=2e-12)
+        return run.y[0]
+
+    waves = {"d0_a": ramp(t), "d0_y": solve(0.0)}
+    got = arc_nodes(t, lambda n: waves[n], netlist, arc, "d0", {("gate", 1.0, 0.15): table}, LOAD, V0, th, Z)
+    t_in = first_crossing(t, waves["d0_a"], V0 / 2, "rise")
+    for k, z in enumerate(Z):
+        wave = solve(z)
+        delay = first_crossing(t, wave, V0 / 2, "fall") - t_in
+        transition = first_crossing(t, wave, 0.2 * V0, "fall") - first_crossing(t, wave, 0.8 * V0, "fall")
+        assert got["delay"][k] == pytest.approx(delay, abs=0.01e-12), z
+        assert got["transition"][k] == pytest.approx(transition, abs=0.01e-12), z
+    assert got["delay"][0] - got["delay"][-1] > 20e-12
+
+
+def test_arc_output_that_never_crosses_raises(tmp_path):
+    """An input that never turns the device on leaves the output high: the arc raises, never a
+    default."""
+    table = write_tables(tmp_path, gated, flat, name="idle")
+    device = SimpleNamespace(nets=("Y", "A", "VGND", "VNB"), model="gate", w=1.0, l=0.15)
+    netlist = SimpleNamespace(devices=[device], ports=("A", "VGND", "VNB", "Y"))
+    arc = SimpleNamespace(output="Y", related="A", in_edge="rise", out_edge="fall", key="a_fall_y")
+    t = grid()
+    waves = {"d0_a": np.zeros_like(t), "d0_y": np.full_like(t, V0)}
+    with pytest.raises(TrajectoryError, match="never crosses"):
+        arc_nodes(t, lambda n: waves[n], netlist, arc, "d0", {("gate", 1.0, 0.15): table}, LOAD, V0, Thresholds(), Z)

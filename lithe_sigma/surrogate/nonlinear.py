@@ -10,8 +10,8 @@ from .trajectory import PAD, TrajectoryError
 TOLERANCE = 1e-6       # volts, the largest Newton step of a converged waveform
 ITERATIONS = 20
 SETTLE = 1e-6          # the settled start is one backward-Euler step this long, as in the linear response
-BLEND = 5e-3          # volts of drain-source voltage over which the two modes' capacitances are blended
-SKIP = 1e-3           # volts, a point that moves less than this is carried by its slopes
+BLEND = 5e-3           # volts of drain-source voltage over which the two modes' capacitances are blended
+SKIP = 1e-3            # volts, a point that has moved less than this since its last read is not read again
 CHUNK = 4096           # points per gather, to bound the (points, 64, quantities) buffer
 
 
@@ -38,10 +38,10 @@ def _weights(u):
 
 
 class Gather:
-    """Cubic B-spline coefficients [i, j, k, layer, quantity] on one padded grid, read as scipy's
-    map_coordinates reads them (order 3, no prefilter), one gather of the 64 neighbours serving every
-    quantity and the slopes along the first and last voltage axes. Without a layer per point, every
-    layer is read."""
+    """Cubic B-spline coefficients [i, j, k, layer, quantity] on the padded grid of DeviceTable, summed
+    as scipy's map_coordinates sums them (order 3, no prefilter). One gather of the 64 neighbours serves
+    every quantity and the slopes along the first and last voltage axes. Without a layer per point,
+    every layer is read."""
 
     def __init__(self, coefficients, v0: float, dv: float, lower: float, upper: float):
         self.coefficients = np.ascontiguousarray(coefficients)
@@ -91,8 +91,9 @@ _GATHERS: weakref.WeakKeyDictionary = weakref.WeakKeyDictionary()
 
 
 def gathers(table, nodes):
-    """(DC, AC) gathers of one DeviceTable: the full terminal currents at each length node and the
-    node's change of the terminal charges, and the folded forward-mode capacitances at L0."""
+    """(DC, AC) gathers of one DeviceTable, kept while the table lives: the full terminal currents at
+    each length node with the node's change of the terminal charges, and the folded forward-mode
+    capacitances at L0."""
     kept = _GATHERS.setdefault(table, {})
     key = tuple(nodes)
     if key not in kept:
@@ -113,8 +114,8 @@ def capacitances(ac, polarity, vd, vg, vs):
     value = ac(np.where(forward >= 0, vs, vd), vg, width + ac.v0)
     value = np.where(forward[:, None] >= 0, value, value[:, ::-1])
 
-    # The capacitances jump where the device changes mode, and a charge read across the jump moves with x
-    # by a step that stalls Newton's method in a two-cycle. Both modes are blended within BLEND of it.
+    # The capacitances jump where the device changes mode. Read across the jump, the charge steps as x
+    # moves and Newton's method stalls in a two-cycle, which blending both modes within BLEND avoids.
     near = np.nonzero(np.abs(forward) < BLEND)[0]
     if len(near):
         other = ac(np.where(forward[near] >= 0, vd[near], vs[near]), vg[near], width[near] + ac.v0)
@@ -127,8 +128,9 @@ def capacitances(ac, polarity, vd, vg, vs):
 
 
 def _evaluate(volt, devices, idx, load_node, load_cap, nodes, x, chosen, count, nominal_caps, nominal=False):
-    """Currents, charge changes and their slopes at the chosen flat (time, node) points of x[points, net];
-    `count` nodes per time point."""
+    """Currents, charge changes and their slopes at the chosen flat (time, node) points, `count` nodes a
+    time point, x[point, net] the shifts there. The capacitances at the nominal voltages are kept in
+    nominal_caps on the first, nominal call."""
     n, size = len(idx), len(chosen)
     times, layer = chosen // count, chosen % count
     current = np.zeros((size, n))
@@ -143,7 +145,7 @@ def _evaluate(volt, devices, idx, load_node, load_cap, nodes, x, chosen, count, 
         dc, ac = gathers(table, nodes)
         shift = [x[:, idx[p]] if p in idx else np.zeros(size) for p in (d, s)]
         if nominal:
-            # every node at the nominal voltages, so one read per time point serves all of them
+            # one read per time point serves every node
             vd, vg, vs = (volt[p] for p in (d, g, s))
             value, by_drain, by_source = (a.reshape(size, -1) for a in dc(vd, vg, vs, slopes=True))
             nominal_caps[j] = capacitances(ac, table.pol, vd, vg, vs)
@@ -151,8 +153,8 @@ def _evaluate(volt, devices, idx, load_node, load_cap, nodes, x, chosen, count, 
         else:
             vd, vg, vs = (volt[p][times] for p in (d, g, s))
             value, by_drain, by_source = dc(vd + shift[0], vg, vs + shift[1], layer, slopes=True)
-            both = capacitances(ac, table.pol, np.concatenate([vd + shift[0] / 2, vd + shift[0]]), np.concatenate([vg, vg]),
-                                np.concatenate([vs + shift[1] / 2, vs + shift[1]]))
+            both = capacitances(ac, table.pol, np.concatenate([vd + shift[0] / 2, vd + shift[0]]),
+                                np.concatenate([vg, vg]), np.concatenate([vs + shift[1] / 2, vs + shift[1]]))
             middle, end = both[:size], both[size:]
             cap = (nominal_caps[j][times] + 4 * middle + end) / 6
         for k, net in enumerate((d, s)):
@@ -170,13 +172,15 @@ def _evaluate(volt, devices, idx, load_node, load_cap, nodes, x, chosen, count, 
 
 
 def shifted_response(t, volt, devices, unknown, load_node, load_cap, nodes):
-    """x[t, net, m] = V(z_m) - V(0), the net voltages' exact shift when every device is at
-    L0 (1 + sigma z_m), with the driven nets held at their nominal waveforms. The charge equations
+    """x[t, net, m] = V(z_m) - V(0), the shift of the unknown nets when every device is at
+    L0 (1 + sigma z_m), the driven nets held at their nominal waveforms. The charge equations
     d q(V + x, z)/dt + f(V + x, z) = d q(V, 0)/dt + f(V, 0) are solved on the nominal time points by the
-    same variable-step BDF2 as the linear response, by Newton's method on the whole waveform at once.
-    The currents are read in full from the DC tables at each node. The charge change is
-    C(V + x/2) x + dQ_z(V + x), the AC capacitances at L0 carrying the overlap and junction charge that
-    the DC charges lack. Raises ConvergenceError where the iteration does not settle."""
+    linear response's variable-step BDF2, with Newton's method on the whole waveform at once, started
+    from x = 0 (so that its first step is the linear response). The currents are read in full from the
+    DC tables at each node. The charge change is the AC capacitance at L0 integrated along the move by
+    Simpson's rule, (C(V) + 4 C(V + x/2) + C(V + x)) x / 6, plus dQ_z(V + x) from the DC tables; the AC
+    capacitances carry the overlap and junction charge that the DC charges lack. Raises ConvergenceError
+    where the iteration does not settle within ITERATIONS or reads a value that is not finite."""
     n, nt, m = len(unknown), len(t), len(nodes)
     idx = {u: i for i, u in enumerate(unknown)}
 
@@ -204,7 +208,8 @@ def shifted_response(t, volt, devices, unknown, load_node, load_cap, nodes):
     nominal_caps = {}
     inverse, back, further = (np.zeros((nt, m, n, n)) for _ in range(3))
     for iteration in range(ITERATIONS):
-        found = _evaluate(volt, devices, idx, load_node, load_cap, nodes, x[chosen], chosen, m, nominal_caps, iteration == 0)
+        found = _evaluate(volt, devices, idx, load_node, load_cap, nodes, x[chosen], chosen, m, nominal_caps,
+                          iteration == 0)
         if not all(np.all(np.isfinite(a)) for a in found):
             raise ConvergenceError(f"a device table reads as not finite on the waveforms at iteration {iteration + 1}")
         read[chosen] = x[chosen]
@@ -221,7 +226,7 @@ def shifted_response(t, volt, devices, unknown, load_node, load_cap, nodes):
         residual[1:] = a0[:, None, None] * q[1:] + a1[:, None, None] * q[:-1] + h[:, None, None] * f[1:]
         residual[2:] += a2[1:, None, None] * q[:-2]
 
-        # newton step by forward substitution, the step matrices renewed only where a point was read
+        # newton step, matrices renewed where read
         g, c = conductance.reshape(nt, m, n, n), capacitance.reshape(nt, m, n, n)
         rows = np.unique(chosen // m)
         rows = np.unique(np.concatenate([rows, rows + 1, rows + 2]))
@@ -250,9 +255,10 @@ def shifted_response(t, volt, devices, unknown, load_node, load_cap, nodes):
         if largest < TOLERANCE:
             return np.transpose(x.reshape(nt, m, n), (0, 2, 1))
 
-        # A point that has moved less than SKIP since it was last read keeps that reading, carried to the new
-        # x by its own slopes. The carried values are off by about the square of the move over the
-        # curvature scale of the currents (about 15 uV at 1 mV). The settled start is always read afresh.
+        # A point that has moved less than SKIP since it was last read keeps that reading, carried to the
+        # new x by its own slopes, because reading the tables is most of the cost. The carried values are
+        # off by about the square of the move over the currents' curvature scale (about 15 uV at 1 mV).
+        # The settled start is always read afresh.
         still = np.max(np.abs(x - read), axis=1) < SKIP
         still[:m] = False
         current[still] += np.einsum("pij,pj->pi", conductance[still], step[still])
