@@ -190,7 +190,12 @@ def pending(args) -> int:
     cells = _cells(args)
     for cell in cells:
         summary = json.loads(_results(cell, args.flavour, args.corner).read_text())
-        rows += [f"{m['key']}  {_miss_text(m)}" for m in summary.get("misses", [])]
+        source = summary.get("source") or {}
+        if not source.get("commit"):
+            raise UsageError(f"the results of {cell} name no commit; rerun `python3 -m lithe_sigma run --cell {cell}`")
+        run = f"`python3 -m lithe_sigma run --cell {cell}` at {source['commit'][:7]}" \
+            + ("" if source.get("clean") else " with uncommitted changes")
+        rows += [f"{m['key']}  {_miss_text(m)}. From {run}." for m in summary.get("misses", [])]
     if not args.write:
         print("\n".join(rows))
         return 0

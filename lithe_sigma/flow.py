@@ -31,7 +31,7 @@ from .liberty import write as write_mod
 from .spice import cache, pool
 from .spice import ngspice as ngspice_mod
 from .surrogate import anchors as anchors_mod
-from .surrogate import compact, quantiles, trajectory
+from .surrogate import compact, nonlinear, quantiles, trajectory
 
 SIGMA_REL = 0.04
 KINDS = {("rise", 0): "cell_rise", ("fall", 0): "cell_fall", ("rise", 1): "rise_transition", ("fall", 1): "fall_transition"}
@@ -265,7 +265,7 @@ def sensitivity(ctx, points: list, waves: dict, files: dict, nodes: list) -> dic
     inputs = {"waves": [cache.file_hash(waves[p]) for p in points], "points": points, "nodes": nodes,
               "tables": {f"{m}/{w}/{l}": [cache.file_hash(p) for p in paths] for (m, w, l), paths in files.items()},
               "bench": _bench_key(ctx)}
-    sources = [trajectory, bench_mod, pool, quantiles]
+    sources = [trajectory, nonlinear, bench_mod, pool, quantiles]
     label = f"{ctx.cell}: sensitivity"
     found = cache.cached("sensitivity", inputs, sources, lambda: pool.spread(
         lambda part: (pool.items_task, sensitivity_item, part, ctx.bench, files, nodes),
@@ -289,19 +289,26 @@ def surrogate_spreads(ctx, nodes, found: dict, floor_z) -> tuple:
 
 # direct reference
 
+# A lengthened run starts from the nominal run's stop with this margin, which covers the slower edges of
+# z = -2 and +2 at most points, so that the stop search seldom needs a second run.
+STOP_MARGIN = 1.2
+
 def direct_reference(ctx, points: list, base: dict, nodes: list, turning: dict) -> tuple:
-    """({point: {arc: {n: {z: T}}}}, the second pass's bench or None): direct runs of the arcs deck at the first-pass nodes at every point,
+    """({point: {arc: {n: {z: T}}}}, the second pass's bench or None, {(point, z): stop}): direct runs of the arcs deck at the first-pass nodes at every point,
     then at the other nodes, with only the arcs that turn, where the surrogate (`turning`: {point: set of
     arc keys}) or the first pass finds T turning. `base` holds the nominal results at each point."""
     out = {p: {a.key: {n: {0.0: base[p][a.key][n]} for n in (0, 1)} for a in ctx.arcs} for p in points}
+    stops = {}
     first = reference_mod.first_pass(nodes)
-    runs = [(p[0], p[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z)) for p in points for z in first]
+    stop = {p: STOP_MARGIN * next(iter(base[p].values()))[3] for p in points}
+    runs = [(p[0], p[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z), stop[p]) for p in points for z in first]
     res = measure_runs(ctx, "reference_first", runs)
     for k, r in enumerate(res):
         p, z = points[k // len(first)], first[k % len(first)]
         for key, v in r.items():
             for n in (0, 1):
                 out[p][key][n][z] = v[n]
+            stops[p, z] = v[3]
     second = reference_mod.second_pass(nodes)
     wanted = {}
     for p in points:
@@ -314,14 +321,15 @@ def direct_reference(ctx, points: list, base: dict, nodes: list, turning: dict) 
     if second and arcs:
         bench = bench_mod.ArcsBench(ctx.netlist, arcs, ctx.corner, ctx.bench.th, ctx.bench.models, ctx.flavour)
         pts = sorted(wanted)
-        runs = [(p[0], p[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z)) for p in pts for z in second]
+        runs = [(p[0], p[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z), stop[p]) for p in pts for z in second]
         res = measure_runs(ctx, "reference_second", runs, bench=bench)
         for k, r in enumerate(res):
             p, z = pts[k // len(second)], second[k % len(second)]
             for key, v in r.items():
                 for n in (0, 1):
                     out[p][key][n][z] = v[n]
-    return out, bench
+                stops[p, z] = v[3]
+    return out, bench, stops
 
 
 def judged_rows(ctx, sig: dict, i1, i2, direct: dict, floor_z) -> tuple:
@@ -378,19 +386,15 @@ def floors(ctx) -> dict:
 FRESH_RTOL = 1e-5
 
 
-def fresh_deck_task(bench, slew, load, lengths):
-    """One point rendered as a deck of its own, lengths written in, and run by the ngspice program;
-    the .meas lines it prints."""
+def fresh_deck_task(bench, slew, load, lengths, stop):
+    """One point rendered as a deck of its own, lengths and the pooled run's stop written in, and run by
+    the ngspice program; the .meas lines it prints."""
     import shutil
     folder = pool._run_folder()
     program = shutil.which("ngspice")
     if program is None:
         raise RuntimeError("the ngspice program is not on PATH")
-    from .spice.ngspice import NgSpice
-    ng = NgSpice.get()
-    ng.load(bench.deck())
-    bench.measure(ng, slew, load, lengths)
-    (folder / "fresh.sp").write_text(bench.deck(slew, load, stop=bench.last_stop, lengths=lengths))
+    (folder / "fresh.sp").write_text(bench.deck(slew, load, stop=stop, lengths=lengths))
     done = subprocess.run([program, "-b", "fresh.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                           env=dict(os.environ, HOME=str(folder)))
     if done.returncode != 0 or "failed" in done.stdout + done.stderr:
@@ -398,7 +402,7 @@ def fresh_deck_task(bench, slew, load, lengths):
     return {k: float(v) for k, v in re.findall(r"^\s*([tsq]_d\d+|lsum)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
 
 
-def fresh_reference(ctx, point, by_arc: dict, second_bench, floor_z) -> dict:
+def fresh_reference(ctx, point, by_arc: dict, second_bench, floor_z, stops: dict) -> dict:
     """The direct runs of one point rerun as freshly rendered decks, each node its own `ngspice -b`
     process, against the pooled runs: every node's delay and transition, and the early and late sigma
     and median shift taken from the fresh values. alterparam keeps its values across reset, so a pooled
@@ -409,11 +413,12 @@ def fresh_reference(ctx, point, by_arc: dict, second_bench, floor_z) -> dict:
 
     def run():
         with pool.executor(min(len(jobs), pool.workers())) as ex:
-            futures = [ex.submit(fresh_deck_task, bench, point[0], point[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z))
-                       for z, bench in jobs]
+            futures = [ex.submit(fresh_deck_task, bench, point[0], point[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z),
+                                 stops[z]) for z, bench in jobs]
             return [f.result() for f in futures]
     found = cache.cached("fresh_reference", {"bench": _bench_key(ctx), "second": _bench_key(ctx, second_bench) if second_bench else None,
-                                             "point": point, "nodes": zs}, BENCH_SOURCES + [Path(__file__)], run)
+                                             "point": point, "nodes": zs, "stops": [stops[z] for z in zs]},
+                         BENCH_SOURCES + [Path(__file__)], run)
     rows, fresh = [], {key: {0: {0.0: v[0][0.0]}, 1: {0.0: v[1][0.0]}} for key, v in by_arc.items()}
     for (z, bench), printed in zip(jobs, found):
         for i, arc in enumerate(bench.arcs):
@@ -486,7 +491,7 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
     # T at the nodes along every grid point's nominal transient, its spread, and the direct reference at
     # every grid point and cell midpoint; then one round of refinement where the written sigma's
     # interpolation misses half the bound at a cell's midpoint
-    found, direct, benches = {}, {}, {}
+    found, direct, benches, stops = {}, {}, {}, {}
     added_sigma = {"index_1": [], "index_2": []}
     for round_ in (0, 1):
         label = "" if round_ == 0 else " (sigma refinement)"
@@ -507,8 +512,9 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
             turning[m] = set().union(*(turning[c] for c in _cell_corners(m, i1, i2)))
         judged = [p for p in grid + cells if p not in direct]
         base = {p: nominal[p] if p in nominal else mids[p] for p in judged}
-        more, bench = _timed(ctx, "direct reference" + label, lambda: direct_reference(ctx, judged, base, nodes, turning))
+        more, bench, more_stops = _timed(ctx, "direct reference" + label, lambda: direct_reference(ctx, judged, base, nodes, turning))
         direct.update(more)
+        stops.update(more_stops)
         benches.update({p: bench for p in judged})
         rows, refs = judged_rows(ctx, sig, i1, i2, {p: direct[p] for p in grid + cells}, floor_z)
         if round_ == 1:
@@ -531,7 +537,8 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
         between = nominal_mod.cell_rows(tables, {m: mids[m] for m in nominal_mod.cell_points(tables)})
     verdicts = gate.judge(rows) if rows else {}
     centre = (i1[len(i1) // 2], i2[len(i2) // 2])
-    fresh = _timed(ctx, "fresh deck", lambda: fresh_reference(ctx, centre, direct[centre], benches[centre], floor_z))
+    fresh = _timed(ctx, "fresh deck", lambda: fresh_reference(ctx, centre, direct[centre], benches[centre], floor_z,
+                                                             {z: stop for (p, z), stop in stops.items() if p == centre}))
 
     # the alpha-power comparison: anchors at the grid's corners and centre, constants fitted on std at tt
     plan = anchors_mod.anchor_plan(len(i1), len(i2))
@@ -569,7 +576,7 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
             "axis_rows": axis_rows, "between": between, "plan": plan, "anchor_rows": anchor_rows,
             "structures": structures, "sigma": sig, "spreads": spreads, "rows": rows, "references": refs,
             "verdicts": verdicts, "verdicts_compact": verdicts_compact, "unavailable": unavailable,
-            "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2, "direct": direct,
+            "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2, "direct": direct, "found": found,
             "method": method_text(METHOD), "fresh_deck": fresh}
 
 
@@ -758,6 +765,36 @@ def spread_ranges(result: dict) -> list:
     return out
 
 
+def half_sigma(nodes, values, sigma_rel, floor_z, factor: float = 0.5):
+    """The spread at sigma_L times `factor`, from T at the nodes of sigma_L: a node z of sigma_L is z / factor
+    of the smaller spread, so only nodes with |z / factor| <= 2 enter."""
+    kept = [(z / factor, t) for z, t in zip(nodes, values) if abs(z / factor) <= 2 + 1e-9]
+    return quantiles.spread([z for z, _ in kept], [t for _, t in kept],
+                            None if floor_z is None else floor_z / factor)
+
+
+def centre_spreads(result: dict) -> list:
+    """Early and late at the grid's centre at sigma_L and at half of it (the kit's own spread of L_eff,
+    3 nm, is 2 % of 0.15 um), surrogate and direct."""
+    ctx, i1, i2 = result["ctx"], result["i1"], result["i2"]
+    centre = (i1[len(i1) // 2], i2[len(i2) // 2])
+    floor_z, out = result["floors"]["floor_z"], []
+    for (key, n), by_point in sorted(result["spreads"].items()):
+        full = by_point[centre]
+        found = result["found"][centre][key][("delay", "transition")[n]]
+        half = half_sigma(result["nodes"], found, ctx.sigma_rel, floor_z)
+        by_z = result["direct"][centre][key][n]
+        direct = reference_mod.spread(by_z, floor_z)
+        direct_half = half_sigma(sorted(by_z), [by_z[z] for z in sorted(by_z)], ctx.sigma_rel, floor_z) \
+            if {-0.5, 0.5} <= set(by_z) else None
+        out.append({"arc": key, "n": n, "slew_s": centre[0], "load_f": centre[1], "t0_s": full.t0,
+                    "early_s": full.early, "late_s": full.late, "early_half_s": half.early, "late_half_s": half.late,
+                    "direct_early_s": direct.early, "direct_late_s": direct.late,
+                    "direct_early_half_s": direct_half.early if direct_half else None,
+                    "direct_late_half_s": direct_half.late if direct_half else None})
+    return out
+
+
 def _figures(rows) -> dict | None:
     if not rows:
         return None
@@ -792,7 +829,7 @@ def summary(result: dict, written: set, misses: list, source: dict) -> dict:
         "anchors": [{"i": a.i, "j": a.j, "delta": a.delta, "slew_s": result["i1"][a.i], "load_f": result["i2"][a.j]}
                     for a in result["plan"]],
         "references": result["references"], "nodes": result["nodes"],
-        "spread_ranges": spread_ranges(result),
+        "spread_ranges": spread_ranges(result), "centre": centre_spreads(result),
         "verdicts": [{"arc": k[0], "kind": k[1], "passed": v.passed, "points": v.points, "failing": len(v.failing),
                       "worst_rel": v.worst.rel, "worst_ps": v.worst.error * ps, "worst_slew_ps": v.worst.slew * ps,
                       "worst_load_ff": v.worst.load * 1e15, "median_rel": v.median_rel,

@@ -35,7 +35,7 @@ PARTS = {
     "three-state-pins": ("tests/test_three_state.py",),
     "release": ("reports/release.md",),
     "early-late-tables": ("lithe_sigma/surrogate/quantiles.py",),
-    "length-nodes": ("lithe_sigma/surrogate/nodes.py",),
+    "length-nodes": ("lithe_sigma/surrogate/nonlinear.py",),
     "direct-reference": ("lithe_sigma/cell/reference.py",),
     "accepted-warnings": ("lithe_sigma/spice/accepted.py",),
     "polycd-check": ("lithe_sigma/device/polycd.py",),

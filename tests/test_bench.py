@@ -336,7 +336,9 @@ def test_measure_at_one_point(measured):
     arcs = measured[(SLEW, LOAD)]["arcs"]
     assert len(arcs) == 6
     print(f"stop {measured[(SLEW, LOAD)]['stop'] * 1e12:.1f} ps after {measured[(SLEW, LOAD)]['runs']} runs")
-    for key, (delay, transition, charge) in arcs.items():
+    for key, (delay, transition, charge, stop) in arcs.items():
+        # every arc carries the stop of the one run that measured them all
+        assert stop == measured[(SLEW, LOAD)]["stop"]
         print(f"{key}: delay {delay * 1e12:.3f} ps, transition {transition * 1e12:.3f} ps, "
               f"charge {charge * 1e15:.4f} fC ({charge / TT.vdd * 1e15:.4f} fF)")
         for x in (delay, transition, charge):
@@ -390,7 +392,7 @@ def test_delay_matches_a_deck_written_here(measured, models, tmp_path):
         for edge in ("rise", "fall"):
             out = "fall" if edge == "rise" else "rise"
             key = f"{pin}_{out}_" + "".join(f"{p}1" for p in "abc" if p != pin)
-            delay, transition, _ = measured[(SLEW, LOAD)]["arcs"][key]
+            delay, transition, *_rest = measured[(SLEW, LOAD)]["arcs"][key]
             d_hand, s_hand = float(found[f"t_{pin}{edge}"]), float(found[f"s_{pin}{edge}"])
             print(f"{key}: delay bench {delay * 1e12:.4f} ps, here {d_hand * 1e12:.4f} ps; "
                   f"transition bench {transition * 1e12:.4f} ps, here {s_hand * 1e12:.4f} ps")
@@ -424,7 +426,7 @@ def test_rendered_deck_runs_on_its_own(measured, models, point, tmp_path):
     assert found["lsum"] == pytest.approx(sum(b.weights[p] * v for p, v in b.nominal.items()), rel=1e-5)
     worst = 0.0
     for i, arc in enumerate(b.arcs):
-        delay, transition, charge = got["arcs"][arc.key]
+        delay, transition, charge, _stop = got["arcs"][arc.key]
         hand = (found[f"t_d{i}"], found[f"s_d{i}"] / b.th.slew_derate, abs(found[f"q_d{i}"]))
         print(f"{arc.key}: delay {delay * 1e12:.4f} / {hand[0] * 1e12:.4f} ps, transition "
               f"{transition * 1e12:.4f} / {hand[1] * 1e12:.4f} ps, charge {charge * 1e15:.5f} / {hand[2] * 1e15:.5f} fC")

@@ -22,7 +22,8 @@ def fresh(monkeypatch, found):
     ctx = SimpleNamespace(arcs=ARCS, bench=bench, sigma_rel=0.04)
     monkeypatch.setattr(flow, "_bench_key", lambda ctx, bench=None: {})
     monkeypatch.setattr(flow.cache, "cached", lambda stage, inputs, sources, compute: found)
-    return flow.fresh_reference(ctx, (1e-10, 5e-15), POOLED, None, None)
+    # z = +0.5 is a node of the second pass, which runs on a deck of its own
+    return flow.fresh_reference(ctx, (1e-10, 5e-15), POOLED, bench, None, {z: 1e-9 for z in ZS})
 
 
 def printed(scale_delay=1.0, scale_transition=1.0, swap=False):

@@ -69,7 +69,9 @@ def test_project_list_passes():
 def test_copy_passes(project, capsys):
     code, out = judged(project, capsys)
     assert code == 0, out
-    assert "0 kit, 0 signoff); 95 parts, 3 built, 92 listed; 0 offending" in out
+    # nand3_1 std tt and the l-doubled-std fault, and each part whose file exists
+    built = 2 + sum(any((ROOT / name).exists() for name in paths) for paths in pending.PARTS.values())
+    assert f"0 kit, 0 signoff); 95 parts, {built} built, {95 - built} listed; 0 offending" in out
 
 
 def test_signoff_checks_are_signoffs_own():
@@ -179,7 +181,7 @@ def test_signoff_row_names_a_configuration_and_its_check(project, capsys, key, o
     ("todo:fault-dvt-sign", ["fault dvt-sign"]),
     ("todo:flavour-rvt", ["nand3_1 rvt tt_025C_1v80", "fault l-doubled-rvt"]),
     ("todo:corner-ss_100C_1v60", ["nand3_1 std ss_100C_1v60"]),
-    ("todo:early-late-tables", ["early-late-tables"]),
+    ("todo:sdf", ["sdf"]),
 ])
 def test_part_neither_built_nor_listed_fails(project, capsys, row, missing):
     code, out = judged(edit(project, drop=[row]), capsys)
@@ -244,7 +246,8 @@ def test_partly_built_row_stands_and_wholly_built_row_fails(project, capsys):
     ("miss:nand3_1/A.ocv_sigma_cell_rise.late/std", False),
 ])
 def test_miss_row_names_known_parts(project, key, ok):
-    assert pending.check(edit(project, add=f"{key}  {FIGURE}\n")) == (0 if ok else 1)
+    # the list may hold the same key already, as a miss of the last run
+    assert pending.check(edit(project, drop=[key], add=f"{key}  {FIGURE}\n")) == (0 if ok else 1)
 
 
 @pytest.mark.parametrize("reason,ok", [

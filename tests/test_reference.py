@@ -72,3 +72,51 @@ def test_forward_difference_is_a_magnitude():
     assert reference.forward_difference({0.0: 2.0, 0.5: 1.5}) == pytest.approx(1.0)
     assert reference.forward_difference({0.0: 2.0, 0.5: 2.5}) == pytest.approx(1.0)
     assert np.isfinite(reference.forward_difference({0.0: 2.0, 0.5: 2.0}))
+
+
+I1 = [10e-12, 100e-12, 1000e-12]
+I2 = [1e-15, 10e-15, 100e-15]
+
+
+def _row(slew, load, predicted, reference, kind="ocv_sigma_cell_rise.late"):
+    from lithe_sigma.check import Row
+    return Row("a_rise", kind, slew, load, predicted, reference)
+
+
+def _grid_rows(kind="ocv_sigma_cell_rise.late", error=0.0):
+    return [_row(s, c, 10e-12 * (1 + error), 10e-12, kind) for s in I1 for c in I2]
+
+
+@pytest.mark.parametrize("share,added", [(0.999, False), (1.001, True)])
+def test_refinement_just_either_side_of_half_the_bound(share, added):
+    # 2.5 % of 10 ps is 0.25 ps, above half the 0.2 ps floor
+    mid = _row(math.sqrt(10e-12 * 100e-12), math.sqrt(10e-15 * 100e-15), 10e-12 * (1 + 0.025 * share), 10e-12)
+    got = reference.refinement(_grid_rows() + [mid], I1, I2)
+    if added:
+        assert got == {"index_1": [pytest.approx(math.sqrt(10e-12 * 100e-12))],
+                       "index_2": [pytest.approx(math.sqrt(10e-15 * 100e-15))]}
+    else:
+        assert got == {"index_1": [], "index_2": []}
+
+
+def test_refinement_skips_a_table_that_misses_on_the_grid():
+    mid = _row(math.sqrt(10e-12 * 100e-12), math.sqrt(10e-15 * 100e-15), 12e-12, 10e-12)
+    rows = _grid_rows(error=0.051) + [mid]
+    assert reference.refinement(rows, I1, I2) == {"index_1": [], "index_2": []}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refinement_takes_the_largest_misses_first(order):
+    cells = [(math.sqrt(I1[a] * I1[a + 1]), math.sqrt(I2[b] * I2[b + 1]), err)
+             for a, b, err in ((0, 0, 0.04), (1, 1, 0.08))]
+    rows = _grid_rows() + [_row(s, c, 10e-12 * (1 + e), 10e-12) for s, c, e in cells][::order]
+    got = reference.refinement(rows, I1, I2, most=1)
+    assert got["index_1"] == [pytest.approx(math.sqrt(I1[1] * I1[2]))]
+    assert got["index_2"] == [pytest.approx(math.sqrt(I2[1] * I2[2]))]
+    assert len(reference.refinement(rows, I1, I2, most=2)["index_1"]) == 2
+
+
+def test_refinement_refuses_a_point_outside_the_grid():
+    rows = _grid_rows() + [_row(2000e-12, 5e-15, 12e-12, 10e-12)]
+    with pytest.raises(reference.ReferenceError, match="no cell"):
+        reference.refinement(rows, I1, I2)

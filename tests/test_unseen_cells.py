@@ -120,7 +120,7 @@ def test_every_arc_measured_at_the_grid_extremes_and_centre(measured, cell):
               f"{r['runs']} runs (first try {r['first'] * 1e12:.1f} ps), outputs within {100 * r['left']:.3f} % of "
               f"the supply from their rails at the stop")
         assert len(r["arcs"]) == 2 * len(inputs)
-        for key, (delay, transition, charge) in sorted(r["arcs"].items()):
+        for key, (delay, transition, charge, _stop) in sorted(r["arcs"].items()):
             print(f"  {key}: delay {delay * 1e12:.2f} ps, transition {transition * 1e12:.2f} ps, "
                   f"pin {charge / TT.vdd * 1e15:.3f} fF")
             for x in (delay, transition, charge):
@@ -135,7 +135,7 @@ def test_nor3_1_first_point_runs_past_the_old_bound(measured):
     (s, c), r = points[0], results[0]
     ramp = s * bench_mod.Thresholds().ramp_factor
     old = bench_mod.T0 + ramp + 30e-12 + 3 * 20e3 * c
-    crossing = bench_mod.T0 + ramp / 2 + max(delay for delay, _, _ in r["arcs"].values())
+    crossing = bench_mod.T0 + ramp / 2 + max(v[0] for v in r["arcs"].values())
     print(f"old stop {old * 1e12:.1f} ps, slowest 50 % crossing {crossing * 1e12:.1f} ps, "
           f"stop {r['stop'] * 1e12:.1f} ps after {r['runs']} runs")
     assert old == pytest.approx(96.7e-12, rel=1e-3)
@@ -153,7 +153,7 @@ def test_nor3_1_delays_against_the_kit(measured, tmp_path):
     s, c = points[1]
     r = results[1]["arcs"]
     assert len(r) == 6
-    for key, (delay, _, _) in sorted(r.items()):
+    for key, (delay, *_rest) in sorted(r.items()):
         pin, edge = key.split("_")[:2]
         other = "fall" if edge == "rise" else "rise"
         want, swapped = (table_mod.interpolate(kit[(pin.upper(), f"cell_{e}")], s / unit_t, c / unit_c) * unit_t

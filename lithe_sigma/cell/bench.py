@@ -213,11 +213,11 @@ class ArcsBench:
             shortest[d.model] = min(shortest.get(d.model, float("inf")), lengths[d.param])
         return accepted_mod.allowed(shortest, self.corner.name)
 
-    def _run(self, ng, params: dict, slew: float, load: float, refine: float) -> float:
-        """Run the point until every output has crossed and settled; returns the stop of the last run,
-        whose vectors and measures are the ones left in `ng`."""
+    def _run(self, ng, params: dict, slew: float, load: float, refine: float, first: float | None = None) -> float:
+        """Run the point until every output has crossed and settled, from `first` or the rough first try;
+        returns the stop of the last run, whose vectors and measures are the ones left in `ng`."""
         ramp_end = T0 + slew * self.th.ramp_factor
-        stop = self.first_stop(slew, load)
+        stop = self.first_stop(slew, load) if first is None else first
         accept = self.accepted(params)
         for run in range(1, STOP_RUNS + 1):
             self.last_runs = run
@@ -240,14 +240,16 @@ class ArcsBench:
         raise NgspiceError(f"{where}: the outputs had not settled in {STOP_RUNS} runs up to {ran:.4g} s, "
                            f"{needed:.4g} s needed")
 
-    def measure(self, ng, slew: float, load: float, lengths: dict | None = None, refine: float = 1.0) -> dict:
-        """{arc.key: (delay s, transition s, input charge C)} at one point. The charge is what the
+    def measure(self, ng, slew: float, load: float, lengths: dict | None = None, refine: float = 1.0,
+                first: float | None = None) -> dict:
+        """{arc.key: (delay s, transition s, input charge C, stop s)} at one point. The charge is what the
         related pin's source delivers over the whole transient (charge over swing gives the pin's
-        capacitance). Raises on any ngspice error, an output that never crosses, or a read-back of
-        the lengths that does not match what was sent."""
+        capacitance), and the stop is where the settled run ended. `first` is the first stop to try.
+        Raises on any ngspice error, an output that never crosses, or a read-back of the lengths that
+        does not match what was sent."""
         full = self.lengths_sent(lengths)
         self.last_stop = None
-        stop = self._run(ng, {"sl": slew, "cl": load, **full}, slew, load, refine)
+        stop = self._run(ng, {"sl": slew, "cl": load, **full}, slew, load, refine, first)
         names = [f"t_d{i}" for i in range(len(self.arcs))] + [f"s_d{i}" for i in range(len(self.arcs))] \
             + [f"q_d{i}" for i in range(len(self.arcs))] + ["lsum"]
         m = ng.measures(names)
@@ -264,7 +266,7 @@ class ArcsBench:
             transition /= self.th.slew_derate
             if not (delay > -slew * self.th.ramp_factor and transition > 0):
                 raise NgspiceError(f"{arc.key}: implausible measure delay {delay:g} transition {transition:g}")
-            out[arc.key] = (delay, transition, abs(m[f"q_d{i}"]))
+            out[arc.key] = (delay, transition, abs(m[f"q_d{i}"]), stop)
         self.last_stop = stop
         return out
 

@@ -60,26 +60,37 @@ def forward_difference(by_z: dict, z: float = 0.5) -> float:
     return abs(by_z[z] - by_z[0.0]) / z
 
 
-def refinement(rows, index_1, index_2) -> dict:
-    """{"index_1": [...], "index_2": [...]}: the log-midpoints of both intervals of every grid cell at whose
+# Points added to each axis by the sigma tables' between-point test, at most, in one round. Each point
+# adds a row or column of nominal runs, surrogate evaluations and direct references, so the intervals
+# with the largest misses are taken first.
+MOST_ADDED = 2
+
+
+def refinement(rows, index_1, index_2, most: int = MOST_ADDED) -> dict:
+    """{"index_1": [...], "index_2": [...]}: the log-midpoints of the intervals of the grid cells at whose
     log-midpoint a table misses half the bound, for each table that meets the bound at every grid point
-    (a table that misses on the grid is left out whatever its grid). rows: gate rows, grid points and
-    cell midpoints together."""
+    (a table that misses on the grid is left out whatever its grid). Per axis, the `most` intervals whose
+    worst miss is largest. rows: gate rows, grid points and cell midpoints together."""
     from ..check import SIGMA_ABS_S, SIGMA_PCT, allowed
     on_grid = {(r.slew, r.load) for r in rows if r.slew in index_1 and r.load in index_2}
     failing = {(r.arc, r.kind) for r in rows if (r.slew, r.load) in on_grid
                and abs(r.error) > allowed(r.reference, SIGMA_PCT, SIGMA_ABS_S)}
-    marked_1, marked_2 = set(), set()
+    marked_1, marked_2 = {}, {}
     for r in rows:
         if (r.slew, r.load) in on_grid or (r.arc, r.kind) in failing:
             continue
-        if abs(r.error) <= allowed(r.reference, SIGMA_PCT / 2, SIGMA_ABS_S / 2):
+        share = abs(r.error) / allowed(r.reference, SIGMA_PCT / 2, SIGMA_ABS_S / 2)
+        if share <= 1.0:
             continue
         a = [k for k in range(len(index_1) - 1) if index_1[k] < r.slew < index_1[k + 1]]
         b = [k for k in range(len(index_2) - 1) if index_2[k] < r.load < index_2[k + 1]]
         if len(a) != 1 or len(b) != 1:
             raise ReferenceError(f"the point {r.slew:g} s, {r.load:g} F lies in no cell of the grid")
-        marked_1.add(a[0])
-        marked_2.add(b[0])
-    return {"index_1": [math.sqrt(index_1[k] * index_1[k + 1]) for k in sorted(marked_1)],
-            "index_2": [math.sqrt(index_2[k] * index_2[k + 1]) for k in sorted(marked_2)]}
+        marked_1[a[0]] = max(marked_1.get(a[0], 0.0), share)
+        marked_2[b[0]] = max(marked_2.get(b[0], 0.0), share)
+    if most < 0:
+        raise ReferenceError("the count of points to add cannot be negative")
+    pick_1 = sorted(sorted(marked_1, key=lambda k: (-marked_1[k], k))[:most])
+    pick_2 = sorted(sorted(marked_2, key=lambda k: (-marked_2[k], k))[:most])
+    return {"index_1": [math.sqrt(index_1[k] * index_1[k + 1]) for k in pick_1],
+            "index_2": [math.sqrt(index_2[k] * index_2[k + 1]) for k in pick_2]}

@@ -45,7 +45,7 @@ def _run_folder() -> Path:
 
 
 def measure_task(bench, runs, save=None):
-    """Load the bench's deck once and measure every (index, (slew, load, lengths)) in `runs`. With `save`,
+    """Load the bench's deck once and measure every (index, (slew, load, lengths[, first stop])) in `runs`. With `save`,
     each run's waveforms go to <save>/<index>.npz for the sensitivity stage."""
     _run_folder()
     import numpy as np
@@ -53,8 +53,9 @@ def measure_task(bench, runs, save=None):
     ng = NgSpice.get()
     ng.load(bench.deck())
     out = []
-    for index, (s, c, lengths) in runs:
-        out.append(bench.measure(ng, s, c, lengths))
+    for index, run in runs:
+        s, c, lengths = run[:3]
+        out.append(bench.measure(ng, s, c, lengths, first=run[3] if len(run) > 3 else None))
         if save is not None:
             tmp = Path(save) / f".{index}.{os.getpid()}.npz"
             np.savez(tmp, **bench.waveforms(ng))

@@ -206,13 +206,15 @@ def load_tables(files: dict, netlist) -> dict:
 
 def point_nodes(waves, bench, load, files, nodes) -> dict:
     """Delay and transition at each length node from one point's own nominal transient: the cell's
-    charge equations about the nominal waveforms, driven by the exact changes of the device charges and
-    currents between L0 and each node (device tables at every node, small-signal capacitances at L0),
-    each crossing solved on V_nom + x, and no fitted constant.
+    charge equations solved for the shift of its nets from the nominal waveforms, with the device
+    currents and charges at each node read from device tables (DC at every node, small-signal
+    capacitances at L0), Newton's method on the whole waveform from the linear response, each crossing
+    taken on V_nom + x, and no fitted constant.
 
     {arc key: {"delay": [T(z)], "transition": [T(z)]}} over `nodes`; waves: {"time": .., net: ..}, the
     saved waveforms of that point."""
+    from .nonlinear import arc_nodes as shifted_arc_nodes
     tables = load_tables(files, bench.netlist)
-    return {arc.key: arc_nodes(waves["time"], lambda n: waves[n], bench.netlist, arc, f"d{i}", tables, load,
-                               bench.corner.vdd, bench.th, nodes)
+    return {arc.key: shifted_arc_nodes(waves["time"], lambda n: waves[n], bench.netlist, arc, f"d{i}", tables, load,
+                                       bench.corner.vdd, bench.th, nodes)
             for i, arc in enumerate(bench.arcs)}

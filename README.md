@@ -3,19 +3,32 @@
 lithe-sigma writes Liberty Variation Format sigma tables (`ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
 `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`) for sky130_fd_sc_hd cells from its own ngspice
 runs. Gate length is the variation source, as in *Modeling Process Variations Using a Compact Model*
-(section 2): every device of the cell is lengthened together, L = L0 (1 + 0.04 z), and a written table
-holds sigma_L |dT/d delta| at each index point. The slope dT/d delta comes from the point's one nominal
-transient, with the cell's charge equations linearised along it and device tables of currents and
-charges at L0, L0 + 2 % and L0 + 4 % (`lithe_sigma/surrogate/trajectory.py`). The paper's alpha-power
-model is fitted and reported beside it, and never written.
+(section 2). Every device of the cell is lengthened together, L = L0 (1 + 0.04 z) with z ~ N(0, 1), and
+for each arc and index point the delay or slew T(z) has 15.9, 50 and 84.1 % quantiles Q-, Q0 and Q+.
+Each kind is written twice, `sigma_type : "late"` holding Q+ - Q0 and `sigma_type : "early"` holding
+Q0 - Q-. OpenSTA takes the late table on max paths and the early one on min paths.
 
-Every table is judged against forward finite differences in ngspice at every index point that no fit
-used. A table that misses 5 % or 0.2 ps, whichever is larger, is left out of the Liberty and listed in
-`signoff/pending` with its measured error.
+T is needed at the length nodes z = 0, +-0.5, +-1, +-1.5 and +-2. It comes from the point's one nominal
+transient, whose waveforms are saved by net name. For each node the cell's charge equations are solved
+for the shift of its nets from those waveforms by Newton's method, with device currents and charges
+read from tables at every node and capacitances at L0 (`lithe_sigma/surrogate/trajectory.py`,
+`lithe_sigma/surrogate/nonlinear.py`, `lithe_sigma/device/tables.py`). The quantiles follow by
+integrating a spline of T(z) over the normal distribution (`lithe_sigma/surrogate/quantiles.py`).
+No length below a device's floor is simulated. A floor is the shortest drawn length at which the kit's
+cards run with no Fatal and no warning outside a short accepted list (`lithe_sigma/device/floor.py`,
+`lithe_sigma/spice/accepted.py`). The paper's alpha-power model is fitted and reported beside the
+tables, and never written.
 
-Built so far: nand3_1, flavour `std` (the kit's own netlist), corner tt_025C_1v80, written as a first-order
-sigma. The early and late tables of the current architecture and everything else not built stand as
-`todo:` rows in `signoff/pending`. The figures of the last committed run are in
+Every table is judged against a direct reference, transistor-level runs of the arcs deck at z = -1 and
++1 and, where T turns, at every other node, with the quantiles taken the same way
+(`lithe_sigma/cell/reference.py`). The reference runs at every index point and at every grid cell's
+log-midpoint, where the written table is interpolated bilinearly as OpenSTA does, and the grid gains
+points where that interpolation misses half the bound. A table that misses 5 % or 0.2 ps, whichever is
+larger, at any of those points is left out of the Liberty and listed in `signoff/pending` with its
+measured error.
+
+Built so far: nand3_1, flavour `std` (the kit's own netlist), corner tt_025C_1v80. Everything else not
+built stands as `todo:` rows in `signoff/pending`. The figures of the last committed run are in
 `reports/nand3_1-std-tt.md`, and `doc/design_review.rst` maps each design-review finding to the test or
 run that covers it.
 
@@ -87,8 +100,8 @@ they are missing.
 | where | what |
 |---|---|
 | `build/lib/` | the written Liberty, one per flavour and corner |
-| `build/results/` | each cell's figures, `<cell>-<flavour>-<corner>.json` (fits, floors, anchors, finite-difference references, verdicts, CPU time, the commit the run started from, the cell's Liberty group) |
-| `build/cache/` | stage results keyed by the hash of their inputs and source files |
+| `build/results/` | each cell's figures, `<cell>-<flavour>-<corner>.json` (fits, floors, direct references, verdicts on and between points, CPU time, the commit the run started from, the cell's Liberty group) |
+| `build/cache/` | stage results keyed by the hash of their inputs and source files, and the nominal runs' waveforms that the sensitivity stage reads |
 | `reports/` | short committed reports (`python3 -m lithe_sigma report`) |
 | `libs/samples/` | the committed Liberty sample, which signoff compares with the fresh build |
 | `studies/` | scripts that made figures quoted in comments and reports, each writing the command and commit it ran at (`reports/pin-capacitance.md` is one) |
@@ -97,8 +110,8 @@ they are missing.
 
 | package | why |
 |---|---|
-| numpy | tables, vectors read from ngspice, the trajectory surrogate's linear solve |
-| scipy | cubic-spline interpolation of the device tables (`scipy.ndimage`); bounded least squares for the start values of the V_t(L) fit; lmfit is built on it |
+| numpy | tables, vectors read from ngspice, the node response's Newton solve |
+| scipy | cubic-spline interpolation of the device tables (`scipy.ndimage`) and of T(z), the normal distribution (`scipy.special.ndtr`) and root finding for the quantiles; bounded least squares for the start values of the V_t(L) fit; lmfit is built on it |
 | lmfit | the device fits (K, alpha, V_t(L)) and the anchors' structural constants |
 | liberty-parser (import `liberty`) | reading the kit's Liberty header and index grids, and the written Liberty back for the sigma gate |
 | pytest | the tests |
