@@ -36,14 +36,15 @@ Findings
        fatal sample.
      - high
      - A floor per device, width and corner is found by a sweep and recorded. The binding raises on a
-       model warning and on ``Fatal``. No draw below a floor is simulated as if valid (3.1, 3.2).
-     - ``lithe_sigma/device/floor.py`` and ``tests/test_floor.py``. For nand3_1 the floors are
-       0.150 µm for nfet_01v8 (W 0.65 µm) and 0.147 µm for pfet_01v8_hvt (W 1.0 µm), both within
-       3 σ_L of nominal, recorded in the report and in the Liberty header.
-       ``tests/test_ngspice.py::test_model_warning_in_a_perturbed_run_raises``. The finite differences
-       step only upward (``lithe_sigma/cell/sensitivity.py``).
-     - ``todo:montecarlo``, ``todo:accepted-warnings``, ``todo:flavour-rvt``, ``todo:flavour-lvt``,
-       ``todo:corner-ss_100C_1v60``, ``todo:corner-ff_n40C_1v95``
+       model warning outside a short accepted list and on every ``Fatal``. No length below a floor is
+       simulated as if valid (3.1, 3.2).
+     - ``lithe_sigma/device/floor.py`` and ``tests/test_floor.py``, ``lithe_sigma/spice/accepted.py`` and
+       ``tests/test_accepted.py``. At tt the floors are 0.103 µm for nfet_01v8 (W 0.65 µm, Eta0 accepted
+       down to there, ``Pclm`` Fatal at 0.102 µm) and 0.130 µm for pfet_01v8_hvt (W 1.0 µm, ``Pdibl1``
+       at 0.129 µm), so the cell's floor is z = −3.33 and 0.043 % of the distribution lies below it. They
+       stand in the report and the Liberty header. pfet_01v8_hvt's I_dsat peaks at 0.147 µm.
+     - ``todo:montecarlo``, ``todo:flavour-rvt``, ``todo:flavour-lvt``, ``todo:corner-ss_100C_1v60``,
+       ``todo:corner-ff_n40C_1v95``
    * - R2
      - On rvt nand3_1 A→Y rise, free per-arc coefficients absorb a flipped dV_t/dL or an NMOS fit for
        the pull-up, every prediction is unchanged, and the two planted faults cannot fail.
@@ -76,10 +77,11 @@ Findings
        ``test_alterparam_values_persist_across_reset``, ``test_bench_sends_every_length_on_every_run``,
        ``test_read_back_catches_a_length_that_did_not_take``,
        ``test_alterparam_sample_matches_a_fresh_deck``. The read-back is checked on every run of the
-       arcs deck (``lithe_sigma/cell/bench.py``). Each run of ``python3 -m lithe_sigma run`` reruns one
-       lengthened finite-difference point as a freshly rendered deck under the ngspice program, and
-       fails unless delay and transition match the pooled run to 1e-5 (``lithe_sigma.flow.fresh_deck``,
-       ``tests/test_fresh_deck.py``).
+       arcs deck (``lithe_sigma/cell/bench.py``). Each run of ``python3 -m lithe_sigma run`` reruns every
+       direct-reference node of the grid's centre as a freshly rendered deck under the ngspice program,
+       and fails unless each node's delay and transition match the pooled run to 1e-5 and the early,
+       late and median shift taken from them agree (``lithe_sigma.flow.fresh_reference``,
+       ``tests/test_fresh_deck.py``, which also fails a swap of early and late).
      - The same checks on the chain decks come with ``todo:chains``.
    * - R5
      - Lengthening a whole 3-stage chain by 6 nm moved stage 2's rise by +2.89 ps, its own devices
@@ -143,9 +145,11 @@ Findings
      - high
      - Six anchors per arc and flavour in total, device-group anchors among them, each run at its own
        point only (1, 3.3, 4.3).
-     - ``anchor_plan`` in ``lithe_sigma/surrogate/anchors.py`` and
-       ``tests/test_units.py::test_anchor_plan`` place the grid's four corners and centre at +2 % and
-       the centre at +4 %. The gate judges the other 116 points of the 11 × 11 grid.
+     - The written tables use no anchor, so the gate judges every grid point and every cell's
+       log-midpoint. ``anchor_plan`` in ``lithe_sigma/surrogate/anchors.py`` and
+       ``tests/test_units.py::test_anchor_plan`` place six runs, the grid's four corners and centre at
+       +2 % and the centre at +4 %, for the alpha-power comparison only, which is judged at the other
+       grid points.
      - ``todo:corner-ss_100C_1v60``, ``todo:corner-ff_n40C_1v95``, ``todo:per-device-split``
    * - R11
      - With the six cells alone ABC fails. With inv_1 added, ``map`` still needs AND2 or NAND2. With
@@ -190,7 +194,9 @@ Findings
      - high
      - Draws are used as drawn. A draw below a floor is recorded as censored and counted, never
        simulated as if valid, and the surrogate is evaluated on the same draws (3.2, 4.4).
-     - Not built.
+     - The floor no longer sits at the drawn length. nfet_01v8's ``Eta0`` warning is on the accepted
+       list down to 0.103 µm, because I_dsat rises smoothly through it (``lithe_sigma/spice/accepted.py``
+       gives the sweep), so nand3_1's floor is pfet_01v8_hvt's, z = −3.33. The Monte Carlo is not built.
      - ``todo:montecarlo``
    * - R12
      - A fresh 200-sample Monte Carlo (seed 8675309) at three nand3_1 points put 7 of 36 table-points
@@ -199,9 +205,12 @@ Findings
      - high
      - Early and late tables from the 15.9, 50 and 84.1 % quantiles of T (4.2), with lengths below
        nominal simulated down to the floor (3.2).
-     - Not built. The written tables are still ``σ_L·|dT/dδ|`` taken upward only
-       (``lithe_sigma/surrogate/trajectory.py``).
-     - ``todo:early-late-tables``
+     - ``lithe_sigma/surrogate/quantiles.py`` and ``tests/test_quantiles.py`` (a monotonic T gives
+       T(±1) − T(0), a T with a minimum gives the quantiles of the integrated distribution). Both types
+       are written (``tests/test_liberty_write.py``), and OpenSTA takes late on max and early on min
+       paths (``tests/test_sta_pocv.py``, ``tests/test_pocv_sample.py``). The Monte Carlo comparison
+       itself comes with the Monte Carlo.
+     - ``todo:montecarlo``
    * - R13
      - Direct runs at 15 random off-grid points (seed 20261220) failed at 4 of 60, worst +69 %
        (+2.36 ps) on B's rise transition at 1278 ps and 85.6 fF, where the sensitivity changes sign
@@ -209,10 +218,13 @@ Findings
      - high
      - A direct reference at every grid cell's log-midpoint, and refinement of the grid where the sigma
        tables interpolate badly (3.4, 4.4).
-     - Not built for sigma. The between-point test and refinement of ``lithe_sigma/cell/nominal.py``
-       cover the nominal tables only (``tests/test_units.py``). In the CI run at dbd5023, 4 of its
-       1200 comparisons were over half the bound.
-     - ``todo:direct-reference``
+     - ``lithe_sigma/cell/reference.py`` and ``tests/test_reference.py`` (the refinement just either
+       side of half the bound, the largest misses first in both orders). The case is kept in
+       ``tests/cases/sigma/r13_between_points.json`` and ``tests/test_r13_case.py``: the first landing's table
+       fails at the log-midpoint of the cell that holds the point, and the table written now there
+       either meets the gate or is listed. Today it is listed (B early rise transition, +38.6 % at
+       1351 ps, 72.0 fF).
+     - the ``miss:`` rows of signoff/pending
    * - R14
      - pfet_01v8_hvt prints ``Pdibl1`` warnings from z = −3.5 and stops with a ``Vsat`` Fatal from
        z = −3.75 at tt, and from z = −1.5 and −2.0 at ff_n40C_1v95. About 4.6 of 200 ff draws and the
@@ -221,10 +233,11 @@ Findings
      - A floor per device, width and corner, corner offset included. Nodes never lie below it,
        Monte Carlo draws below it are censored and counted, and only listed warnings are accepted
        (3.1, 3.2, 4.4).
-     - Floors per device and width for ``std`` at tt, as in R1. The binding raises on every model
-       warning, because no accepted-warning list exists yet.
-     - ``todo:accepted-warnings``, ``todo:corner-ss_100C_1v60``, ``todo:corner-ff_n40C_1v95``,
-       ``todo:length-nodes``, ``todo:montecarlo``
+     - Floors and accepted warnings as in R1. ``quantiles.nodes`` drops every node below the cell's
+       floor, and ``quantiles.spread`` never gives a draw below it a value of T
+       (``tests/test_quantiles.py``). At tt the floor lies below every node. The ff floor of
+       pfet_01v8_hvt, 0.142 µm (z = −1.33), was measured by the sweep but the corner is not built.
+     - ``todo:corner-ss_100C_1v60``, ``todo:corner-ff_n40C_1v95``, ``todo:montecarlo``
    * - R15
      - At 122 ps and 8.56 fF, 86 to 94 % of the rise transition's variance lies beyond ±11 nm. A
        3-node Gauss–Hermite rule is off by −56 to −59 %, and a 200-sample Monte Carlo has 73 to 82 %
@@ -232,8 +245,10 @@ Findings
      - high
      - Early and late σ from quantiles, which lie inside the cards' range, and the same estimator in a
        stratified Monte Carlo with bootstrap (4.2, 4.4).
-     - Not built.
-     - ``todo:early-late-tables``, ``todo:montecarlo``
+     - The written tables and the direct reference use the same estimator on T at the nodes
+       (``lithe_sigma/surrogate/quantiles.py``, ``lithe_sigma/cell/reference.py``). The stratified
+       Monte Carlo with its bootstrap is not built.
+     - ``todo:montecarlo``
    * - R16
      - The kit's ``sw_polycd`` moves only ``lint``, not ``dlc``, and special_nfet_01v8 lacks it. An FO1
        stage at +6 nm moved +0.86 / +2.76 ps by drawn length and +0.20 / +1.80 ps by poly-CD, at equal
@@ -241,10 +256,11 @@ Findings
      - high
      - The drawn length moves DC and CV together. Poly-CD stays only as a second route for the DC
        current (3.2).
-     - Every length the project varies is the device's drawn length, sent as the deck parameter
-       ``l_<device>`` of the kit's netlist (``lithe_sigma/kit/netlist.py``,
-       ``lithe_sigma/cell/bench.py``).
-     - ``todo:polycd-check``, and ``todo:cell-dfrtp_4`` for special_nfet_01v8
+     - Every length the project varies is the device's drawn length (``lithe_sigma/kit/netlist.py``,
+       ``lithe_sigma/cell/bench.py``). ``lithe_sigma/device/polycd.py`` and ``tests/test_polycd.py``
+       hold I_dsat by drawn length within 1 % of the ``sw_polycd`` route down to −11 nm. The largest
+       difference is +0.140 % (pfet_01v8_hvt at −11 nm), and nfet_01v8 agrees to 6e-15.
+     - ``todo:cell-dfrtp_4`` for special_nfet_01v8
    * - R17
      - At z = −2.857 (186 ps, 8.56 fF) the first-order shift −x/V' gives −6.8 / +8.4 / +31.1 ps at
        the 20 / 50 / 80 % crossings against −8.9 / +12.1 / +34.3 ps, and the rise-transition σ is
@@ -252,8 +268,12 @@ Findings
      - high
      - Crossings solved on V_nom + x, nodes within ±2, and anchors where the linear response misses
        (4.3).
-     - Not built. ``crossing_shift`` in ``lithe_sigma/surrogate/trajectory.py`` still takes −x/V'.
-     - ``todo:length-nodes``
+     - Crossings are taken on V_nom + x at every node (``lithe_sigma/surrogate/trajectory.py``). The
+       linear response still missed by up to 654 % at slow inputs into light loads, so the shift is
+       solved by Newton's method on the whole waveform from the linear start
+       (``lithe_sigma/surrogate/nonlinear.py``, ``tests/test_nonlinear.py``). With it no table misses
+       at any grid point, so no anchor is used. Every miss is between points.
+     - None
    * - R18
      - 24 cell-flavours at 3 + 5 + 15 min, device tables at 11 lengths and chains add up to 11.6 CPU-h
        against 6. A reset re-expands the deck (3.5 s at 900 devices), so a 1,000-device Monte Carlo
@@ -265,28 +285,26 @@ Findings
        differences 80.3 CPU-s.
      - ``todo:release``, with ``todo:direct-reference`` and ``todo:montecarlo`` for the deck sizes
 
-The surrogate that writes the tables
-------------------------------------
+The method that writes the tables
+--------------------------------
 
-nand3_1's tables are written from a first-order sensitivity along each index point's own nominal
-transient (``lithe_sigma/surrogate/trajectory.py``). The cell's charge equations are linearised about
-the nominal waveforms, with device tables of currents and charges at L0, L0 + 2 % and L0 + 4 % and of
-the small-signal capacitances (``lithe_sigma/device/tables.py``). No constant is fitted and no transient
-is added per index point, and the length steps are those of the finite-difference reference. The
-capacitance tables are read folded into each device's forward mode, because BSIM4's capacitance matrix
-jumps where a device changes mode (vds = 0) and a spline across the jump is wrong on both sides of it.
-``tests/test_trajectory.py`` holds a jump on either side. In the CI run at dbd5023 all twelve tables
-meet the 5 % / 0.2 ps gate at all 116 unseen points.
+For each index point the nominal transient of the arcs deck is run once and its waveforms are kept by
+net name. The sensitivity stage reads them and, for each length node z = 0, ±0.5, ±1, ±1.5, ±2, solves
+the cell's charge equations for the shift x of its nets from the nominal waveforms, with every device
+at L0 (1 + 0.04 z). Currents and BSIM4's drain and source charges come from device tables at every
+node, and the capacitances from AC tables at L0 (``lithe_sigma/device/tables.py``). The linear
+response to the exact change of charge and current at each node is the first step, and Newton's method
+on the whole waveform finishes it (``lithe_sigma/surrogate/nonlinear.py``). Each crossing is taken on
+V_nom + x. The capacitance tables are read folded into each device's forward mode and blended over
+5 mV across vds = 0, because BSIM4's capacitance matrix jumps where a device changes mode
+(``tests/test_trajectory.py``, ``tests/test_nonlinear.py``). No constant is fitted. The quantiles of
+T over z ~ N(0, 1) come from a not-a-knot spline through the nodes with straight tails
+(``lithe_sigma/surrogate/quantiles.py``).
 
 The alpha-power surrogate of the architecture, section 4.3, with (κ, β) fitted to six anchors per arc,
-is reported beside it and never written. In the same run it misses the gate at 53 to 111 of the 116
-unseen points per table. The device fits behind it also miss the local slope. For pfet_01v8_hvt,
-S = −d ln I_dsat/dL at L_min and 1.8 V is 6.965 /µm from the fit (the CI run at dbd5023) against
-2.551 /µm from an ngspice forward difference (``python -m pytest -q -s tests/test_fit.py -k real_S`` at
-commit 7ca4f9d). A study on the kit's 7 × 7 grid was once cited for the claim that no linear blend of
-the nominal tables' own features meets the gate. Its script and output were not kept, so the claim is
-not relied on here.
-
-R2's planted faults therefore go where the written tables come from, the device tables of a flavour's
-devices (the architecture, section 7). Revision 2 replaces these first-order tables by early and late
-tables (R12 and R15).
+is reported beside the written tables against the direct late σ and is never written. The device fits
+behind it miss the local slope. For pfet_01v8_hvt, S = −d ln I_dsat/dL at L_min and 1.8 V is 6.965 /µm
+from the fit (the CI run at dbd5023) against 2.551 /µm from an ngspice forward difference
+(``python -m pytest -q -s tests/test_fit.py -k real_S`` at commit 7ca4f9d). R2's planted faults
+therefore go where the written tables come from, the device tables of a flavour's devices (the
+architecture, section 7).

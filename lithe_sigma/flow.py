@@ -250,13 +250,10 @@ def between_cells(ctx, tables: nominal_mod.Tables) -> tuple:
 # sensitivity along each point's nominal transient
 
 def sensitivity_item(item, bench, files, nodes):
-    """T at the nodes for one point from its saved waveforms, or the reason there is none."""
+    """T at the nodes of every arc for one point from its saved waveforms, or the reason there is none."""
     path, load = item
     data = np.load(path)
-    try:
-        return trajectory.point_nodes({k: data[k] for k in data.files}, bench, load, files, nodes)
-    except trajectory.TrajectoryError as e:
-        return {"error": str(e)}
+    return trajectory.point_nodes({k: data[k] for k in data.files}, bench, load, files, nodes)
 
 
 def sensitivity(ctx, points: list, waves: dict, files: dict, nodes: list) -> dict:
@@ -279,9 +276,10 @@ def surrogate_spreads(ctx, nodes, found: dict, floor_z) -> tuple:
     for p, r in found.items():
         for a in ctx.arcs:
             for n, name in ((0, "delay"), (1, "transition")):
-                if "error" in r:
+                if "error" in r[a.key]:
                     for typ in ("early", "late"):
-                        lost.setdefault((a.key, f"ocv_sigma_{KINDS[(a.out_edge, n)]}.{typ}"), []).append((p[0], p[1], r["error"]))
+                        lost.setdefault((a.key, f"ocv_sigma_{KINDS[(a.out_edge, n)]}.{typ}"), []).append(
+                            (p[0], p[1], r[a.key]["error"]))
                     continue
                 out.setdefault((a.key, n), {})[p] = quantiles.spread(nodes, r[a.key][name], floor_z)
     return out, lost
@@ -506,7 +504,9 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
                 if (key, f"ocv_sigma_{KINDS[(arc.out_edge, n)]}.{typ}") not in unavailable:
                     sig[(key, n, typ)] = np.array([[getattr(by_point[(s, c)], typ) for c in i2] for s in i1])
 
-        turning = {p: {key for (key, n), by_point in spreads.items() if by_point[p].turning} for p in grid}
+        # a point the surrogate could not take is run at every node, as if it turned
+        turning = {p: {key for (key, n), by_point in spreads.items() if p not in by_point or by_point[p].turning}
+                   for p in grid}
         cells = nominal_mod.cell_points(tables)
         for m in cells:
             turning[m] = set().union(*(turning[c] for c in _cell_corners(m, i1, i2)))
@@ -780,6 +780,8 @@ def centre_spreads(result: dict) -> list:
     centre = (i1[len(i1) // 2], i2[len(i2) // 2])
     floor_z, out = result["floors"]["floor_z"], []
     for (key, n), by_point in sorted(result["spreads"].items()):
+        if centre not in by_point:
+            continue
         full = by_point[centre]
         found = result["found"][centre][key][("delay", "transition")[n]]
         half = half_sigma(result["nodes"], found, ctx.sigma_rel, floor_z)

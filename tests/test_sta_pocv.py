@@ -112,7 +112,7 @@ def test_pocv_sigma_is_late_on_max_and_early_on_min(setup, pin, i, j):
         assert want == pytest.approx(by_hand, rel=1e-12)
         arrival = mean + sign * QUANTILE * want
         print(f"{pin} {delay} {edge} at {slew:.6g} ns, {load:.6g} pF: OpenSTA sigma {g['sigma']:.8f} "
-              f"arrival {g['arrival']:.8f}, by hand {sigma_type} sigma {want:.8f} arrival {arrival:.8f}")
+              f"arrival {g['arrival']:.8f}, from the formula {sigma_type} sigma {want:.8f} arrival {arrival:.8f}")
 
         # the other type, the other edge, a neighbouring point or a factor of 2 must each miss
         # by far more than the tolerance, so the case tells them apart

@@ -176,13 +176,13 @@ def test_device_dc_deck_runs_standalone(models, tmp_path, device, width):
 
 @pytest.mark.parametrize("device,width", DEVICES)
 def test_device_ac_deck_runs_standalone(models, tmp_path, device, width):
-    """The rendered device_ac deck runs under `ngspice -b` and gives the binding's AC currents."""
-    points = [("0_0", (0.9, 1.8)), ("0_1", (-0.2, 0.6)), ("1_0", (1.7, 0.0))]
-    deck = tables.ac_deck(TT, device, width, 0.15, models, 0.3, "s", points)
-    alone = standalone(tmp_path, deck)
+    """The device_ac deck rendered at vs = 0.3 runs under `ngspice -b` and gives the AC currents that the
+    table builder gets from the deck rendered at vs = 0 with vs stepped to 0.3 by alter."""
+    points = [("0_0", (0.9, 1.8)), ("0_1", (-0.2, 0.3)), ("1_0", (1.7, 0.0))]
+    alone = standalone(tmp_path, tables.ac_deck(TT, device, width, 0.15, models, 0.3, "s", points))
     ng = NgSpice.get()
-    ng.load(deck)
-    ng.run(analysis=f"ac lin 1 {tables.AC_FREQ:g} {tables.AC_FREQ:g}")
+    ng.load(tables.ac_deck(TT, device, width, 0.15, models, 0.0, "s", points))
+    tables.ac_run(ng, points, "vg0_1")
     for k, _ in points:
         for source in (f"vd{k}", f"vs{k}"):
             got, want = alone[f"i({source})"][0], ng.vector_complex(f"{source}#branch")[0]

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import dataclasses
 import json
+import re
 
 import numpy as np
 
@@ -82,30 +83,55 @@ def dc_table(corner, device: str, w: float, l0: float, models: str, nodes, sigma
     return {"V": V, "Z": np.array(nodes), "SIGMA": sigma_rel, "L0": l0, **out}
 
 
+def ac_run(ng, points, source: str):
+    """Set the source voltage of every instance in the loaded device_ac deck to the DC value of the
+    deck's own source `source` and run the AC analysis. No reset comes between, because a reset parses
+    the deck again and drops every alter."""
+    from ..spice.ngspice import NgspiceError, bad_lines
+
+    # ngspice crashes on some garbled alter lines rather than printing an error
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", source):
+        raise NgspiceError(f"source name {source!r} is not a plain lower-case name")
+
+    start = len(ng.lines)
+    ng.command("destroy all")
+
+    # alter reads a number by another route than the deck parser, and the two part in the last bit for
+    # some grid values (1.2 and 2.4 among them). At vd = vs = 2.4 V that bit doubles pfet_01v8_hvt's C_dd,
+    # so the value is copied from a source that the deck parser set.
+    for k, _ in points:
+        ng.command(f"alter vs{k} dc = @{source}[dc]")
+
+    ng.command(f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}")
+    bad = bad_lines(ng.lines[start:])
+    if bad or ng.exited is not None:
+        raise NgspiceError(f"ac at the value of {source}: " + "; ".join(bad[:5]), bad)
+
+
 def ac_table(corner, device: str, w: float, l0: float, models: str, step: float = AC_STEP) -> dict:
     """{V, Cdd, Cds, Csd, Css}: arrays [vd, vg, vs] of the small-signal capacitances C_xy = dQ_x/dV_y at
     L0, -Im(I_x)/omega with the AC source on y. The AC analysis gives every part (intrinsic, overlap,
-    junction), where BSIM4's DC charges lack the overlap and junction parts."""
+    junction), where BSIM4's DC charges lack the overlap and junction parts. One deck is loaded per
+    excited terminal, and vs is stepped by alter on it."""
     from ..spice.ngspice import NgSpice
     V = grid(corner.vdd, step)
     n = len(V)
     om = 2 * np.pi * AC_FREQ
     ng = NgSpice.get()
+    points = [(f"{a}_{b}", (vd, vg)) for a, vd in enumerate(V) for b, vg in enumerate(V)]
     out = {q: np.zeros((n, n, n)) for q in ("Cdd", "Cds", "Csd", "Css")}
-    for j, vs in enumerate(V):
-        for excited in ("d", "s"):
-            points = [(f"{a}_{b}", (vd, vg)) for a, vd in enumerate(V) for b, vg in enumerate(V)]
-            ng.load(ac_deck(corner, device, w, l0, models, vs, excited, points))
-            ng.run(analysis=f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}")
+    for excited in ("d", "s"):
+        ng.load(ac_deck(corner, device, w, l0, models, V[0], excited, points))
+        drain, source = ("Cdd", "Csd") if excited == "d" else ("Cds", "Css")
+        for j in range(n):
+            # the gate source of instance 0_j holds V[j]
+            ac_run(ng, points, f"vg0_{j}")
+
             for a in range(n):
                 for b in range(n):
                     k = f"{a}_{b}"
-                    cd = -ng.vector_complex(f"vd{k}#branch")[0].imag / om
-                    cs = -ng.vector_complex(f"vs{k}#branch")[0].imag / om
-                    if excited == "d":
-                        out["Cdd"][a, b, j], out["Csd"][a, b, j] = cd, cs
-                    else:
-                        out["Cds"][a, b, j], out["Css"][a, b, j] = cd, cs
+                    out[drain][a, b, j] = -ng.vector_complex(f"vd{k}#branch")[0].imag / om
+                    out[source][a, b, j] = -ng.vector_complex(f"vs{k}#branch")[0].imag / om
     return {"V": V, **out}
 
 

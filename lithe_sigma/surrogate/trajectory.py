@@ -3,7 +3,6 @@ from __future__ import annotations
 import numpy as np
 from scipy.ndimage import map_coordinates, spline_filter
 
-from ..cell.bench import first_crossing
 
 PAD = 4          # table points added on each side by odd reflection (exact for a linear trend), so that
                  # the cubic spline's own boundary condition lies outside the table's range
@@ -147,49 +146,6 @@ def trajectory_response(t, volt, devices, unknown, load_node, load_cap, nodes):
     return x
 
 
-def arc_nodes(time, node_voltage, netlist, arc, dut, tables, load, vdd, th, nodes) -> dict:
-    """{"delay": [T(z)], "transition": [T(z)]} of one arc at one point, z over `nodes` (0 among them),
-    each crossing solved on V_nom + x, the input ramp's crossing fixed. time and node_voltage(net) ->
-    waveform: the nominal transient of the arcs deck (bench.ArcsBench naming: DUT prefix `dut`, ports
-    `<dut>_<port>`, inner nets `x<dut>.<net>`); tables: {(model, w, l): DeviceTable}; th:
-    bench.Thresholds."""
-    def net(n):
-        if n.upper() in ("VPWR", "VPB"):
-            return "vpwr"
-        if n.upper() in ("VGND", "VNB", "VSS"):
-            return "0"
-        return f"{dut}_{n.lower()}" if n in netlist.ports else f"x{dut}.{n.lower()}"
-    t = np.asarray(time)
-    volt = {"vpwr": np.full_like(t, vdd), "0": np.zeros_like(t)}
-    devices = []
-    for d in netlist.devices:
-        nets = tuple(net(n) for n in d.nets)
-        for n in nets:
-            if n not in volt:
-                volt[n] = np.asarray(node_voltage(n))
-        devices.append((tables[(d.model, d.w, d.l)], nets))
-    out = net(arc.output)
-    inner = [net(n) for n in sorted({n for d in netlist.devices for n in d.nets} - set(netlist.ports))]
-    moved = [z for z in nodes if z != 0.0]
-    x = trajectory_response(t, volt, devices, [out] + inner, out, load, moved)[:, 0, :]
-    v, e = volt[out], arc.out_edge
-    vin = vdd * (th.input_rise if arc.in_edge == "rise" else th.input_fall) / 100
-    mid = vdd * (th.output_rise if e == "rise" else th.output_fall) / 100
-    first, last = th.slew_levels(e, vdd)
-    t_in = first_crossing(t, volt[net(arc.related)], vin, arc.in_edge)
-    if t_in is None:
-        raise TrajectoryError(f"{arc.key}: the input never crosses {vin:.3f} V")
-    delays, transitions = [], []
-    for z in nodes:
-        wave = v if z == 0.0 else v + x[:, moved.index(z)]
-        times = [first_crossing(t, wave, level, e) for level in (mid, first, last)]
-        if any(c is None for c in times):
-            raise TrajectoryError(f"{arc.key}: the output at z = {z:+g} never crosses a threshold ({e})")
-        delays.append(times[0] - t_in)
-        transitions.append((times[2] - times[1]) / th.slew_derate)
-    return {"delay": delays, "transition": transitions}
-
-
 _TABLES: dict = {}
 
 
@@ -211,10 +167,16 @@ def point_nodes(waves, bench, load, files, nodes) -> dict:
     capacitances at L0), Newton's method on the whole waveform from the linear response, each crossing
     taken on V_nom + x, and no fitted constant.
 
-    {arc key: {"delay": [T(z)], "transition": [T(z)]}} over `nodes`; waves: {"time": .., net: ..}, the
-    saved waveforms of that point."""
+    {arc key: {"delay": [T(z)], "transition": [T(z)]} or {"error": why}} over `nodes`; waves: {"time":
+    .., net: ..}, the saved waveforms of that point. An arc the method cannot take gets no T, and its
+    tables are left out and listed."""
     from .nonlinear import arc_nodes as shifted_arc_nodes
     tables = load_tables(files, bench.netlist)
-    return {arc.key: shifted_arc_nodes(waves["time"], lambda n: waves[n], bench.netlist, arc, f"d{i}", tables, load,
-                                       bench.corner.vdd, bench.th, nodes)
-            for i, arc in enumerate(bench.arcs)}
+    out = {}
+    for i, arc in enumerate(bench.arcs):
+        try:
+            out[arc.key] = shifted_arc_nodes(waves["time"], lambda n: waves[n], bench.netlist, arc, f"d{i}", tables,
+                                             load, bench.corner.vdd, bench.th, nodes)
+        except TrajectoryError as e:
+            out[arc.key] = {"error": str(e)}
+    return out

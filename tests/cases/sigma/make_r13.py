@@ -1,5 +1,5 @@
-"""Writes r13_heldout.json: the held-out failure of the first landing (B rise transition at 1278 ps,
-85.6 fF) with the first landing's table and the direct reference at the log-midpoint of the grid cell
+"""Writes r13_between_points.json: the first landing's failure between index points (B rise transition at
+1278 ps, 85.6 fF) with the first landing's table and the direct reference at the log-midpoint of the grid cell
 that holds the point, taken from a results file of `python3 -m lithe_sigma run`.
 
     python3 tests/cases/sigma/make_r13.py build/results/nand3_1-std-tt_025C_1v80.json "<run that made it>"
@@ -54,7 +54,7 @@ def main(results: str, run: str):
             "direct_reference_s": refs, "made_by": run,
             "expected": "the first landing's table misses the 5 % / 0.2 ps gate against the direct reference "
                         "at the cell's log-midpoint, so the between-point test fails it"}
-    out = Path(__file__).with_name("r13_heldout.json")
+    out = Path(__file__).with_name("r13_between_points.json")
     out.write_text(json.dumps(case, indent=1) + "\n")
     print(f"wrote {out}")
 

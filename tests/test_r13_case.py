@@ -1,4 +1,4 @@
-"""The held-out failure of design review R13, kept as a case: the between-point test must see it."""
+"""The between-point failure of design review R13, kept as a case: the between-point test must see it."""
 import json
 import math
 from pathlib import Path
@@ -12,7 +12,7 @@ from lithe_sigma.liberty.table import Table, interpolate
 from lithe_sigma.pending import read
 
 HERE = Path(__file__).parent
-CASE = HERE / "cases" / "sigma" / "r13_heldout.json"
+CASE = HERE / "cases" / "sigma" / "r13_between_points.json"
 SAMPLE = HERE.parent / "libs" / "samples" / "lithe_hd_std__tt_025C_1v80.lib"
 PENDING = HERE.parent / "signoff" / "pending"
 CELL = "sky130_fd_sc_hd__nand3_1"
