@@ -355,6 +355,30 @@ def judged_rows(ctx, sig: dict, i1, i2, direct: dict, floor_z) -> tuple:
     return rows, refs
 
 
+def node_errors(ctx, found: dict, direct: dict, nodes: list) -> list:
+    """Per arc and table, the node whose surrogate T is farthest from the direct run at the same grid
+    point and node, as a share of 5 % or 0.2 ps of the direct run's shift from z = 0. A share over 1 is
+    where the architecture puts an anchor."""
+    out = {}
+    for p, by_arc in found.items():
+        for a in ctx.arcs:
+            got = by_arc[a.key]
+            if "error" in got:
+                continue
+            for n, name in ((0, "delay"), (1, "transition")):
+                if len(got[name]) != len(nodes):
+                    raise ValueError(f"{a.key} at {p}: {len(got[name])} surrogate values for {len(nodes)} nodes")
+                for z, t in direct[p][a.key][n].items():
+                    if z == 0.0:
+                        continue
+                    shift = t - direct[p][a.key][n][0.0]
+                    share = abs(got[name][nodes.index(z)] - t) / gate.allowed(abs(shift))
+                    if share > out.get((a.key, n), {"share": -1.0})["share"]:
+                        out[(a.key, n)] = {"arc": a.key, "n": n, "share": share, "slew_s": p[0], "load_f": p[1], "z": z,
+                                           "surrogate_s": got[name][nodes.index(z)], "direct_s": t, "shift_s": shift}
+    return [out[k] for k in sorted(out)]
+
+
 def floors(ctx) -> dict:
     """The floor of each device type and width in use at this corner (device.floor): the shortest drawn
     length at which the cards run with no Fatal and no warning outside the accepted list. The cell's
@@ -536,6 +560,7 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
         mids.update(found_cells)
         between = nominal_mod.cell_rows(tables, {m: mids[m] for m in nominal_mod.cell_points(tables)})
     verdicts = gate.judge(rows) if rows else {}
+    nodes_against_direct = node_errors(ctx, {p: found[p] for p in grid}, direct, nodes)
     centre = (i1[len(i1) // 2], i2[len(i2) // 2])
     fresh = _timed(ctx, "fresh deck", lambda: fresh_reference(ctx, centre, direct[centre], benches[centre], floor_z,
                                                              {z: stop for (p, z), stop in stops.items() if p == centre}))
@@ -577,6 +602,7 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
             "structures": structures, "sigma": sig, "spreads": spreads, "rows": rows, "references": refs,
             "verdicts": verdicts, "verdicts_compact": verdicts_compact, "unavailable": unavailable,
             "nominal": nominal, "device_tables": dev_tables, "i1": i1, "i2": i2, "direct": direct, "found": found,
+            "node_errors": nodes_against_direct,
             "method": method_text(METHOD), "fresh_deck": fresh}
 
 
@@ -831,7 +857,7 @@ def summary(result: dict, written: set, misses: list, source: dict) -> dict:
         "anchors": [{"i": a.i, "j": a.j, "delta": a.delta, "slew_s": result["i1"][a.i], "load_f": result["i2"][a.j]}
                     for a in result["plan"]],
         "references": result["references"], "nodes": result["nodes"],
-        "spread_ranges": spread_ranges(result), "centre": centre_spreads(result),
+        "spread_ranges": spread_ranges(result), "centre": centre_spreads(result), "node_errors": result["node_errors"],
         "verdicts": [{"arc": k[0], "kind": k[1], "passed": v.passed, "points": v.points, "failing": len(v.failing),
                       "worst_rel": v.worst.rel, "worst_ps": v.worst.error * ps, "worst_slew_ps": v.worst.slew * ps,
                       "worst_load_ff": v.worst.load * 1e15, "median_rel": v.median_rel,

@@ -36,6 +36,7 @@ PARTS = {
     "release": ("reports/release.md",),
     "early-late-tables": ("lithe_sigma/surrogate/quantiles.py",),
     "length-nodes": ("lithe_sigma/surrogate/nonlinear.py",),
+    "node-anchors": ("lithe_sigma/surrogate/node_anchors.py",),
     "direct-reference": ("lithe_sigma/cell/reference.py",),
     "accepted-warnings": ("lithe_sigma/spice/accepted.py",),
     "polycd-check": ("lithe_sigma/device/polycd.py",),

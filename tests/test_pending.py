@@ -71,7 +71,8 @@ def test_copy_passes(project, capsys):
     assert code == 0, out
     # nand3_1 std tt and the l-doubled-std fault, and each part whose file exists
     built = 2 + sum(any((ROOT / name).exists() for name in paths) for paths in pending.PARTS.values())
-    assert f"0 kit, 0 signoff); 95 parts, {built} built, {95 - built} listed; 0 offending" in out
+    total = len(pending.required())
+    assert f"0 kit, 0 signoff); {total} parts, {built} built, {total - built} listed; 0 offending" in out
 
 
 def test_signoff_checks_are_signoffs_own():

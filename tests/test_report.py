@@ -79,6 +79,8 @@ RESULTS = {
                    reference("ocv_sigma_cell_fall.late", 2.0e-12, 3.0e-12, on_grid=False),
                    reference("ocv_sigma_cell_fall.late", 1.5e-12, None),
                    reference("ocv_sigma_cell_fall.early", 1.0e-12, None)],
+    "node_errors": [{"arc": "a_fall_b1c1", "n": 0, "share": 0.22, "slew_s": 1.5e-9, "load_f": 3.32088e-15, "z": 2.0,
+                     "surrogate_s": 121.868e-12, "direct_s": 121.913e-12, "shift_s": 1.2e-12}],
     "spread_ranges": [{"arc": "a_fall_b1c1", "n": 0, "median_shift_s": [-1.8772e-12, 4.5e-24],
                        "skewness": [-0.9150, -0.0104], "turning": 16, "points": 121}],
     "centre": [{"arc": "a_fall_b1c1", "n": 0, "slew_s": 1.8594557648408847e-10, "load_f": 8.55846e-15, "t0_s": 1.2345e-10,
@@ -192,7 +194,7 @@ def test_a_name_listed_twice_is_marked_once():
 
 
 @pytest.mark.parametrize("key", ["floors", "nodes", "added", "added_sigma", "between", "verdicts", "misses", "centre",
-                                 "spread_ranges", "references", "fresh_deck", "anchors", "verdicts_compact", "cpu",
+                                 "spread_ranges", "node_errors", "references", "fresh_deck", "anchors", "verdicts_compact", "cpu",
                                  "cell_name", "index_1_s", "cores"])
 def test_a_missing_section_fails(key):
     results = copy.deepcopy(RESULTS)
@@ -356,3 +358,8 @@ def test_signoff_verdict_and_kit_median_are_quoted():
         broken = {k: v for k, v in signoff.items() if k != key}
         with pytest.raises(ValueError, match=f"signoff report.json holds no {key}"):
             render(RESULTS, broken, "make main")
+
+
+def test_node_values_are_printed_with_their_share():
+    text = render(copy.deepcopy(RESULTS), None, "a command")
+    assert "| a_fall_b1c1 | delay | 0.22 | 1500.0, 3.32, +2 | 121.868 / 121.913 |" in text

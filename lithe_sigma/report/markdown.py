@@ -424,6 +424,16 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None) 
         zero = f" ({r['zero']} with a zero reference)" if r["zero"] else ""
         out.append(f"| {r['arc']} | {r['kind']} | {r['compared']} of {r['points']}{zero} | {figures} |")
 
+    # node values
+    out += ["", "## T at the nodes against the direct runs", "",
+            "Each grid point's surrogate T at a node is set beside the direct run at the same node, as a share of 5 % or",
+            "0.2 ps of the direct run's shift from z = 0. A share over 1 is where an anchor would correct the response.", "",
+            "| arc | T | worst share | at slew ps, load fF, z | surrogate / direct ps |", "|---|---|---|---|---|"]
+    for r in s["node_errors"]:
+        out.append(f"| {r['arc']} | {('delay', 'transition')[r['n']]} | {r.number('share'):.2f} | "
+                   f"{r.number('slew_s') * PS:.1f}, {r.number('load_f') * FF:.2f}, {r.number('z'):+g} | "
+                   f"{r.number('surrogate_s') * PS:.3f} / {r.number('direct_s') * PS:.3f} |")
+
     # fresh deck
     fresh = s.record("fresh_deck")
     node_rows = [r for r in fresh["rows"] if " at z = " in r["what"]]
