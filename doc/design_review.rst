@@ -111,10 +111,11 @@ Findings
      - ``lithe_sigma/cell/bench.py`` sets the step per index point and runs each point on until every
        output has crossed and settled (at most 8 runs). ``tests/test_bench.py::test_step_convergence``
        holds the finite-difference σ within max(1 %, 0.01 ps) when the step is halved, at the kit
-       grid's four corners and its centre. It failed at 1500 ps and 146.5 fF with the 11 ps step of the
-       step rule there (a_rise transition σ moved 4 %), so the step is capped at 2.5 ps, where the
-       largest share of the limit over the five points is 0.34 (``pytest -s tests/test_bench.py -k
-       step_convergence`` on the tree committed as 79e5f46). Delay and transition are read from the
+       grid's four corners and its centre. The step is capped at 2.5 ps, and the output edge that sets
+       it is never taken shorter than a tenth of the input ramp, because a slow input drags the output
+       with it (a 0.1 ps step at 1500 ps and 0.5 fF cost 15 CPU-s a run). The largest share of the limit
+       over the five points is 0.90, c_fall_a1b1 transition at 1500 ps and 0.5 fF (``pytest -s
+       tests/test_bench.py -k step_convergence`` at 9420723). Delay and transition are read from the
        run's vectors, because the 6 digits that ``.meas`` prints are 10 fs at a 1 ns transition.
      - None.
    * - R8

@@ -195,7 +195,8 @@ def measure_runs(ctx, stage: str, runs: list, bench=None, waves: bool = False):
     waveforms are kept in the stage's folder as <index>.npz, and (results, folder) is returned."""
     bench = bench or ctx.bench
     inputs = {"bench": _bench_key(ctx, bench), "runs": runs, "waves": waves}
-    where = cache.folder(stage, inputs, BENCH_SOURCES)
+    # workers run in folders of their own, so the waveforms are named by absolute path
+    where = cache.folder(stage, inputs, BENCH_SOURCES).resolve()
     found = cache.lookup(stage, inputs, BENCH_SOURCES)
     if found is not None and waves and not all((where / f"{i}.npz").exists() for i in range(len(runs))):
         found = None
@@ -203,7 +204,7 @@ def measure_runs(ctx, stage: str, runs: list, bench=None, waves: bool = False):
         where.mkdir(parents=True, exist_ok=True)
         label = f"{ctx.cell}: {stage.replace('_', ' ')}"
         found = cache.store(stage, inputs, BENCH_SOURCES, _runs_result(pool.measure(
-            bench, runs, save=str(where.resolve()) if waves else None,
+            bench, runs, save=str(where) if waves else None,
             report=lambda done, total: progress(f"{label}: {done} of {total} points", ctx.started))))
     return (found, where) if waves else found
 
