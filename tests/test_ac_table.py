@@ -7,7 +7,10 @@ from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
 
 TT = sky130.corner("tt_025C_1v80")
 DEVICES = (("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0))
-V = tables.grid(TT.vdd, tables.AC_STEP)
+# a coarser grid than the tables' own keeps the test short; 1.2 and 2.4 V are on it, where the two
+# number parsers of ngspice part in the last bit
+STEP = 0.3
+V = tables.grid(TT.vdd, STEP)
 OMEGA = 2 * np.pi * tables.AC_FREQ
 
 
@@ -32,7 +35,7 @@ def one_deck_per_source_voltage(device, width, models, vs):
 @pytest.mark.parametrize("device,width", DEVICES)
 def test_stepped_table_equals_one_deck_per_source_voltage(models, device, width):
     """Both ends of vs and one value between, every (vd, vg), all four capacitances."""
-    table = tables.ac_table(TT, device, width, 0.15, models)
+    table = tables.ac_table(TT, device, width, 0.15, models, step=STEP)
     assert np.array_equal(table["V"], V)
     for j in (0, len(V) // 2, len(V) - 1):
         reference = one_deck_per_source_voltage(device, width, models, V[j])
