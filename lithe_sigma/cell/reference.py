@@ -61,9 +61,9 @@ def forward_difference(by_z: dict, z: float = 0.5) -> float:
 
 
 # Points added to each axis by the sigma tables' between-point test, at most, in one round. Each point
-# adds a row or column of nominal runs, surrogate evaluations and direct references, so the intervals
-# with the largest misses are taken first.
-MOST_ADDED = 2
+# adds a row or column of nominal runs, surrogate evaluations and direct references (about 7 minutes of
+# a 2-core CI run for nand3_1), so the intervals with the largest misses are taken first.
+MOST_ADDED = 1
 
 
 def refinement(rows, index_1, index_2, most: int = MOST_ADDED) -> dict:
