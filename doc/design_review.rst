@@ -3,18 +3,17 @@ Design review
 
 lithe-sigma writes LVF sigma tables for sky130_fd_sc_hd cells from its own ngspice runs, to the
 architecture as it stands in revision 2. nand3_1 is built for flavour ``std`` at tt_025C_1v80, and its
-tables are written by the first-order trajectory surrogate described below the table. The plan was
-reviewed in the first round of *lithe-sigma: design review of the architecture* (R1 to R11), in a
-second review of the plan (cases C1 to C4) and in round 2 of the same review, after the first landing
-(R12 to R18).
+early and late tables are written by the method described below the table. The plan was reviewed in
+the first round of *lithe-sigma: design review of the architecture* (R1 to R11), in a second review of
+the plan (cases C1 to C4) and in round 2 of the same review, after the first landing (R12 to R18).
 
 For each finding the table gives the failing case in short, its severity, the fix as it now stands in
 the architecture, the test or run that covers it, and the ``todo:`` row of signoff/pending for what is
 not built yet. Round 2 gives the severity of R12 to R18. For the other findings it follows from the
 failing case. It is high where a written table or a planted fault would go wrong, and medium where only
 a budget or a release rule is at stake. Figures in the failing cases are those of the reviews. Every
-other figure is from the CI run at dbd5023 unless the row names another run. That run is ``.ci/run`` on
-2 cores at commit dbd5023, and its make-main step made ``reports/nand3_1-std-tt.md``.
+other figure is from the CI run at 11f4eea unless the row names another run. That run is ``.ci/run`` on
+2 cores at commit 11f4eea, and its make-main step made ``reports/nand3_1-std-tt.md``.
 
 Findings
 --------
