@@ -463,11 +463,13 @@ def fresh_reference(ctx, point, by_arc: dict, second_bench, floor_z, stops: dict
             # a node may move by FRESH_RTOL of its T, so a spread by twice that of the largest T
             pooled, again = reference_mod.spread(v[n], floor_z), reference_mod.spread(fresh[key][n], floor_z)
             limit = 2 * FRESH_RTOL * max(abs(x) for x in v[n].values())
-            for what in ("early", "late", "median_shift"):
+            for what in ("early", "late", "median_shift", "skewness"):
                 a, b = getattr(pooled, what), getattr(again, what)
-                if abs(a - b) > limit:
+                # the skewness is a ratio over Q+ - Q-
+                if abs(a - b) > (limit / (pooled.late + pooled.early) if what == "skewness" else limit):
                     raise RuntimeError(f"fresh deck: {key}/{n} {what} {a:.9g} s pooled, {b:.9g} s fresh")
-                rows.append({"arc": key, "what": f"{('delay', 'transition')[n]} {what}", "pooled_s": a, "fresh_s": b})
+                if what != "skewness":
+                    rows.append({"arc": key, "what": f"{('delay', 'transition')[n]} {what}", "pooled_s": a, "fresh_s": b})
     return {"slew_s": point[0], "load_f": point[1], "nodes": zs, "rows": rows,
             "worst_rel": max(abs(r["pooled_s"] / r["fresh_s"] - 1) for r in rows if " at z = " in r["what"])}
 

@@ -68,3 +68,4 @@ def test_a_missing_measure_fails(monkeypatch):
     del found[1]["s_d1"]
     with pytest.raises(RuntimeError, match="no transition"):
         fresh(monkeypatch, found)
+
