@@ -69,3 +69,25 @@ def test_a_missing_measure_fails(monkeypatch):
     with pytest.raises(RuntimeError, match="no transition"):
         fresh(monkeypatch, found)
 
+
+
+@pytest.mark.parametrize("share,fails", [(0.99, False), (1.01, True)])
+def test_skewness_just_either_side_of_its_limit(monkeypatch, share, fails):
+    """The skewness is held to twice FRESH_RTOL of the largest T over Q+ - Q-."""
+    import dataclasses
+    real = flow.reference_mod.spread
+    calls = []
+
+    def spread(by_z, floor_z=None):
+        s = real(by_z, floor_z)
+        calls.append(1)
+        if len(calls) % 2 == 0:
+            limit = 2 * flow.FRESH_RTOL * max(abs(x) for x in by_z.values()) / (s.late + s.early)
+            s = dataclasses.replace(s, skewness=s.skewness + share * limit)
+        return s
+    monkeypatch.setattr(flow.reference_mod, "spread", spread)
+    if fails:
+        with pytest.raises(RuntimeError, match="skewness"):
+            fresh(monkeypatch, printed())
+    else:
+        fresh(monkeypatch, printed())
