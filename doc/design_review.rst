@@ -98,7 +98,7 @@ Findings
      - Stage keys include the hash of the stage's own source files (3).
      - ``lithe_sigma/spice/cache.py`` and ``tests/test_cache.py`` (a changed source file recomputes).
        The ``[[fault]]`` of ``signoff/hd-std.toml`` rebuilds with ``python3 -m lithe_sigma run
-       --nominal-only`` in signoff's copy and is caught (signoff-run step of the CI run at dbd5023,
+       --nominal-only`` in signoff's copy and is caught (signoff-run step of the CI run at 11f4eea,
        PASS).
      - None.
    * - R7
@@ -135,8 +135,9 @@ Findings
      - Budgets restated per stage from measured runs and bounded by counts. CI stays under
        100 CPU-min, and fault builds never rerun references (8).
      - CPU time per stage in the report. ``.ci/run`` prints the CPU time of each step and fails past
-       60 minutes. The CI run at dbd5023 took 551.8 CPU-s (user) and 333 s in all. The fault build
-       makes the nominal tables only (``signoff/hd-std.toml``).
+       60 minutes. The CI run at 11f4eea, pinned to 2 cores, took 5078 CPU-s (user and system) and
+       2853 s in all, of which make-main took 2275 s. The fault build makes the nominal tables only
+       (``signoff/hd-std.toml``).
      - ``todo:release``, ``todo:flavour-rvt``, ``todo:flavour-lvt``
    * - R10
      - Six anchors per arc and flavour at each corner make 18, device-group anchors are not counted,
@@ -281,9 +282,13 @@ Findings
      - medium
      - Two direct transients per judged point, Monte Carlo decks of at most about 150 devices, and
        budgets restated (8).
-     - CPU time per stage in the report. The device tables took 146.1 CPU-s and the finite
-       differences 80.3 CPU-s.
-     - ``todo:release``, with ``todo:direct-reference`` and ``todo:montecarlo`` for the deck sizes
+     - CPU time per stage in the report. In the CI run at 11f4eea the device tables (two devices,
+       nine length nodes) took 245 CPU-s, the sigma stages 1427 CPU-s (R = 7.65 times the nominal
+       tables' 187 CPU-s) and the direct reference 2374 CPU-s, at two transients per point where T is
+       monotonic and eight where it turns (2270 runs at 289 points, 265 of them judged on the final
+       grid). These exceed the
+       stage targets of the architecture, section 8, on this machine.
+     - ``todo:release``, with ``todo:montecarlo`` for the deck sizes
 
 The method that writes the tables
 --------------------------------
@@ -304,7 +309,7 @@ T over z ~ N(0, 1) come from a not-a-knot spline through the nodes with straight
 The alpha-power surrogate of the architecture, section 4.3, with (κ, β) fitted to six anchors per arc,
 is reported beside the written tables against the direct late σ and is never written. The device fits
 behind it miss the local slope. For pfet_01v8_hvt, S = −d ln I_dsat/dL at L_min and 1.8 V is 6.965 /µm
-from the fit (the CI run at dbd5023) against 2.551 /µm from an ngspice forward difference
+from the fit (the CI run at 11f4eea) against 2.551 /µm from an ngspice forward difference
 (``python -m pytest -q -s tests/test_fit.py -k real_S`` at commit 7ca4f9d). R2's planted faults
 therefore go where the written tables come from, the device tables of a flavour's devices (the
 architecture, section 7).

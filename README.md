@@ -50,13 +50,16 @@ whose results stand in `build/results/`, so a run of one cell keeps the cells ch
 (an unknown cell, flavour or corner, a wrong `PDK_ROOT`, a garbled kit Liberty) ends in one line on
 stderr and exit status 2, with nothing written.
 
-| machine | `make main` from an empty `build/` | CPU time | all of `.ci/run` | commit |
+| machine | `make main` from an empty `build/` | CPU time of `.ci/run` | all of `.ci/run` | commit |
 |---|---|---|---|---|
-| 8 cores, 8 workers | 516 s | 1851 s | 1028 s | f7883de |
-| 2 cores (`taskset -c 0,1`), 2 workers | 1016 s | 1862 s | 1712 s | 2418a4d |
+| 2 cores (`taskset -c 0,1`), 2 workers | 2275 s | 5078 s | 2853 s | 11f4eea |
 
 Those times are the make-main and total wall times of `.ci/run` in a fresh clone with an empty HOME, so
-the model cache was empty too. The two commits differ in `signoff/pending` only.
+the model cache was empty too, and `reports/nand3_1-std-tt.md` gives the CPU time of each stage. The
+direct reference takes 2374 of those CPU-s and the sensitivity stage 1160. The sigma tables'
+between-point test adds at most one point per axis (`MOST_ADDED` in `lithe_sigma/cell/reference.py`) to
+keep `.ci/run` within 60 minutes on 2 cores.
+
 The pool runs one ngspice process a worker, min(cores, free memory / 725 MB) workers, and
 `LITHE_WORKERS=N` caps it. Each worker runs in its own folder under `build/run/`.
 
