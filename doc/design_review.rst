@@ -272,9 +272,11 @@ Findings
      - Crossings are taken on V_nom + x at every node (``lithe_sigma/surrogate/trajectory.py``). The
        linear response still missed by up to 654 % at slow inputs into light loads, so the shift is
        solved by Newton's method on the whole waveform from the linear start
-       (``lithe_sigma/surrogate/nonlinear.py``, ``tests/test_nonlinear.py``). With it no table misses
-       at any grid point, so no anchor is used. Every miss is between points.
-     - None
+       (``lithe_sigma/surrogate/nonlinear.py``, ``tests/test_nonlinear.py``). With it no early or late
+       table misses at any grid point, and every miss is between points. Node values still miss at one
+       point, 1500 ps and 0.5 fF, for B and C rise transitions at z = +2 and −2 (1.37 and 1.47 times
+       the bound, "T at the nodes" in the report). The anchors that would correct them are not built.
+     - ``todo:node-anchors``
    * - R18
      - 24 cell-flavours at 3 + 5 + 15 min, device tables at 11 lengths and chains add up to 11.6 CPU-h
        against 6. A reset re-expands the deck (3.5 s at 900 devices), so a 1,000-device Monte Carlo
