@@ -83,18 +83,23 @@ def _um(x: float) -> str:
     return f"{round(x, 6):g} um"
 
 
+def _positive_number(value, what: str) -> float:
+    if isinstance(value, bool):
+        raise FloorError(f"{what} {value!r} is not a number")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise FloorError(f"{what} {value!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise FloorError(f"{what} {value!r} is not a positive finite number")
+    return value
+
+
 def _row(p):
     if not isinstance(p, (tuple, list)) or len(p) != 4:
         raise FloorError(f"sweep point {p!r} is not (L, I, accepted lines, stop line)")
     l, i, seen, stop = p
-    if isinstance(l, bool):
-        raise FloorError(f"length {l!r} is not a number")
-    try:
-        l = float(l)
-    except (TypeError, ValueError):
-        raise FloorError(f"length {l!r} is not a number") from None
-    if not math.isfinite(l) or l <= 0:
-        raise FloorError(f"length {p[0]!r} is not a positive finite number")
+    l = _positive_number(l, "length")
     if isinstance(seen, (str, bytes)) or not isinstance(seen, (tuple, list)):
         raise FloorError(f"accepted lines at L = {l} are not a list: {seen!r}")
     if any(not isinstance(s, str) or not s.strip() for s in seen):
@@ -105,15 +110,7 @@ def _row(p):
         if not (i is None or (isinstance(i, float) and math.isnan(i))):
             raise FloorError(f"L = {l} stopped ({stop}) yet has a current {i!r}")
         return l, math.nan, tuple(seen), stop
-    if isinstance(i, bool):
-        raise FloorError(f"current at L = {l} is not a number: {i!r}")
-    try:
-        i = float(i)
-    except (TypeError, ValueError):
-        raise FloorError(f"current at L = {l} is not a number: {i!r}") from None
-    if not math.isfinite(i) or i <= 0:
-        raise FloorError(f"current at L = {l} is not a positive finite number: {p[1]!r}")
-    return l, i, tuple(seen), None
+    return l, _positive_number(i, f"current at L = {l}:"), tuple(seen), None
 
 
 def pick_floor(points) -> Pick:
@@ -197,29 +194,31 @@ def _child():
     Path("result.json").write_text(json.dumps(points))
 
 
-def run_sweep(deck: str, ls: list[float], device: str, corner: str, timeout_s: float = 600.0) -> list:
-    """Run `_sweep` in a fresh Python process in a temporary folder, because the BSIM4v5 check writes
-    bsim4v5.out into the working folder."""
+def run_child(module: str, job: dict, what: str, timeout_s: float = 600.0):
+    """module._child() in a fresh Python process in a temporary folder, given job.json, and its
+    result.json. The BSIM4v5 check writes bsim4v5.out into the working folder, and a process of its
+    own keeps the model check's state apart."""
     root = str(Path(__file__).resolve().parents[2])
     env = dict(os.environ)
     env["PYTHONPATH"] = root + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
-    with tempfile.TemporaryDirectory(prefix="lithe-floor-") as folder:
-        Path(folder, "job.json").write_text(json.dumps({"deck": deck, "lengths": ls, "device": device,
-                                                        "corner": corner}))
+    with tempfile.TemporaryDirectory(prefix="lithe-") as folder:
+        Path(folder, "job.json").write_text(json.dumps(job))
         try:
-            done = subprocess.run([sys.executable, "-c", "from lithe_sigma.device.floor import _child; _child()"],
+            done = subprocess.run([sys.executable, "-c", f"from {module} import _child; _child()"],
                                   cwd=folder, env=env, capture_output=True, text=True, timeout=timeout_s)
         except subprocess.TimeoutExpired:
-            raise FloorError(f"the I_dsat sweep did not end within {timeout_s} s") from None
+            raise FloorError(f"{what} did not end within {timeout_s} s") from None
         result = Path(folder, "result.json")
         if done.returncode != 0 or not result.is_file():
-            raise FloorError(f"the I_dsat sweep failed (exit {done.returncode}): {done.stderr.strip()[-2000:]}")
-        return [tuple(p) for p in json.loads(result.read_text())]
+            raise FloorError(f"{what} failed (exit {done.returncode}): {done.stderr.strip()[-2000:]}")
+        return json.loads(result.read_text())
 
 
-def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise FloorError(f"{name} = {value!r} is not a positive finite number")
+def run_sweep(deck: str, ls: list[float], device: str, corner: str, timeout_s: float = 600.0) -> list:
+    """`_sweep` in a process of its own."""
+    found = run_child(__name__, {"deck": deck, "lengths": ls, "device": device, "corner": corner},
+                      "the I_dsat sweep", timeout_s)
+    return [tuple(p) for p in found]
 
 
 def device_floor(corner, device: str, w_um: float, l0_um: float, sigma_rel: float = 0.04,
@@ -228,7 +227,7 @@ def device_floor(corner, device: str, w_um: float, l0_um: float, sigma_rel: floa
     l0 (1 - 4 sigma_rel), to the first Fatal or warning outside the accepted list, at most to
     l0 / 2, and find its floor."""
     for name, value in (("w_um", w_um), ("l0_um", l0_um), ("sigma_rel", sigma_rel), ("step_nm", step_nm)):
-        _positive(name, value)
+        _positive_number(value, f"{name} =")
     if isinstance(corner, str):
         corner = sky130.corner(corner)
     deepest = round(l0_um * DEEPEST_REL, 9)

@@ -2,14 +2,12 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
-import subprocess
-import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from lithe_sigma.device.floor import FloorError, run_child
 from lithe_sigma.kit import models, sky130
 from lithe_sigma.spice import accepted
 
@@ -130,23 +128,15 @@ def _child():
 
 def _run(fields: dict, library: str, runs: list, device: str, corner: str,
          timeout_s: float = 600.0) -> list[tuple[float, float]]:
-    root = str(Path(__file__).resolve().parents[2])
-    env = dict(os.environ)
-    env["PYTHONPATH"] = root + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
     with tempfile.TemporaryDirectory(prefix="lithe-polycd-") as folder:
         path = Path(folder, "models.spice")
         path.write_text(library)
         deck = DECK.format(library=models.include_line(path), **fields)
-        Path(folder, "job.json").write_text(json.dumps({"deck": deck, "runs": runs, "device": device, "corner": corner}))
         try:
-            done = subprocess.run([sys.executable, "-c", "from lithe_sigma.device.polycd import _child; _child()"],
-                                  cwd=folder, env=env, capture_output=True, text=True, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise PolyCdError(f"the poly-CD comparison did not end within {timeout_s} s") from None
-        result = Path(folder, "result.json")
-        if done.returncode != 0 or not result.is_file():
-            raise PolyCdError(f"the poly-CD comparison failed (exit {done.returncode}): {done.stderr.strip()[-2000:]}")
-        found = json.loads(result.read_text())
+            found = run_child(__name__, {"deck": deck, "runs": runs, "device": device, "corner": corner},
+                              "the poly-CD comparison", timeout_s)
+        except FloorError as e:
+            raise PolyCdError(str(e)) from None
     if len(found) != len(runs):
         raise PolyCdError(f"{len(found)} currents for {len(runs)} runs")
     return [tuple(r) for r in found]
