@@ -271,8 +271,9 @@ def sensitivity(ctx, points: list, waves: dict, files: dict, nodes: list) -> dic
     return dict(zip(points, found))
 
 
-def surrogate_spreads(ctx, nodes, found: dict, floor_z) -> tuple:
-    """({(arc, n): {point: Spread}}, {(arc, kind): [(slew, load, why)]}) from the nodes' T."""
+def surrogate_spreads(ctx, nodes, found: dict, floor_z, known: dict) -> tuple:
+    """({(arc, n): {point: Spread}}, {(arc, kind): [(slew, load, why)]}) from the nodes' T. `known`
+    keeps each (point, arc, n)'s spread across calls."""
     out, lost = {}, {}
     for p, r in found.items():
         for a in ctx.arcs:
@@ -282,7 +283,9 @@ def surrogate_spreads(ctx, nodes, found: dict, floor_z) -> tuple:
                         lost.setdefault((a.key, f"ocv_sigma_{KINDS[(a.out_edge, n)]}.{typ}"), []).append(
                             (p[0], p[1], r[a.key]["error"]))
                     continue
-                out.setdefault((a.key, n), {})[p] = quantiles.spread(nodes, r[a.key][name], floor_z)
+                if (p, a.key, n) not in known:
+                    known[p, a.key, n] = quantiles.spread(nodes, r[a.key][name], floor_z)
+                out.setdefault((a.key, n), {})[p] = known[p, a.key, n]
     return out, lost
 
 
@@ -331,12 +334,11 @@ def direct_reference(ctx, points: list, base: dict, nodes: list, turning: dict) 
     return out, bench, stops
 
 
-def judged_rows(ctx, sig: dict, i1, i2, direct: dict, floor_z) -> tuple:
+def judged_rows(ctx, sig: dict, i1, i2, direct: dict, floor_z, spreads: dict) -> tuple:
     """Gate rows of every written candidate against the direct reference at the grid points and the
     cells' log-midpoints (bilinear interpolation of the table there), and the reference rows kept in
-    the results for `check`."""
+    the results for `check`. `spreads` keeps the direct spread of each (point, arc, n) across calls."""
     rows, refs = [], []
-    spreads = {}
     for (key, n, typ), values in sig.items():
         arc = next(a for a in ctx.arcs if a.key == key)
         kind = f"ocv_sigma_{KINDS[(arc.out_edge, n)]}.{typ}"
@@ -516,14 +518,14 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
     # T at the nodes along every grid point's nominal transient, its spread, and the direct reference at
     # every grid point and cell midpoint; then one round of refinement where the written sigma's
     # interpolation misses half the bound at a cell's midpoint
-    found, direct, benches, stops = {}, {}, {}, {}
+    found, direct, benches, stops, direct_spreads, surrogate_known = {}, {}, {}, {}, {}, {}
     added_sigma = {"index_1": [], "index_2": []}
     for round_ in (0, 1):
         label = "" if round_ == 0 else " (sigma refinement)"
         grid = [(s, c) for s in i1 for c in i2]
         new = [p for p in grid if p not in found]
         found.update(_timed(ctx, "sensitivity" + label, lambda: sensitivity(ctx, new, waves, dev_tables, nodes)))
-        spreads, unavailable = surrogate_spreads(ctx, nodes, {p: found[p] for p in grid}, floor_z)
+        spreads, unavailable = surrogate_spreads(ctx, nodes, {p: found[p] for p in grid}, floor_z, surrogate_known)
         sig = {}
         for (key, n), by_point in spreads.items():
             arc = next(a for a in ctx.arcs if a.key == key)
@@ -543,7 +545,7 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
         direct.update(more)
         stops.update(more_stops)
         benches.update({p: bench for p in judged})
-        rows, refs = judged_rows(ctx, sig, i1, i2, {p: direct[p] for p in grid + cells}, floor_z)
+        rows, refs = judged_rows(ctx, sig, i1, i2, {p: direct[p] for p in grid + cells}, floor_z, direct_spreads)
         if round_ == 1:
             break
         more_points = reference_mod.refinement(rows, i1, i2)
@@ -595,7 +597,9 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
                 for (ib, c) in enumerate(i2):
                     if (s, c) in seen:
                         continue
-                    reference = reference_mod.spread(direct[(s, c)][a.key][n], floor_z).late
+                    if ((s, c), a.key, n) not in direct_spreads:
+                        direct_spreads[(s, c), a.key, n] = reference_mod.spread(direct[(s, c)][a.key][n], floor_z)
+                    reference = direct_spreads[(s, c), a.key, n].late
                     compact_rows.append(gate.Row(a.key, f"ocv_sigma_{KINDS[(a.out_edge, n)]}.late", s, c,
                                                  float(predicted[ia, ib]), reference))
     verdicts_compact = gate.judge(compact_rows)
