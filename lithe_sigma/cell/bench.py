@@ -31,7 +31,8 @@ MEASURE_RTOL = 1e-5
 # breakpoints and the truncation-error control, not by the global step. The output edge is R_EDGE x load,
 # but never under a SLOW_EDGE-th of the ramp: a slow input drags the output with it, and the bare RC edge
 # gave a 0.1 ps step at 1.5 ns, 0.5 fF (33,000 steps, 15 CPU-s a run) where the sigma of a 2 % length step
-# moved by at most 0.008 ps against a 1.6 ps step.
+# moved by at most 0.008 ps against a 1.6 ps step (a probe at 3f0772f; tests/test_bench.py's
+# step-convergence test holds the rule).
 R_EDGE = 6e3
 SLOW_EDGE = 10.0
 # At a slow input into a large load that rule gives 11 ps (1.5 ns, 146.5 fF), where halving the step

@@ -62,7 +62,7 @@ def forward_difference(by_z: dict, z: float = 0.5) -> float:
 
 # Points added to each axis by the sigma tables' between-point test, at most, in one round. Each point
 # adds a row or column of nominal runs, surrogate evaluations and direct references (about 7 minutes of
-# a 2-core CI run for nand3_1), so the intervals with the largest misses are taken first.
+# the 2-core CI run at 11f4eea for nand3_1), so the intervals with the largest misses are taken first.
 MOST_ADDED = 1
 
 

@@ -15,7 +15,7 @@ from lithe_sigma.spice import accepted
 # sw_polycd of d moves L_eff as a drawn length change of 2 d does. dlc stays, so the gate's CV
 # length does not move, and only the DC current can be compared. pfet_01v8_hvt's subckt also adds
 # -0.0025/l + 4e-4/(l w) to vth0 in the drawn l, which sw_polycd leaves alone, so its two routes part
-# by a little (0.14 % at -11 nm at tt).
+# by a little (0.14 % at -11 nm at tt, `pytest -s tests/test_polycd.py` at 2f3227c).
 DECK = """* I_dsat of {subckt} by drawn L and by sw_polycd at V_GS = V_DS = {vdd} V (lithe_sigma.device.polycd)
 {library}
 .param l_dut={l0}
