@@ -8,6 +8,8 @@ from .liberty.write import SIGMA
 
 SIGMA_PCT = 5.0
 SIGMA_ABS_S = 0.2e-12
+MC_PCT = 10.0
+MC_ABS_S = 0.5e-12
 
 
 def allowed(reference: float, pct: float = SIGMA_PCT, abs_s: float = SIGMA_ABS_S) -> float:
@@ -31,6 +33,8 @@ class Row:
     load: float       # F
     predicted: float  # s
     reference: float  # s
+    pct: float = SIGMA_PCT
+    abs_s: float = SIGMA_ABS_S
 
     @property
     def error(self) -> float:
@@ -43,7 +47,7 @@ class Row:
     @property
     def usage(self) -> float:
         """|error| as a share of what is allowed: 1.0 is the limit."""
-        return abs(self.error) / allowed(self.reference)
+        return abs(self.error) / allowed(self.reference, self.pct, self.abs_s)
 
 
 @dataclass
@@ -59,7 +63,8 @@ class Verdict:
 
 def judge(rows) -> dict:
     """{(arc, kind): Verdict}, where kind carries the sigma type, so the early and the late table of one
-    arc are judged apart. The worst row is the one using most of its allowance."""
+    arc are judged apart. Each row carries its own bound. The worst row is the one using most of its
+    allowance."""
     rows = list(rows)
     if not rows:
         raise ValueError("no sigma rows to judge")
@@ -67,7 +72,7 @@ def judge(rows) -> dict:
     for r in rows:
         if r.kind not in SIGMA:
             raise ValueError(f"{r.arc}: {r.kind!r} is no sigma table with its type ({', '.join(SIGMA)})")
-        within(r.predicted, r.reference)  # raises on a garbled value
+        within(r.predicted, r.reference, r.pct, r.abs_s)  # raises on a garbled value
         groups.setdefault((r.arc, r.kind), []).append(r)
     out = {}
     for key, group in groups.items():
@@ -75,6 +80,6 @@ def judge(rows) -> dict:
         rels = sorted(abs(r.rel) for r in group)
         n = len(rels)
         median = rels[n // 2] if n % 2 else 0.5 * (rels[n // 2 - 1] + rels[n // 2])
-        failing = [r for r in group if not within(r.predicted, r.reference)]
+        failing = [r for r in group if not within(r.predicted, r.reference, r.pct, r.abs_s)]
         out[key] = Verdict(key[0], key[1], not failing, n, worst, median, failing)
     return out

@@ -40,16 +40,30 @@ def _write_json(path: Path, value):
 def _misses(result, cell, flavour, corner) -> tuple:
     arcs = {a.key: a for a in result["ctx"].arcs}
     written, misses = set(), []
+    mc = result.get("verdicts_mc") or {}
+    rows = {(r["arc"], r["kind"], r["slew_s"], r["load_f"]): r for r in result["montecarlo"]["rows"]}
     for (key, kind), v in sorted(result["verdicts"].items()):
-        if v.passed:
+        m = mc.get((key, kind))
+        if m is None:
+            raise RuntimeError(f"{key} {kind} has no Monte Carlo verdict")
+        if v.passed and m.passed:
             written.add((key, kind))
-        else:
+            continue
+        miss = {"key": miss_key(cell, arcs[key].related, kind, flavour, corner), "arc": key, "kind": kind}
+        if not v.passed:
             w = v.worst
-            misses.append({"key": miss_key(cell, arcs[key].related, kind, flavour, corner),
-                           "arc": key, "kind": kind, "failing": len(v.failing), "points": v.points,
-                           "worst_rel": w.rel, "worst_ps": w.error * 1e12, "at_slew_ps": w.slew * 1e12,
-                           "at_load_ff": w.load * 1e15, "predicted_ps": w.predicted * 1e12,
-                           "reference_ps": w.reference * 1e12, "median_rel": v.median_rel})
+            miss.update({"failing": len(v.failing), "points": v.points,
+                         "worst_rel": w.rel, "worst_ps": w.error * 1e12, "at_slew_ps": w.slew * 1e12,
+                         "at_load_ff": w.load * 1e15, "predicted_ps": w.predicted * 1e12,
+                         "reference_ps": w.reference * 1e12, "median_rel": v.median_rel})
+        if not m.passed:
+            w = m.worst
+            r = rows[(key, kind, w.slew, w.load)]
+            miss["montecarlo"] = {"failing": len(m.failing), "points": m.points, "worst_rel": w.rel,
+                                  "worst_ps": w.error * 1e12, "at_slew_ps": w.slew * 1e12, "at_load_ff": w.load * 1e15,
+                                  "predicted_ps": w.predicted * 1e12, "reference_ps": w.reference * 1e12,
+                                  "low_ps": r["low_s"] * 1e12, "high_ps": r["high_s"] * 1e12}
+        misses.append(miss)
     for (key, kind), lost in sorted(result["unavailable"].items()):
         s0, c0, why = lost[0]
         misses.append({"key": miss_key(cell, arcs[key].related, kind, flavour, corner),
@@ -90,10 +104,21 @@ def run(args) -> int:
 def _miss_text(m) -> str:
     if "reason" in m:
         return m["reason"] + "; left out of the Liberty"
-    return (f"measured: {m['failing']} of {m['points']} points on and between the grid miss 5 % / 0.2 ps; worst "
-            f"{100 * m['worst_rel']:+.1f} % ({m['predicted_ps']:.3f} ps against the direct reference {m['reference_ps']:.3f} ps "
-            f"at slew {m['at_slew_ps']:.1f} ps, load {m['at_load_ff']:.2f} fF); median |error| {100 * m['median_rel']:.1f} %; "
-            f"left out of the Liberty")
+    parts = []
+    if "failing" in m:
+        parts.append(f"measured: {m['failing']} of {m['points']} points on and between the grid miss 5 % / 0.2 ps; worst "
+                     f"{100 * m['worst_rel']:+.1f} % ({m['predicted_ps']:.3f} ps against the direct reference "
+                     f"{m['reference_ps']:.3f} ps at slew {m['at_slew_ps']:.1f} ps, load {m['at_load_ff']:.2f} fF); "
+                     f"median |error| {100 * m['median_rel']:.1f} %")
+    if "montecarlo" in m:
+        c = m["montecarlo"]
+        parts.append(f"measured: {c['failing']} of {c['points']} check points miss 10 % / 0.5 ps against the Monte Carlo; "
+                     f"worst {100 * c['worst_rel']:+.1f} % ({c['predicted_ps']:.3f} ps against {c['reference_ps']:.3f} ps, "
+                     f"95 % interval {c['low_ps']:.3f} to {c['high_ps']:.3f} ps, at slew {c['at_slew_ps']:.1f} ps, "
+                     f"load {c['at_load_ff']:.2f} fF)")
+    if not parts:
+        raise ValueError(f"{m['key']}: a miss with no measured figure")
+    return "; ".join(parts) + "; left out of the Liberty"
 
 
 def _results(cell, flavour, corner) -> Path:
@@ -172,6 +197,7 @@ def check_cell(cell, flavour, corner) -> int:
                   f"{w.slew * 1e12:.1f} ps, {w.load * 1e15:.2f} fF), median |error| {100 * v.median_rel:.2f} %")
     else:
         print(f"{where}: the run wrote no ocv_sigma table; every table it measured is a miss row")
+    failed += check_montecarlo(where, summary, tables, expected, per_ns, per_pf)
     listed = {row.key for row in pending_list.read(PENDING)}
     for m in summary["misses"]:
         if m["key"] not in listed:
@@ -182,6 +208,34 @@ def check_cell(cell, flavour, corner) -> int:
     for k in sorted(stale):
         print(f"{where}: FAIL: {k} is listed in {PENDING} but the run met the gate there")
         failed += 1
+    return failed
+
+
+def check_montecarlo(where, summary, tables, expected, per_ns, per_pf) -> int:
+    """Each written table read back at the Monte Carlo's check points against its early or late sigma,
+    within 10 % or 0.5 ps. Returns the number of failures."""
+    from .liberty.table import interpolate
+
+    mc = summary.get("montecarlo")
+    if not isinstance(mc, dict) or not isinstance(mc.get("rows"), list):
+        print(f"{where}: FAIL: the results hold no Monte Carlo rows; rerun `python3 -m lithe_sigma run`")
+        return 1
+    failed, rows = 0, []
+    for r in mc["rows"]:
+        key = (r["related"], r["kind"])
+        if key not in expected or key not in tables:
+            continue
+        predicted = interpolate(tables[key], r["slew_s"] / per_ns, r["load_f"] / per_pf) * per_ns
+        rows.append(gate.Row(r["arc"], r["kind"], r["slew_s"], r["load_f"], predicted, r["mc_s"], gate.MC_PCT, gate.MC_ABS_S))
+    for key in sorted(expected - {(r["related"], r["kind"]) for r in mc["rows"]}):
+        print(f"{where}: FAIL: {key[1]} of pin {key[0]} was written with no Monte Carlo reference")
+        failed += 1
+    for (arc, kind), v in sorted(gate.judge(rows).items()) if rows else ():
+        w = v.worst
+        failed += not v.passed
+        print(f"{where}: {'pass' if v.passed else 'FAIL'} {arc} {kind}: {v.points} Monte Carlo check points, worst "
+              f"{100 * w.rel:+.2f} % ({w.predicted * 1e12:.3f} ps against {w.reference * 1e12:.3f} ps at "
+              f"{w.slew * 1e12:.1f} ps, {w.load * 1e15:.2f} fF), bound {gate.MC_PCT:g} % or {gate.MC_ABS_S * 1e12:g} ps")
     return failed
 
 

@@ -161,3 +161,22 @@ def test_judge_refuses_no_rows():
         judge([])
     with pytest.raises(ValueError):
         judge(iter(()))
+
+
+def test_monte_carlo_limits_and_each_row_its_own_bound():
+    assert check.MC_PCT == 10.0 and check.MC_ABS_S == 0.5e-12
+    # 8 % off passes the Monte Carlo bound and misses the direct one
+    mc = Row("a", "ocv_sigma_cell_rise.late", 0.1e-9, 5e-15, 108 * PS, 100 * PS, check.MC_PCT, check.MC_ABS_S)
+    direct = Row("a", "ocv_sigma_cell_rise.late", 0.1e-9, 5e-15, 108 * PS, 100 * PS)
+    assert judge([mc])[("a", "ocv_sigma_cell_rise.late")].passed
+    assert not judge([direct])[("a", "ocv_sigma_cell_rise.late")].passed
+    assert mc.usage == pytest.approx(0.8) and direct.usage == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_monte_carlo_worst_in_both_orders(order):
+    # 0.45 ps off at 1 ps uses 0.9 of 0.5 ps; 9.5 ps off at 100 ps uses 0.95 of 10 ps
+    rows = [Row("a", "ocv_sigma_cell_fall.early", s, 5e-15, p * PS, r * PS, check.MC_PCT, check.MC_ABS_S)
+            for s, p, r in ((0.1e-9, 1.45, 1.0), (1e-9, 109.5, 100.0))][::order]
+    v = judge(rows)[("a", "ocv_sigma_cell_fall.early")]
+    assert v.passed and v.worst.slew == 1e-9 and v.worst.usage == pytest.approx(0.95)

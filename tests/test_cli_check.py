@@ -34,14 +34,20 @@ def _place(tmp_path, monkeypatch, pending):
     monkeypatch.setattr(cli, "PENDING", tmp_path / "pending")
 
 
-def _summary(lib_name, refs, written, misses=()):
+def _summary(lib_name, refs, written, misses=(), mc_rows=None):
+    """Results whose Monte Carlo rows, unless given, sit at the references' points and equal the tables."""
+    if mc_rows is None:
+        mc_rows = [{"arc": r["arc"], "related": r["related"], "kind": r["kind"], "slew_s": r["slew_s"], "load_f": r["load_f"],
+                    "mc_s": r["sigma_surrogate_s"]} for r in refs]
     return {"liberty": lib_name, "cell_name": CELL, "references": refs, "written_tables": sorted(written),
-            "misses": [{"key": k} for k in misses]}
+            "misses": [{"key": k} for k in misses], "montecarlo": {"rows": mc_rows}}
 
 
-def setup(tmp_path, monkeypatch, scale, drop=None, misses=(), pending=TODO, library=None):
+def setup(tmp_path, monkeypatch, scale, drop=None, misses=(), pending=TODO, library=None, mc_scale=1.0, mc_shift=0.0):
     """Results whose references are the written A ocv_sigma_cell_rise values at two off-grid points
-    divided by `scale`, so the table misses by scale - 1; every other table gets its own value."""
+    divided by `scale`, so the table misses by scale - 1; every other table gets its own value. The
+    Monte Carlo rows hold the same table's value at the slow, heavy point divided by `mc_scale` and at the
+    fast, light point plus `mc_shift`."""
     _place(tmp_path, monkeypatch, pending)
     lib = library or synthetic.synthetic_library()
     y = [p for p in lib.cells[0].pins if p.name == "Y"][0]
@@ -66,7 +72,11 @@ def setup(tmp_path, monkeypatch, scale, drop=None, misses=(), pending=TODO, libr
                 v = interpolate(tab, 0.1e-9 / ns, 0.01e-12 / pf) * ns
                 refs.append({"arc": f"{t.related_pin}_x", "related": t.related_pin, "kind": kind, "slew_s": 0.1e-9,
                              "load_f": 0.01e-12, "sigma_reference_s": v, "sigma_surrogate_s": v})
-    (tmp_path / "results" / RESULTS_NAME).write_text(json.dumps(_summary("lithe_test.lib", refs, written, misses)))
+    mc_rows = [{"arc": r["arc"], "related": r["related"], "kind": r["kind"], "slew_s": r["slew_s"], "load_f": r["load_f"],
+                "mc_s": r["sigma_surrogate_s"]} for r in refs]
+    mc_rows[0]["mc_s"] += mc_shift
+    mc_rows[1]["mc_s"] /= mc_scale
+    (tmp_path / "results" / RESULTS_NAME).write_text(json.dumps(_summary("lithe_test.lib", refs, written, misses, mc_rows)))
 
 
 @pytest.mark.parametrize("scale,code", [(1.0499, 0), (1.0501, 1), (0.9501, 0), (0.9499, 1)])
@@ -74,6 +84,31 @@ def test_just_inside_and_just_past_the_gate(tmp_path, monkeypatch, scale, code):
     # the table values here are well above 4 ps, so 5 % of the reference governs
     setup(tmp_path, monkeypatch, scale)
     assert cli.main(["check"]) == code
+
+
+@pytest.mark.parametrize("mc_scale,code", [(1.0999, 0), (1.1001, 1), (0.9001, 0), (0.8999, 1)])
+def test_just_inside_and_just_past_the_monte_carlo_bound(tmp_path, monkeypatch, mc_scale, code):
+    # 94.6 ps at the slow, heavy point, so 10 % governs
+    setup(tmp_path, monkeypatch, 1.0, mc_scale=mc_scale)
+    assert cli.main(["check"]) == code
+
+
+@pytest.mark.parametrize("mc_shift,code", [(0.49e-12, 0), (0.51e-12, 1), (-0.49e-12, 0), (-0.51e-12, 1)])
+def test_just_inside_and_just_past_the_monte_carlo_floor(tmp_path, monkeypatch, mc_shift, code):
+    # 3.84 ps at the fast, light point, so 0.5 ps governs
+    setup(tmp_path, monkeypatch, 1.0, mc_shift=mc_shift)
+    assert cli.main(["check"]) == code
+
+
+def test_results_without_monte_carlo_or_a_written_table_without_its_rows_fail(tmp_path, monkeypatch):
+    setup(tmp_path, monkeypatch, 1.0)
+    summary = json.loads((cli.RESULTS / RESULTS_NAME).read_text())
+    assert cli.main(["check"]) == 0
+    (cli.RESULTS / RESULTS_NAME).write_text(json.dumps({k: v for k, v in summary.items() if k != "montecarlo"}))
+    assert cli.main(["check"]) == 1
+    rows = [r for r in summary["montecarlo"]["rows"] if r["kind"] != "ocv_sigma_fall_transition.late"]
+    (cli.RESULTS / RESULTS_NAME).write_text(json.dumps(dict(summary, montecarlo={"rows": rows})))
+    assert cli.main(["check"]) == 1
 
 
 def test_the_library_units_are_read(tmp_path, monkeypatch):
