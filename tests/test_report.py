@@ -39,6 +39,28 @@ MISS = {"key": "miss:nand3_1/A.ocv_sigma_cell_fall.early/std/tt_025C_1v80", "arc
         "kind": "ocv_sigma_cell_fall.early", "failing": 12, "points": 221, "worst_rel": 0.5216, "worst_ps": 0.7128,
         "at_slew_ps": 1217.37, "at_load_ff": 1.6327, "predicted_ps": 2.0793, "reference_ps": 1.3665, "median_rel": 0.0150}
 
+MC_PCT, MC_ABS_S = 10.0, 0.5e-12
+
+
+def mc_row(kind, mc_s, half, table_s, written, arc="a_fall_b1c1", related="A", slew_s=1.5e-9, load_f=1.28858e-15):
+    passed = abs(table_s - mc_s) <= max(MC_PCT / 100 * mc_s, MC_ABS_S)
+    return {"arc": arc, "related": related, "kind": kind, "slew_s": slew_s, "load_f": load_f, "mc_s": mc_s,
+            "low_s": mc_s * (1 - half), "high_s": mc_s * (1 + half), "surrogate_draws_s": 1.02 * mc_s,
+            "table_s": table_s, "direct_s": 0.99 * mc_s, "censored_side": "high", "written": written,
+            "passed": passed}
+
+
+MONTECARLO = {"samples": 200, "seed": 20261220, "strata": 200, "resamples": 1000, "bootstrap_seed": 20261221,
+              "level": 0.95, "floor_z": -3.33, "censored": [{"stratum": 0, "z": -3.41}],
+              "check_points": [[1e-11, 5e-16], [1.5e-9, 1.28858e-15]], "step_s": 2.5e-12, "duts": 18, "devices": 108,
+              "nominal_match": {"worst_rel": 1.2e-4, "slew_s": 1.5e-9, "load_f": 1.28858e-15, "arc": "a_fall_b1c1"},
+              "fresh": {"stratum": 57, "z": 0.31, "worst_rel": 3e-7},
+              "rows": [mc_row("ocv_sigma_cell_fall.late", 1.30e-12, 0.0615, 1.36e-12, True),
+                       mc_row("ocv_sigma_cell_fall.early", 1.10e-12, 0.09, 1.30e-12, False),
+                       mc_row("ocv_sigma_fall_transition.early", 8.0e-12, 0.075, 9.0e-12, False, arc="c_fall_a1b1",
+                              related="C")],
+              "cpu_s": 300.0}
+
 
 def reference(kind, reference_s, first_order_s, on_grid=True):
     return {"arc": "a_fall_b1c1", "related": "A", "kind": kind, "slew_s": 1e-11, "load_f": 5e-16, "on_grid": on_grid,
@@ -75,6 +97,8 @@ RESULTS = {
     "structures": {"a_fall_b1c1/0": {"kappa": 0.6955, "beta": 5.0, "at_bound": ["beta"], "undetermined": []},
                    "a_rise_b1c1/0": {"kappa": 0.2662, "beta": 2.68, "at_bound": [], "undetermined": []}},
     "verdicts": [VERDICT, PASSED], "verdicts_compact": [COMPACT], "misses": [MISS],
+    "written_tables": [["A", "ocv_sigma_cell_fall.late"]],
+    "montecarlo": MONTECARLO,
     "references": [reference("ocv_sigma_cell_fall.late", 1.0e-12, 0.9e-12),
                    reference("ocv_sigma_cell_fall.late", 2.0e-12, 3.0e-12, on_grid=False),
                    reference("ocv_sigma_cell_fall.late", 1.5e-12, None),
@@ -101,7 +125,8 @@ RESULTS = {
             "grid refinement": {"cpu_s": 20.0, "wall_s": 10.0},
             "nominal (added points)": {"cpu_s": 40.0, "wall_s": 20.0},
             "sensitivity": {"cpu_s": 200.0, "wall_s": 100.0},
-            "direct reference": {"cpu_s": 480.0, "wall_s": 240.0}},
+            "direct reference": {"cpu_s": 480.0, "wall_s": 240.0},
+            "monte carlo": {"cpu_s": 300.0, "wall_s": 150.0}},
 }
 
 REFINEMENT_CPU = {"nominal (sigma refinement)": {"cpu_s": 30.0, "wall_s": 15.0},
@@ -195,7 +220,7 @@ def test_a_name_listed_twice_is_marked_once():
 
 @pytest.mark.parametrize("key", ["floors", "nodes", "added", "added_sigma", "between", "verdicts", "misses", "centre",
                                  "spread_ranges", "node_errors", "references", "fresh_deck", "anchors", "verdicts_compact", "cpu",
-                                 "cell_name", "index_1_s", "cores"])
+                                 "cell_name", "index_1_s", "cores", "montecarlo", "written_tables"])
 def test_a_missing_section_fails(key):
     results = copy.deepcopy(RESULTS)
     del results[key]
@@ -261,6 +286,8 @@ def test_cpu_ratio_on_a_hand_case():
     text = _render(RESULTS)
     assert "| sigma tables | device tables; sensitivity | 300.0 | R = 2.50 |" in text
     assert "| direct reference | direct reference | 480.0 | 4.00 |" in text
+    assert got["montecarlo_s"] == pytest.approx(300.0) and got["montecarlo_ratio"] == pytest.approx(2.5)
+    assert "| Monte Carlo reference | monte carlo | 300.0 | 2.50 |" in text
     assert "| nominal tables | nominal (kit grid); grid refinement; nominal (added points) | 120.0 | 1 |" in text
 
 
@@ -283,7 +310,7 @@ def test_refinement_stages_must_match_the_added_points():
         cpu_ratio({**RESULTS["cpu"], **REFINEMENT_CPU}, refined=False)
 
 
-@pytest.mark.parametrize("stage", ["device tables", "sensitivity", "nominal (kit grid)", "direct reference"])
+@pytest.mark.parametrize("stage", ["device tables", "sensitivity", "nominal (kit grid)", "direct reference", "monte carlo"])
 def test_a_missing_stage_fails(stage):
     cpu = copy.deepcopy(RESULTS["cpu"])
     del cpu[stage]
@@ -363,3 +390,159 @@ def test_signoff_verdict_and_kit_median_are_quoted():
 def test_node_values_are_printed_with_their_share():
     text = render(copy.deepcopy(RESULTS), None, "a command")
     assert "| a_fall_b1c1 | delay | 0.22 | 1500.0, 3.32, +2 | 121.868 / 121.913 |" in text
+
+
+def _section(text, title, following):
+    return text[text.index(f"## {title}"):text.index(f"## {following}")]
+
+
+def test_monte_carlo_section_sits_between_the_direct_reference_and_the_centre():
+    text = _render(RESULTS)
+    assert text.index("## Sigma against the direct reference") < text.index("## Sigma against the Monte Carlo") \
+        < text.index("## Early and late at the grid's centre")
+    section = _section(text, "Sigma against the Monte Carlo", "Early and late")
+    assert "draws 200 values of z with seed 20261220, one in each of 200 equal-probability strata" in section
+    assert "The check points are (10.0 ps, 0.50 fF) and (1500.0 ps, 1.29 fF)." in section
+    assert "(18 DUTs, 108 devices), run with a maximum step of 2.5 ps." in section
+    assert "1000 stratified bootstrap resamples with seed 20261221 give the 95 % interval." in section
+    assert "One draw lay below the cell's floor at z = -3.33 (z = -3.41)" in section
+    assert "the long side in every row." in section
+    assert "worst relative difference of 0.00012, for a_fall_b1c1" in section
+    assert "Sample 57 (z = +0.31)" in section and "by at most\n3e-07 relative." in section
+    assert ("| a_fall_b1c1 | ocv_sigma_cell_fall.late | 1500.0, 1.29 | 1.300 | 1.220 to 1.380 | 6.2 | 1.360 | +4.6 | "
+            "1.326 | 1.287 | pass | yes |") in section
+    assert ("| c_fall_a1b1 | ocv_sigma_fall_transition.early | 1500.0, 1.29 | 8.000 | 7.400 to 8.600 | 7.5 | 9.000 | "
+            "+12.5 | 8.160 | 7.920 | miss | no |") in section
+    assert "2 of the 3 rows meet the gate, and 1 of the 1 rows of written tables do." in section
+    assert "![Sigma tables against the direct reference](nand3_1-std-tt-direct.png)" in section
+    assert "![Sigma tables against the Monte Carlo](nand3_1-std-tt-montecarlo.png)" in section
+    assert "| cell_fall | late | 3 | +0.0 % at 10.0 ps, 0.50 fF, pin A | 1 | +4.6 % at 1500.0 ps, 1.29 fF, pin A |" in section
+    assert "| cell_rise | early | 0 | no written table | 0 | no written table |" in section
+
+
+def test_no_censored_draw_and_sides_split():
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["censored"] = []
+    assert "No draw lay below the cell's floor at z = -3.33." in _render(results)
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["censored"].append({"stratum": 1, "z": -3.52})
+    results["montecarlo"]["rows"][2]["censored_side"] = "low"
+    text = _render(results)
+    assert "2 draws lay below the cell's floor at z = -3.33 (z = -3.41, -3.52)" in text
+    assert "the long side in 2 of the 3 rows and the short side in the other 1." in text
+
+
+@pytest.mark.parametrize("half,wide", [(0.1005, True), (0.0995, False)])
+def test_an_interval_wider_than_the_bound_is_named_for_its_class(half, wide):
+    results = copy.deepcopy(RESULTS)
+    rows = results["montecarlo"]["rows"]
+    rows.append(mc_row("ocv_sigma_rise_transition.late", 8.0e-12, half, 8.2e-12, False, arc="a_rise_b1c1"))
+    rows.append(mc_row("ocv_sigma_rise_transition.late", 8.0e-12, 0.05, 8.2e-12, False, arc="b_rise_a1c1",
+                       related="B"))
+    text = _render(results)
+    sentence = (f"- The bootstrap interval is wider than the bound for rise_transition late, with a half-width of "
+                f"{100 * half:.2f} % at a_rise_b1c1, 1500.0 ps and 1.29 fF.")
+    assert (sentence in text) is wide
+    if not wide:
+        assert ("No arc class has a bootstrap interval wider than the 10 % bound. The widest half-width is "
+                f"{100 * half:.2f} %, for rise_transition late at a_rise_b1c1") in text
+    assert ("No arc class has a bootstrap interval wider" in text) is not wide
+    assert text.count("bootstrap interval is wider than the bound") == int(wide)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_widest_interval_is_picked_in_either_order(order):
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["rows"] = [
+        mc_row("ocv_sigma_cell_rise.early", 4.0e-12, 0.12, 4.1e-12, False, arc="a_rise_b1c1"),
+        mc_row("ocv_sigma_cell_rise.early", 4.0e-12, 0.14, 4.1e-12, False, arc="b_rise_a1c1", related="B"),
+    ][::order]
+    text = _render(results)
+    assert "for cell_rise early, with a half-width of 14.00 % at b_rise_a1c1" in text
+    assert text.count("bootstrap interval is wider than the bound") == 1
+
+
+@pytest.mark.parametrize("mc_s,table_s,passed", [(8.0e-12, 8.79e-12, True), (8.0e-12, 8.81e-12, False),
+                                                 (8.0e-12, 7.21e-12, True), (8.0e-12, 7.19e-12, False),
+                                                 (2.0e-12, 2.49e-12, True), (2.0e-12, 2.51e-12, False)])
+def test_verdict_just_inside_and_just_past_the_bound(mc_s, table_s, passed):
+    results = copy.deepcopy(RESULTS)
+    row = mc_row("ocv_sigma_cell_rise.late", mc_s, 0.05, table_s, False, arc="a_rise_b1c1")
+    assert row["passed"] is passed
+    results["montecarlo"]["rows"].append(row)
+    assert f"| {'pass' if passed else 'miss'} | no |" in _render(results).split("a_rise_b1c1 | ocv_sigma_cell_rise.late")[1]
+    row["passed"] = not passed
+    with pytest.raises(ValueError, match="marked passed"):
+        _render(results)
+
+
+def test_results_without_a_monte_carlo_fail():
+    results = copy.deepcopy(RESULTS)
+    del results["montecarlo"]
+    with pytest.raises(ValueError, match="hold no montecarlo; .*rerun `python3 -m lithe_sigma run`"):
+        _render(results)
+
+
+@pytest.mark.parametrize("path,key", [(("montecarlo",), "seed"), (("montecarlo",), "censored"),
+                                      (("montecarlo",), "nominal_match"), (("montecarlo", "fresh"), "worst_rel"),
+                                      (("montecarlo", "rows", 1), "low_s"), (("montecarlo", "rows", 0), "written"),
+                                      (("montecarlo", "rows", 2), "surrogate_draws_s")])
+def test_a_missing_monte_carlo_figure_fails_with_its_path(path, key):
+    results = copy.deepcopy(RESULTS)
+    entry = results
+    for step in path:
+        entry = entry[step]
+    del entry[key]
+    where = "".join(f"[{p}]" if isinstance(p, int) else f".{p}" for p in path).lstrip(".")
+    with pytest.raises(ValueError, match=f"hold no {re.escape(where)}.{key};"):
+        _render(results)
+
+
+@pytest.mark.parametrize("field,value,message", [("mc_s", float("nan"), "not a finite number"),
+                                                 ("table_s", -1e-12, "never negative"),
+                                                 ("low_s", 9e-12, "interval"),
+                                                 ("censored_side", "middle", "censored_side"),
+                                                 ("written", True, "written_tables"),
+                                                 ("kind", "ocv_sigma_cell_fall", "no ocv_sigma table")])
+def test_a_garbled_monte_carlo_row_fails(field, value, message):
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["rows"][2][field] = value
+    with pytest.raises(ValueError, match=message):
+        _render(results)
+
+
+@pytest.mark.parametrize("points", [[], [[1e-11]], [[1e-11, "5e-16"]], [[1e-11, float("nan")]]])
+def test_garbled_check_points_fail(points):
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["check_points"] = points
+    with pytest.raises(ValueError, match="check points"):
+        _render(results)
+
+
+def test_strata_and_censored_draws_must_agree():
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["strata"] = 100
+    with pytest.raises(ValueError, match="not one in each stratum"):
+        _render(results)
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["censored"] = [{"stratum": 3, "z": -3.2}]
+    with pytest.raises(ValueError, match="above the floor"):
+        _render(results)
+
+
+def test_report_and_histograms_are_written_side_by_side(tmp_path):
+    import json
+
+    from lithe_sigma.report.markdown import write
+    results = tmp_path / "results.json"
+    results.write_text(json.dumps(RESULTS))
+    out = write(results, None, tmp_path / "reports" / "nand3_1-std-tt.md", "make main")
+    assert out.read_text().count("](nand3_1-std-tt-") == 2
+    for name in ("nand3_1-std-tt-direct.png", "nand3_1-std-tt-montecarlo.png"):
+        assert (tmp_path / "reports" / name).read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
+    broken = copy.deepcopy(RESULTS)
+    del broken["montecarlo"]
+    results.write_text(json.dumps(broken))
+    with pytest.raises(ValueError, match="hold no montecarlo"):
+        write(results, None, tmp_path / "again" / "nand3_1-std-tt.md", "make main")
+    assert not (tmp_path / "again").exists()

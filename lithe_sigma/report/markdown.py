@@ -1,15 +1,17 @@
 from __future__ import annotations
 
 import json
+import math
 import re
 from pathlib import Path
 
 import numpy as np
 
 from ..cell.nominal import HALF_BOUND_PCT, HALF_BOUND_S
-from ..check import SIGMA_ABS_S, SIGMA_PCT
+from ..check import MC_ABS_S, MC_PCT, SIGMA_ABS_S, SIGMA_PCT, within
 from ..device.fit import BOUND_SPAN, LOOSE_RATIO
 from ..surrogate.anchors import BETA_RANGE, KAPPA_RANGE
+from . import histograms
 
 PS, FF = 1e12, 1e15
 
@@ -119,6 +121,7 @@ SIGMA_STAGES = ("device tables", "sensitivity")
 SIGMA_REFINEMENT_STAGES = ("nominal (sigma refinement)", "sensitivity (sigma refinement)")
 DIRECT_STAGES = ("direct reference",)
 DIRECT_REFINEMENT_STAGES = ("direct reference (sigma refinement)",)
+MONTECARLO_STAGES = ("monte carlo",)
 
 
 def cpu_ratio(cpu: dict, refined: bool) -> dict:
@@ -150,10 +153,11 @@ def cpu_ratio(cpu: dict, refined: bool) -> dict:
     if nominal <= 0:
         raise ValueError("report: the nominal tables' stages took no CPU time, so the run read them from the cache "
                          "and R cannot be formed; run from an empty build/")
-    sigma, direct = total(sigma_stages), total(direct_stages)
+    sigma, direct, montecarlo = total(sigma_stages), total(direct_stages), total(MONTECARLO_STAGES)
     return {"sigma_s": sigma, "nominal_s": nominal, "direct_s": direct, "ratio": sigma / nominal,
             "direct_ratio": direct / nominal, "sigma_stages": sigma_stages, "nominal_stages": NOMINAL_STAGES,
-            "direct_stages": direct_stages}
+            "direct_stages": direct_stages, "montecarlo_s": montecarlo, "montecarlo_ratio": montecarlo / nominal,
+            "montecarlo_stages": MONTECARLO_STAGES}
 
 
 def first_order(references: list) -> list:
@@ -220,7 +224,166 @@ def _compact_rows(verdicts: list) -> list:
     return lines
 
 
-def render(s: dict, signoff: dict | None, command: str, ci: list | None = None) -> str:
+def _finite(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _points(points) -> str:
+    named = [f"({slew * PS:.1f} ps, {load * FF:.2f} fF)" for slew, load in points]
+    return named[0] if len(named) == 1 else ", ".join(named[:-1]) + " and " + named[-1]
+
+
+def _class_worst(panel: dict) -> str:
+    worst = panel["worst"]
+    if worst is None:
+        return "no written table"
+    return (f"{worst['error_pct']:+.1f} % at {worst['slew_s'] * PS:.1f} ps, {worst['load_f'] * FF:.2f} fF, "
+            f"pin {worst['pin']}")
+
+
+def _class_count(panel: dict) -> str:
+    zero = len(panel["zero_reference"])
+    return f"{len(panel['written'])}" + (f" ({zero} with a zero reference)" if zero else "")
+
+
+def _montecarlo(s: Record, stem: str) -> list:
+    mc = s.record("montecarlo")
+    samples, strata = mc["samples"], mc["strata"]
+    if samples != strata:
+        raise ValueError(f"report: the Monte Carlo holds {samples!r} samples in {strata!r} strata, not one in each stratum")
+    level = 100 * mc.number("level")
+    floor_z = mc.number("floor_z")
+    points = mc["check_points"]
+    if not points or not all(isinstance(p, list) and len(p) == 2 and all(_finite(x) for x in p) for p in points):
+        raise ValueError(f"report: the Monte Carlo's check points are not a list of [slew, load] ({points!r})")
+    censored = mc["censored"]
+    for c in censored:
+        if c.number("z") > floor_z:
+            raise ValueError(f"report: the Monte Carlo censored stratum {c['stratum']} at z = {c['z']}, "
+                             f"above the floor at z = {floor_z}")
+    nominal, fresh = mc.record("nominal_match"), mc.record("fresh")
+    rows = mc["rows"]
+    if not rows:
+        raise ValueError("report: the Monte Carlo holds no rows")
+    if not s["references"]:
+        raise ValueError("report: the results hold no direct reference rows")
+    if not isinstance(s["written_tables"], list):
+        raise ValueError(f"report: written_tables in the results is not a list ({s['written_tables']!r})")
+
+    out = ["", "## Sigma against the Monte Carlo", "",
+           f"The Monte Carlo reference draws {samples} values of z with seed {mc['seed']}, one in each of {strata} "
+           "equal-probability strata",
+           "of N(0, 1), in shuffled order. In each sample every device of the cell is lengthened together by its one z.",
+           f"The check points are {_points(points)}. Each sample is one deck",
+           f"with one DUT per arc and check point ({mc['duts']} DUTs, {mc['devices']} devices), run with a maximum step of "
+           f"{mc.number('step_s') * PS:g} ps.",
+           "The early and late sigma are taken from the samples with the quantile estimator of the tables, and",
+           f"{mc['resamples']} stratified bootstrap resamples with seed {mc['bootstrap_seed']} give the {level:g} % interval. "
+           "The written method's T(z)",
+           "is evaluated on the same draws and goes through the same estimator.", ""]
+    if censored:
+        high = sum(r["censored_side"] == "high" for r in rows)
+        values = ", ".join(f"{c.number('z'):+.2f}" for c in censored)
+        if high == len(rows):
+            sides = "the long side in every row"
+        elif high == 0:
+            sides = "the short side in every row"
+        else:
+            sides = f"the long side in {high} of the {len(rows)} rows and the short side in the other {len(rows) - high}"
+        count = "One draw" if len(censored) == 1 else f"{len(censored)} draws"
+        out += [f"{count} lay below the cell's floor at z = {floor_z:+.2f} (z = {values}) and were not simulated.",
+                "A censored draw counts beyond every simulated T on the side to which T heads toward the floor, which is",
+                f"{sides}.", ""]
+    else:
+        out += [f"No draw lay below the cell's floor at z = {floor_z:+.2f}.", ""]
+    out += [f"At z = 0 the Monte Carlo deck matches the arcs deck to a worst relative difference of "
+            f"{nominal.number('worst_rel'):.2g}, for {nominal['arc']}",
+            f"at {nominal.number('slew_s') * PS:.1f} ps and {nominal.number('load_f') * FF:.2f} fF. Sample "
+            f"{fresh['stratum']} (z = {fresh.number('z'):+.2f}) was rendered again as a deck of its own and run",
+            "in its own `ngspice -b` process, and its values differ from those of the Monte Carlo run by at most",
+            f"{fresh.number('worst_rel'):.2g} relative.", "",
+            f"The gate is {MC_PCT:g} % of the Monte Carlo estimate or {MC_ABS_S * PS:g} ps, whichever is larger, on each "
+            "early and late table",
+            "at each check point. The half-width is half the bootstrap interval over the estimate.", "",
+            f"| arc | table | slew ps, load fF | Monte Carlo ps | {level:g} % interval ps | half-width % | table ps | "
+            "error % | surrogate on the draws ps | direct ps | verdict | written |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+    widest: dict = {}
+    passed = written = written_passed = 0
+    for i, r in enumerate(rows):
+        where = f"montecarlo.rows[{i}] ({r['arc']} {r['kind']})"
+        arc_class, sigma_type = histograms.table_class(r["kind"], where)
+        estimate, low, high, table = r.number("mc_s"), r.number("low_s"), r.number("high_s"), r.number("table_s")
+        surrogate, direct = r.number("surrogate_draws_s"), r.number("direct_s")
+        if not low <= high:
+            raise ValueError(f"report: the interval of {where} runs from {low!r} down to {high!r}")
+        if r["censored_side"] not in ("high", "low") or not isinstance(r["written"], bool):
+            raise ValueError(f"report: {where} has censored_side {r['censored_side']!r} and written {r['written']!r}")
+        if r["written"] is not ([r["related"], r["kind"]] in s["written_tables"]):
+            raise ValueError(f"report: {where} is marked written = {r['written']!r}, which the results' written_tables "
+                             "contradict")
+        try:
+            verdict = within(table, estimate, MC_PCT, MC_ABS_S)
+        except ValueError as error:
+            raise ValueError(f"report: {where}: {error}") from None
+        if verdict is not r["passed"]:
+            raise ValueError(f"report: {where} is marked passed = {r['passed']!r}, but its table value "
+                             f"{table * PS:.3f} ps against {estimate * PS:.3f} ps says otherwise")
+        passed += verdict
+        written += r["written"]
+        written_passed += verdict and r["written"]
+        if estimate:
+            half = 100 * (high - low) / 2 / estimate
+            error = f"{100 * (table - estimate) / estimate:+.1f}"
+            if (arc_class, sigma_type) not in widest or half > widest[(arc_class, sigma_type)][0]:
+                widest[(arc_class, sigma_type)] = (half, r)
+            half_text = f"{half:.1f}"
+        else:
+            half_text = error = "n/a"
+        out.append(f"| {r['arc']} | {r['kind']} | {r.number('slew_s') * PS:.1f}, {r.number('load_f') * FF:.2f} | "
+                   f"{_ps(estimate)} | {_ps(low)} to {_ps(high)} | {half_text} | {_ps(table)} | {error} | {_ps(surrogate)} | "
+                   f"{_ps(direct)} | {'pass' if verdict else 'miss'} | {'yes' if r['written'] else 'no'} |")
+    out += ["", f"{passed} of the {len(rows)} rows meet the gate, and {written_passed} of the {written} rows of written "
+            "tables do.", ""]
+
+    wide = [(key, widest[key]) for key in ((c, t) for c in histograms.CLASSES for t in histograms.TYPES)
+            if key in widest and widest[key][0] > MC_PCT]
+    for (arc_class, sigma_type), (half, r) in wide:
+        out.append(f"- The bootstrap interval is wider than the bound for {arc_class} {sigma_type}, with a half-width of "
+                   f"{half:.2f} % at {r['arc']}, {r.number('slew_s') * PS:.1f} ps and {r.number('load_f') * FF:.2f} fF.")
+    if not wide and widest:
+        (arc_class, sigma_type), (half, r) = max(widest.items(), key=lambda item: item[1][0])
+        out.append(f"No arc class has a bootstrap interval wider than the {MC_PCT:g} % bound. The widest half-width is "
+                   f"{half:.2f} %, for {arc_class} {sigma_type} at {r['arc']}, {r.number('slew_s') * PS:.1f} ps and "
+                   f"{r.number('load_f') * FF:.2f} fF.")
+    elif not wide:
+        out.append("No row has a Monte Carlo estimate above zero, so no half-width is given.")
+
+    direct_panels, montecarlo_panels = histograms.classes(s, "direct"), histograms.classes(s, "montecarlo")
+    out += ["", "### Error histograms", "",
+            "Each panel holds the relative error (table - reference) / reference of one arc class and sigma type.",
+            "The written tables are drawn dark and the tables left out light, and the title gives the count of errors",
+            "of written tables and the worst of them with its slew, load and related pin.", "",
+            "The first compares the tables with the direct reference at every grid point and grid cell's log-midpoint.",
+            "",
+            f"![Sigma tables against the direct reference]({stem}-direct.png)", "",
+            "The second compares them with the Monte Carlo estimate at its check points.", "",
+            f"![Sigma tables against the Monte Carlo]({stem}-montecarlo.png)", "",
+            "| arc class | sigma type | errors of written tables, direct | worst | errors of written tables, "
+            "Monte Carlo | worst |",
+            "|---|---|---|---|---|---|"]
+    for arc_class in histograms.CLASSES:
+        for sigma_type in histograms.TYPES:
+            d, m = direct_panels[(sigma_type, arc_class)], montecarlo_panels[(sigma_type, arc_class)]
+            out.append(f"| {arc_class} | {sigma_type} | {_class_count(d)} | {_class_worst(d)} | {_class_count(m)} | "
+                       f"{_class_worst(m)} |")
+    return out
+
+
+def render(s: dict, signoff: dict | None, command: str, ci: list | None = None, stem: str | None = None) -> str:
+    """The report's text. `stem` names the histogram images beside it (<stem>-direct.png and
+    <stem>-montecarlo.png), by default that of the default report path."""
     root = f"{s.get('cell', '?')}, {s.get('flavour', '?')}, {s.get('corner', '?')}"
     commit = source(s)
     s = Record(s, root)
@@ -378,6 +541,8 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None) 
     if not misses:
         out.append("No table missed the gate.")
 
+    out += _montecarlo(s, stem or f"{cell}-{fl}-{corner.split('_')[0]}")
+
     # centre
     centre = s["centre"]
     if not centre:
@@ -478,11 +643,13 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None) 
         out.append(f"| {k} | {v.number('cpu_s'):.1f} | {v.number('wall_s'):.1f} |")
     out += ["",
             "R is the CPU time of the sigma tables over that of the nominal tables. The direct reference, run at every",
-            "grid point and cell midpoint, stands beside it.", "",
+            "grid point and cell midpoint, and the Monte Carlo reference stand beside it.", "",
             "| work | stages | CPU s | ratio to the nominal tables |", "|---|---|---|---|",
             f"| nominal tables | {'; '.join(ratio['nominal_stages'])} | {ratio['nominal_s']:.1f} | 1 |",
             f"| sigma tables | {'; '.join(ratio['sigma_stages'])} | {ratio['sigma_s']:.1f} | R = {ratio['ratio']:.2f} |",
             f"| direct reference | {'; '.join(ratio['direct_stages'])} | {ratio['direct_s']:.1f} | {ratio['direct_ratio']:.2f} |",
+            f"| Monte Carlo reference | {'; '.join(ratio['montecarlo_stages'])} | {ratio['montecarlo_s']:.1f} | "
+            f"{ratio['montecarlo_ratio']:.2f} |",
             "",
             "A stage read from the cache shows about 0 s, so these figures are those of a run from an empty build/ only",
             "when the command above started from one."]
@@ -492,8 +659,11 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None) 
 
 
 def write(results: Path, signoff_report: Path | None, out: Path, command: str, ci_log: Path | None = None) -> Path:
+    """The report, and its two histogram images beside it as <stem>-direct.png and <stem>-montecarlo.png."""
     s = json.loads(Path(results).read_text())
     so = json.loads(Path(signoff_report).read_text()) if signoff_report and Path(signoff_report).exists() else None
+    text = render(s, so, command, ci_times(ci_log) if ci_log else None, out.stem)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(s, so, command, ci_times(ci_log) if ci_log else None))
+    histograms.write(s, out.with_suffix(""))
+    out.write_text(text)
     return out
