@@ -6,15 +6,18 @@ from lithe_sigma.report.histograms import CLASSES, TYPES, classes, errors, write
 
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
 PNG = b"\x89PNG\r\n\x1a\n"
+ARCS = {("A", "ocv_sigma_cell_fall"): "a_fall_b1c1", ("B", "ocv_sigma_cell_fall"): "b_fall_a1c1",
+        ("C", "ocv_sigma_cell_fall"): "c_fall_a1b1", ("A", "ocv_sigma_cell_rise"): "a_rise_b1c1",
+        ("A", "ocv_sigma_rise_transition"): "a_rise_b1c1"}
 
 
 def direct(kind, table_s, reference_s, slew_s=1e-11, load_f=5e-16, related="A", on_grid=True):
-    return {"arc": "a_fall_b1c1", "related": related, "kind": kind, "slew_s": slew_s, "load_f": load_f,
+    return {"arc": ARCS[related, kind.split(".")[0]], "related": related, "kind": kind, "slew_s": slew_s, "load_f": load_f,
             "on_grid": on_grid, "sigma_reference_s": reference_s, "sigma_surrogate_s": table_s}
 
 
 def montecarlo(kind, table_s, mc_s, written, slew_s=1.5e-9, load_f=1.28858e-15, related="A"):
-    return {"arc": "a_fall_b1c1", "related": related, "kind": kind, "slew_s": slew_s, "load_f": load_f,
+    return {"arc": ARCS[related, kind.split(".")[0]], "related": related, "kind": kind, "slew_s": slew_s, "load_f": load_f,
             "mc_s": mc_s, "low_s": 0.95 * mc_s, "high_s": 1.05 * mc_s, "surrogate_draws_s": mc_s,
             "table_s": table_s, "direct_s": table_s, "censored_side": "high", "written": written,
             "passed": written}
@@ -22,8 +25,8 @@ def montecarlo(kind, table_s, mc_s, written, slew_s=1.5e-9, load_f=1.28858e-15, 
 
 SUMMARY = {
     "cell": "nand3_1", "flavour": "std", "corner": "tt_025C_1v80", "source": {"commit": COMMIT, "clean": True},
-    "written_tables": [["A", "ocv_sigma_cell_fall.late"], ["B", "ocv_sigma_cell_fall.late"],
-                       ["A", "ocv_sigma_cell_rise.early"]],
+    "written": [["a_fall_b1c1", "ocv_sigma_cell_fall.late"], ["a_rise_b1c1", "ocv_sigma_cell_rise.early"],
+                ["b_fall_a1c1", "ocv_sigma_cell_fall.late"]],
     "references": [direct("ocv_sigma_cell_fall.late", 1.02e-12, 1.0e-12),
                    direct("ocv_sigma_cell_fall.late", 1.9e-12, 2.0e-12, slew_s=1.2e-9, load_f=1.6e-14, on_grid=False),
                    direct("ocv_sigma_cell_fall.late", 1.03e-12, 1.0e-12, related="B"),
@@ -113,7 +116,7 @@ def test_a_garbled_value_fails(where, key, value):
 
 
 @pytest.mark.parametrize("where,key", [("references", "sigma_reference_s"), ("references", "related"),
-                                       ("montecarlo", "table_s"), ("montecarlo", "written")])
+                                       ("references", "arc"), ("montecarlo", "table_s"), ("montecarlo", "written")])
 def test_a_missing_value_fails(where, key):
     summary = copy.deepcopy(SUMMARY)
     rows = summary["references"] if where == "references" else summary["montecarlo"]["rows"]

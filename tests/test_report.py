@@ -53,7 +53,8 @@ def mc_row(kind, mc_s, half, table_s, written, arc="a_fall_b1c1", related="A", s
 MONTECARLO = {"samples": 200, "seed": 20261220, "strata": 200, "resamples": 1000, "bootstrap_seed": 20261221,
               "level": 0.95, "floor_z": -3.33, "censored": [{"stratum": 0, "z": -3.41}],
               "check_points": [[1e-11, 5e-16], [1.5e-9, 1.28858e-15]], "step_s": 2.5e-12, "duts": 18, "devices": 108,
-              "nominal_match": {"worst_rel": 1.2e-4, "slew_s": 1.5e-9, "load_f": 1.28858e-15, "arc": "a_fall_b1c1"},
+              "nominal_match": {"worst_rel": 1.2e-4, "arc": "a_fall_b1c1", "n": 1, "slew_s": 1.5e-9, "load_f": 1.28858e-15,
+                                "montecarlo_s": 1.2e-10, "arcs_deck_s": 1.2e-10},
               "fresh": {"stratum": 57, "z": 0.31, "worst_rel": 3e-7},
               "rows": [mc_row("ocv_sigma_cell_fall.late", 1.30e-12, 0.0615, 1.36e-12, True),
                        mc_row("ocv_sigma_cell_fall.early", 1.10e-12, 0.09, 1.30e-12, False),
@@ -97,7 +98,7 @@ RESULTS = {
     "structures": {"a_fall_b1c1/0": {"kappa": 0.6955, "beta": 5.0, "at_bound": ["beta"], "undetermined": []},
                    "a_rise_b1c1/0": {"kappa": 0.2662, "beta": 2.68, "at_bound": [], "undetermined": []}},
     "verdicts": [VERDICT, PASSED], "verdicts_compact": [COMPACT], "misses": [MISS],
-    "written_tables": [["A", "ocv_sigma_cell_fall.late"]],
+    "written_tables": [["A", "ocv_sigma_cell_fall.late"]], "written": [["a_fall_b1c1", "ocv_sigma_cell_fall.late"]],
     "montecarlo": MONTECARLO,
     "references": [reference("ocv_sigma_cell_fall.late", 1.0e-12, 0.9e-12),
                    reference("ocv_sigma_cell_fall.late", 2.0e-12, 3.0e-12, on_grid=False),
@@ -220,7 +221,7 @@ def test_a_name_listed_twice_is_marked_once():
 
 @pytest.mark.parametrize("key", ["floors", "nodes", "added", "added_sigma", "between", "verdicts", "misses", "centre",
                                  "spread_ranges", "node_errors", "references", "fresh_deck", "anchors", "verdicts_compact", "cpu",
-                                 "cell_name", "index_1_s", "cores", "montecarlo", "written_tables"])
+                                 "cell_name", "index_1_s", "cores", "montecarlo", "written"])
 def test_a_missing_section_fails(key):
     results = copy.deepcopy(RESULTS)
     del results[key]
@@ -405,9 +406,9 @@ def test_monte_carlo_section_sits_between_the_direct_reference_and_the_centre():
     assert "The check points are (10.0 ps, 0.50 fF) and (1500.0 ps, 1.29 fF)." in section
     assert "(18 DUTs, 108 devices), run with a maximum step of 2.5 ps." in section
     assert "1000 stratified bootstrap resamples with seed 20261221 give the 95 % interval." in section
-    assert "One draw lay below the cell's floor at z = -3.33 (z = -3.41)" in section
+    assert "One draw lay below the cell's floor at z = -3.33 (z = -3.41) and was not simulated." in section
     assert "the long side in every row." in section
-    assert "worst relative difference of 0.00012, for a_fall_b1c1" in section
+    assert "worst relative difference of 0.00012, in the transition of a_fall_b1c1" in section
     assert "Sample 57 (z = +0.31)" in section and "by at most\n3e-07 relative." in section
     assert ("| a_fall_b1c1 | ocv_sigma_cell_fall.late | 1500.0, 1.29 | 1.300 | 1.220 to 1.380 | 6.2 | 1.360 | +4.6 | "
             "1.326 | 1.287 | pass | yes |") in section
@@ -423,12 +424,14 @@ def test_monte_carlo_section_sits_between_the_direct_reference_and_the_centre():
 def test_no_censored_draw_and_sides_split():
     results = copy.deepcopy(RESULTS)
     results["montecarlo"]["censored"] = []
+    for row in results["montecarlo"]["rows"]:
+        row["censored_side"] = None
     assert "No draw lay below the cell's floor at z = -3.33." in _render(results)
     results = copy.deepcopy(RESULTS)
     results["montecarlo"]["censored"].append({"stratum": 1, "z": -3.52})
     results["montecarlo"]["rows"][2]["censored_side"] = "low"
     text = _render(results)
-    assert "2 draws lay below the cell's floor at z = -3.33 (z = -3.41, -3.52)" in text
+    assert "2 draws lay below the cell's floor at z = -3.33 (z = -3.41, -3.52) and were not simulated." in text
     assert "the long side in 2 of the 3 rows and the short side in the other 1." in text
 
 
@@ -502,7 +505,7 @@ def test_a_missing_monte_carlo_figure_fails_with_its_path(path, key):
                                                  ("table_s", -1e-12, "never negative"),
                                                  ("low_s", 9e-12, "interval"),
                                                  ("censored_side", "middle", "censored_side"),
-                                                 ("written", True, "written_tables"),
+                                                 ("written", True, "written list"),
                                                  ("kind", "ocv_sigma_cell_fall", "no ocv_sigma table")])
 def test_a_garbled_monte_carlo_row_fails(field, value, message):
     results = copy.deepcopy(RESULTS)
@@ -517,6 +520,26 @@ def test_garbled_check_points_fail(points):
     results["montecarlo"]["check_points"] = points
     with pytest.raises(ValueError, match="check points"):
         _render(results)
+
+
+def test_censored_side_only_with_censored_draws():
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["censored"] = []
+    for row in results["montecarlo"]["rows"]:
+        row["censored_side"] = None
+    results["montecarlo"]["rows"][1]["censored_side"] = "low"
+    with pytest.raises(ValueError, match="censored_side 'low' with 0 censored draws"):
+        _render(results)
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["rows"][1]["censored_side"] = None
+    with pytest.raises(ValueError, match="censored_side None with 1 censored draws"):
+        _render(results)
+
+
+def test_a_point_without_a_surrogate_shows_no_value():
+    results = copy.deepcopy(RESULTS)
+    results["montecarlo"]["rows"][2]["surrogate_draws_s"] = None
+    assert "| 7.5 | 9.000 | +12.5 | no value | 7.920 | miss | no |" in _render(results)
 
 
 def test_strata_and_censored_draws_must_agree():

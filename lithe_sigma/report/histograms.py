@@ -52,12 +52,11 @@ def errors(summary: dict, reference: str) -> list:
     is None where the reference is zero."""
     if reference == "direct":
         rows = _field(summary, "references", "the results")
-        written_tables = _field(summary, "written_tables", "the results")
         written = set()
-        for i, entry in enumerate(written_tables):
+        for i, entry in enumerate(_field(summary, "written", "the results")):
             if not (isinstance(entry, (list, tuple)) and len(entry) == 2 and all(isinstance(x, str) for x in entry)):
-                raise ValueError(f"histograms: written_tables[{i}] of the results is not [pin, kind] ({entry!r})")
-            table_class(entry[1], f"written_tables[{i}]")
+                raise ValueError(f"histograms: written[{i}] of the results is not [arc, kind] ({entry!r})")
+            table_class(entry[1], f"written[{i}]")
             written.add(tuple(entry))
         table_key, reference_key, where = "sigma_surrogate_s", "sigma_reference_s", "references"
     elif reference == "montecarlo":
@@ -73,14 +72,14 @@ def errors(summary: dict, reference: str) -> list:
     for i, row in enumerate(rows):
         at = f"{where}[{i}]"
         arc_class, sigma_type = table_class(_field(row, "kind", at), at)
-        pin = _field(row, "related", at)
+        arc, pin = _field(row, "arc", at), _field(row, "related", at)
         if reference == "direct":
-            is_written = (pin, row["kind"]) in written
+            is_written = (arc, row["kind"]) in written
         else:
             is_written = _field(row, "written", at)
             if not isinstance(is_written, bool):
                 raise ValueError(f"histograms: written of {at} is not true or false ({is_written!r})")
-        out.append({"class": arc_class, "type": sigma_type, "arc": _field(row, "arc", at), "pin": pin,
+        out.append({"class": arc_class, "type": sigma_type, "arc": arc, "pin": pin,
                     "slew_s": _number(row, "slew_s", at), "load_f": _number(row, "load_f", at), "written": is_written,
                     "error_pct": _relative(_number(row, table_key, at), _number(row, reference_key, at), reference_key, at)})
     return out

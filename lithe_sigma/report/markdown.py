@@ -262,13 +262,15 @@ def _montecarlo(s: Record, stem: str) -> list:
             raise ValueError(f"report: the Monte Carlo censored stratum {c['stratum']} at z = {c['z']}, "
                              f"above the floor at z = {floor_z}")
     nominal, fresh = mc.record("nominal_match"), mc.record("fresh")
+    if nominal["n"] not in (0, 1):
+        raise ValueError(f"report: the Monte Carlo's nominal match names neither delay nor transition (n = {nominal['n']!r})")
     rows = mc["rows"]
     if not rows:
         raise ValueError("report: the Monte Carlo holds no rows")
     if not s["references"]:
         raise ValueError("report: the results hold no direct reference rows")
-    if not isinstance(s["written_tables"], list):
-        raise ValueError(f"report: written_tables in the results is not a list ({s['written_tables']!r})")
+    if not isinstance(s["written"], list):
+        raise ValueError(f"report: written in the results is not a list ({s['written']!r})")
 
     out = ["", "## Sigma against the Monte Carlo", "",
            f"The Monte Carlo reference draws {samples} values of z with seed {mc['seed']}, one in each of {strata} "
@@ -291,13 +293,14 @@ def _montecarlo(s: Record, stem: str) -> list:
         else:
             sides = f"the long side in {high} of the {len(rows)} rows and the short side in the other {len(rows) - high}"
         count = "One draw" if len(censored) == 1 else f"{len(censored)} draws"
-        out += [f"{count} lay below the cell's floor at z = {floor_z:+.2f} (z = {values}) and were not simulated.",
+        out += [f"{count} lay below the cell's floor at z = {floor_z:+.2f} (z = {values}) and "
+                f"{'was' if len(censored) == 1 else 'were'} not simulated.",
                 "A censored draw counts beyond every simulated T on the side to which T heads toward the floor, which is",
                 f"{sides}.", ""]
     else:
         out += [f"No draw lay below the cell's floor at z = {floor_z:+.2f}.", ""]
     out += [f"At z = 0 the Monte Carlo deck matches the arcs deck to a worst relative difference of "
-            f"{nominal.number('worst_rel'):.2g}, for {nominal['arc']}",
+            f"{nominal.number('worst_rel'):.2g}, in the {('delay', 'transition')[nominal['n']]} of {nominal['arc']}",
             f"at {nominal.number('slew_s') * PS:.1f} ps and {nominal.number('load_f') * FF:.2f} fF. Sample "
             f"{fresh['stratum']} (z = {fresh.number('z'):+.2f}) was rendered again as a deck of its own and run",
             "in its own `ngspice -b` process, and its values differ from those of the Monte Carlo run by at most",
@@ -315,14 +318,15 @@ def _montecarlo(s: Record, stem: str) -> list:
         where = f"montecarlo.rows[{i}] ({r['arc']} {r['kind']})"
         arc_class, sigma_type = histograms.table_class(r["kind"], where)
         estimate, low, high, table = r.number("mc_s"), r.number("low_s"), r.number("high_s"), r.number("table_s")
-        surrogate, direct = r.number("surrogate_draws_s"), r.number("direct_s")
+        surrogate, direct = r.optional("surrogate_draws_s"), r.number("direct_s")
         if not low <= high:
             raise ValueError(f"report: the interval of {where} runs from {low!r} down to {high!r}")
-        if r["censored_side"] not in ("high", "low") or not isinstance(r["written"], bool):
-            raise ValueError(f"report: {where} has censored_side {r['censored_side']!r} and written {r['written']!r}")
-        if r["written"] is not ([r["related"], r["kind"]] in s["written_tables"]):
-            raise ValueError(f"report: {where} is marked written = {r['written']!r}, which the results' written_tables "
-                             "contradict")
+        if r["censored_side"] not in (("high", "low") if censored else (None,)):
+            raise ValueError(f"report: {where} has censored_side {r['censored_side']!r} with {len(censored)} censored "
+                             "draws")
+        if r["written"] is not ([r["arc"], r["kind"]] in s["written"]):
+            raise ValueError(f"report: {where} is marked written = {r['written']!r}, which the results' written list "
+                             "contradicts")
         try:
             verdict = within(table, estimate, MC_PCT, MC_ABS_S)
         except ValueError as error:
@@ -342,7 +346,8 @@ def _montecarlo(s: Record, stem: str) -> list:
         else:
             half_text = error = "n/a"
         out.append(f"| {r['arc']} | {r['kind']} | {r.number('slew_s') * PS:.1f}, {r.number('load_f') * FF:.2f} | "
-                   f"{_ps(estimate)} | {_ps(low)} to {_ps(high)} | {half_text} | {_ps(table)} | {error} | {_ps(surrogate)} | "
+                   f"{_ps(estimate)} | {_ps(low)} to {_ps(high)} | {half_text} | {_ps(table)} | {error} | "
+                   f"{'no value' if surrogate is None else _ps(surrogate)} | "
                    f"{_ps(direct)} | {'pass' if verdict else 'miss'} | {'yes' if r['written'] else 'no'} |")
     out += ["", f"{passed} of the {len(rows)} rows meet the gate, and {written_passed} of the {written} rows of written "
             "tables do.", ""]
