@@ -271,7 +271,7 @@ def report(args) -> int:
     out = Path(args.out) if args.out else Path("reports") / f"{cell}-{args.flavour}-{short}.md"
     markdown.write(_results(cell, args.flavour, args.corner), cache.BUILD / "signoff" / f"hd-{args.flavour}" / "report.json",
                    out, args.command_line, Path(args.ci_log) if args.ci_log else None)
-    print(f"wrote {out}")
+    print(f"wrote {out}, {out.with_suffix('')}-direct.png and {out.with_suffix('')}-montecarlo.png")
     return 0
 
 

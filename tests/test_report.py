@@ -569,3 +569,19 @@ def test_report_and_histograms_are_written_side_by_side(tmp_path):
     with pytest.raises(ValueError, match="hold no montecarlo"):
         write(results, None, tmp_path / "again" / "nand3_1-std-tt.md", "make main")
     assert not (tmp_path / "again").exists()
+
+
+def test_misses_of_either_reference_are_tabled_and_a_bare_miss_fails():
+    mc_only = {"key": "miss:nand3_1/B.ocv_sigma_cell_rise.late/std/tt_025C_1v80", "arc": "b_rise_a1c1",
+               "kind": "ocv_sigma_cell_rise.late",
+               "montecarlo": {"failing": 1, "points": 3, "worst_rel": 0.125, "worst_ps": 0.61, "at_slew_ps": 1500.0,
+                              "at_load_ff": 0.5, "predicted_ps": 5.49, "reference_ps": 4.88, "low_ps": 4.7, "high_ps": 5.0}}
+    both = dict(MISS, montecarlo=mc_only["montecarlo"])
+    text = _render(dict(RESULTS, misses=[MISS, mc_only, both]))
+    rows = [line for line in text.splitlines() if line.startswith("| miss:")]
+    assert len(rows) == 3
+    assert rows[0].endswith("| - | - | - |")
+    assert "| - | - | - | - | 1 of 3 | +12.5 % (+0.610 ps) at 1500.0 ps, 0.50 fF | 5.490 / 4.880 (4.700 to 5.000) |" in rows[1]
+    assert "12 of 221" in rows[2] and "1 of 3" in rows[2]
+    with pytest.raises(ValueError):
+        _render(dict(RESULTS, misses=[{"key": MISS["key"], "arc": "a_fall_b1c1", "kind": MISS["kind"]}]))

@@ -532,12 +532,26 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None, 
     out += ["### Misses", ""]
     failed = [m for m in misses if "reason" not in m]
     if failed:
-        out += ["| pending key | failing points | worst error | table / reference ps | median abs error |",
-                "|---|---|---|---|---|"]
+        out += ["A table is left out when it misses the direct reference at a grid point or midpoint, or the Monte Carlo",
+                "(next section) at a check point. A dash stands where it met that reference.", "",
+                "| pending key | direct: failing points | worst error | table / reference ps | median abs error "
+                "| Monte Carlo: failing check points | worst error | table / Monte Carlo ps (95 % interval) |",
+                "|---|---|---|---|---|---|---|---|"]
         for m in failed:
-            out.append(f"| {m['key']} | {m['failing']} of {m['points']} | {100 * m.number('worst_rel'):+.1f} % "
-                       f"({m.number('worst_ps'):+.3f} ps) at {m.number('at_slew_ps'):.1f} ps, {m.number('at_load_ff'):.2f} fF | "
-                       f"{m.number('predicted_ps'):.3f} / {m.number('reference_ps'):.3f} | {100 * m.number('median_rel'):.1f} % |")
+            if "failing" not in m and "montecarlo" not in m:
+                raise ValueError(f"report: the miss {m['key']} carries no measured figure")
+            direct = (f"{m['failing']} of {m['points']} | {100 * m.number('worst_rel'):+.1f} % "
+                      f"({m.number('worst_ps'):+.3f} ps) at {m.number('at_slew_ps'):.1f} ps, {m.number('at_load_ff'):.2f} fF | "
+                      f"{m.number('predicted_ps'):.3f} / {m.number('reference_ps'):.3f} | {100 * m.number('median_rel'):.1f} %"
+                      if "failing" in m else "- | - | - | -")
+            if "montecarlo" in m:
+                c = m.record("montecarlo")
+                mc = (f"{c['failing']} of {c['points']} | {100 * c.number('worst_rel'):+.1f} % ({c.number('worst_ps'):+.3f} ps) "
+                      f"at {c.number('at_slew_ps'):.1f} ps, {c.number('at_load_ff'):.2f} fF | {c.number('predicted_ps'):.3f} / "
+                      f"{c.number('reference_ps'):.3f} ({c.number('low_ps'):.3f} to {c.number('high_ps'):.3f})")
+            else:
+                mc = "- | - | -"
+            out.append(f"| {m['key']} | {direct} | {mc} |")
     lost = [m for m in misses if "reason" in m]
     if failed and lost:
         out.append("")

@@ -27,6 +27,17 @@ points where that interpolation misses half the bound. A table that misses 5 % o
 larger, at any of those points is left out of the Liberty and listed in `signoff/pending` with its
 measured error.
 
+A fixed-seed Monte Carlo judges the written tables a second way (`lithe_sigma/cell/montecarlo.py`,
+`lithe_sigma/sampling.py`). It draws 200 values of z, one in each of 200 equal-probability strata, in
+shuffled order, with the seed taken from the cell, flavour and corner. Each sample is one deck with one DUT
+per arc at three check points (the kit grid's centre, its slowest input into its lightest load and its
+fastest input into its heaviest load), loaded once per worker and measured on every arc in one transient.
+A draw below the cell's floor is never simulated. It is counted as censored, on the side to which T heads
+there. Early and late come from the sample quantiles (Hazen's plotting positions), and 1000 resamples
+within pairs of neighbouring strata give their 95 % interval. A written table must lie within 10 % or
+0.5 ps of the Monte Carlo at every check point, or it is left out and listed like a miss of the direct
+reference. One sample per run is rendered again as a deck of its own and run by `ngspice -b`, and must match.
+
 Built so far: nand3_1, flavour `std` (the kit's own netlist), corner tt_025C_1v80. Everything else not
 built stands as `todo:` rows in `signoff/pending`. The figures of the last committed run are in
 `reports/nand3_1-std-tt.md`, and `doc/design_review.rst` maps each design-review finding to the test or
@@ -103,7 +114,7 @@ they are missing.
 | where | what |
 |---|---|
 | `build/lib/` | the written Liberty, one per flavour and corner |
-| `build/results/` | each cell's figures, `<cell>-<flavour>-<corner>.json` (fits, floors, direct references, verdicts on and between points, CPU time, the commit the run started from, the cell's Liberty group) |
+| `build/results/` | each cell's figures, `<cell>-<flavour>-<corner>.json` (fits, floors, direct references, verdicts on and between points, the Monte Carlo rows with their intervals, CPU time, the commit the run started from, the cell's Liberty group) |
 | `build/cache/` | stage results keyed by the hash of their inputs and source files, and the nominal runs' waveforms that the sensitivity stage reads |
 | `reports/` | short committed reports (`python3 -m lithe_sigma report`) |
 | `libs/samples/` | the committed Liberty sample, which signoff compares with the fresh build |
@@ -117,6 +128,7 @@ they are missing.
 | scipy | cubic-spline interpolation of the device tables (`scipy.ndimage`) and of T(z), the normal distribution (`scipy.special.ndtr`) and root finding for the quantiles; bounded least squares for the start values of the V_t(L) fit; lmfit is built on it |
 | lmfit | the device fits (K, alpha, V_t(L)) and the anchors' structural constants |
 | liberty-parser (import `liberty`) | reading the kit's Liberty header and index grids, and the written Liberty back for the sigma gate |
+| matplotlib | the error histograms of the report (PNG) |
 | pytest | the tests |
 
 Python 3.11 or later.
