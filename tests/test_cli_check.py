@@ -23,7 +23,7 @@ _spec.loader.exec_module(synthetic)
 CELL = synthetic.CELL
 RESULTS_NAME = "nand3_1-std-tt_025C_1v80.json"
 MISS = "miss:nand3_1/B.ocv_sigma_cell_fall.early/std/tt_025C_1v80"
-TODO = "todo:montecarlo  the Monte Carlo reference is not built yet\n"
+TODO = "todo:window  the design window is not built yet\n"
 
 
 def _place(tmp_path, monkeypatch, pending):

@@ -178,7 +178,7 @@ def test_signoff_row_names_a_configuration_and_its_check(project, capsys, key, o
 
 @pytest.mark.parametrize("row,missing", [
     ("todo:cell-inv_1", ["inv_1 std tt_025C_1v80"]),
-    ("todo:montecarlo", ["montecarlo"]),
+    ("todo:window", ["window"]),
     ("todo:fault-dvt-sign", ["fault dvt-sign"]),
     ("todo:flavour-rvt", ["nand3_1 rvt tt_025C_1v80", "fault l-doubled-rvt"]),
     ("todo:corner-ss_100C_1v60", ["nand3_1 std ss_100C_1v60"]),
@@ -206,12 +206,12 @@ def test_built_part_listed_fails(project, capsys):
     code, out = judged(edit(project, add="todo:fault-l-doubled-std  the patch is not written yet\n"), capsys)
     assert code == 1 and "l-doubled-std is built (tests/faults/std_l_doubled.patch)" in out
     edit(project, drop=["todo:fault-l-doubled-std"])
-    montecarlo = project.parent.parent / "lithe_sigma" / "cell" / "montecarlo.py"
-    montecarlo.parent.mkdir(parents=True, exist_ok=True)
-    montecarlo.touch()
+    window = project.parent.parent / "lithe_sigma" / "report" / "window.py"
+    window.parent.mkdir(parents=True, exist_ok=True)
+    window.touch()
     code, out = judged(project, capsys)
-    assert code == 1 and "montecarlo is built" in out
-    assert pending.check(edit(project, drop=["todo:montecarlo"])) == 0
+    assert code == 1 and "window is built" in out
+    assert pending.check(edit(project, drop=["todo:window"])) == 0
 
 
 def test_partly_built_row_stands_and_wholly_built_row_fails(project, capsys):
