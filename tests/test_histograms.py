@@ -87,7 +87,7 @@ def test_a_class_with_no_written_table_says_so():
     from lithe_sigma.report.histograms import _title
     assert _title("cell_rise", "early", rise_early) == "cell_rise early\nno written table"
     assert _title("cell_fall", "late", panels[("late", "cell_fall")]) == \
-        "cell_fall late, 2 errors of written tables\nworst -8.0 % at 1500.0 ps / 1.29 fF, pin B"
+        "cell_fall late, 2 errors of written tables\nworst -8.0 % (-0.080 ps, 0.16 of the bound) at 1500.0 ps / 1.29 fF, pin B"
 
 
 def test_results_without_a_monte_carlo_fail(tmp_path):
@@ -149,3 +149,14 @@ def test_a_zero_reference_is_counted_not_drawn():
     assert panel["worst"]["error_pct"] == pytest.approx(-5.0)
     from lithe_sigma.report.histograms import _title
     assert _title("cell_fall", "late", panel).endswith("\n1 with a zero reference, not drawn")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_one_using_most_of_the_bound_in_either_order(order):
+    # +40 % of 0.1 ps uses 0.08 of the 0.5 ps floor, +4 % of 100 ps uses 0.4 of 10 %
+    summary = copy.deepcopy(SUMMARY)
+    rows = [montecarlo("ocv_sigma_cell_fall.late", 0.14e-12, 0.1e-12, True),
+            montecarlo("ocv_sigma_cell_fall.late", 104e-12, 100e-12, True, related="B")][::order]
+    summary["montecarlo"]["rows"] = rows
+    worst = classes(summary, "montecarlo")[("late", "cell_fall")]["worst"]
+    assert worst["pin"] == "B" and worst["share"] == pytest.approx(0.4) and worst["error_ps"] == pytest.approx(4.0)

@@ -8,11 +8,14 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.style import context
 
+from ..check import MC_ABS_S, MC_PCT, SIGMA_ABS_S, SIGMA_PCT, allowed
+
 PS, FF = 1e12, 1e15
 CLASSES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TYPES = ("early", "late")
 REFERENCES = {"direct": "the direct reference, on and between the grid points",
               "montecarlo": "the Monte Carlo at its check points"}
+BOUNDS = {"direct": (SIGMA_PCT, SIGMA_ABS_S), "montecarlo": (MC_PCT, MC_ABS_S)}
 BINS = 30
 SIZE_IN = (18.0, 8.5)
 DPI = 100
@@ -79,16 +82,19 @@ def errors(summary: dict, reference: str) -> list:
             is_written = _field(row, "written", at)
             if not isinstance(is_written, bool):
                 raise ValueError(f"histograms: written of {at} is not true or false ({is_written!r})")
+        table, value = _number(row, table_key, at), _number(row, reference_key, at)
         out.append({"class": arc_class, "type": sigma_type, "arc": arc, "pin": pin,
                     "slew_s": _number(row, "slew_s", at), "load_f": _number(row, "load_f", at), "written": is_written,
-                    "error_pct": _relative(_number(row, table_key, at), _number(row, reference_key, at), reference_key, at)})
+                    "error_pct": _relative(table, value, reference_key, at), "error_ps": (table - value) * PS,
+                    "share": abs(table - value) / allowed(value, *BOUNDS[reference])})
     return out
 
 
 def classes(summary: dict, reference: str) -> dict:
-    """{(sigma type, arc class): {written, left_out, zero_reference, worst}} where worst is the written entry of
-    the largest absolute error, or None when no written table of that class and type was compared. An entry
-    whose reference is zero has no relative error and is only counted."""
+    """{(sigma type, arc class): {written, left_out, zero_reference, worst}} where worst is the written entry that
+    uses most of its gate's bound (5 % or 0.2 ps against the direct reference, 10 % or 0.5 ps against the Monte
+    Carlo), or None when no written table of that class and type was compared. An entry whose reference is
+    zero has no relative error and is only counted."""
     out = {(t, c): {"written": [], "left_out": [], "zero_reference": [], "worst": None} for t in TYPES for c in CLASSES}
     for entry in errors(summary, reference):
         panel = out[(entry["type"], entry["class"])]
@@ -98,7 +104,7 @@ def classes(summary: dict, reference: str) -> dict:
             panel["written" if entry["written"] else "left_out"].append(entry)
     for panel in out.values():
         if panel["written"]:
-            panel["worst"] = max(panel["written"], key=lambda e: abs(e["error_pct"]))
+            panel["worst"] = max(panel["written"], key=lambda e: e["share"])
     return out
 
 
@@ -109,8 +115,8 @@ def _title(arc_class: str, sigma_type: str, panel: dict) -> str:
     else:
         count = len(panel["written"])
         title = (f"{arc_class} {sigma_type}, {count} error{'' if count == 1 else 's'} of written tables\n"
-                 f"worst {worst['error_pct']:+.1f} % at {worst['slew_s'] * PS:.1f} ps / {worst['load_f'] * FF:.2f} fF, "
-                 f"pin {worst['pin']}")
+                 f"worst {worst['error_pct']:+.1f} % ({worst['error_ps']:+.3f} ps, {worst['share']:.2f} of the bound) "
+                 f"at {worst['slew_s'] * PS:.1f} ps / {worst['load_f'] * FF:.2f} fF, pin {worst['pin']}")
     if zero:
         title += f"\n{zero} with a zero reference, not drawn"
     return title
