@@ -233,7 +233,11 @@ def test_a_missing_section_fails(key):
                                       (("floors", "accepted", 0), "shortest_um"), (("verdicts", 0), "between"),
                                       (("verdicts", 0, "on"), "median_rel"), (("centre", 0), "direct_late_half_s"),
                                       (("references", 2), "first_order_s"), (("fresh_deck",), "worst_rel"),
-                                      (("spread_ranges", 0), "turning"), (("misses", 0), "reference_ps")])
+                                      (("spread_ranges", 0), "turning"), (("misses", 0), "reference_ps"),
+                                      (("montecarlo",), "seed"), (("montecarlo",), "censored"),
+                                      (("montecarlo",), "nominal_match"), (("montecarlo", "fresh"), "worst_rel"),
+                                      (("montecarlo", "rows", 1), "low_s"), (("montecarlo", "rows", 0), "written"),
+                                      (("montecarlo", "rows", 2), "surrogate_draws_s")])
 def test_a_missing_figure_fails_with_its_path(path, key):
     results = copy.deepcopy(RESULTS)
     entry = results
@@ -483,21 +487,6 @@ def test_results_without_a_monte_carlo_fail():
     results = copy.deepcopy(RESULTS)
     del results["montecarlo"]
     with pytest.raises(ValueError, match="hold no montecarlo; .*rerun `python3 -m lithe_sigma run`"):
-        _render(results)
-
-
-@pytest.mark.parametrize("path,key", [(("montecarlo",), "seed"), (("montecarlo",), "censored"),
-                                      (("montecarlo",), "nominal_match"), (("montecarlo", "fresh"), "worst_rel"),
-                                      (("montecarlo", "rows", 1), "low_s"), (("montecarlo", "rows", 0), "written"),
-                                      (("montecarlo", "rows", 2), "surrogate_draws_s")])
-def test_a_missing_monte_carlo_figure_fails_with_its_path(path, key):
-    results = copy.deepcopy(RESULTS)
-    entry = results
-    for step in path:
-        entry = entry[step]
-    del entry[key]
-    where = "".join(f"[{p}]" if isinstance(p, int) else f".{p}" for p in path).lstrip(".")
-    with pytest.raises(ValueError, match=f"hold no {re.escape(where)}.{key};"):
         _render(results)
 
 
