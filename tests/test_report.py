@@ -421,7 +421,8 @@ def test_monte_carlo_section_sits_between_the_direct_reference_and_the_centre():
     assert "2 of the 3 rows meet the gate, and 1 of the 1 rows of written tables do." in section
     assert "![Sigma tables against the direct reference](nand3_1-std-tt-direct.png)" in section
     assert "![Sigma tables against the Monte Carlo](nand3_1-std-tt-montecarlo.png)" in section
-    assert "| cell_fall | late | 3 | +0.0 % at 10.0 ps, 0.50 fF, pin A | 1 | +4.6 % at 1500.0 ps, 1.29 fF, pin A |" in section
+    assert ("| cell_fall | late | 3 | +0.0 % (+0.000 ps, 0.00 of the bound) at 10.0 ps, 0.50 fF, pin A | 1 | "
+            "+4.6 % (+0.060 ps, 0.12 of the bound) at 1500.0 ps, 1.29 fF, pin A |") in section
     assert "| cell_rise | early | 0 | no written table | 0 | no written table |" in section
 
 

@@ -237,8 +237,8 @@ def _class_worst(panel: dict) -> str:
     worst = panel["worst"]
     if worst is None:
         return "no written table"
-    return (f"{worst['error_pct']:+.1f} % at {worst['slew_s'] * PS:.1f} ps, {worst['load_f'] * FF:.2f} fF, "
-            f"pin {worst['pin']}")
+    return (f"{worst['error_pct']:+.1f} % ({worst['error_ps']:+.3f} ps, {worst['share']:.2f} of the bound) at "
+            f"{worst['slew_s'] * PS:.1f} ps, {worst['load_f'] * FF:.2f} fF, pin {worst['pin']}")
 
 
 def _class_count(panel: dict) -> str:
@@ -369,7 +369,8 @@ def _montecarlo(s: Record, stem: str) -> list:
     out += ["", "### Error histograms", "",
             "Each panel holds the relative error (table - reference) / reference of one arc class and sigma type.",
             "The written tables are drawn dark and the tables left out light, and the title gives the count of errors",
-            "of written tables and the worst of them with its slew, load and related pin.", "",
+            "of written tables and the worst of them, the one that uses most of its gate's bound, with its slew, load",
+            "and related pin.", "",
             "The first compares the tables with the direct reference at every grid point and grid cell's log-midpoint.",
             "",
             f"![Sigma tables against the direct reference]({stem}-direct.png)", "",
