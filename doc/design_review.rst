@@ -12,8 +12,8 @@ the architecture, the test or run that covers it, and the ``todo:`` row of signo
 not built yet. Round 2 gives the severity of R12 to R18. For the other findings it follows from the
 failing case. It is high where a written table or a planted fault would go wrong, and medium where only
 a budget or a release rule is at stake. Figures in the failing cases are those of the reviews. Every
-other figure is from the CI run at 11f4eea unless the row names another run. That run is ``.ci/run`` on
-2 cores at commit 11f4eea, and its make-main step made ``reports/nand3_1-std-tt.md``.
+other figure is from the CI run at 8b115c4 unless the row names another run. That run is ``.ci/run`` on
+2 cores at commit 8b115c4, and its make-main step made ``reports/nand3_1-std-tt.md``.
 
 Findings
 --------
@@ -42,7 +42,7 @@ Findings
        down to there, ``Pclm`` Fatal at 0.102 µm) and 0.130 µm for pfet_01v8_hvt (W 1.0 µm, ``Pdibl1``
        at 0.129 µm), so the cell's floor is z = −3.33 and 0.043 % of the distribution lies below it. They
        stand in the report and the Liberty header. pfet_01v8_hvt's I_dsat peaks at 0.147 µm.
-     - ``todo:montecarlo``, ``todo:flavour-rvt``, ``todo:flavour-lvt``, ``todo:corner-ss_100C_1v60``,
+     - ``todo:flavour-rvt``, ``todo:flavour-lvt``, ``todo:corner-ss_100C_1v60``,
        ``todo:corner-ff_n40C_1v95``
    * - R2
      - On rvt nand3_1 A→Y rise, free per-arc coefficients absorb a flipped dV_t/dL or an NMOS fit for
@@ -62,8 +62,15 @@ Findings
      - Stratified draws, the tables' own quantile estimator, the surrogate taken on the same draws, and
        the bootstrap interval printed beside the 10 % bound (4.4). Moment matching and whitening were
        dropped (C4).
-     - Not built.
-     - ``todo:montecarlo``, ``todo:chains``
+     - ``lithe_sigma/sampling.py`` and ``tests/test_sampling.py`` (stratification, Hazen's sample
+       quantiles on distributions with known quantiles, censoring, and a bootstrap that resamples within
+       pairs of neighbouring strata). ``lithe_sigma/cell/montecarlo.py`` runs nand3_1 with one seed per
+       cell, flavour and corner. At the three check points the 95 % half-width is 1.0 to 3.9 % of the
+       estimate for all 72 early and late values, so no arc class comes near the 10 % bound. Every
+       written table meets 10 % or 0.5 ps at every check point (worst share of the bound 0.32, A
+       cell_rise late at 10 ps and 146.5 fF), and ``python3 -m lithe_sigma check`` holds it again on the
+       written Liberty (``tests/test_cli_check.py`` just inside and just past 10 % and 0.5 ps).
+     - ``todo:chains``
    * - R4
      - ``alterparam la=… lb=…`` on a chain changed only ``la``, silently, and values survive
        ``reset``, so finite differences, anchors and Monte Carlo would agree on the wrong circuit.
@@ -98,7 +105,7 @@ Findings
      - Stage keys include the hash of the stage's own source files (3).
      - ``lithe_sigma/spice/cache.py`` and ``tests/test_cache.py`` (a changed source file recomputes).
        The ``[[fault]]`` of ``signoff/hd-std.toml`` rebuilds with ``python3 -m lithe_sigma run
-       --nominal-only`` in signoff's copy and is caught (signoff-run step of the CI run at 11f4eea,
+       --nominal-only`` in signoff's copy and is caught (signoff-run step of the CI run at 8b115c4,
        PASS).
      - None.
    * - R7
@@ -127,7 +134,7 @@ Findings
      - The arcs deck of ``lithe_sigma/cell/bench.py``. The trimmed model library of
        ``lithe_sigma/kit/models.py``, held equal to the kit's in ``tests/test_models.py``. Workers from
        cores and free memory, or ``LITHE_WORKERS``, in ``lithe_sigma/spice/pool.py``.
-     - ``todo:montecarlo``, ``todo:direct-reference``, ``todo:cell-a222oi_1``, ``todo:cell-mux2i_2``
+     - ``todo:cell-a222oi_1``, ``todo:cell-mux2i_2``
    * - R9
      - nand3_1 Monte Carlo on the all-point deck takes 53 CPU-min per flavour, the release about
        65 CPU-h per flavour and corner, and CI 190 to 200 CPU-min before signoff.
@@ -135,8 +142,11 @@ Findings
      - Budgets restated per stage from measured runs and bounded by counts. CI stays under
        100 CPU-min, and fault builds never rerun references (8).
      - CPU time per stage in the report. ``.ci/run`` prints the CPU time of each step and fails past
-       60 minutes. The CI run at 11f4eea, pinned to 2 cores, took 5078 CPU-s (user and system) and
-       2853 s in all, of which make-main took 2275 s. The fault build makes the nominal tables only
+       60 minutes. The CI run at 8b115c4, pinned to 2 cores, took 6164 CPU-s (user and system) and
+       3442 s in all, of which make-main took 2874 s and its Monte Carlo 199 s. That is over the
+       100 CPU-min of the architecture, section 8, and within 158 s of the 60-minute limit. Other work
+       ran on the machine's other cores during that run, and the same stages took 5078 CPU-s and 2853 s
+       at 11f4eea before the Monte Carlo was added. The fault build makes the nominal tables only
        (``signoff/hd-std.toml``).
      - ``todo:release``, ``todo:flavour-rvt``, ``todo:flavour-lvt``
    * - R10
@@ -197,8 +207,11 @@ Findings
        simulated as if valid, and the surrogate is evaluated on the same draws (3.2, 4.4).
      - The floor no longer sits at the drawn length. nfet_01v8's ``Eta0`` warning is on the accepted
        list down to 0.103 µm, because I_dsat rises smoothly through it (``lithe_sigma/spice/accepted.py``
-       gives the sweep), so nand3_1's floor is pfet_01v8_hvt's, z = −3.33. The Monte Carlo is not built.
-     - ``todo:montecarlo``
+       gives the sweep), so nand3_1's floor is pfet_01v8_hvt's, z = −3.33. The Monte Carlo uses its draws as
+       drawn, never simulates one below the floor and counts it on the side to which T heads
+       (``montecarlo.censor``, ``sampling.estimate`` and their tests). nand3_1's seed at tt put no draw
+       below z = −3.33, so the run has no censored draw. The surrogate is evaluated on the same draws.
+     - None.
    * - R12
      - A fresh 200-sample Monte Carlo (seed 8675309) at three nand3_1 points put 7 of 36 table-points
        within 10 % of the first-order upward σ. Rise transitions were 4 to 6 times too small, because
@@ -209,9 +222,11 @@ Findings
      - ``lithe_sigma/surrogate/quantiles.py`` and ``tests/test_quantiles.py`` (a monotonic T gives
        T(±1) − T(0), a T with a minimum gives the quantiles of the integrated distribution). Both types
        are written (``tests/test_liberty_write.py``), and OpenSTA takes late on max and early on min
-       paths (``tests/test_sta_pocv.py``, ``tests/test_pocv_sample.py``). The Monte Carlo comparison
-       itself comes with the Monte Carlo.
-     - ``todo:montecarlo``
+       paths (``tests/test_sta_pocv.py``, ``tests/test_pocv_sample.py``). The 200-sample Monte Carlo
+       at the three check points puts all 72 early and late table values within 10 % or 0.5 ps, and 71
+       within 5 %. The largest relative error, +12.5 % (+0.063 ps), is C fall_transition early at 1500 ps
+       and 0.5 fF, where the sigma is 0.51 ps.
+     - None.
    * - R13
      - Direct runs at 15 random off-grid points (seed 20261220) failed at 4 of 60, worst +69 %
        (+2.36 ps) on B's rise transition at 1278 ps and 85.6 fF, where the sensitivity changes sign
@@ -237,8 +252,9 @@ Findings
      - Floors and accepted warnings as in R1. ``quantiles.nodes`` drops every node below the cell's
        floor, and ``quantiles.spread`` never gives a draw below it a value of T
        (``tests/test_quantiles.py``). At tt the floor lies below every node. The ff floor of
-       pfet_01v8_hvt, 0.142 µm (z = −1.33), was measured by the sweep but the corner is not built.
-     - ``todo:corner-ss_100C_1v60``, ``todo:corner-ff_n40C_1v95``, ``todo:montecarlo``
+       pfet_01v8_hvt, 0.142 µm (z = −1.33), was measured by the sweep but the corner is not built. Monte
+       Carlo draws below the floor are censored as in C4.
+     - ``todo:corner-ss_100C_1v60``, ``todo:corner-ff_n40C_1v95``
    * - R15
      - At 122 ps and 8.56 fF, 86 to 94 % of the rise transition's variance lies beyond ±11 nm. A
        3-node Gauss–Hermite rule is off by −56 to −59 %, and a 200-sample Monte Carlo has 73 to 82 %
@@ -248,8 +264,10 @@ Findings
        stratified Monte Carlo with bootstrap (4.2, 4.4).
      - The written tables and the direct reference use the same estimator on T at the nodes
        (``lithe_sigma/surrogate/quantiles.py``, ``lithe_sigma/cell/reference.py``). The stratified
-       Monte Carlo with its bootstrap is not built.
-     - ``todo:montecarlo``
+       Monte Carlo takes the sample quantiles of its 200 draws and gives 95 % half-widths of 1.0 to
+       3.9 % for early and late, rise transitions included, against the 73 to 82 % of the standard
+       deviation in the failing case.
+     - None.
    * - R16
      - The kit's ``sw_polycd`` moves only ``lint``, not ``dlc``, and special_nfet_01v8 lacks it. An FO1
        stage at +6 nm moved +0.86 / +2.76 ps by drawn length and +0.20 / +1.80 ps by poly-CD, at equal
@@ -284,13 +302,16 @@ Findings
      - medium
      - Two direct transients per judged point, Monte Carlo decks of at most about 150 devices, and
        budgets restated (8).
-     - CPU time per stage in the report. In the CI run at 11f4eea the device tables (two devices,
-       nine length nodes) took 245 CPU-s, the sigma stages 1427 CPU-s (R = 7.65 times the nominal
-       tables' 187 CPU-s) and the direct reference 2374 CPU-s, at two transients per point where T is
+     - CPU time per stage in the report. In the CI run at 8b115c4 the device tables (two devices,
+       nine length nodes) took 209 CPU-s, the sigma stages 1575 CPU-s (R = 6.49 times the nominal
+       tables' 243 CPU-s) and the direct reference 2840 CPU-s, at two transients per point where T is
        monotonic and eight where it turns (2270 runs at 289 points, 265 of them judged on the final
        grid). These exceed the
-       stage targets of the architecture, section 8, on this machine.
-     - ``todo:release``, with ``todo:montecarlo`` for the deck sizes
+       stage targets of the architecture, section 8, on this machine. The Monte Carlo deck holds 18 DUTs
+       (six arcs at three check points) and 108 devices, is loaded once per worker, and runs every
+       sample in one transient at a 2.5 ps step, which ``tests/test_montecarlo.py::test_step_convergence``
+       holds against half of it. Its 200 samples took 374 CPU-s, under the 8-minute target.
+     - ``todo:release``
 
 The method that writes the tables
 --------------------------------
@@ -311,7 +332,7 @@ T over z ~ N(0, 1) come from a not-a-knot spline through the nodes with straight
 The alpha-power surrogate of the architecture, section 4.3, with (κ, β) fitted to six anchors per arc,
 is reported beside the written tables against the direct late σ and is never written. The device fits
 behind it miss the local slope. For pfet_01v8_hvt, S = −d ln I_dsat/dL at L_min and 1.8 V is 6.965 /µm
-from the fit (the CI run at 11f4eea) against 2.551 /µm from an ngspice forward difference
+from the fit (the CI runs at 11f4eea and 8b115c4) against 2.551 /µm from an ngspice forward difference
 (``python -m pytest -q -s tests/test_fit.py -k real_S`` at commit 7ca4f9d). R2's planted faults
 therefore go where the written tables come from, the device tables of a flavour's devices (the
 architecture, section 7).

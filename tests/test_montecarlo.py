@@ -74,8 +74,8 @@ def test_the_seed_is_fixed_per_cell_flavour_and_corner():
     assert len({mc.seed("nand3_1", f, c) for f in ("std", "rvt") for c in ("tt_025C_1v80", "ss_100C_1v60")}) == 4
 
 
-def _spreads(bench, ng, step):
-    runs = {z: np.array(bench.measure(ng, fd.lengthened(bench.nominal, SIGMA_REL * z), step=step)[0]) for z in (-1, 0, 1)}
+def _spreads(bench, ng, step, first):
+    runs = {z: np.array(bench.measure(ng, fd.lengthened(bench.nominal, SIGMA_REL * z), first, step)[0]) for z in (-1, 0, 1)}
     return runs[1] - runs[0], runs[0] - runs[-1]
 
 
@@ -84,7 +84,8 @@ def test_step_convergence(bench):
     1 % or 0.05 ps, a tenth of the Monte Carlo bound."""
     ng = NgSpice.get()
     ng.load(bench.deck())
-    coarse, fine = _spreads(bench, ng, mc.STEP), _spreads(bench, ng, mc.STEP / 2)
+    first = mc.STOP_MARGIN * bench.measure(ng)[2]
+    coarse, fine = _spreads(bench, ng, mc.STEP, first), _spreads(bench, ng, mc.STEP / 2, first)
     for a, b in zip(coarse, fine):
         worst = np.max(np.abs(a - b) / np.maximum(0.01 * np.abs(b), 0.05e-12))
         assert worst <= 1.0, worst
