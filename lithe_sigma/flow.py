@@ -422,6 +422,10 @@ def fresh_deck_task(bench, slew, load, lengths, stop):
     if program is None:
         raise RuntimeError("the ngspice program is not on PATH")
     (folder / "fresh.sp").write_text(bench.deck(slew, load, stop=stop, lengths=lengths))
+    # The program runs two OpenMP threads by default, and two of them per worker stall each other on a
+    # machine with as many cores as workers (30 s a run instead of 1 s on 2 cores). It reads .spiceinit
+    # from its folder.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run([program, "-b", "fresh.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                           env=dict(os.environ, HOME=str(folder)))
     if done.returncode != 0 or "failed" in done.stdout + done.stderr:

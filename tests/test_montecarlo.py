@@ -103,6 +103,8 @@ def test_a_sample_rerun_as_a_fresh_deck_matches(bench, tmp_path, monkeypatch):
         printed = flow.fresh_deck_task(bench, None, None, lengths, stop)
     finally:
         os.chdir(here)
+    # one thread per ngspice run
+    assert (tmp_path / "run" / f"w{os.getpid()}" / ".spiceinit").read_text() == "set num_threads=1\n"
     for i, (delay, transition) in enumerate(found):
         assert printed[f"t_d{i}"] == pytest.approx(delay, rel=flow.FRESH_RTOL)
         assert printed[f"s_d{i}"] / bench.th.slew_derate == pytest.approx(transition, rel=flow.FRESH_RTOL)
