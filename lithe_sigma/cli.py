@@ -7,7 +7,6 @@ import sys
 import time
 from pathlib import Path
 
-from . import check as gate
 from . import pending as pending_list
 from .spice import cache
 
@@ -151,6 +150,7 @@ def check_cell(cell, flavour, corner) -> int:
     back from the Liberty in the library's own units, against the direct reference's early and late
     sigma at every grid point and every cell's log-midpoint; every measured miss listed in
     signoff/pending. Returns the number of failures."""
+    from . import check as gate
     from .kit.header import HeaderError, read_header
     from .liberty.read import sigma_tables
     from .liberty.table import interpolate
@@ -214,6 +214,7 @@ def check_cell(cell, flavour, corner) -> int:
 def check_montecarlo(where, summary, tables, expected, per_ns, per_pf) -> int:
     """Each written table read back at the Monte Carlo's check points against its early or late sigma,
     within 10 % or 0.5 ps. Returns the number of failures."""
+    from . import check as gate
     from .liberty.table import interpolate
 
     mc = summary.get("montecarlo")

@@ -252,13 +252,6 @@ def between_cells(ctx, tables: nominal_mod.Tables) -> tuple:
 
 # sensitivity along each point's nominal transient
 
-def sensitivity_item(item, bench, files, nodes):
-    """T at the nodes of every arc for one point from its saved waveforms, or the reason there is none."""
-    path, load = item
-    data = np.load(path)
-    return trajectory.point_nodes({k: data[k] for k in data.files}, bench, load, files, nodes)
-
-
 def sensitivity(ctx, points: list, waves: dict, files: dict, nodes: list) -> dict:
     """{point: {arc: {"delay": [T(z)], "transition": [T(z)]}} or {"error": why}} from the nominal
     stage's waveforms, read by net name, and the device tables at the nodes."""
@@ -268,7 +261,7 @@ def sensitivity(ctx, points: list, waves: dict, files: dict, nodes: list) -> dic
     sources = [trajectory, nonlinear, bench_mod, pool, quantiles]
     label = f"{ctx.cell}: sensitivity"
     found = cache.cached("sensitivity", inputs, sources, lambda: pool.spread(
-        lambda part: (pool.items_task, sensitivity_item, part, ctx.bench, files, nodes),
+        lambda part: (pool.items_task, trajectory.saved_point_nodes, part, ctx.bench, files, nodes),
         [(waves[p], p[1]) for p in points], report=lambda done, total: progress(f"{label}: {done} of {total} points", ctx.started)))
     return dict(zip(points, found))
 

@@ -180,3 +180,11 @@ def point_nodes(waves, bench, load, files, nodes) -> dict:
         except TrajectoryError as e:
             out[arc.key] = {"error": str(e)}
     return out
+
+
+def saved_point_nodes(item, bench, files, nodes):
+    """point_nodes of one point from its saved waveforms, item = (waveform file, load). A worker calls it
+    by this module, so that it imports no more than the surrogate needs."""
+    path, load = item
+    data = np.load(path)
+    return point_nodes({k: data[k] for k in data.files}, bench, load, files, nodes)
