@@ -12,8 +12,8 @@ the architecture, the test or run that covers it, and the ``todo:`` row of signo
 not built yet. Round 2 gives the severity of R12 to R18. For the other findings it follows from the
 failing case. It is high where a written table or a planted fault would go wrong, and medium where only
 a budget or a release rule is at stake. Figures in the failing cases are those of the reviews. Every
-other figure is from the CI run at 8b115c4 unless the row names another run. That run is ``.ci/run`` on
-2 cores at commit 8b115c4, and its make-main step made ``reports/nand3_1-std-tt.md``.
+other figure is from the CI run at ae49749 unless the row names another run. That run is ``.ci/run`` on
+2 cores at commit ae49749, and its make-main step made ``reports/nand3_1-std-tt.md``.
 
 Findings
 --------
@@ -105,7 +105,7 @@ Findings
      - Stage keys include the hash of the stage's own source files (3).
      - ``lithe_sigma/spice/cache.py`` and ``tests/test_cache.py`` (a changed source file recomputes).
        The ``[[fault]]`` of ``signoff/hd-std.toml`` rebuilds with ``python3 -m lithe_sigma run
-       --nominal-only`` in signoff's copy and is caught (signoff-run step of the CI run at 8b115c4,
+       --nominal-only`` in signoff's copy and is caught (signoff-run step of the CI run at ae49749,
        PASS).
      - None.
    * - R7
@@ -142,12 +142,11 @@ Findings
      - Budgets restated per stage from measured runs and bounded by counts. CI stays under
        100 CPU-min, and fault builds never rerun references (8).
      - CPU time per stage in the report. ``.ci/run`` prints the CPU time of each step and fails past
-       60 minutes. The CI run at 8b115c4, pinned to 2 cores, took 6164 CPU-s (user and system) and
-       3442 s in all, of which make-main took 2874 s and its Monte Carlo 199 s. That is over the
-       100 CPU-min of the architecture, section 8, and within 158 s of the 60-minute limit. Other work
-       ran on the machine's other cores during that run, and the same stages took 5078 CPU-s and 2853 s
-       at 11f4eea before the Monte Carlo was added. The fault build makes the nominal tables only
-       (``signoff/hd-std.toml``).
+       60 minutes. The CI run at ae49749, pinned to 2 cores, took 5473 CPU-s (user and system) and
+       3072 s in all, of which make-main took 2449 s and its Monte Carlo 207 s. The run at 8b115c4, with
+       the same work but pool workers that imported the whole flow and fresh decks that ran two OpenMP
+       threads each, took 6164 CPU-s and 3442 s while other work ran on the machine's other cores. The
+       fault build makes the nominal tables only (``signoff/hd-std.toml``).
      - ``todo:release``, ``todo:flavour-rvt``, ``todo:flavour-lvt``
    * - R10
      - Six anchors per arc and flavour at each corner make 18, device-group anchors are not counted,
@@ -302,15 +301,15 @@ Findings
      - medium
      - Two direct transients per judged point, Monte Carlo decks of at most about 150 devices, and
        budgets restated (8).
-     - CPU time per stage in the report. In the CI run at 8b115c4 the device tables (two devices,
-       nine length nodes) took 209 CPU-s, the sigma stages 1575 CPU-s (R = 6.49 times the nominal
-       tables' 243 CPU-s) and the direct reference 2840 CPU-s, at two transients per point where T is
+     - CPU time per stage in the report. In the CI run at ae49749 the device tables (two devices,
+       nine length nodes) took 247 CPU-s, the sigma stages 1469 CPU-s (R = 9.21 times the nominal
+       tables' 159 CPU-s) and the direct reference 2437 CPU-s, at two transients per point where T is
        monotonic and eight where it turns (2270 runs at 289 points, 265 of them judged on the final
        grid). These exceed the
        stage targets of the architecture, section 8, on this machine. The Monte Carlo deck holds 18 DUTs
        (six arcs at three check points) and 108 devices, is loaded once per worker, and runs every
        sample in one transient at a 2.5 ps step, which ``tests/test_montecarlo.py::test_step_convergence``
-       holds against half of it. Its 200 samples took 374 CPU-s, under the 8-minute target.
+       holds against half of it. Its 200 samples took 389 CPU-s, under the 8-minute target.
      - ``todo:release``
 
 The method that writes the tables
@@ -332,7 +331,7 @@ T over z ~ N(0, 1) come from a not-a-knot spline through the nodes with straight
 The alpha-power surrogate of the architecture, section 4.3, with (κ, β) fitted to six anchors per arc,
 is reported beside the written tables against the direct late σ and is never written. The device fits
 behind it miss the local slope. For pfet_01v8_hvt, S = −d ln I_dsat/dL at L_min and 1.8 V is 6.965 /µm
-from the fit (the CI runs at 11f4eea and 8b115c4) against 2.551 /µm from an ngspice forward difference
+from the fit (the CI runs at 11f4eea and ae49749) against 2.551 /µm from an ngspice forward difference
 (``python -m pytest -q -s tests/test_fit.py -k real_S`` at commit 7ca4f9d). R2's planted faults
 therefore go where the written tables come from, the device tables of a flavour's devices (the
 architecture, section 7).

@@ -63,13 +63,13 @@ stderr and exit status 2, with nothing written.
 
 | machine | `make main` from an empty `build/` | CPU time of `.ci/run` | all of `.ci/run` | commit |
 |---|---|---|---|---|
-| 2 cores (`taskset -c 0,1`), 2 workers | 2874 s | 6164 s | 3442 s | 8b115c4 |
+| 2 cores (`taskset -c 0,1`), 2 workers | 2449 s | 5473 s | 3072 s | ae49749 |
 
 Those times are the make-main and total wall times of `.ci/run` in a fresh clone with an empty HOME, so
 the model cache was empty too, and `reports/nand3_1-std-tt.md` gives the CPU time of each stage. The
-direct reference takes 2840 of those CPU-s, the sensitivity stage 1334 and the Monte Carlo 374. Other
-work ran on the machine's remaining cores during that run. The same stages without the Monte Carlo took
-2853 s in all at 11f4eea. The sigma tables'
+direct reference takes 2437 of those CPU-s, the sensitivity stage 1197 and the Monte Carlo 389. The same
+run's wall time moves by tens of percent with the load of the machine it shares (3442 s for nearly the
+same work at 8b115c4). The sigma tables'
 between-point test adds at most one point per axis (`MOST_ADDED` in `lithe_sigma/cell/reference.py`) to
 keep `.ci/run` within 60 minutes on 2 cores.
 
