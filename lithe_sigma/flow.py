@@ -151,14 +151,17 @@ def _timed(ctx, stage, fn):
     return out
 
 
+def _rendered(bench, **deck_args) -> str:
+    """A bench's deck with its model library line, a path under HOME, replaced by a placeholder."""
+    deck = bench.deck(**deck_args)
+    if bench.models not in deck:
+        raise RuntimeError(f"the deck of {bench.netlist.name} does not hold its model library line")
+    return deck.replace(bench.models, "<models>")
+
+
 def _bench_key(ctx, bench=None) -> dict:
     """The arcs deck keyed by content: the model library's text stands in for its path under HOME."""
-    bench = bench or ctx.bench
-    deck = bench.deck()
-    if bench.models not in deck:
-        raise RuntimeError("the arcs deck does not hold its model library line")
-    return {"deck": deck.replace(bench.models, "<models>"), "models": Path(ctx.models_path).read_text(),
-            **_versions()}
+    return {"deck": _rendered(bench or ctx.bench), "models": Path(ctx.models_path).read_text(), **_versions()}
 
 
 def _kit_key(ctx) -> dict:
@@ -483,10 +486,7 @@ MC_SOURCES = [montecarlo_mod, bench_mod, pool, ngspice_mod, cache.deck("montecar
 
 
 def _deck_key(ctx, bench, lengths, stop) -> dict:
-    deck = bench.deck(stop=stop, lengths=lengths)
-    if bench.models not in deck:
-        raise RuntimeError("the Monte Carlo deck does not hold its model library line")
-    text = deck.replace(bench.models, "<models>")
+    text = _rendered(bench, stop=stop, lengths=lengths)
     return {"deck": hashlib.sha256(text.encode()).hexdigest(), "models": cache.file_hash(ctx.models_path), **_versions()}
 
 

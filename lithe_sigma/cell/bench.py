@@ -251,24 +251,33 @@ class ArcsBench:
         full = self.lengths_sent(lengths)
         self.last_stop = None
         stop = self._run(ng, {"sl": slew, "cl": load, **full}, slew, load, refine, first)
-        names = [f"t_d{i}" for i in range(len(self.arcs))] + [f"s_d{i}" for i in range(len(self.arcs))] \
-            + [f"q_d{i}" for i in range(len(self.arcs))] + ["lsum"]
+        found = self.read(ng, full, [slew] * len(self.arcs))
+        self.last_stop = stop
+        return {arc.key: (*values, stop) for arc, values in zip(self.arcs, found)}
+
+    def read(self, ng, full: dict, slews) -> list:
+        """[(delay s, transition s, input charge C) per DUT] of the last run, taken from its vectors. Raises
+        unless `.meas` agrees with them, the length read-back matches `full` and each value is plausible
+        for its DUT's input slew."""
+        count = len(self.arcs)
+        names = [f"t_d{i}" for i in range(count)] + [f"s_d{i}" for i in range(count)] \
+            + [f"q_d{i}" for i in range(count)] + ["lsum"]
         m = ng.measures(names)
         intended = sum(self.weights[p] * v for p, v in full.items())
         if abs(m["lsum"] - intended) > READBACK_RTOL * abs(intended):
             raise NgspiceError(f"length read-back {m['lsum']:.7g} differs from the intended {intended:.7g}")
-        out = {}
+        out = []
         time = ng.vector("time")
-        for i, arc in enumerate(self.arcs):
+        for i, (arc, slew) in enumerate(zip(self.arcs, slews)):
             delay, transition = self.crossings(time, ng.vector, i, arc)
             for name, value, printed in (("delay", delay, m[f"t_d{i}"]), ("transition", transition, m[f"s_d{i}"])):
                 if abs(value - printed) > MEASURE_RTOL * abs(printed) + 1e-18:
-                    raise NgspiceError(f"{arc.key}: {name} {value:.9g} s from the waveforms, {printed:.9g} s from .meas")
+                    raise NgspiceError(f"{arc.key} (DUT {i}): {name} {value:.9g} s from the waveforms, "
+                                       f"{printed:.9g} s from .meas")
             transition /= self.th.slew_derate
             if not (delay > -slew * self.th.ramp_factor and transition > 0):
-                raise NgspiceError(f"{arc.key}: implausible measure delay {delay:g} transition {transition:g}")
-            out[arc.key] = (delay, transition, abs(m[f"q_d{i}"]), stop)
-        self.last_stop = stop
+                raise NgspiceError(f"{arc.key} (DUT {i}): implausible measure delay {delay:g} transition {transition:g}")
+            out.append((delay, transition, abs(m[f"q_d{i}"])))
         return out
 
     def waveform_nets(self) -> list:

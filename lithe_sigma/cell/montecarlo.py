@@ -189,23 +189,7 @@ class MonteCarloBench(bench_mod.ArcsBench):
         else:
             raise NgspiceError(f"{self.netlist.name}: an output never passed its last slew threshold in "
                                f"{STOP_RUNS} runs up to {stop:.4g} s")
-        count = len(self.arcs)
-        m = ng.measures([f"t_d{i}" for i in range(count)] + [f"s_d{i}" for i in range(count)] + ["lsum"])
-        intended = sum(self.weights[p] * v for p, v in full.items())
-        if abs(m["lsum"] - intended) > bench_mod.READBACK_RTOL * abs(intended):
-            raise NgspiceError(f"length read-back {m['lsum']:.7g} differs from the intended {intended:.7g}")
-        time = ng.vector("time")
-        out = []
-        for i, (arc, slew, _load) in enumerate(self.duts):
-            delay, transition = self.crossings(time, ng.vector, i, arc)
-            for name, value, printed in (("delay", delay, m[f"t_d{i}"]), ("transition", transition, m[f"s_d{i}"])):
-                if abs(value - printed) > bench_mod.MEASURE_RTOL * abs(printed) + 1e-18:
-                    raise NgspiceError(f"{arc.key} (DUT {i}): {name} {value:.9g} s from the waveforms, "
-                                       f"{printed:.9g} s from .meas")
-            transition /= self.th.slew_derate
-            if not (delay > -slew * self.th.ramp_factor and transition > 0):
-                raise NgspiceError(f"{arc.key} (DUT {i}): implausible measure delay {delay:g} transition {transition:g}")
-            out.append((delay, transition))
+        out = [(delay, transition) for delay, transition, _charge in self.read(ng, full, [s for _a, s, _c in self.duts])]
         self.last_stop = stop
         return out, stop, latest
 
