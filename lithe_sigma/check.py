@@ -4,6 +4,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+from .liberty.table import log_midpoints
 from .liberty.write import SIGMA
 
 SIGMA_PCT = 5.0
@@ -82,4 +83,35 @@ def judge(rows) -> dict:
         median = rels[n // 2] if n % 2 else 0.5 * (rels[n // 2 - 1] + rels[n // 2])
         failing = [r for r in group if not within(r.predicted, r.reference, r.pct, r.abs_s)]
         out[key] = Verdict(key[0], key[1], not failing, n, worst, median, failing)
+    return out
+
+
+def at(slew: float, load: float) -> tuple:
+    """A point as a key that survives a round trip through the results' JSON and a recomputed midpoint."""
+    return (f"{float(slew):.9e}", f"{float(load):.9e}")
+
+
+def judged_points(index_1, index_2) -> set:
+    """Every grid point and every grid cell's log-midpoint, as `at` keys."""
+    grid = {at(s, c) for s in index_1 for c in index_2}
+    return grid | {at(s, c) for s in log_midpoints(index_1) for c in log_midpoints(index_2)}
+
+
+def montecarlo_estimates(record: dict) -> dict:
+    """{(arc key, at key, "delay" or "transition"): Estimate} from the draws the Monte Carlo recorded, each
+    DUT's T per draw in stratum order with None for a censored draw, taken with the tables' own quantile
+    estimator. Raises on a missing or garbled record."""
+    from . import sampling
+    z, draws = record.get("z"), record.get("draws")
+    if not isinstance(z, list) or not isinstance(draws, list) or not draws:
+        raise ValueError("the Monte Carlo record holds no draws (z and each DUT's T per draw)")
+    out = {}
+    for d in draws:
+        for name in ("delay", "transition"):
+            values = d[f"{name}_s"]
+            if not isinstance(values, list) or len(values) != len(z):
+                raise ValueError(f"{d['arc']}: {name} has {len(values) if isinstance(values, list) else values!r} "
+                                 f"values for {len(z)} draws")
+            side = sampling.censored_side(z, values) if None in values else None
+            out[d["arc"], at(d["slew_s"], d["load_f"]), name] = sampling.estimate(values, side)
     return out

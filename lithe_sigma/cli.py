@@ -188,6 +188,15 @@ def check_cell(cell, flavour, corner) -> int:
     for key in sorted(expected - judged):
         print(f"{where}: FAIL: {key[1]} of pin {key[0]} was written with no direct reference")
         failed += 1
+    try:
+        points = gate.judged_points(summary["index_1_s"], summary["index_2_f"])
+    except (KeyError, TypeError, ValueError) as error:
+        print(f"{where}: FAIL: the results name no grid whose points and midpoints were judged ({error!r})")
+        return failed + 1
+    seen: dict = {}
+    for ref in summary["references"]:
+        seen.setdefault((ref["related"], ref["kind"]), set()).add(gate.at(ref["slew_s"], ref["load_f"]))
+    failed += _count_points(where, expected & judged, seen, points, "grid points and midpoints", "direct reference")
     if rows:
         for (arc, kind), v in sorted(gate.judge(rows).items()):
             w = v.worst
@@ -211,9 +220,22 @@ def check_cell(cell, flavour, corner) -> int:
     return failed
 
 
+def _count_points(where, keys, seen: dict, points: set, what: str, judge: str) -> int:
+    """A failure for each table of `keys` that `judge` left out at any of `points`."""
+    failed = 0
+    for key in sorted(keys):
+        missing = sorted(points - seen.get(key, set()), key=lambda p: (float(p[0]), float(p[1])))
+        if missing:
+            s, c = (float(x) for x in missing[0])
+            print(f"{where}: FAIL: {key[1]} of pin {key[0]} was judged by the {judge} at {len(points) - len(missing)} "
+                  f"of the {len(points)} {what} the results name; the first missing is {s * 1e12:.2f} ps, {c * 1e15:.3f} fF")
+            failed += 1
+    return failed
+
+
 def check_montecarlo(where, summary, tables, expected, per_ns, per_pf) -> int:
-    """Each written table read back at the Monte Carlo's check points against its early or late sigma,
-    within 10 % or 0.5 ps. Returns the number of failures."""
+    """Each written table read back at the Monte Carlo's check points against the early or late sigma of
+    the draws the run recorded, within 10 % or 0.5 ps. Returns the number of failures."""
     from . import check as gate
     from .liberty.table import interpolate
 
@@ -221,16 +243,38 @@ def check_montecarlo(where, summary, tables, expected, per_ns, per_pf) -> int:
     if not isinstance(mc, dict) or not isinstance(mc.get("rows"), list):
         print(f"{where}: FAIL: the results hold no Monte Carlo rows; rerun `python3 -m lithe_sigma run`")
         return 1
-    failed, rows = 0, []
+    try:
+        estimates = gate.montecarlo_estimates(mc)
+        points = {gate.at(s, c) for s, c in mc["check_points"]}
+        if not points:
+            raise ValueError("no check point")
+    except (KeyError, TypeError, ValueError) as error:
+        print(f"{where}: FAIL: the Monte Carlo record cannot be read ({error!r}); rerun `python3 -m lithe_sigma run`")
+        return 1
+    failed, rows, seen = 0, [], {}
     for r in mc["rows"]:
         key = (r["related"], r["kind"])
         if key not in expected or key not in tables:
             continue
+        name = "transition" if r["kind"].split(".")[0].endswith("_transition") else "delay"
+        est = estimates.get((r["arc"], gate.at(r["slew_s"], r["load_f"]), name))
+        if est is None:
+            print(f"{where}: FAIL: {r['kind']} of pin {key[0]} has a Monte Carlo row at {r['slew_s'] * 1e12:.2f} ps, "
+                  f"{r['load_f'] * 1e15:.3f} fF with no draws of {r['arc']} recorded there")
+            failed += 1
+            continue
+        reference = getattr(est, r["kind"].rsplit(".", 1)[1])
+        if abs(reference - r["mc_s"]) > 1e-9 * abs(reference):
+            print(f"{where}: FAIL: the run recorded {r['mc_s'] * 1e12:.4f} ps for {r['kind']} of pin {key[0]} at "
+                  f"{r['slew_s'] * 1e12:.2f} ps, {r['load_f'] * 1e15:.3f} fF, but its draws give {reference * 1e12:.4f} ps")
+            failed += 1
+        seen.setdefault(key, set()).add(gate.at(r["slew_s"], r["load_f"]))
         predicted = interpolate(tables[key], r["slew_s"] / per_ns, r["load_f"] / per_pf) * per_ns
-        rows.append(gate.Row(r["arc"], r["kind"], r["slew_s"], r["load_f"], predicted, r["mc_s"], gate.MC_PCT, gate.MC_ABS_S))
-    for key in sorted(expected - {(r["related"], r["kind"]) for r in mc["rows"]}):
+        rows.append(gate.Row(r["arc"], r["kind"], r["slew_s"], r["load_f"], predicted, reference, gate.MC_PCT, gate.MC_ABS_S))
+    for key in sorted(expected - set(seen)):
         print(f"{where}: FAIL: {key[1]} of pin {key[0]} was written with no Monte Carlo reference")
         failed += 1
+    failed += _count_points(where, expected & set(seen), seen, points, "check points", "Monte Carlo")
     for (arc, kind), v in sorted(gate.judge(rows).items()) if rows else ():
         w = v.worst
         failed += not v.passed

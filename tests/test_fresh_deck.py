@@ -1,5 +1,6 @@
 """The pooled direct runs of one point against the same runs as fresh decks run by the ngspice program:
 each node's delay and transition, and the early, late and median shift taken from the fresh values."""
+import dataclasses
 from types import SimpleNamespace
 
 import pytest
@@ -58,9 +59,34 @@ def test_just_inside_and_just_past_the_limit(monkeypatch, delay, transition, fai
         fresh(monkeypatch, printed(delay, transition))
 
 
-def test_swapped_early_and_late_fails(monkeypatch):
-    with pytest.raises(RuntimeError, match="pooled"):
+def test_mirrored_nodes_fail_node_by_node(monkeypatch):
+    with pytest.raises(RuntimeError, match=r"delay at z = -1: \S+ s pooled, \S+ s fresh"):
         fresh(monkeypatch, printed(swap=True))
+
+
+def fresh_spread_changed(monkeypatch, change):
+    """Only the spread of the fresh values, the second of each pair of calls, is changed."""
+    real = flow.reference_mod.spread
+    calls = []
+
+    def spread(by_z, floor_z=None):
+        s = real(by_z, floor_z)
+        calls.append(1)
+        return change(s, by_z) if len(calls) % 2 == 0 else s
+    monkeypatch.setattr(flow.reference_mod, "spread", spread)
+
+
+def test_swapped_early_and_late_fails(monkeypatch):
+    """The nodes agree within FRESH_RTOL, so only the spread comparison sees the swap."""
+    skewed = POOLED[ARCS[1].key][0]
+    s = flow.reference_mod.spread(skewed)
+    assert s.late - s.early > 100 * 2 * flow.FRESH_RTOL * max(skewed.values())
+
+    def swapped(s, by_z):
+        return dataclasses.replace(s, early=s.late, late=s.early) if by_z[0.0] == skewed[0.0] else s
+    fresh_spread_changed(monkeypatch, swapped)
+    with pytest.raises(RuntimeError, match=rf"{ARCS[1].key}/0 early \S+ s pooled, \S+ s fresh"):
+        fresh(monkeypatch, printed(1 + 0.5e-5))
 
 
 def test_a_missing_measure_fails(monkeypatch):
@@ -88,6 +114,21 @@ def test_skewness_just_either_side_of_its_limit(monkeypatch, share, fails):
     monkeypatch.setattr(flow.reference_mod, "spread", spread)
     if fails:
         with pytest.raises(RuntimeError, match="skewness"):
+            fresh(monkeypatch, printed())
+    else:
+        fresh(monkeypatch, printed())
+
+
+@pytest.mark.parametrize("what", ["early", "late", "median_shift"])
+@pytest.mark.parametrize("share,fails", [(0.99, False), (1.01, True)])
+def test_early_late_and_median_shift_just_either_side_of_their_limit(monkeypatch, what, share, fails):
+    """Each is held to twice FRESH_RTOL of the largest T."""
+    def moved(s, by_z):
+        limit = 2 * flow.FRESH_RTOL * max(abs(x) for x in by_z.values())
+        return dataclasses.replace(s, **{what: getattr(s, what) + share * limit})
+    fresh_spread_changed(monkeypatch, moved)
+    if fails:
+        with pytest.raises(RuntimeError, match=rf"/0 {what} \S+ s pooled, \S+ s fresh"):
             fresh(monkeypatch, printed())
     else:
         fresh(monkeypatch, printed())

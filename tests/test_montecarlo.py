@@ -38,15 +38,21 @@ def test_check_points_are_the_centre_and_two_corners():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_slowest_side_state_is_taken_in_both_orders(order):
+def test_the_slowest_side_state_is_taken_per_edge_and_point_in_both_orders(order):
     @dataclass(frozen=True)
     class Arc:
         key: str
+        out_edge: str
         related: str = "A"
-        out_edge: str = "rise"
-    arcs = [Arc("a_rise_b0"), Arc("a_rise_b1")][::order]
-    nominal = {(1.0, 2.0): {"a_rise_b0": (5.0,), "a_rise_b1": (7.0,)}}
-    assert [a.key for a, _s, _c in mc.slowest_side(arcs, [(1.0, 2.0)], nominal)] == ["a_rise_b1"]
+
+    # rise, fall, fall, rise: the rise group comes out first in both orders
+    arcs = [Arc("a_rise_b0", "rise"), Arc("a_fall_b0", "fall"), Arc("a_fall_b1", "fall"), Arc("a_rise_b1", "rise")][::order]
+    nominal = {(1.0, 2.0): {"a_rise_b0": (5.0,), "a_rise_b1": (7.0,), "a_fall_b0": (6.0,), "a_fall_b1": (4.0,)},
+               (3.0, 4.0): {"a_rise_b0": (9.0,), "a_rise_b1": (8.0,), "a_fall_b0": (3.0,), "a_fall_b1": (5.0,)}}
+
+    picked = mc.slowest_side(arcs, [(1.0, 2.0), (3.0, 4.0)], nominal)
+    assert [(a.key, s, c) for a, s, c in picked] == [("a_rise_b1", 1.0, 2.0), ("a_fall_b0", 1.0, 2.0),
+                                                     ("a_rise_b0", 3.0, 4.0), ("a_fall_b1", 3.0, 4.0)]
 
 
 def test_the_device_count_just_inside_and_just_past_the_limit(ctx):

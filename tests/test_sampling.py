@@ -208,6 +208,19 @@ def test_bootstrap_holds_the_slope():
     assert (interval.resamples, interval.seed, interval.level) == (1000, BOOTSTRAP_SEED, 0.95)
 
 
+def test_bootstrap_keeps_early_and_late_apart():
+    values = list(np.exp(Z))
+    result = estimate(values)
+    interval = bootstrap(STRATA, values)
+
+    # exp(z) spreads 1 - 1/e below its median and e - 1 above it
+    assert interval.early[0] <= result.early <= interval.early[1]
+    assert interval.late[0] <= result.late <= interval.late[1]
+    assert interval.early[1] < interval.late[0]
+    assert not interval.early[0] <= result.late <= interval.early[1]
+    assert not interval.late[0] <= result.early <= interval.late[1]
+
+
 def test_bootstrap_is_repeatable():
     interval = bootstrap(STRATA, LINE)
     assert bootstrap(STRATA, LINE) == interval
