@@ -33,11 +33,20 @@ PASSED = {"arc": "c_fall_a1b1", "kind": "ocv_sigma_fall_transition.early", "pass
           "on": dict(ON, failing=0, worst_rel=0.573, worst_ps=0.114, median_rel=0.025),
           "between": dict(BETWEEN, failing=0, worst_rel=0.267, worst_ps=0.2, worst_slew_ps=1217.37, worst_load_ff=17.41,
                           median_rel=0.024)}
+WRITTEN = {"arc": "a_fall_b1c1", "kind": "ocv_sigma_cell_fall.late", "passed": True, "points": 221, "failing": 0,
+           "worst_rel": 0.031, "worst_ps": 0.041, "worst_slew_ps": 1500.0, "worst_load_ff": 1.28858, "median_rel": 0.004,
+           "on": dict(ON, failing=0, worst_rel=0.031, worst_ps=0.041, median_rel=0.004),
+           "between": dict(BETWEEN, failing=0, worst_rel=0.024, worst_ps=0.03, median_rel=0.005)}
 COMPACT = {"arc": "a_fall_b1c1", "kind": "ocv_sigma_cell_fall.late", "passed": False, "points": 116, "failing": 65,
            "worst_rel": 7.5624, "worst_ps": 2.5551, "worst_slew_ps": 1500.0, "worst_load_ff": 1.28858, "median_rel": 0.1415}
 MISS = {"key": "miss:nand3_1/A.ocv_sigma_cell_fall.early/std/tt_025C_1v80", "arc": "a_fall_b1c1",
         "kind": "ocv_sigma_cell_fall.early", "failing": 12, "points": 221, "worst_rel": 0.5216, "worst_ps": 0.7128,
         "at_slew_ps": 1217.37, "at_load_ff": 1.6327, "predicted_ps": 2.0793, "reference_ps": 1.3665, "median_rel": 0.0150}
+# met the direct reference and missed the Monte Carlo, so left out
+MISS_MC = {"key": "miss:nand3_1/C.ocv_sigma_fall_transition.early/std/tt_025C_1v80", "arc": "c_fall_a1b1",
+           "kind": "ocv_sigma_fall_transition.early",
+           "montecarlo": {"failing": 1, "points": 3, "worst_rel": 0.125, "worst_ps": 1.0, "at_slew_ps": 1500.0,
+                          "at_load_ff": 1.28858, "predicted_ps": 9.0, "reference_ps": 8.0, "low_ps": 7.4, "high_ps": 8.6}}
 
 MC_PCT, MC_ABS_S = 10.0, 0.5e-12
 
@@ -97,7 +106,7 @@ RESULTS = {
     "anchors": [{"i": 0, "j": 0, "slew_s": 1e-11, "load_f": 5e-16, "delta": 0.02}],
     "structures": {"a_fall_b1c1/0": {"kappa": 0.6955, "beta": 5.0, "at_bound": ["beta"], "undetermined": []},
                    "a_rise_b1c1/0": {"kappa": 0.2662, "beta": 2.68, "at_bound": [], "undetermined": []}},
-    "verdicts": [VERDICT, PASSED], "verdicts_compact": [COMPACT], "misses": [MISS],
+    "verdicts": [VERDICT, PASSED, WRITTEN], "verdicts_compact": [COMPACT], "misses": [MISS, MISS_MC],
     "written_tables": [["A", "ocv_sigma_cell_fall.late"]], "written": [["a_fall_b1c1", "ocv_sigma_cell_fall.late"]],
     "montecarlo": MONTECARLO,
     "references": [reference("ocv_sigma_cell_fall.late", 1.0e-12, 0.9e-12),
@@ -260,10 +269,29 @@ def test_on_and_between_figures_are_printed_per_table():
     text = _render(RESULTS)
     assert ("| a_fall_b1c1 | ocv_sigma_cell_fall.early | 121, 4 | -6.0 % (-0.255 ps) at 1500.0 ps, 1.29 fF | 1.7 % | "
             "100, 8 | +52.2 % (+0.713 ps) at 1217.4 ps, 1.63 fF | 1.2 % | no |") in text
-    assert "| c_fall_a1b1 | ocv_sigma_fall_transition.early | 121, 0 |" in text and "| 2.4 % | yes |" in text
-    assert "1 of 2 judged tables meet the gate and are written." in text
+    assert ("| a_fall_b1c1 | ocv_sigma_cell_fall.late | 121, 0 | +3.1 % (+0.041 ps) at 1500.0 ps, 1.29 fF | 0.4 % | "
+            "100, 0 | +2.4 % (+0.030 ps) at 1217.4 ps, 1.63 fF | 0.5 % | yes |") in text
+    assert ("| c_fall_a1b1 | ocv_sigma_fall_transition.early | 121, 0 | +57.3 % (+0.114 ps) at 1500.0 ps, 1.29 fF | 2.5 % | "
+            "100, 0 | +26.7 % (+0.200 ps) at 1217.4 ps, 17.41 fF | 2.4 % | no |") in text
+    assert "2 of 3 judged tables meet this gate. Of those, the 1 that meets the Monte Carlo's gate too is written." in text
     assert ("| miss:nand3_1/A.ocv_sigma_cell_fall.early/std/tt_025C_1v80 | 12 of 221 | +52.2 % (+0.713 ps) at 1217.4 ps, "
             "1.63 fF | 2.079 / 1.367 | 1.5 % |") in text
+    assert ("| miss:nand3_1/C.ocv_sigma_fall_transition.early/std/tt_025C_1v80 | - | - | - | - | 1 of 3 | +12.5 % "
+            "(+1.000 ps) at 1500.0 ps, 1.29 fF | 9.000 / 8.000 (7.400 to 8.600) |") in text
+
+
+@pytest.mark.parametrize("written,match", [
+    ([["a_fall_b1c1", "ocv_sigma_cell_fall.late"], ["a_fall_b1c1", "ocv_sigma_cell_fall.early"]], "missed the direct"),
+    ([["a_fall_b1c1", "ocv_sigma_cell_fall.late"], ["b_fall_a1c1", "ocv_sigma_cell_fall.late"]], "no verdict"),
+    ([["a_fall_b1c1", "ocv_sigma_cell_fall.late"], "c_fall_a1b1"], "is not \\[arc, kind\\]"),
+])
+def test_a_written_table_the_direct_gate_did_not_pass_fails(written, match):
+    results = copy.deepcopy(RESULTS)
+    results["written"] = written
+    for r in results["montecarlo"]["rows"]:
+        r["written"] = [r["arc"], r["kind"]] in written
+    with pytest.raises(ValueError, match=match):
+        _render(results)
 
 
 @pytest.mark.parametrize("where", ["on", "between"])

@@ -200,7 +200,7 @@ def _worst(fig: Record) -> str:
             f"{fig.number('worst_slew_ps'):.1f} ps, {fig.number('worst_load_ff'):.2f} fF")
 
 
-def _gate_rows(verdicts: list) -> list:
+def _gate_rows(verdicts: list, written: set) -> list:
     lines = ["| arc | table | grid points, failing | worst on the grid | median | midpoints, failing | worst between points "
              "| median | written |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -212,8 +212,25 @@ def _gate_rows(verdicts: list) -> list:
                              f"{between['points']} ({on['failing']} and {between['failing']} failing)")
         lines.append(f"| {v['arc']} | {v['kind']} | {on['points']}, {on['failing']} | {_worst(on)} | "
                      f"{100 * on.number('median_rel'):.1f} % | {between['points']}, {between['failing']} | {_worst(between)} | "
-                     f"{100 * between.number('median_rel'):.1f} % | {'yes' if v['passed'] else 'no'} |")
+                     f"{100 * between.number('median_rel'):.1f} % | {'yes' if (v['arc'], v['kind']) in written else 'no'} |")
     return lines
+
+
+def _written(s: Record, verdicts: list) -> set:
+    """The results' written (arc, kind) pairs. Each must have met the direct reference's gate."""
+    if not isinstance(s["written"], list):
+        raise ValueError(f"report: written in the results is not a list ({s['written']!r})")
+    for i, entry in enumerate(s["written"]):
+        if not (isinstance(entry, list) and len(entry) == 2 and all(isinstance(x, str) for x in entry)):
+            raise ValueError(f"report: written[{i}] of the results is not [arc, kind] ({entry!r})")
+    written = {tuple(entry) for entry in s["written"]}
+    passed = {(v["arc"], v["kind"]): v["passed"] for v in verdicts}
+    for arc, kind in sorted(written):
+        if (arc, kind) not in passed:
+            raise ValueError(f"report: {arc} {kind} is written but has no verdict of the direct reference")
+        if not passed[(arc, kind)]:
+            raise ValueError(f"report: {arc} {kind} is written but missed the direct reference's gate")
+    return written
 
 
 def _compact_rows(verdicts: list) -> list:
@@ -518,7 +535,8 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None, 
 
     # gate
     verdicts = s["verdicts"]
-    written = sum(bool(v["passed"]) for v in verdicts)
+    written = _written(s, verdicts)
+    met = sum(bool(v["passed"]) for v in verdicts)
     out += ["", "## Sigma against the direct reference", "",
             "The direct reference runs the arcs deck with every device lengthened together at z = -1 and +1, and at the",
             "other nodes wherever the surrogate or those two runs find T turning, and takes the quantiles in the same way.",
@@ -526,8 +544,10 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None, 
             f"bilinearly. The gate is {SIGMA_PCT:g} % or {SIGMA_ABS_S * PS:g} ps, whichever is larger, on the early and the late",
             "table, on and between the grid points. A table that misses is left out of the Liberty and listed in",
             "signoff/pending.", ""]
-    out += _gate_rows(verdicts)
-    out += ["", f"{written} of {len(verdicts)} judged tables meet the gate and are written.", ""]
+    out += _gate_rows(verdicts, written)
+    out += ["", f"{met} of {len(verdicts)} judged tables meet this gate. Of those, the {len(written)} that "
+            f"{'meets' if len(written) == 1 else 'meet'} the Monte Carlo's gate too {'is' if len(written) == 1 else 'are'} "
+            "written.", ""]
 
     misses = s["misses"]
     out += ["### Misses", ""]
