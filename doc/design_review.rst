@@ -2,10 +2,12 @@ Design review
 =============
 
 lithe-sigma writes LVF sigma tables for sky130_fd_sc_hd cells from its own ngspice runs, to the
-architecture as it stands in revision 2. nand3_1 is built for flavour ``std`` at tt_025C_1v80, and its
+architecture as it stands in revision 3. nand3_1 is built for flavour ``std`` at tt_025C_1v80, and its
 early and late tables are written by the method described below the table. The plan was reviewed in
 the first round of *lithe-sigma: design review of the architecture* (R1 to R11), in a second review of
 the plan (cases C1 to C4) and in round 2 of the same review, after the first landing (R12 to R18).
+Round 3 (R19 to R23) sets the method's cost, the sigma grid's rounds and CI's fixed list. None of its
+fixes is built yet, so its findings get their rows with the parts that build them.
 
 For each finding the table gives the failing case in short, its severity, the fix as it now stands in
 the architecture, the test or run that covers it, and the ``todo:`` row of signoff/pending for what is
@@ -64,12 +66,18 @@ Findings
        dropped (C4).
      - ``lithe_sigma/sampling.py`` and ``tests/test_sampling.py`` (stratification, Hazen's sample
        quantiles on distributions with known quantiles, censoring, and a bootstrap that resamples within
-       pairs of neighbouring strata). ``lithe_sigma/cell/montecarlo.py`` runs nand3_1 with one seed per
+       pairs of neighbouring strata, and a skewed T = exp(z) whose early and late intervals lie apart, each
+       around its own estimate). ``lithe_sigma/cell/montecarlo.py`` runs nand3_1 with one seed per
        cell, flavour and corner. At the three check points the 95 % half-width is 1.0 to 3.9 % of the
        estimate for all 72 early and late values, so no arc class comes near the 10 % bound. Every
        written table meets 10 % or 0.5 ps at every check point (worst share of the bound 0.32, A
-       cell_rise late at 10 ps and 146.5 fF), and ``python3 -m lithe_sigma check`` holds it again on the
-       written Liberty (``tests/test_cli_check.py`` just inside and just past 10 % and 0.5 ps).
+       cell_rise late at 10 ps and 146.5 fF). ``tests/test_montecarlo_gate.py`` builds the gate rows from
+       draws whose early and late differ and holds each type to its own quantiles, through to the written
+       set and the miss rows of ``run``. The run records every DUT's T per draw, and ``python3 -m
+       lithe_sigma check`` takes early and late from those draws again, judges the written Liberty against
+       them at every check point the results name, and fails where a recorded value differs from its
+       draws or a check point is missing (``tests/test_cli_check.py``, just inside and just past 10 % and
+       0.5 ps, and a row that holds the table's own value over draws 20 % below it).
      - ``todo:chains``
    * - R4
      - ``alterparam la=… lb=…`` on a chain changed only ``la``, silently, and values survive
@@ -86,8 +94,12 @@ Findings
        arcs deck (``lithe_sigma/cell/bench.py``). Each run of ``python3 -m lithe_sigma run`` reruns every
        direct-reference node of the grid's centre as a freshly rendered deck under the ngspice program,
        and fails unless each node's delay and transition match the pooled run to 1e-5 and the early,
-       late and median shift taken from them agree (``lithe_sigma.flow.fresh_reference``,
-       ``tests/test_fresh_deck.py``, which also fails a swap of early and late).
+       late and median shift taken from them agree within twice 1e-5 of the largest T
+       (``lithe_sigma.flow.fresh_reference``). ``tests/test_fresh_deck.py`` fails mirrored node values on
+       the per-node message, and a swap of early and late in the fresh spread of an arc whose early and
+       late differ by about 1100 times that limit, with every node within 1e-5, on the spread comparison
+       alone. Early, late and median shift each pass at 0.99 of the limit and fail at 1.01. With that
+       comparison taken out of a copy of the product, those four cases fail.
      - The same checks on the chain decks come with ``todo:chains``.
    * - R5
      - Lengthening a whole 3-stage chain by 6 nm moved stage 2's rise by +2.89 ps, its own devices
@@ -133,7 +145,10 @@ Findings
        1,000 devices, model bins are trimmed, and workers are bounded by memory (3.2, 3.3).
      - The arcs deck of ``lithe_sigma/cell/bench.py``. The trimmed model library of
        ``lithe_sigma/kit/models.py``, held equal to the kit's in ``tests/test_models.py``. Workers from
-       cores and free memory, or ``LITHE_WORKERS``, in ``lithe_sigma/spice/pool.py``.
+       cores and free memory, or ``LITHE_WORKERS``, in ``lithe_sigma/spice/pool.py``. The Monte Carlo
+       deck takes the slowest side state of each pin and output edge at each check point
+       (``montecarlo.slowest_side``), tested with two edges of two side states each at two points whose
+       slower state differs, in both orders.
      - ``todo:cell-a222oi_1``, ``todo:cell-mux2i_2``
    * - R9
      - nand3_1 Monte Carlo on the all-point deck takes 53 CPU-min per flavour, the release about
@@ -250,9 +265,11 @@ Findings
        (3.1, 3.2, 4.4).
      - Floors and accepted warnings as in R1. ``quantiles.nodes`` drops every node below the cell's
        floor, and ``quantiles.spread`` never gives a draw below it a value of T
-       (``tests/test_quantiles.py``). At tt the floor lies below every node. The ff floor of
-       pfet_01v8_hvt, 0.142 µm (z = −1.33), was measured by the sweep but the corner is not built. Monte
-       Carlo draws below the floor are censored as in C4.
+       (``tests/test_quantiles.py``). At tt the floor lies below every node. At ff_n40C_1v95 the sweep
+       puts pfet_01v8_hvt's floor (W 1.0 µm) at 0.142 µm, z = −1.33, stopped at 0.141 µm by ``Pdibl1 …
+       is negative`` (``device_floor('ff_n40C_1v95', 'pfet_01v8_hvt', 1.0, 0.15)`` of
+       ``lithe_sigma.device.floor`` at 50fadcf), but the corner is not built. Monte Carlo draws below the
+       floor are censored as in C4.
      - ``todo:corner-ss_100C_1v60``, ``todo:corner-ff_n40C_1v95``
    * - R15
      - At 122 ps and 8.56 fF, 86 to 94 % of the rise transition's variance lies beyond ±11 nm. A
@@ -277,7 +294,8 @@ Findings
      - Every length the project varies is the device's drawn length (``lithe_sigma/kit/netlist.py``,
        ``lithe_sigma/cell/bench.py``). ``lithe_sigma/device/polycd.py`` and ``tests/test_polycd.py``
        hold I_dsat by drawn length within 1 % of the ``sw_polycd`` route down to −11 nm. The largest
-       difference is +0.140 % (pfet_01v8_hvt at −11 nm), and nfet_01v8 agrees to 6e-15.
+       difference is +0.1403 % (pfet_01v8_hvt at −11 nm), and nfet_01v8 shows none at the 1e-4 % printed
+       (``pytest -q -s tests/test_polycd.py`` at 50fadcf).
      - ``todo:cell-dfrtp_4`` for special_nfet_01v8
    * - R17
      - At z = −2.857 (186 ps, 8.56 fF) the first-order shift −x/V' gives −6.8 / +8.4 / +31.1 ps at

@@ -53,7 +53,7 @@ def test_a_match_passes_and_names_every_figure(monkeypatch):
 ])
 def test_just_inside_and_just_past_the_limit(monkeypatch, delay, transition, fails):
     if fails:
-        with pytest.raises(RuntimeError, match="pooled"):
+        with pytest.raises(RuntimeError, match=r"(delay|transition) at z = \S+: \S+ s pooled, \S+ s fresh"):
             fresh(monkeypatch, printed(delay, transition))
     else:
         fresh(monkeypatch, printed(delay, transition))
