@@ -37,6 +37,9 @@ there. Early and late come from the sample quantiles (Hazen's plotting positions
 within pairs of neighbouring strata give their 95 % interval. A written table must lie within 10 % or
 0.5 ps of the Monte Carlo at every check point, or it is left out and listed like a miss of the direct
 reference. One sample per run is rendered again as a deck of its own and run by `ngspice -b`, and must match.
+`check` reads the written Liberty back and takes early and late again from the T per draw that the run
+recorded, and it fails unless every written table was judged at every grid point, every midpoint and
+every check point that the results name.
 
 Built so far: nand3_1, flavour `std` (the kit's own netlist), corner tt_025C_1v80. Everything else not
 built stands as `todo:` rows in `signoff/pending`. The figures of the last committed run are in
@@ -116,7 +119,7 @@ they are missing.
 | where | what |
 |---|---|
 | `build/lib/` | the written Liberty, one per flavour and corner |
-| `build/results/` | each cell's figures, `<cell>-<flavour>-<corner>.json` (fits, floors, direct references, verdicts on and between points, the Monte Carlo rows with their intervals, CPU time, the commit the run started from, the cell's Liberty group) |
+| `build/results/` | each cell's figures, `<cell>-<flavour>-<corner>.json` (fits, floors, direct references, verdicts on and between points, the Monte Carlo rows with their intervals and every DUT's T per draw, CPU time, the commit the run started from, the cell's Liberty group) |
 | `build/cache/` | stage results keyed by the hash of their inputs and source files, and the nominal runs' waveforms that the sensitivity stage reads |
 | `reports/` | short committed reports (`python3 -m lithe_sigma report`) |
 | `libs/samples/` | the committed Liberty sample, which signoff compares with the fresh build |
