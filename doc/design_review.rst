@@ -322,8 +322,9 @@ Findings
      - CPU time per stage in the report. In the CI run at ae49749 the device tables (two devices,
        nine length nodes) took 247 CPU-s, the sigma stages 1469 CPU-s (R = 9.21 times the nominal
        tables' 159 CPU-s) and the direct reference 2437 CPU-s, at two transients per point where T is
-       monotonic and eight where it turns. The CI run at 60546af, on 8 cores, made the same selection,
-       2258 runs at 283 points, of which 265 are judged on the final grid (442 and 124 first-pass runs
+       monotonic and eight where it turns. The CI run at 60546af, on 8 cores, added the same sigma
+       refinement points and wrote the same 7 tables. Its direct reference ran 2258 runs at 283 points,
+       of which 265 are judged on the final grid (442 and 124 first-pass runs
        and 1320 and 372 second-pass runs in its two rounds, counted from the runs of its
        ``reference_first`` and ``reference_second`` stages under ``build/cache``). These exceed the
        stage targets of the architecture, section 8, on this machine. The Monte Carlo deck holds 18 DUTs
