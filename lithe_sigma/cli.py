@@ -184,8 +184,10 @@ def check_cell(cell, flavour, corner) -> int:
         t = tables[key]
         predicted = interpolate(t, ref["slew_s"] / per_ns, ref["load_f"] / per_pf) * per_ns
         rows.append(gate.Row(ref["arc"], ref["kind"], ref["slew_s"], ref["load_f"], predicted, ref["sigma_reference_s"]))
-    judged = {(r["related"], r["kind"]) for r in summary["references"]}
-    for key in sorted(expected - judged):
+    seen: dict = {}
+    for ref in summary["references"]:
+        seen.setdefault((ref["related"], ref["kind"]), set()).add(gate.at(ref["slew_s"], ref["load_f"]))
+    for key in sorted(expected - set(seen)):
         print(f"{where}: FAIL: {key[1]} of pin {key[0]} was written with no direct reference")
         failed += 1
     try:
@@ -193,10 +195,7 @@ def check_cell(cell, flavour, corner) -> int:
     except (KeyError, TypeError, ValueError) as error:
         print(f"{where}: FAIL: the results name no grid whose points and midpoints were judged ({error!r})")
         return failed + 1
-    seen: dict = {}
-    for ref in summary["references"]:
-        seen.setdefault((ref["related"], ref["kind"]), set()).add(gate.at(ref["slew_s"], ref["load_f"]))
-    failed += _count_points(where, expected & judged, seen, points, "grid points and midpoints", "direct reference")
+    failed += _count_points(where, expected & set(seen), seen, points, "grid points and midpoints", "direct reference")
     if rows:
         for (arc, kind), v in sorted(gate.judge(rows).items()):
             w = v.worst

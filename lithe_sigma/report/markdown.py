@@ -286,8 +286,6 @@ def _montecarlo(s: Record, stem: str) -> list:
         raise ValueError("report: the Monte Carlo holds no rows")
     if not s["references"]:
         raise ValueError("report: the results hold no direct reference rows")
-    if not isinstance(s["written"], list):
-        raise ValueError(f"report: written in the results is not a list ({s['written']!r})")
 
     out = ["", "## Sigma against the Monte Carlo", "",
            f"The Monte Carlo reference draws {samples} values of z with seed {mc['seed']}, one in each of {strata} "
