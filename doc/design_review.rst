@@ -95,7 +95,7 @@ Findings
        direct-reference node of the grid's centre as a freshly rendered deck under the ngspice program,
        and fails unless each node's delay and transition match the pooled run to 1e-5 and the early,
        late and median shift taken from them agree within twice 1e-5 of the largest T
-       (``lithe_sigma.flow.fresh_reference``). ``tests/test_fresh_deck.py`` fails mirrored node values on
+       (``lithe_sigma.stages.direct.fresh_reference``). ``tests/test_fresh_deck.py`` fails mirrored node values on
        the per-node message, and a swap of early and late in the fresh spread of an arc whose early and
        late differ by about 1100 times that limit, with every node within 1e-5, on the spread comparison
        alone. Early, late and median shift each pass at 0.99 of the limit and fail at 1.01. With that

@@ -74,28 +74,30 @@ def _misses(result, cell, flavour, corner) -> tuple:
 
 def run(args) -> int:
     from . import flow
+    from .stages import common, library
+    from .stages import summary as summary_mod
 
-    flow.check_request(args.cell, args.flavour, args.corner)
-    contexts = {cell: flow.context(cell, args.flavour, args.corner) for cell in args.cell}
-    source = flow.source_state()
+    common.check_request(args.cell, args.flavour, args.corner)
+    contexts = {cell: common.context(cell, args.flavour, args.corner) for cell in args.cell}
+    source = summary_mod.source_state()
     for cell in args.cell:
         t0 = time.time()
         out = RESULTS / f"{_sample(cell, args.flavour, args.corner)}.json"
         if args.nominal_only:
             result = flow.nominal_only(contexts[cell])
-            _write_json(out, flow.nominal_summary(result, source))
+            _write_json(out, summary_mod.nominal_summary(result, source))
             print(f"{cell}: nominal tables only, no sigma (--nominal-only); results {out}")
             continue
         result = flow.characterise(contexts[cell])
         written, misses = _misses(result, cell, args.flavour, args.corner)
-        summary = flow.summary(result, written, misses, source)
+        summary = summary_mod.summary(result, written, misses, source)
         summary["wall_s"] = round(time.time() - t0, 1)
         _write_json(out, summary)
         print(f"{cell}: {len(written)} of {len(result['verdicts'])} sigma tables met the gate; results {out}")
         for m in misses:
             print(f"  {m['key']}: {_miss_text(m)}")
-    path = flow.write_library(args.flavour, args.corner, RESULTS, LIB_DIR)
-    held = list(flow.results_for(args.flavour, args.corner, RESULTS))
+    path = library.write_library(args.flavour, args.corner, RESULTS, LIB_DIR)
+    held = list(library.results_for(args.flavour, args.corner, RESULTS))
     print(f"wrote {path} with {len(held)} cells ({', '.join(held)})")
     return 0
 
@@ -132,7 +134,7 @@ def _cells(args) -> list:
     """The cells named, or every cell with results for the flavour and corner."""
     if args.cell:
         return args.cell
-    from .flow import results_for
+    from .stages.library import results_for
     found = list(results_for(args.flavour, args.corner, RESULTS))
     if not found:
         raise UsageError(f"no results for {args.flavour} at {args.corner} in {RESULTS}: run `python3 -m lithe_sigma run` first")
@@ -345,7 +347,7 @@ def main(argv=None) -> int:
     args = p.parse_args(argv)
     if args.command == "run" and not args.cell:
         args.cell = list(DEFAULT_CELLS)
-    from .flow import InputError
+    from .stages.common import InputError
     from .kit.header import HeaderError
     try:
         return {"run": run, "check": check, "pending": pending, "report": report}[args.command](args)

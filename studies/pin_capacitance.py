@@ -345,7 +345,7 @@ def report(results: dict, notes: dict, revision: tuple) -> str:
         f"A pin's capacitance is the charge that the related pin's ideal source delivers over the whole transient, "
         f"over V_DD, at the kit grid's centre slew ({centre * 1e12:.1f} ps) and smallest load "
         f"({smallest * 1e15:.1f} fF), averaged over the pin's arcs of each input edge "
-        f"(`capacitances` in lithe_sigma/flow.py, the `q_d` measures of lithe_sigma/cell/bench.py). "
+        f"(`capacitances` in lithe_sigma/stages/library.py, the `q_d` measures of lithe_sigma/cell/bench.py). "
         f"Pin {PIN} is sensitised with {sensitised}. The kit's Liberty gives {KIT_FIGURE_FF:.3f} fF. "
         f"Every row was run with the arcs bench and the ngspice binding and differs from the first in what its "
         f"label names. The extracted rows use the kit's layout of {CELL} extracted here with magic and its sky130A "

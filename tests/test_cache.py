@@ -126,8 +126,8 @@ def test_numpy_results_are_stored_as_lists(source):
     assert cache.cached("nominal", INPUTS, [source], compute) == {"delay": [[1.0, 2.0], [3.0, 4.0]], "n": 3}
 
 
-def _bench_cache_key(flow, ctx) -> str:
-    return cache.key("nominal", {"bench": flow._bench_key(ctx), "runs": []}, flow.BENCH_SOURCES)
+def _bench_cache_key(common, ctx) -> str:
+    return cache.key("nominal", {"bench": common._bench_key(ctx), "runs": []}, common.BENCH_SOURCES)
 
 
 @pytest.fixture
@@ -141,40 +141,40 @@ def home(monkeypatch):
 
 
 def test_the_same_inputs_under_another_home_read_the_cache(tmp_path, home):
-    from lithe_sigma import flow
+    from lithe_sigma.stages import common
     home(tmp_path / "first")
-    first = flow.context("nand3_1")
+    first = common.context("nand3_1")
     home(tmp_path / "second")
-    second = flow.context("nand3_1")
+    second = common.context("nand3_1")
     assert first.models_path != second.models_path
     assert str(tmp_path / "second") in str(second.models_path)
-    assert _bench_cache_key(flow, first) == _bench_cache_key(flow, second)
-    assert flow._kit_key(first) == flow._kit_key(second)
+    assert _bench_cache_key(common, first) == _bench_cache_key(common, second)
+    assert common._kit_key(first) == common._kit_key(second)
 
 
 def test_a_changed_deck_template_recomputes(tmp_path, monkeypatch):
-    from lithe_sigma import flow
     from lithe_sigma.cell import bench
-    ctx = flow.context("nand3_1")
-    before = _bench_cache_key(flow, ctx)
+    from lithe_sigma.stages import common
+    ctx = common.context("nand3_1")
+    before = _bench_cache_key(common, ctx)
     copy = tmp_path / "arcs.sp"
     copy.write_text(bench.DECK.read_text() + "* one more line\n")
     monkeypatch.setattr(bench, "DECK", copy)
-    assert _bench_cache_key(flow, ctx) != before
+    assert _bench_cache_key(common, ctx) != before
 
 
 def test_every_deck_template_and_the_binding_are_sources():
-    from lithe_sigma import flow
     from lithe_sigma.spice import ngspice
-    assert cache.deck("arcs.sp") in flow.BENCH_SOURCES and ngspice in flow.BENCH_SOURCES
+    from lithe_sigma.stages import common
+    assert cache.deck("arcs.sp") in common.BENCH_SOURCES and ngspice in common.BENCH_SOURCES
     with pytest.raises(FileNotFoundError):
         cache.deck("no_such_deck.sp")
 
 
 def test_the_ngspice_key_is_the_library_own_version_string():
-    from lithe_sigma import flow
     from lithe_sigma.spice.ngspice import NgSpice
-    version = flow._versions()["ngspice"]
+    from lithe_sigma.stages import common
+    version = common._versions()["ngspice"]
     assert NgSpice.get().version.strip("* ") in version
     assert "Creation Date" in version and version != "ngspice-45"
 

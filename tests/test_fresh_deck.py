@@ -5,8 +5,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from lithe_sigma import flow
 from lithe_sigma.cell.arcs import Arc
+from lithe_sigma.stages import direct
 
 ARCS = [Arc("A", "Y", "fall", "rise", (("B", 1),), "negative_unate"),
         Arc("A", "Y", "rise", "fall", (("B", 1),), "negative_unate")]
@@ -21,10 +21,10 @@ POOLED = {ARCS[0].key: {0: {0.0: 31.2e-12, -1.0: 30.1e-12, 0.5: 31.8e-12, 1.0: 3
 def fresh(monkeypatch, found):
     bench = SimpleNamespace(th=SimpleNamespace(slew_derate=0.5), arcs=ARCS, nominal={})
     ctx = SimpleNamespace(arcs=ARCS, bench=bench, sigma_rel=0.04)
-    monkeypatch.setattr(flow, "_bench_key", lambda ctx, bench=None: {})
-    monkeypatch.setattr(flow.cache, "cached", lambda stage, inputs, sources, compute: found)
+    monkeypatch.setattr(direct, "_bench_key", lambda ctx, bench=None: {})
+    monkeypatch.setattr(direct.cache, "cached", lambda stage, inputs, sources, compute: found)
     # z = +0.5 is a node of the second pass, which runs on a deck of its own
-    return flow.fresh_reference(ctx, (1e-10, 5e-15), POOLED, bench, None, {z: 1e-9 for z in ZS})
+    return direct.fresh_reference(ctx, (1e-10, 5e-15), POOLED, bench, None, {z: 1e-9 for z in ZS})
 
 
 def printed(scale_delay=1.0, scale_transition=1.0, swap=False):
@@ -66,21 +66,21 @@ def test_mirrored_nodes_fail_node_by_node(monkeypatch):
 
 def fresh_spread_changed(monkeypatch, change):
     """Only the spread of the fresh values, the second of each pair of calls, is changed."""
-    real = flow.reference_mod.spread
+    real = direct.reference_mod.spread
     calls = []
 
     def spread(by_z, floor_z=None):
         s = real(by_z, floor_z)
         calls.append(1)
         return change(s, by_z) if len(calls) % 2 == 0 else s
-    monkeypatch.setattr(flow.reference_mod, "spread", spread)
+    monkeypatch.setattr(direct.reference_mod, "spread", spread)
 
 
 def test_swapped_early_and_late_fails(monkeypatch):
     """The nodes agree within FRESH_RTOL, so only the spread comparison sees the swap."""
     skewed = POOLED[ARCS[1].key][0]
-    s = flow.reference_mod.spread(skewed)
-    assert s.late - s.early > 100 * 2 * flow.FRESH_RTOL * max(skewed.values())
+    s = direct.reference_mod.spread(skewed)
+    assert s.late - s.early > 100 * 2 * direct.FRESH_RTOL * max(skewed.values())
 
     def swapped(s, by_z):
         return dataclasses.replace(s, early=s.late, late=s.early) if by_z[0.0] == skewed[0.0] else s
@@ -101,17 +101,17 @@ def test_a_missing_measure_fails(monkeypatch):
 def test_skewness_just_either_side_of_its_limit(monkeypatch, share, fails):
     """The skewness is held to twice FRESH_RTOL of the largest T over Q+ - Q-."""
     import dataclasses
-    real = flow.reference_mod.spread
+    real = direct.reference_mod.spread
     calls = []
 
     def spread(by_z, floor_z=None):
         s = real(by_z, floor_z)
         calls.append(1)
         if len(calls) % 2 == 0:
-            limit = 2 * flow.FRESH_RTOL * max(abs(x) for x in by_z.values()) / (s.late + s.early)
+            limit = 2 * direct.FRESH_RTOL * max(abs(x) for x in by_z.values()) / (s.late + s.early)
             s = dataclasses.replace(s, skewness=s.skewness + share * limit)
         return s
-    monkeypatch.setattr(flow.reference_mod, "spread", spread)
+    monkeypatch.setattr(direct.reference_mod, "spread", spread)
     if fails:
         with pytest.raises(RuntimeError, match="skewness"):
             fresh(monkeypatch, printed())
@@ -124,7 +124,7 @@ def test_skewness_just_either_side_of_its_limit(monkeypatch, share, fails):
 def test_early_late_and_median_shift_just_either_side_of_their_limit(monkeypatch, what, share, fails):
     """Each is held to twice FRESH_RTOL of the largest T."""
     def moved(s, by_z):
-        limit = 2 * flow.FRESH_RTOL * max(abs(x) for x in by_z.values())
+        limit = 2 * direct.FRESH_RTOL * max(abs(x) for x in by_z.values())
         return dataclasses.replace(s, **{what: getattr(s, what) + share * limit})
     fresh_spread_changed(monkeypatch, moved)
     if fails:

@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lithe_sigma import cli, flow
+from lithe_sigma import cli
 from lithe_sigma.liberty.read import timing_tables
+from lithe_sigma.stages import library, sensitivity
 
 HERE = Path(__file__).parent
 _spec = importlib.util.spec_from_file_location("synthetic", HERE / "cases" / "liberty" / "synthetic.py")
@@ -24,7 +25,7 @@ def record(name: str, scale: float) -> dict:
         for t in pin.timings:
             for table in t.tables.values():
                 table.values = table.values * scale
-    return {"cell": flow._plain(cell), "comment": [f"{name}: synthetic tables, scaled by {scale}."]}
+    return {"cell": library._plain(cell), "comment": [f"{name}: synthetic tables, scaled by {scale}."]}
 
 
 def place(results: Path, cell: str, name: str, scale: float):
@@ -35,9 +36,9 @@ def place(results: Path, cell: str, name: str, scale: float):
 def test_the_library_holds_every_cell_with_results(tmp_path):
     results, lib_dir = tmp_path / "results", tmp_path / "lib"
     place(results, "nand3_1", "sky130_fd_sc_hd__nand3_1", 1.0)
-    first = flow.write_library("std", "tt_025C_1v80", results, lib_dir)
+    first = library.write_library("std", "tt_025C_1v80", results, lib_dir)
     place(results, "nor3_1", "sky130_fd_sc_hd__nor3_1", 2.0)
-    second = flow.write_library("std", "tt_025C_1v80", results, lib_dir)
+    second = library.write_library("std", "tt_025C_1v80", results, lib_dir)
     assert first == second == lib_dir / "lithe_hd_std__tt_025C_1v80.lib"
     text = second.read_text()
     assert text.count("\n  cell (") == 2
@@ -52,7 +53,7 @@ def test_other_flavours_and_corners_stay_out(tmp_path):
     results = tmp_path / "results"
     place(results, "nand3_1", "sky130_fd_sc_hd__nand3_1", 1.0)
     (results / "nor3_1-std-ss_100C_1v60.json").write_text(json.dumps({"cell_record": record("other", 1.0)}))
-    lib = flow.write_library("std", "tt_025C_1v80", results, tmp_path / "lib")
+    lib = library.write_library("std", "tt_025C_1v80", results, tmp_path / "lib")
     assert lib.read_text().count("\n  cell (") == 1
 
 
@@ -60,13 +61,13 @@ def test_no_results_or_a_result_without_its_cell_fails_and_keeps_the_last_librar
     results, lib_dir = tmp_path / "results", tmp_path / "lib"
     results.mkdir()
     with pytest.raises(RuntimeError, match="no results"):
-        flow.write_library("std", "tt_025C_1v80", results, lib_dir)
+        library.write_library("std", "tt_025C_1v80", results, lib_dir)
     place(results, "nand3_1", "sky130_fd_sc_hd__nand3_1", 1.0)
-    lib = flow.write_library("std", "tt_025C_1v80", results, lib_dir)
+    lib = library.write_library("std", "tt_025C_1v80", results, lib_dir)
     before = lib.read_text()
     (results / "nor3_1-std-tt_025C_1v80.json").write_text(json.dumps({"cell": "nor3_1"}))
     with pytest.raises(RuntimeError, match="no cell record"):
-        flow.write_library("std", "tt_025C_1v80", results, lib_dir)
+        library.write_library("std", "tt_025C_1v80", results, lib_dir)
     assert lib.read_text() == before
     assert sorted(p.name for p in lib_dir.iterdir()) == [lib.name]
 
@@ -83,10 +84,10 @@ def test_run_takes_several_cells(monkeypatch):
 
 def test_the_header_names_the_function_that_made_the_node_delays():
     from lithe_sigma.surrogate import trajectory
-    text = flow.method_text(trajectory.point_nodes)
+    text = library.method_text(trajectory.point_nodes)
     first = trajectory.point_nodes.__doc__.strip().split("\n\n")[0]
     assert text == "lithe_sigma.surrogate.trajectory.point_nodes: " + " ".join(first.split())
-    assert flow.METHOD is trajectory.point_nodes
+    assert sensitivity.METHOD is trajectory.point_nodes
     assert "Gauss" not in text
 
 
@@ -94,4 +95,4 @@ def test_a_method_function_without_a_docstring_fails():
     def slopes(ng, bench, load, tables):
         return {}
     with pytest.raises(RuntimeError, match="no docstring"):
-        flow.method_text(slopes)
+        library.method_text(slopes)

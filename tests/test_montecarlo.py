@@ -4,10 +4,10 @@ from dataclasses import dataclass
 import numpy as np
 import pytest
 
-from lithe_sigma import flow
 from lithe_sigma.cell import montecarlo as mc
 from lithe_sigma.cell import sensitivity as fd
 from lithe_sigma.spice.ngspice import NgSpice, NgspiceError
+from lithe_sigma.stages import common, direct
 
 SIGMA_REL = 0.04
 
@@ -20,7 +20,7 @@ class Draw:
 
 @pytest.fixture(scope="module")
 def ctx():
-    return flow.context("nand3_1")
+    return common.context("nand3_1")
 
 
 @pytest.fixture(scope="module")
@@ -103,17 +103,17 @@ def test_a_sample_rerun_as_a_fresh_deck_matches(bench, tmp_path, monkeypatch):
     lengths = fd.lengthened(bench.nominal, SIGMA_REL * 0.7)
     found, stop, _latest = bench.measure(ng, lengths)
     monkeypatch.setenv("LITHE_BUILD", str(tmp_path))
-    monkeypatch.setattr(flow.pool.cache, "BUILD", tmp_path)
+    monkeypatch.setattr(direct.pool.cache, "BUILD", tmp_path)
     here = os.getcwd()
     try:
-        printed = flow.fresh_deck_task(bench, None, None, lengths, stop)
+        printed = direct.fresh_deck_task(bench, None, None, lengths, stop)
     finally:
         os.chdir(here)
     # one thread per ngspice run
     assert (tmp_path / "run" / f"w{os.getpid()}" / ".spiceinit").read_text() == "set num_threads=1\n"
     for i, (delay, transition) in enumerate(found):
-        assert printed[f"t_d{i}"] == pytest.approx(delay, rel=flow.FRESH_RTOL)
-        assert printed[f"s_d{i}"] / bench.th.slew_derate == pytest.approx(transition, rel=flow.FRESH_RTOL)
+        assert printed[f"t_d{i}"] == pytest.approx(delay, rel=direct.FRESH_RTOL)
+        assert printed[f"s_d{i}"] / bench.th.slew_derate == pytest.approx(transition, rel=direct.FRESH_RTOL)
 
 
 def test_a_failed_sample_raises(bench):

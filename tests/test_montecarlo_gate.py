@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from lithe_sigma import check as gate
-from lithe_sigma import cli, flow, sampling
+from lithe_sigma import cli, sampling
 from lithe_sigma.cell.arcs import Arc
+from lithe_sigma.stages import montecarlo
 
 ARC = Arc("A", "Y", "fall", "rise", (("B", 1),), "negative_unate")
 POINTS = [(1e-10, 5e-15), (1.5e-9, 5e-16)]
@@ -40,7 +41,7 @@ def _result(censor=False):
     found = {p: {ARC.key: {"delay": [1.3 * delay(z) - 0.3 * delay(0) for z in NODES],
                            "transition": [1.3 * transition(z) - 0.3 * transition(0) for z in NODES]}} for p in POINTS}
     direct = {(p, ARC.key, n): SimpleNamespace(early=est[n].early, late=est[n].late) for p in POINTS for n in (0, 1)}
-    rows, gate_rows, recorded = flow.montecarlo_rows(duts, order, samples, sig, I1, I2, found, NODES, direct)
+    rows, gate_rows, recorded = montecarlo.montecarlo_rows(duts, order, samples, sig, I1, I2, found, NODES, direct)
     return est, rows, gate_rows, recorded
 
 

@@ -2,8 +2,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from lithe_sigma import flow
 from lithe_sigma.cell.arcs import Arc
+from lithe_sigma.stages import sensitivity
 
 ARC = Arc("A", "Y", "rise", "fall", (("B", 1),), "negative_unate")
 CTX = SimpleNamespace(arcs=[ARC])
@@ -14,7 +14,7 @@ def case(points):
     """points: {point: (surrogate T at NODES, direct T at NODES)} for the delay; the transition equal."""
     found = {p: {ARC.key: {"delay": s, "transition": s}} for p, (s, _d) in points.items()}
     direct = {p: {ARC.key: {n: dict(zip(NODES, d)) for n in (0, 1)}} for p, (_s, d) in points.items()}
-    return flow.node_errors(CTX, found, direct, NODES)
+    return sensitivity.node_errors(CTX, found, direct, NODES)
 
 
 @pytest.mark.parametrize("miss,share", [(0.99, 0.99), (1.01, 1.01)])
@@ -41,7 +41,7 @@ def test_the_worst_point_is_picked_in_either_order(order):
 def test_an_arc_the_surrogate_could_not_take_is_left_out():
     found = {(1e-10, 1e-15): {ARC.key: {"error": "the Newton step is still 7 mV after 20 iterations"}}}
     direct = {(1e-10, 1e-15): {ARC.key: {n: dict(zip(NODES, [1.0, 2.0, 3.0])) for n in (0, 1)}}}
-    assert flow.node_errors(CTX, found, direct, NODES) == []
+    assert sensitivity.node_errors(CTX, found, direct, NODES) == []
 
 
 def test_a_node_without_a_surrogate_value_fails():

@@ -7,7 +7,7 @@ from scipy.ndimage import map_coordinates
 
 from lithe_sigma.cell.bench import Thresholds, first_crossing
 from lithe_sigma.surrogate import nonlinear
-from lithe_sigma.surrogate.nonlinear import ConvergenceError, arc_nodes, capacitances, gathers, shifted_response
+from lithe_sigma.surrogate.nonlinear import ConvergenceError, arc_nodes, capacitances, read, shifted_response
 from lithe_sigma.surrogate.trajectory import PAD, DeviceTable, TrajectoryError, trajectory_response
 
 V = np.round(np.arange(-0.6, 2.4 + 0.025, 0.05), 6)
@@ -144,27 +144,31 @@ def test_small_shift_agrees_with_the_linear_response(tmp_path):
     assert np.max(np.abs(x - linear)) < 1e-3 * np.max(np.abs(linear))
 
 
-def test_gather_reads_as_map_coordinates(square):
-    """The stacked gather gives map_coordinates' values of every quantity at every layer, and slopes
+def test_compiled_read_is_map_coordinates(square):
+    """The compiled read gives map_coordinates' values of the current at every layer, L0 last, and slopes
     that match a central difference."""
-    dc, _ = gathers(square, MOVED)
     rng = np.random.default_rng(20261220)
     vd, vg, vs = rng.uniform(-0.55, 2.35, (3, 500))
-    layer = rng.integers(0, len(MOVED), 500)
-    value, by_drain, by_source = dc(vd, vg, vs, layer, slopes=True)
+    layer = rng.integers(0, len(MOVED) + 1, 500)
+    value, by_drain, by_source = read(square, MOVED, vd, vg, vs, layer)
     coordinates = np.array([(v - square.v0) / square.dv + PAD for v in (vd, vg, vs)])
-    for k, z in enumerate(MOVED):
+    for k, z in enumerate(MOVED + [0.0]):
         on = layer == k
-        want = map_coordinates(square.c["Id"] + square.c["Id", z], coordinates[:, on], order=3, mode="nearest",
-                               prefilter=False)
+        spline = square.c["Id"] + square.c["Id", z] if z else square.c["Id"]
+        want = map_coordinates(spline, coordinates[:, on], order=3, mode="nearest", prefilter=False)
         assert np.allclose(value[on, 0], want, rtol=1e-12, atol=1e-18)
     e = 1e-4
-    up = dc(vd + e, vg, vs, layer)[:, 0]
-    down = dc(vd - e, vg, vs, layer)[:, 0]
+    up = read(square, MOVED, vd + e, vg, vs, layer)[0][:, 0]
+    down = read(square, MOVED, vd - e, vg, vs, layer)[0][:, 0]
     assert np.allclose(by_drain[:, 0], (up - down) / (2 * e), rtol=1e-5, atol=1e-12)
-    up = dc(vd, vg, vs + e, layer)[:, 0]
-    down = dc(vd, vg, vs - e, layer)[:, 0]
+    up = read(square, MOVED, vd, vg, vs + e, layer)[0][:, 0]
+    down = read(square, MOVED, vd, vg, vs - e, layer)[0][:, 0]
     assert np.allclose(by_source[:, 0], (up - down) / (2 * e), rtol=1e-5, atol=1e-12)
+
+
+def test_compiled_read_outside_the_table_raises(square):
+    with pytest.raises(TrajectoryError, match="outside the table"):
+        read(square, MOVED, np.array([2.45]), np.array([0.0]), np.array([0.0]), np.array([0]))
 
 
 def test_capacitance_jump_is_kept_beyond_the_blend_and_continuous_within(tmp_path):
@@ -172,21 +176,20 @@ def test_capacitance_jump_is_kept_beyond_the_blend_and_continuous_within(tmp_pat
     on either side, each side's value; inside it, values between them with no step."""
     table = write_tables(tmp_path, square_law, lambda vd, vg, vs: np.where(vd >= vs, 0.652e-15, 0.408e-15),
                          lambda vd, vg, vs: np.where(vd >= vs, 0.408e-15, 0.652e-15), name="jump")
-    _, ac = gathers(table, MOVED)
     s0 = 0.31
     width = np.array([-1.01, 1.01]) * nonlinear.BLEND
-    cap = capacitances(ac, "n", s0 + width, np.full(2, 1.8), np.full(2, s0))
+    cap = capacitances(table, s0 + width, np.full(2, 1.8), np.full(2, s0))
     assert cap[0, 0] == pytest.approx(0.408e-15, rel=1e-6)
     assert cap[1, 0] == pytest.approx(0.652e-15, rel=1e-6)
     sweep = np.linspace(-1.5, 1.5, 301) * nonlinear.BLEND
-    along = capacitances(ac, "n", s0 + sweep, np.full(301, 1.8), np.full(301, s0))[:, 0]
+    along = capacitances(table, s0 + sweep, np.full(301, 1.8), np.full(301, s0))[:, 0]
     assert np.all(np.diff(along) >= -1e-12 * 0.652e-15)
     assert np.max(np.abs(np.diff(along))) < 0.02 * (0.652e-15 - 0.408e-15)
 
 
 def test_iteration_limit_raises_and_one_more_converges(square, monkeypatch):
-    """The square-law case needs a certain number of Newton steps: with that many it returns, with one
-    fewer it raises, never handing back the last iterate."""
+    """The square-law case needs a certain number of Newton steps at some time point: with that many it
+    returns, with one fewer it raises, never handing back the last iterate."""
     t = grid()
     u = np.clip(t - t[1], 0, None)
     volt = bench(t, V0 / (1 + GAIN * V0 * u / LOAD))
@@ -200,7 +203,7 @@ def test_iteration_limit_raises_and_one_more_converges(square, monkeypatch):
             continue
         needed = limit
         break
-    assert needed is not None and needed > 2
+    assert needed is not None and needed > 1
     monkeypatch.setattr(nonlinear, "ITERATIONS", needed - 1)
     with pytest.raises(ConvergenceError, match="after"):
         shifted_response(t, volt, devices, ["y"], "y", LOAD, MOVED)

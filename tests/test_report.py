@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from lithe_sigma.report.markdown import ci_times, cpu_ratio, first_order, render
+from lithe_sigma.report.markdown import ci_times, cpu_ratio, first_order, point_costs, render
 
 BLOCK = """== CPU time per step (seconds, children included)
 make-test        user     50.0  sys     3.0  wall     40.0
@@ -131,17 +131,17 @@ RESULTS = {
                    "worst_rel": 4.6e-07},
     "cpu": {"device fits": {"cpu_s": 4.9, "wall_s": 2.7},
             "device tables": {"cpu_s": 100.0, "wall_s": 50.0},
-            "nominal (kit grid)": {"cpu_s": 60.0, "wall_s": 30.0},
+            "nominal (kit grid)": {"cpu_s": 60.0, "wall_s": 30.0, "points": 49},
             "grid refinement": {"cpu_s": 20.0, "wall_s": 10.0},
-            "nominal (added points)": {"cpu_s": 40.0, "wall_s": 20.0},
-            "sensitivity": {"cpu_s": 200.0, "wall_s": 100.0},
-            "direct reference": {"cpu_s": 480.0, "wall_s": 240.0},
+            "nominal (added points)": {"cpu_s": 40.0, "wall_s": 20.0, "points": 51},
+            "sensitivity": {"cpu_s": 200.0, "wall_s": 100.0, "points": 100},
+            "direct reference": {"cpu_s": 480.0, "wall_s": 240.0, "points": 181},
             "monte carlo": {"cpu_s": 300.0, "wall_s": 150.0}},
 }
 
-REFINEMENT_CPU = {"nominal (sigma refinement)": {"cpu_s": 30.0, "wall_s": 15.0},
-                  "sensitivity (sigma refinement)": {"cpu_s": 70.0, "wall_s": 35.0},
-                  "direct reference (sigma refinement)": {"cpu_s": 120.0, "wall_s": 60.0}}
+REFINEMENT_CPU = {"nominal (sigma refinement)": {"cpu_s": 30.0, "wall_s": 15.0, "points": 21},
+                  "sensitivity (sigma refinement)": {"cpu_s": 70.0, "wall_s": 35.0, "points": 21},
+                  "direct reference (sigma refinement)": {"cpu_s": 120.0, "wall_s": 60.0, "points": 40}}
 
 
 def _render(results):
@@ -212,7 +212,7 @@ def test_missing_flag_lists_fail(where, field):
 def test_pin_capacitance_and_method_are_stated():
     text = _render(RESULTS)
     assert "## Pin capacitance" in text and "reports/pin-capacitance.md" in text
-    assert "`capacitances` in lithe_sigma/flow.py" in text
+    assert "`capacitances` in lithe_sigma/stages/library.py" in text
     assert "The written tables come from " + RESULTS["method"] in text
     assert "z = -2, -1.5, -1, -0.5, +0, +0.5, +1, +1.5, +2 and interpolated" in text
     assert "holds Q+ - Q0 and the early table (sigma_type early) holds Q0 - Q-" in text
@@ -603,3 +603,47 @@ def test_misses_of_either_reference_are_tabled_and_a_bare_miss_fails():
     assert "12 of 221" in rows[2] and "1 of 3" in rows[2]
     with pytest.raises(ValueError):
         _render(dict(RESULTS, misses=[{"key": MISS["key"], "arc": "a_fall_b1c1", "kind": MISS["kind"]}]))
+
+
+def test_point_costs_on_a_hand_case():
+    """100 points of nominal transient at 1 CPU-s, the solve at 2 CPU-s a point and a judged point at
+    480 / 181 CPU-s: ratios 2 and 2.652."""
+    got = point_costs(RESULTS["cpu"])
+    assert got["nominal"] == {"cpu_s": 100.0, "points": 100, "per_point_s": 1.0}
+    assert got["solve"]["per_point_s"] == pytest.approx(2.0)
+    assert got["solve_ratio"] == pytest.approx(2.0)
+    assert got["judge_ratio"] == pytest.approx(480 / 181)
+
+
+def test_point_costs_take_the_refinement_stages():
+    got = point_costs({**RESULTS["cpu"], **REFINEMENT_CPU})
+    assert got["nominal"]["points"] == 121 and got["nominal"]["cpu_s"] == pytest.approx(130.0)
+    assert got["solve"]["per_point_s"] == pytest.approx(270.0 / 121)
+    assert got["judge"]["per_point_s"] == pytest.approx(600.0 / 221)
+
+
+@pytest.mark.parametrize("stage", ["nominal (kit grid)", "sensitivity", "direct reference"])
+def test_point_costs_without_a_count_or_time_fail(stage):
+    cpu = copy.deepcopy(RESULTS["cpu"])
+    del cpu[stage]["points"]
+    with pytest.raises(ValueError, match="point count"):
+        point_costs(cpu)
+    cpu = copy.deepcopy(RESULTS["cpu"])
+    cpu[stage]["points"] = "many"
+    with pytest.raises(ValueError, match="point count"):
+        point_costs(cpu)
+    cpu = copy.deepcopy(RESULTS["cpu"])
+    cpu[stage]["cpu_s"] = None
+    with pytest.raises(ValueError, match="CPU time"):
+        point_costs(cpu)
+
+
+def test_point_costs_of_a_cached_run_fail():
+    cpu = copy.deepcopy(RESULTS["cpu"])
+    cpu["sensitivity"]["cpu_s"] = 0.0
+    with pytest.raises(ValueError, match="empty build"):
+        point_costs(cpu)
+    cpu = copy.deepcopy(RESULTS["cpu"])
+    del cpu["sensitivity"]
+    with pytest.raises(ValueError, match="empty build"):
+        point_costs(cpu)

@@ -4,8 +4,8 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from lithe_sigma import flow
 from lithe_sigma.spice import cache, pool
+from lithe_sigma.stages import common
 
 
 def test_waveforms_are_named_by_absolute_path_under_a_relative_build(tmp_path, monkeypatch):
@@ -13,7 +13,7 @@ def test_waveforms_are_named_by_absolute_path_under_a_relative_build(tmp_path, m
     folder would not be found there."""
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(cache, "BUILD", Path("build"))
-    monkeypatch.setattr(flow, "_bench_key", lambda ctx, bench=None: {"deck": "test"})
+    monkeypatch.setattr(common, "_bench_key", lambda ctx, bench=None: {"deck": "test"})
 
     def measure(bench, runs, save=None, report=None):
         for i, _run in enumerate(runs):
@@ -21,7 +21,7 @@ def test_waveforms_are_named_by_absolute_path_under_a_relative_build(tmp_path, m
         return [{"a": (1.0, 2.0, 3.0, 4.0)} for _run in runs]
     monkeypatch.setattr(pool, "measure", measure)
     ctx = SimpleNamespace(bench=object(), cell="x", started=0.0)
-    nominal, files = flow.nominal_grid(ctx, [1e-10, 2e-10], [1e-15])
+    nominal, files = common.nominal_grid(ctx, [1e-10, 2e-10], [1e-15])
     assert len(files) == 2
     os.chdir(tmp_path.parent)
     for path in files.values():

@@ -124,6 +124,40 @@ DIRECT_REFINEMENT_STAGES = ("direct reference (sigma refinement)",)
 MONTECARLO_STAGES = ("monte carlo",)
 
 
+TRANSIENT_STAGES = ("nominal (kit grid)", "nominal (added points)", "nominal (sigma refinement)")
+SOLVE_STAGES = ("sensitivity", "sensitivity (sigma refinement)")
+JUDGE_STAGES = DIRECT_STAGES + DIRECT_REFINEMENT_STAGES
+SOLVE_BUDGET = 0.5     # nominal transients a point, architecture section 8
+JUDGE_BUDGET = 4.0
+
+
+def point_costs(cpu: dict) -> dict:
+    """CPU seconds a point of the nominal transient (the stages that save a point's waveforms), of the
+    trajectory solve and of a judged point of the direct reference, each over the points its stages
+    record, and the last two as multiples of the first."""
+    def per_point(stages):
+        seconds, points = 0.0, 0
+        for stage in stages:
+            if stage not in cpu:
+                continue
+            entry = cpu[stage]
+            value, count = entry.get("cpu_s"), entry.get("points")
+            if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+                raise ValueError(f"report: the results' cpu stage {stage!r} records no point count (points = {count!r})")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+                raise ValueError(f"report: the results' cpu stage {stage!r} has no CPU time (cpu_s = {value!r})")
+            seconds, points = seconds + value, points + count
+        if points == 0 or seconds <= 0:
+            raise ValueError(f"report: the stages {', '.join(stages)} took no points or no CPU time, so the run read "
+                             "them from the cache; run from an empty build/")
+        return {"cpu_s": seconds, "points": points, "per_point_s": seconds / points}
+
+    nominal, solve, judge = per_point(TRANSIENT_STAGES), per_point(SOLVE_STAGES), per_point(JUDGE_STAGES)
+    return {"nominal": nominal, "solve": solve, "judge": judge,
+            "solve_ratio": solve["per_point_s"] / nominal["per_point_s"],
+            "judge_ratio": judge["per_point_s"] / nominal["per_point_s"]}
+
+
 def cpu_ratio(cpu: dict, refined: bool) -> dict:
     """R = CPU(sigma) / CPU(nominal tables) and the direct reference's CPU time beside it, from the CPU
     seconds per stage. `refined` says whether the sigma tables' between-point test added grid points,
@@ -508,8 +542,8 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None, 
             "The capacitance of an input pin is the charge its ideal source delivers over the whole nominal transient,",
             "divided by the supply swing. It is taken at the kit grid's centre slew and smallest load and averaged over",
             "that pin's arcs of each input edge, which gives rise_capacitance and fall_capacitance, and capacitance is",
-            "their mean (`capacitances` in lithe_sigma/flow.py). reports/pin-capacitance.md compares nand3_1's values",
-            "with the kit's Liberty and explains why pin A's differs.", ""]
+            "their mean (`capacitances` in lithe_sigma/stages/library.py). reports/pin-capacitance.md compares",
+            "nand3_1's values with the kit's Liberty and explains why pin A's differs.", ""]
 
     out += ["## Kit median and signoff", ""]
     if signoff:
@@ -691,6 +725,18 @@ def render(s: dict, signoff: dict | None, command: str, ci: list | None = None, 
             "",
             "A stage read from the cache shows about 0 s, so these figures are those of a run from an empty build/ only",
             "when the command above started from one."]
+    costs = point_costs(cpu)
+    out += ["", "Per point, against the budgets of the architecture (section 8):", "",
+            "| work | stages | CPU s | points | CPU s a point | nominal transients a point | budget |",
+            "|---|---|---|---|---|---|---|"]
+    for key, stages, budget in (("nominal", TRANSIENT_STAGES, None), ("solve", SOLVE_STAGES, SOLVE_BUDGET),
+                                ("judge", JUDGE_STAGES, JUDGE_BUDGET)):
+        c = costs[key]
+        ratio = 1.0 if key == "nominal" else costs[f"{key}_ratio"]
+        verdict = "" if budget is None else f"< {budget:g} ({'met' if ratio < budget else 'missed'})"
+        name = {"nominal": "nominal transient", "solve": "trajectory solve", "judge": "judged point of the direct reference"}[key]
+        out.append(f"| {name} | {'; '.join(x for x in stages if x in cpu)} | {c['cpu_s']:.1f} | {c['points']} | "
+                   f"{c['per_point_s']:.2f} | {ratio:.2f} | {verdict} |")
     if ci:
         out += ["", "## CPU time per step of .ci/run in the same run", "", "```"] + ci + ["```"]
     return "\n".join(out) + "\n"

@@ -7,9 +7,10 @@ from pathlib import Path
 
 from . import cache
 
-# Measured peaks (maximum resident size, nand3_1 at tt): an arcs-deck worker with the device tables and
-# the trajectory surrogate at the slowest index point 304 MB; an AC capacitance table build 361 MB.
-# Twice the larger as each worker's share of the free memory.
+# Measured peaks (maximum resident size, nand3_1 at tt): an arcs-deck worker 304 MB; a sensitivity worker
+# after the three heaviest index points 303 MB, of which 228 MB are the mapped solve tables and libraries
+# that every worker shares; an AC capacitance table build 361 MB. Twice the largest as each worker's
+# share of the free memory.
 PEAK_WORKER_BYTES = 725e6
 # points per task, so that progress is reported often enough and a deck load stays a small share
 POINTS_PER_TASK = 8
@@ -86,10 +87,12 @@ def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = 
     return spread(lambda part: (measure_task, bench, part, save), list(enumerate(runs)), pool, n, report)
 
 
-def spread(task, items: list, pool: cf.Executor | None = None, n: int | None = None, report=None) -> list:
-    """Results of task(part) -> (function, *args) over chunks of items, one result per item, in order."""
+def spread(task, items: list, pool: cf.Executor | None = None, n: int | None = None, report=None,
+           per_task: int = POINTS_PER_TASK) -> list:
+    """Results of task(part) -> (function, *args) over chunks of at most `per_task` items, one result per
+    item, in order."""
     n = n or workers()
-    parts = chunks(list(range(len(items))), max(n, -(-len(items) // POINTS_PER_TASK)))
+    parts = chunks(list(range(len(items))), max(n, -(-len(items) // per_task)))
     own = pool is None
     pool = pool or executor(n)
     try:

@@ -164,14 +164,15 @@ def point_nodes(waves, bench, load, files, nodes) -> dict:
     """Delay and transition at each length node from one point's own nominal transient: the cell's
     charge equations solved for the shift of its nets from the nominal waveforms, with the device
     currents and charges at each node read from device tables (DC at every node, small-signal
-    capacitances at L0), Newton's method on the whole waveform from the linear response, each crossing
+    capacitances at L0), Newton's method at each time point from the last one's solution, each crossing
     taken on V_nom + x, and no fitted constant.
 
     {arc key: {"delay": [T(z)], "transition": [T(z)]} or {"error": why}} over `nodes`; waves: {"time":
     .., net: ..}, the saved waveforms of that point. An arc the method cannot take gets no T, and its
     tables are left out and listed."""
     from .nonlinear import arc_nodes as shifted_arc_nodes
-    tables = load_tables(files, bench.netlist)
+    from .nonlinear import solve_tables
+    tables = solve_tables(files, [z for z in nodes if z != 0.0])
     out = {}
     for i, arc in enumerate(bench.arcs):
         try:
