@@ -14,6 +14,8 @@ from .trajectory import PAD, DeviceTable, TrajectoryError
 
 TOLERANCE = 1e-6       # volts, the largest Newton step of a settled time point
 ITERATIONS = 20        # Newton steps a time point may take
+DIFFERENCED = 6        # iterations after which the Jacobian is taken by differences
+PROBE = 1e-6           # volts, the difference step of that Jacobian
 SETTLE = 1e-6          # the settled start is one backward-Euler step this long, as in the linear response
 BLEND = 5e-3           # volts of drain-source voltage over which the two modes' capacitances are blended
 
@@ -184,7 +186,8 @@ class Solver:
         fault = np.zeros(8)
         code = stepwise.solve(self.dc, self.ac, self.grids, self.terminals, self.unknown, self.volt,
                               self.nominal, self.caps, self.load_index, self.load_cap, self.step, self.a0, self.a1,
-                              self.a2, SETTLE, BLEND, TOLERANCE, ITERATIONS, layer, start, stop, self.x[layer],
+                              self.a2, SETTLE, BLEND, TOLERANCE, ITERATIONS, DIFFERENCED, PROBE, layer, start, stop,
+                              self.x[layer],
                               self.q[layer], fault)
         if code != stepwise.DONE:
             self._raise(fault, layer)

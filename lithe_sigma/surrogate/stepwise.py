@@ -251,19 +251,53 @@ def nominal_state(dc, ac, grids, terminals, unknown, volt, zero, blend, current,
 
 
 @njit(cache=True)
+def _residual(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap, step, a0, a1, a2,
+              settle, blend, layer, time, x, q, point, slopes, current, charge, stored, conductance, capacitance,
+              residual, jacobian, fault, scratch):
+    """The step equation's residual at `point` of one time point, and with `slopes` its Jacobian from the
+    conductances and the capacitances at the end of the move."""
+    n = len(point)
+    if not _evaluate(dc, ac, grids, terminals, unknown, volt, time, layer, point, nominal_caps, load_index, load_cap,
+                     blend, slopes, current, charge, stored, conductance, capacitance, fault, scratch):
+        fault[4] = time
+        return False
+    if time == 0:
+        for i in range(n):
+            residual[i] = stored[i] / settle + current[i] - nominal[time, i]
+            if slopes:
+                for k in range(n):
+                    jacobian[i, k] = capacitance[i, k] / settle + conductance[i, k]
+        return True
+    h = step[time - 1]
+    for i in range(n):
+        residual[i] = a0[time - 1] * charge[i] + a1[time - 1] * q[time - 1, i] + h * (current[i] - nominal[time, i])
+        if time > 1:
+            residual[i] += a2[time - 1] * q[time - 2, i]
+        if slopes:
+            for k in range(n):
+                jacobian[i, k] = a0[time - 1] * capacitance[i, k] + h * conductance[i, k]
+    return True
+
+
+@njit(cache=True)
 def solve(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap, step,
-          a0, a1, a2, settle, blend, tolerance, iterations, layer, start, stop, x, q, fault):
+          a0, a1, a2, settle, blend, tolerance, iterations, differenced, probe, layer, start, stop, x, q, fault):
     """Fill x[time, net] and q[time, net] of one length node (DC layer `layer`) from time `start` up to but
     not including `stop`, each time point by Newton's method from the last one's solution. Time 0 is the
     settled start, one backward-Euler step of length `settle` from zero stored charge; later points take
-    the variable-step BDF2 of the nominal time points (a0, a1, a2, step). A step that does not shrink is
-    halved. Returns DONE or a fault code, with (code, time, largest step or voltage, ...) in fault."""
+    the variable-step BDF2 of the nominal time points (a0, a1, a2, step). From iteration `differenced` on,
+    the Jacobian is taken by forward differences of `probe` volts. Returns DONE or a fault code, with
+    (code, largest step or voltage, ..., time) in fault."""
     n = x.shape[1]
     current, charge, stored = np.empty(n), np.empty(n), np.empty(n)
     conductance, capacitance, jacobian = np.empty((n, n)), np.empty((n, n)), np.empty((n, n))
-    residual, change = np.empty(n), np.empty(n)
+    residual, change, moved = np.empty(n), np.empty(n), np.empty(n)
+    spare_residual, spare_jacobian = np.empty(n), np.empty((n, n))
+    spare_current, spare_charge, spare_stored = np.empty(n), np.empty(n), np.empty(n)
+    spare_conductance, spare_capacitance = np.empty((n, n)), np.empty((n, n))
     point = np.empty(n)
     scratch = np.empty((4, 12))
+    largest = np.inf
     for time in range(start, stop):
         # start from the line through the last two solutions
         if time == 0:
@@ -274,33 +308,32 @@ def solve(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_i
             ratio = step[time - 1] / step[time - 2]
             for i in range(n):
                 point[i] = x[time - 1, i] + ratio * (x[time - 1, i] - x[time - 2, i])
-        last = np.inf
         settled = False
         for iteration in range(iterations):
             fault[6] += 1
-            if not _evaluate(dc, ac, grids, terminals, unknown, volt, time, layer, point, nominal_caps,
-                             load_index, load_cap, blend, True, current, charge, stored, conductance, capacitance,
-                             fault, scratch):
-                fault[4] = time
+            if not _residual(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap,
+                             step, a0, a1, a2, settle, blend, layer, time, x, q, point, True, current, charge,
+                             stored, conductance, capacitance, residual, jacobian, fault, scratch):
                 return OUTSIDE
-            if time == 0:
-                for i in range(n):
-                    residual[i] = stored[i] / settle + current[i] - nominal[time, i]
-                    for k in range(n):
-                        jacobian[i, k] = capacitance[i, k] / settle + conductance[i, k]
-            else:
-                h = step[time - 1]
-                for i in range(n):
-                    residual[i] = a0[time - 1] * charge[i] + a1[time - 1] * q[time - 1, i] \
-                        + h * (current[i] - nominal[time, i])
-                    if time > 1:
-                        residual[i] += a2[time - 1] * q[time - 2, i]
-                    for k in range(n):
-                        jacobian[i, k] = a0[time - 1] * capacitance[i, k] + h * conductance[i, k]
             for i in range(n):
                 if not math.isfinite(residual[i]):
                     fault[0], fault[1], fault[4] = NOT_FINITE, iteration + 1, time
                     return NOT_FINITE
+
+            # Near a device's mode change the capacitances move within millivolts, the Jacobian above
+            # leaves out their slope and the iteration can cycle, so late iterations difference it.
+            if iteration >= differenced:
+                for k in range(n):
+                    moved[:] = point
+                    moved[k] += probe
+                    fault[6] += 1
+                    if not _residual(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_index,
+                                     load_cap, step, a0, a1, a2, settle, blend, layer, time, x, q, moved, False,
+                                     spare_current, spare_charge, spare_stored, spare_conductance,
+                                     spare_capacitance, spare_residual, spare_jacobian, fault, scratch):
+                        return OUTSIDE
+                    for i in range(n):
+                        jacobian[i, k] = (spare_residual[i] - residual[i]) / probe
             if not _solve_small(jacobian, residual, change):
                 fault[0], fault[1], fault[4] = SINGULAR, iteration + 1, time
                 return SINGULAR
@@ -310,11 +343,8 @@ def solve(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_i
             if not math.isfinite(largest):
                 fault[0], fault[1], fault[4] = NOT_FINITE, iteration + 1, time
                 return NOT_FINITE
-
-            # a step no smaller than the last is halved
-            scale = 0.5 if largest >= last else 1.0
             for i in range(n):
-                point[i] -= scale * change[i]
+                point[i] -= change[i]
             if largest < tolerance:
                 # the charge at the accepted point, carried by its slope over the last small step
                 for i in range(n):
@@ -325,7 +355,6 @@ def solve(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_i
                     x[time, i] = point[i]
                 settled = True
                 break
-            last = largest * scale
         if not settled:
             fault[0], fault[1], fault[4] = STALLED, largest, time
             return STALLED
