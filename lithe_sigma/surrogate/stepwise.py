@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 
 import numpy as np
-from numba import njit
+from numba import njit, uint64
 
 PAD = 4
 
@@ -48,14 +48,15 @@ def read_dc(table, size, layer, u1, u2, u3, out, slopes):
         for b in range(4):
             across = w1[a] * w2[b]
             slope_across = s1[a] * w2[b]
-            row = (((layer * size + i1 + a) * size + i2 + b) * size + i3) * 4
+            # unsigned, so that no index is checked for wrapping
+            row = uint64((((layer * size + i1 + a) * size + i2 + b) * size + i3) * 4)
             for c in range(4):
                 weight = across * w3[c]
-                k = row + 4 * c
+                k = row + uint64(4 * c)
                 c0 = table[k]
-                c1 = table[k + 1]
-                c2 = table[k + 2]
-                c3 = table[k + 3]
+                c1 = table[k + uint64(1)]
+                c2 = table[k + uint64(2)]
+                c3 = table[k + uint64(3)]
                 v0 += weight * c0
                 v1 += weight * c1
                 v2 += weight * c2
@@ -86,14 +87,14 @@ def read_ac(table, size, u1, u2, u3, value):
     for a in range(4):
         for b in range(4):
             across = w1[a] * w2[b]
-            row = ((i1 + a) * size + i2 + b) * size + i3
+            row = uint64((((i1 + a) * size + i2 + b) * size + i3) * 4)
             for c in range(4):
                 weight = across * w3[c]
-                k = (row + c) * 4
+                k = row + uint64(4 * c)
                 v0 += weight * table[k]
-                v1 += weight * table[k + 1]
-                v2 += weight * table[k + 2]
-                v3 += weight * table[k + 3]
+                v1 += weight * table[k + uint64(1)]
+                v2 += weight * table[k + uint64(2)]
+                v3 += weight * table[k + uint64(3)]
     value[0], value[1], value[2], value[3] = v0, v1, v2, v3
 
 
@@ -172,7 +173,8 @@ def _evaluate(dc, ac, grids, terminals, unknown, volt, time, layer, x, nominal_c
         conductance[:, :] = 0.0
         capacitance[:, :] = 0.0
     stored[load_index] = load_cap * x[load_index]
-    capacitance[load_index, load_index] = load_cap
+    if slopes:
+        capacitance[load_index, load_index] = load_cap
     read = scratch[0]
     middle, end, spare = scratch[1, :4], scratch[2, :4], scratch[3, :4]
     for j in range(len(terminals)):
@@ -310,11 +312,18 @@ def solve(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_i
                 point[i] = x[time - 1, i] + ratio * (x[time - 1, i] - x[time - 2, i])
         settled = False
         for iteration in range(iterations):
+            # The first try at a time point reuses the last slopes with this point's step, which saves two
+            # thirds of the DC read; a correction past the tolerance goes on with fresh slopes.
+            stale = iteration == 0 and time > start and time > 1
             fault[6] += 1
             if not _residual(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap,
-                             step, a0, a1, a2, settle, blend, layer, time, x, q, point, True, current, charge,
+                             step, a0, a1, a2, settle, blend, layer, time, x, q, point, not stale, current, charge,
                              stored, conductance, capacitance, residual, jacobian, fault, scratch):
                 return OUTSIDE
+            if stale:
+                for i in range(n):
+                    for k in range(n):
+                        jacobian[i, k] = a0[time - 1] * capacitance[i, k] + step[time - 1] * conductance[i, k]
             for i in range(n):
                 if not math.isfinite(residual[i]):
                     fault[0], fault[1], fault[4] = NOT_FINITE, iteration + 1, time

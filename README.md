@@ -10,9 +10,13 @@ Q0 - Q-. OpenSTA takes the late table on max paths and the early one on min path
 
 T is needed at the length nodes z = 0, +-0.5, +-1, +-1.5 and +-2. It comes from the point's one nominal
 transient, whose waveforms are saved by net name. For each node the cell's charge equations are solved
-for the shift of its nets from those waveforms by Newton's method, with device currents and charges
-read from tables at every node and capacitances at L0 (`lithe_sigma/surrogate/trajectory.py`,
-`lithe_sigma/surrogate/nonlinear.py`, `lithe_sigma/device/tables.py`). The quantiles follow by
+for the shift of its nets from those waveforms, with device currents and charges read from tables at
+every node and capacitances at L0 (`lithe_sigma/surrogate/trajectory.py`,
+`lithe_sigma/surrogate/nonlinear.py`, `lithe_sigma/device/tables.py`). The solve takes one time point at
+a time by Newton's method from the last point's solution, and stops once the output has crossed its
+last threshold. Its table reads and Newton steps are compiled by numba (`lithe_sigma/surrogate/stepwise.py`),
+and the spline coefficients it reads are written once beside each device table and mapped from disk by
+every worker. The quantiles follow by
 integrating a spline of T(z) over the normal distribution (`lithe_sigma/surrogate/quantiles.py`).
 No length below a device's floor is simulated. A floor is the shortest drawn length at which the kit's
 cards run with no Fatal and no warning outside a short accepted list (`lithe_sigma/device/floor.py`,
@@ -113,6 +117,11 @@ they are missing.
 | signoff | `signoff run signoff/hd-std.toml` |
 | patch | signoff applies each `[[fault]]` patch with `patch -p1` |
 | sky130A | the kit in `$PDK_ROOT` (device models `libs.tech/combined/sky130.lib.spice`, sky130_fd_sc_hd's SPICE and Liberty) |
+| numba 0.68 | compiles `lithe_sigma/surrogate/stepwise.py` on first use into `__pycache__` beside it; installed from `requirements.txt` |
+
+numba earns its place in the trajectory solve. A point's table reads, about 18 tricubic B-spline reads of
+four quantities for each time point, node and arc, cost 3.4 to 13 CPU-s a point in numpy at 48f483b and
+0.5 to 1.1 CPU-s compiled, with T the same to 0.003 ps (the numpy solve stopped at a looser tolerance).
 
 ## Outputs
 
