@@ -306,8 +306,8 @@ Findings
        (4.3).
      - Crossings are taken on V_nom + x at every node (``lithe_sigma/surrogate/trajectory.py``). The
        linear response still missed by up to 654 % at slow inputs into light loads, so the shift is
-       solved by Newton's method on the whole waveform from the linear start
-       (``lithe_sigma/surrogate/nonlinear.py``, ``tests/test_nonlinear.py``). With it no early or late
+       solved by Newton's method at each time point (``lithe_sigma/surrogate/nonlinear.py``,
+       ``lithe_sigma/surrogate/stepwise.py``, ``tests/test_nonlinear.py``). With it no early or late
        table misses at any grid point, and every miss is between points. Node values still miss at one
        point, 1500 ps and 0.5 fF, for B and C rise transitions at z = +2 and −2 (1.37 and 1.47 times
        the bound, "T at the nodes" in the report). The anchors that would correct them are not built.
@@ -340,10 +340,12 @@ For each index point the nominal transient of the arcs deck is run once and its 
 net name. The sensitivity stage reads them and, for each length node z = 0, ±0.5, ±1, ±1.5, ±2, solves
 the cell's charge equations for the shift x of its nets from the nominal waveforms, with every device
 at L0 (1 + 0.04 z). Currents and BSIM4's drain and source charges come from device tables at every
-node, and the capacitances from AC tables at L0 (``lithe_sigma/device/tables.py``). The linear
-response to the exact change of charge and current at each node is the first step, and Newton's method
-on the whole waveform finishes it (``lithe_sigma/surrogate/nonlinear.py``). Each crossing is taken on
-V_nom + x. The capacitance tables are read folded into each device's forward mode and blended over
+node, and the capacitances from AC tables at L0 (``lithe_sigma/device/tables.py``). The equations are
+taken one time point at a time, each by Newton's method from the line through the last two solutions,
+and only as far as the output's last crossing (``lithe_sigma/surrogate/nonlinear.py``, compiled in
+``lithe_sigma/surrogate/stepwise.py``). A time point that has not settled after six iterations goes on
+with a Jacobian taken by differences, because the one built from the tables leaves out the slope of the
+capacitances where a device changes mode. Each crossing is taken on V_nom + x. The capacitance tables are read folded into each device's forward mode and blended over
 5 mV across vds = 0, because BSIM4's capacitance matrix jumps where a device changes mode
 (``tests/test_trajectory.py``, ``tests/test_nonlinear.py``). No constant is fitted. The quantiles of
 T over z ~ N(0, 1) come from a not-a-knot spline through the nodes with straight tails

@@ -99,6 +99,15 @@ def solve_tables(files: dict, nodes) -> dict:
                   for name in ("dc", "ac", "nodes", "grid")}
         if [float(z) for z in arrays["nodes"]] != [float(z) for z in nodes]:
             raise ValueError(f"{where}: the solve tables hold the nodes {list(arrays['nodes'])}, not {list(nodes)}")
+
+        # the compiled reads check no bound, so every array must be as long as its grid says
+        grid = arrays["grid"]
+        if grid.shape != (11,) or not np.all(np.isfinite(grid)):
+            raise ValueError(f"{where}: the solve tables' grid is garbled")
+        want = {"dc": (len(nodes) + 1) * int(grid[9]) ** 3 * 4, "ac": int(grid[4]) ** 3 * 4}
+        for name, size in want.items():
+            if arrays[name].shape != (size,):
+                raise ValueError(f"{where}: {name}.npy holds {arrays[name].shape} values, not the grid's {size}")
         out[tuple(key)] = _SOLVE_TABLES[dc, ac, tuple(nodes), code] = SolveTable(arrays)
     return out
 
