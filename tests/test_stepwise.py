@@ -460,14 +460,14 @@ def written(folder):
 
 
 def test_solve_tables_are_written_once_and_mapped_again(tmp_path, monkeypatch):
-    """The first call writes four arrays a device beside its table; a second one, from another process's
-    point of view (nothing kept in memory), maps them from disk and writes nothing. The mapped tables hold
-    the DeviceTable's arrays and solve as it does."""
+    """The first call writes four arrays, a row a device, beside the first table; a second one, from
+    another process's point of view (nothing kept in memory), maps them from disk and writes nothing. The
+    mapped tables hold the DeviceTable's arrays and solve as it does."""
     files = solve_files(tmp_path)
     monkeypatch.setattr(nonlinear, "_SOLVE_TABLES", {})
     solve_tables(files, MOVED)
     before = written(tmp_path)
-    assert sorted(path.name for path in before) == sorted(["ac.npy", "dc.npy", "grid.npy", "nodes.npy"] * 2)
+    assert sorted(path.name for path in before) == ["ac.npy", "dc.npy", "grid.npy", "nodes.npy"]
 
     monkeypatch.setattr(nonlinear, "_SOLVE_TABLES", {})
     tables = solve_tables(files, MOVED)
@@ -477,15 +477,18 @@ def test_solve_tables_are_written_once_and_mapped_again(tmp_path, monkeypatch):
         assert isinstance(table.dc, np.memmap) and isinstance(table.ac, np.memmap)
         assert table.pol == ("p" if key[0].startswith("pfet") else "n")
         arrays = compiled_arrays(DeviceTable(dc, ac, table.pol), MOVED)
-        assert np.array_equal(table.dc, arrays["dc"]) and np.array_equal(table.ac, arrays["ac"])
+        assert np.array_equal(table.dc[table.row], arrays["dc"]) and np.array_equal(table.ac[table.row], arrays["ac"])
         assert np.array_equal(table.grid, arrays["grid"]) and table.nodes == MOVED
 
     waves = slow_waves()
     nfet = ("nfet_01v8", 0.65, 0.15)
     mapped = solve_inputs({"slow": tables[nfet]}, SLOW_NETS, SLOW_TIME, waves)
     direct = solve_inputs({"slow": DeviceTable(*files[nfet], "n")}, SLOW_NETS, SLOW_TIME, waves)
-    assert np.array_equal(shifted_response(SLOW_TIME, *mapped, ["d0_y"], "d0_y", LOAD, MOVED),
-                          shifted_response(SLOW_TIME, *direct, ["d0_y"], "d0_y", LOAD, MOVED))
+    # the reads sum in an order that may follow the arrays' alignment, so the two agree to rounding
+    mapped_x = shifted_response(SLOW_TIME, *mapped, ["d0_y"], "d0_y", LOAD, MOVED)
+    direct_x = shifted_response(SLOW_TIME, *direct, ["d0_y"], "d0_y", LOAD, MOVED)
+    print(f"mapped against direct: largest |x| difference {np.max(np.abs(mapped_x - direct_x)):.3g} V")
+    assert np.max(np.abs(mapped_x - direct_x)) < 1e-12
 
 
 def test_solve_tables_refuse_other_nodes(tmp_path, monkeypatch):

@@ -30,22 +30,22 @@ _GATHERS: weakref.WeakKeyDictionary = weakref.WeakKeyDictionary()
 def read(table, nodes, vd, vg, vs, layer):
     """(values, slopes by drain, slopes by source), each [point, quantity], of the DC layers the solve
     reads at `nodes`: currents Id, Is and charge changes Qd, Qs; layer len(nodes) is L0."""
-    dc, _ac, grid = _compiled(table, nodes)
+    dc, _ac, row, grid = _compiled(table, nodes)
     vd, vg, vs = (np.ascontiguousarray(np.broadcast_to(np.asarray(v, float), np.shape(vd))) for v in (vd, vg, vs))
     out = np.empty((len(vd), 12))
-    if not stepwise.read_points(dc, grid, np.asarray(layer, np.int64), vd, vg, vs, out):
+    if not stepwise.read_points(dc, row, grid, np.asarray(layer, np.int64), vd, vg, vs, out):
         raise TrajectoryError(f"a terminal voltage lies outside the table {grid[5]}..{grid[6]} V")
     return out[:, :4], out[:, 4:8], out[:, 8:]
 
 
-def capacitances(table, vd, vg, vs):
+def capacitances(table, vd, vg, vs, nodes=()):
     """[Cdd, Cds, Csd, Css] at each point as the solve reads them. The capacitances jump where the device
     changes mode, and read across the jump the charge steps as x moves and Newton's method stalls in a
     two-cycle, so both modes are blended within BLEND of vds = 0."""
-    _dc, ac, grid = _compiled(table, [])
+    _dc, ac, row, grid = _compiled(table, nodes)
     vd, vg, vs = (np.ascontiguousarray(np.broadcast_to(np.asarray(v, float), np.shape(vd))) for v in (vd, vg, vs))
     out = np.empty((len(vd), 4))
-    if not stepwise.capacitance_points(ac, grid, vd, vg, vs, BLEND, out):
+    if not stepwise.capacitance_points(ac, row, grid, vd, vg, vs, BLEND, out):
         raise TrajectoryError(f"a terminal voltage lies outside the table {grid[0]}..{grid[1]} V")
     return out
 
@@ -65,50 +65,54 @@ def compiled_arrays(table, nodes) -> dict:
 
 
 class SolveTable:
-    """A device table as the compiled solve reads it, from the files that `solve_tables` writes, mapped
-    from disk so that every worker shares one copy."""
+    """One device table as the compiled solve reads it: row `row` of its set's stacked arrays, which
+    `solve_tables` maps from disk so that every worker shares one copy."""
 
-    def __init__(self, arrays: dict):
-        self.dc, self.ac, self.grid = arrays["dc"], arrays["ac"], arrays["grid"]
-        self.nodes = [float(z) for z in arrays["nodes"]]
-        self.pol = "p" if self.grid[10] else "n"
+    def __init__(self, dc, ac, row: int, grid, nodes):
+        self.dc, self.ac, self.row, self.grid = dc, ac, row, grid
+        self.nodes = [float(z) for z in nodes]
+        self.pol = "p" if grid[10] else "n"
 
 
 def solve_tables(files: dict, nodes) -> dict:
-    """{(model, w, l): SolveTable} from {(model, w, l): (dc path, ac path)}. The arrays are written beside the
-    DC table on first use, keyed by the nodes and by the code that makes them, each file whole before it
-    is renamed into place."""
+    """{(model, w, l): SolveTable} from {(model, w, l): (dc path, ac path)}, every table a row of one set of
+    arrays. The set is written beside the first DC table on first use, keyed by their paths, the nodes and
+    the code that makes it, each file whole before it is renamed into place."""
     from . import trajectory
     code = hashlib.sha256(Path(trajectory.__file__).read_bytes() + Path(__file__).read_bytes()).hexdigest()
-    out = {}
-    for key, (dc, ac) in files.items():
-        if (dc, ac, tuple(nodes), code) in _SOLVE_TABLES:
-            out[tuple(key)] = _SOLVE_TABLES[dc, ac, tuple(nodes), code]
-            continue
-        pol = "p" if key[0].startswith("pfet") else "n"
-        digest = hashlib.sha256(json.dumps([str(dc), str(ac), [float(z) for z in nodes], code]).encode()).hexdigest()
-        where = Path(dc).parent / f"solve-{digest[:20]}"
-        if not (where / "grid.npy").exists():
-            where.mkdir(exist_ok=True)
-            arrays = compiled_arrays(DeviceTable(dc, ac, pol), nodes)
-            for name in ("dc", "ac", "nodes", "grid"):
-                part = where / f".{name}.{os.getpid()}.npy"
-                np.save(part, arrays[name])
-                os.replace(part, where / f"{name}.npy")
-        arrays = {name: np.load(where / f"{name}.npy", mmap_mode="r" if name in ("dc", "ac") else None)
-                  for name in ("dc", "ac", "nodes", "grid")}
-        if [float(z) for z in arrays["nodes"]] != [float(z) for z in nodes]:
-            raise ValueError(f"{where}: the solve tables hold the nodes {list(arrays['nodes'])}, not {list(nodes)}")
+    keys = sorted(tuple(k) for k in files)
+    paths = [[str(p) for p in files[k]] for k in keys]
+    digest = hashlib.sha256(json.dumps([paths, [float(z) for z in nodes], code]).encode()).hexdigest()
+    if digest in _SOLVE_TABLES:
+        return _SOLVE_TABLES[digest]
+    where = Path(paths[0][0]).parent / f"solve-{digest[:20]}"
+    if not (where / "grid.npy").exists():
+        where.mkdir(parents=True, exist_ok=True)
+        arrays = [compiled_arrays(DeviceTable(dc, ac, "p" if key[0].startswith("pfet") else "n"), nodes)
+                  for key, (dc, ac) in zip(keys, paths)]
+        stacked = {name: np.stack([a[name] for a in arrays]) for name in ("dc", "ac", "grid")}
+        stacked["nodes"] = np.array(nodes, float)
+        for name in ("dc", "ac", "nodes", "grid"):
+            part = where / f".{name}.{os.getpid()}.npy"
+            np.save(part, stacked[name])
+            os.replace(part, where / f"{name}.npy")
+    arrays = {name: np.load(where / f"{name}.npy", mmap_mode="r" if name in ("dc", "ac") else None)
+              for name in ("dc", "ac", "nodes", "grid")}
+    if [float(z) for z in arrays["nodes"]] != [float(z) for z in nodes]:
+        raise ValueError(f"{where}: the solve tables hold the nodes {list(arrays['nodes'])}, not {list(nodes)}")
 
-        # the compiled reads check no bound, so every array must be as long as its grid says
-        grid = arrays["grid"]
-        if grid.shape != (11,) or not np.all(np.isfinite(grid)):
-            raise ValueError(f"{where}: the solve tables' grid is garbled")
-        want = {"dc": (len(nodes) + 1) * int(grid[9]) ** 3 * 4, "ac": int(grid[4]) ** 3 * 4}
-        for name, size in want.items():
-            if arrays[name].shape != (size,):
-                raise ValueError(f"{where}: {name}.npy holds {arrays[name].shape} values, not the grid's {size}")
-        out[tuple(key)] = _SOLVE_TABLES[dc, ac, tuple(nodes), code] = SolveTable(arrays)
+    # the compiled reads check no bound, so every array must be as long as its grid says
+    grid = arrays["grid"]
+    if grid.shape != (len(keys), 11) or not np.all(np.isfinite(grid)):
+        raise ValueError(f"{where}: the solve tables' grid is garbled")
+    if len(set(grid[:, 9])) != 1 or len(set(grid[:, 4])) != 1:
+        raise ValueError(f"{where}: the device tables of one set must share their grid sizes")
+    want = {"dc": (len(keys), (len(nodes) + 1) * int(grid[0, 9]) ** 3 * 4), "ac": (len(keys), int(grid[0, 4]) ** 3 * 4)}
+    for name, shape in want.items():
+        if arrays[name].shape != shape:
+            raise ValueError(f"{where}: {name}.npy holds {arrays[name].shape} values, not the grid's {shape}")
+    out = {key: SolveTable(arrays["dc"], arrays["ac"], row, grid[row], nodes) for row, key in enumerate(keys)}
+    _SOLVE_TABLES[digest] = out
     return out
 
 
@@ -116,18 +120,40 @@ _SOLVE_TABLES: dict = {}
 
 
 def _compiled(table, nodes):
-    """(DC, AC, grid) of a SolveTable or a DeviceTable for the solve at `nodes`; a DeviceTable's are made
-    here and kept while it lives."""
+    """(DC array, AC array, row, grid) of a SolveTable or a DeviceTable for the solve at `nodes`; a
+    DeviceTable's are made here, one row each, and kept while it lives."""
     if isinstance(table, SolveTable):
         if table.nodes != [float(z) for z in nodes]:
             raise ValueError(f"the solve tables hold the nodes {table.nodes}, not {list(nodes)}")
-        return table.dc, table.ac, table.grid
+        return table.dc, table.ac, table.row, table.grid
     kept = _GATHERS.setdefault(table, {})
     key = ("compiled", tuple(nodes))
     if key not in kept:
         arrays = compiled_arrays(table, nodes)
-        kept[key] = (arrays["dc"], arrays["ac"], arrays["grid"])
+        kept[key] = (arrays["dc"][None, :], arrays["ac"][None, :], 0, arrays["grid"])
     return kept[key]
+
+
+def _stacked(parts):
+    """(DC, AC, rows) over the devices' (DC, AC, row, grid): their own arrays where they share one set,
+    else every distinct set's rows stacked, short ones padded."""
+    bases = []
+    for dc, ac, _row, _grid in parts:
+        if not any(dc is b[0] for b in bases):
+            bases.append((dc, ac))
+    if len(bases) == 1:
+        return bases[0][0], bases[0][1], np.array([p[2] for p in parts], dtype=np.int64)
+    offsets, start = [], 0
+    for dc, _ac in bases:
+        offsets.append(start)
+        start += dc.shape[0]
+    width_dc, width_ac = max(b[0].shape[1] for b in bases), max(b[1].shape[1] for b in bases)
+    dc_all, ac_all = np.zeros((start, width_dc)), np.zeros((start, width_ac))
+    for (dc, ac), offset in zip(bases, offsets):
+        dc_all[offset:offset + dc.shape[0], :dc.shape[1]] = dc
+        ac_all[offset:offset + ac.shape[0], :ac.shape[1]] = ac
+    rows = [offsets[next(i for i, b in enumerate(bases) if b[0] is p[0])] + p[2] for p in parts]
+    return dc_all, ac_all, np.array(rows, dtype=np.int64)
 
 
 def _bdf2(t):
@@ -144,7 +170,6 @@ class Solver:
     a caller can stop once the crossings it needs are past and go on where they are not."""
 
     def __init__(self, t, volt, devices, unknown, load_node, load_cap, nodes):
-        from numba.typed import List
         self.t = np.asarray(t, float)
         n, nt, m = len(unknown), len(t), len(nodes)
         idx = {u: i for i, u in enumerate(unknown)}
@@ -153,20 +178,15 @@ class Solver:
         self.volt = np.ascontiguousarray(np.array([np.broadcast_to(np.asarray(volt[p], float), (nt,)) for p in names]))
         self.terminals = np.array([[row[d], row[g], row[s]] for _table, (d, g, s, _b) in devices], dtype=np.int64)
         self.unknown = np.array([[idx.get(d, -1), idx.get(s, -1)] for _table, (d, g, s, _b) in devices], dtype=np.int64)
-        self.dc, self.ac = List(), List()
-        grids = []
-        for table, _nets in devices:
-            dc, ac, grid = _compiled(table, nodes)
-            self.dc.append(dc)
-            self.ac.append(ac)
-            grids.append(grid)
-        self.grids = np.array(grids)
+        parts = [_compiled(table, nodes) for table, _nets in devices]
+        self.dc, self.ac, self.rows = _stacked(parts)
+        self.grids = np.array([p[3] for p in parts])
 
         # nominal currents and capacitances
         self.nominal = np.zeros((nt, n))
         self.caps = np.empty((len(devices), nt, 4))
         fault = np.zeros(8)
-        if not stepwise.nominal_state(self.dc, self.ac, self.grids, self.terminals, self.unknown, self.volt, len(nodes),
+        if not stepwise.nominal_state(self.dc, self.ac, self.rows, self.grids, self.terminals, self.unknown, self.volt, len(nodes),
                                       BLEND, self.nominal, self.caps, fault):
             self._raise(fault, 0)
         self.load_index, self.load_cap = idx[load_node], float(load_cap)
@@ -193,7 +213,7 @@ class Solver:
         if stop <= start:
             return
         fault = np.zeros(8)
-        code = stepwise.solve(self.dc, self.ac, self.grids, self.terminals, self.unknown, self.volt,
+        code = stepwise.solve(self.dc, self.ac, self.rows, self.grids, self.terminals, self.unknown, self.volt,
                               self.nominal, self.caps, self.load_index, self.load_cap, self.step, self.a0, self.a1,
                               self.a2, SETTLE, BLEND, TOLERANCE, ITERATIONS, DIFFERENCED, PROBE, layer, start, stop,
                               self.x[layer],

@@ -34,10 +34,10 @@ def _weights(u):
 # is checked against the table's range before a read, so no infinity reaches them, and a NaN in a table
 # still comes out as NaN.
 @njit(cache=True, fastmath=True)
-def read_dc(table, size, layer, u1, u2, u3, out, slopes):
+def read_dc(table, row, size, layer, u1, u2, u3, out, slopes):
     """out[0:4] = the four quantities of one layer at one point, out[4:8] and out[8:12] their slopes along
-    the first and last axes when `slopes`. table: [layer, i, j, k, quantity] flattened, `size` points a
-    side; coordinates in padded grid steps."""
+    the first and last axes when `slopes`. table[row]: [layer, i, j, k, quantity] flattened, `size` points
+    a side; coordinates in padded grid steps."""
     i1, w1, s1 = _weights(u1)
     i2, w2, _ = _weights(u2)
     i3, w3, s3 = _weights(u3)
@@ -49,14 +49,14 @@ def read_dc(table, size, layer, u1, u2, u3, out, slopes):
             across = w1[a] * w2[b]
             slope_across = s1[a] * w2[b]
             # unsigned, so that no index is checked for wrapping
-            row = uint64((((layer * size + i1 + a) * size + i2 + b) * size + i3) * 4)
+            start = uint64((((layer * size + i1 + a) * size + i2 + b) * size + i3) * 4)
             for c in range(4):
                 weight = across * w3[c]
-                k = row + uint64(4 * c)
-                c0 = table[k]
-                c1 = table[k + uint64(1)]
-                c2 = table[k + uint64(2)]
-                c3 = table[k + uint64(3)]
+                k = start + uint64(4 * c)
+                c0 = table[row, k]
+                c1 = table[row, k + uint64(1)]
+                c2 = table[row, k + uint64(2)]
+                c3 = table[row, k + uint64(3)]
                 v0 += weight * c0
                 v1 += weight * c1
                 v2 += weight * c2
@@ -78,8 +78,8 @@ def read_dc(table, size, layer, u1, u2, u3, out, slopes):
 
 
 @njit(cache=True, fastmath=True)
-def read_ac(table, size, u1, u2, u3, value):
-    """value = the four capacitances at one point; table: [i, j, k, quantity] flattened."""
+def read_ac(table, row, size, u1, u2, u3, value):
+    """value = the four capacitances at one point; table[row]: [i, j, k, quantity] flattened."""
     i1, w1, _ = _weights(u1)
     i2, w2, _ = _weights(u2)
     i3, w3, _ = _weights(u3)
@@ -87,19 +87,19 @@ def read_ac(table, size, u1, u2, u3, value):
     for a in range(4):
         for b in range(4):
             across = w1[a] * w2[b]
-            row = uint64((((i1 + a) * size + i2 + b) * size + i3) * 4)
+            start = uint64((((i1 + a) * size + i2 + b) * size + i3) * 4)
             for c in range(4):
                 weight = across * w3[c]
-                k = row + uint64(4 * c)
-                v0 += weight * table[k]
-                v1 += weight * table[k + uint64(1)]
-                v2 += weight * table[k + uint64(2)]
-                v3 += weight * table[k + uint64(3)]
+                k = start + uint64(4 * c)
+                v0 += weight * table[row, k]
+                v1 += weight * table[row, k + uint64(1)]
+                v2 += weight * table[row, k + uint64(2)]
+                v3 += weight * table[row, k + uint64(3)]
     value[0], value[1], value[2], value[3] = v0, v1, v2, v3
 
 
 @njit(cache=True)
-def capacitances(table, grid, vd, vg, vs, blend, value, other):
+def capacitances(table, row, grid, vd, vg, vs, blend, value, other):
     """[Cdd, Cds, Csd, Css] at one bias from the forward-mode table, as nonlinear.capacitances reads it.
     grid: as nonlinear.compiled_arrays writes it. Returns the offending voltage when a read leaves the table,
     else nan."""
@@ -110,7 +110,7 @@ def capacitances(table, grid, vd, vg, vs, blend, value, other):
     for v in (source, vg, width + v0):
         if v < lower - 1e-6 or v > upper + 1e-6:
             return v
-    read_ac(table, size, (source - v0) / dv + PAD, (vg - v0) / dv + PAD, (width + v0 - v0) / dv + PAD, value)
+    read_ac(table, row, size, (source - v0) / dv + PAD, (vg - v0) / dv + PAD, (width + v0 - v0) / dv + PAD, value)
     if forward < 0:
         value[0], value[1], value[2], value[3] = value[3], value[2], value[1], value[0]
 
@@ -118,7 +118,7 @@ def capacitances(table, grid, vd, vg, vs, blend, value, other):
     if abs(forward) < blend:
         if drain < lower - 1e-6 or drain > upper + 1e-6:
             return drain
-        read_ac(table, size, (drain - v0) / dv + PAD, (vg - v0) / dv + PAD, (width + v0 - v0) / dv + PAD, other)
+        read_ac(table, row, size, (drain - v0) / dv + PAD, (vg - v0) / dv + PAD, (width + v0 - v0) / dv + PAD, other)
         if forward >= 0:
             other[0], other[1], other[2], other[3] = other[3], other[2], other[1], other[0]
         share = min(max(0.5 + forward / (2 * blend), 0.0), 1.0)
@@ -160,7 +160,7 @@ def _solve_small(matrix, rhs, out):
 
 
 @njit(cache=True)
-def _evaluate(dc, ac, grids, terminals, unknown, volt, time, layer, x, nominal_caps, load_index,
+def _evaluate(dc, ac, rows, grids, terminals, unknown, volt, time, layer, x, nominal_caps, load_index,
               load_cap, blend, slopes, current, charge, stored, conductance, capacitance, fault, scratch):
     """Currents, charge changes and (with `slopes`) their Jacobians at one time point and node, x the
     shifts of the unknown nets. A read outside a table puts (OUTSIDE, voltage, lower, upper) in fault
@@ -178,7 +178,7 @@ def _evaluate(dc, ac, grids, terminals, unknown, volt, time, layer, x, nominal_c
     read = scratch[0]
     middle, end, spare = scratch[1, :4], scratch[2, :4], scratch[3, :4]
     for j in range(len(terminals)):
-        table = dc[j]
+        row = rows[j]
         grid = grids[j]
         lower, upper, v0, dv, size = grid[5], grid[6], grid[7], grid[8], int(grid[9])
         d_index, s_index = unknown[j, 0], unknown[j, 1]
@@ -191,16 +191,16 @@ def _evaluate(dc, ac, grids, terminals, unknown, volt, time, layer, x, nominal_c
             if v < lower - 1e-6 or v > upper + 1e-6:
                 fault[0], fault[1], fault[2], fault[3] = OUTSIDE, v, lower, upper
                 return False
-        read_dc(table, size, layer, (vd + shift_d - v0) / dv + PAD, (vg - v0) / dv + PAD, (vs + shift_s - v0) / dv + PAD,
+        read_dc(dc, row, size, layer, (vd + shift_d - v0) / dv + PAD, (vg - v0) / dv + PAD, (vs + shift_s - v0) / dv + PAD,
                 read, slopes)
         value, by_drain, by_source = read[:4], read[4:8], read[8:]
 
         # charge along the move by Simpson's rule
         ac_grid = grids[j]
-        bad = capacitances(ac[j], ac_grid, vd + 0.5 * shift_d, vg, vs + 0.5 * shift_s, blend, middle,
+        bad = capacitances(ac, row, ac_grid, vd + 0.5 * shift_d, vg, vs + 0.5 * shift_s, blend, middle,
                            spare)
         if math.isnan(bad):
-            bad = capacitances(ac[j], ac_grid, vd + shift_d, vg, vs + shift_s, blend, end, spare)
+            bad = capacitances(ac, row, ac_grid, vd + shift_d, vg, vs + shift_s, blend, end, spare)
         if not math.isnan(bad):
             fault[0], fault[1], fault[2], fault[3] = OUTSIDE, bad, ac_grid[0], ac_grid[1]
             return False
@@ -226,7 +226,7 @@ def _evaluate(dc, ac, grids, terminals, unknown, volt, time, layer, x, nominal_c
 
 
 @njit(cache=True)
-def nominal_state(dc, ac, grids, terminals, unknown, volt, zero, blend, current, caps, fault):
+def nominal_state(dc, ac, rows, grids, terminals, unknown, volt, zero, blend, current, caps, fault):
     """current[time, net] = the nominal currents into the unknown nets, from the L0 layer `zero` of the DC
     tables, and caps[device, time] = [Cdd, Cds, Csd, Css] at the nominal voltages."""
     spare, value, read = np.empty(4), np.empty(4), np.empty(12)
@@ -240,11 +240,11 @@ def nominal_state(dc, ac, grids, terminals, unknown, volt, zero, blend, current,
                 if v < lower - 1e-6 or v > upper + 1e-6:
                     fault[0], fault[1], fault[2], fault[3], fault[4] = OUTSIDE, v, lower, upper, time
                     return False
-            read_dc(dc[j], size, zero, (vd - v0) / dv + PAD, (vg - v0) / dv + PAD, (vs - v0) / dv + PAD, read, False)
+            read_dc(dc, rows[j], size, zero, (vd - v0) / dv + PAD, (vg - v0) / dv + PAD, (vs - v0) / dv + PAD, read, False)
             for k in range(2):
                 if unknown[j, k] >= 0:
                     current[time, unknown[j, k]] += read[k]
-            bad = capacitances(ac[j], grid, vd, vg, vs, blend, value, spare)
+            bad = capacitances(ac, rows[j], grid, vd, vg, vs, blend, value, spare)
             if not math.isnan(bad):
                 fault[0], fault[1], fault[2], fault[3], fault[4] = OUTSIDE, bad, grid[0], grid[1], time
                 return False
@@ -253,13 +253,13 @@ def nominal_state(dc, ac, grids, terminals, unknown, volt, zero, blend, current,
 
 
 @njit(cache=True)
-def _residual(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap, step, a0, a1, a2,
+def _residual(dc, ac, rows, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap, step, a0, a1, a2,
               settle, blend, layer, time, x, q, point, slopes, current, charge, stored, conductance, capacitance,
               residual, jacobian, fault, scratch):
     """The step equation's residual at `point` of one time point, and with `slopes` its Jacobian from the
     conductances and the capacitances at the end of the move."""
     n = len(point)
-    if not _evaluate(dc, ac, grids, terminals, unknown, volt, time, layer, point, nominal_caps, load_index, load_cap,
+    if not _evaluate(dc, ac, rows, grids, terminals, unknown, volt, time, layer, point, nominal_caps, load_index, load_cap,
                      blend, slopes, current, charge, stored, conductance, capacitance, fault, scratch):
         fault[4] = time
         return False
@@ -282,7 +282,7 @@ def _residual(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, lo
 
 
 @njit(cache=True)
-def solve(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap, step,
+def solve(dc, ac, rows, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap, step,
           a0, a1, a2, settle, blend, tolerance, iterations, differenced, probe, layer, start, stop, x, q, fault):
     """Fill x[time, net] and q[time, net] of one length node (DC layer `layer`) from time `start` up to but
     not including `stop`, each time point by Newton's method from the last one's solution. Time 0 is the
@@ -312,18 +312,11 @@ def solve(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_i
                 point[i] = x[time - 1, i] + ratio * (x[time - 1, i] - x[time - 2, i])
         settled = False
         for iteration in range(iterations):
-            # The first try at a time point reuses the last slopes with this point's step, which saves two
-            # thirds of the DC read; a correction past the tolerance goes on with fresh slopes.
-            stale = iteration == 0 and time > start and time > 1
             fault[6] += 1
-            if not _residual(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap,
-                             step, a0, a1, a2, settle, blend, layer, time, x, q, point, not stale, current, charge,
+            if not _residual(dc, ac, rows, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap,
+                             step, a0, a1, a2, settle, blend, layer, time, x, q, point, True, current, charge,
                              stored, conductance, capacitance, residual, jacobian, fault, scratch):
                 return OUTSIDE
-            if stale:
-                for i in range(n):
-                    for k in range(n):
-                        jacobian[i, k] = a0[time - 1] * capacitance[i, k] + step[time - 1] * conductance[i, k]
             for i in range(n):
                 if not math.isfinite(residual[i]):
                     fault[0], fault[1], fault[4] = NOT_FINITE, iteration + 1, time
@@ -336,7 +329,7 @@ def solve(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_i
                     moved[:] = point
                     moved[k] += probe
                     fault[6] += 1
-                    if not _residual(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_index,
+                    if not _residual(dc, ac, rows, grids, terminals, unknown, volt, nominal, nominal_caps, load_index,
                                      load_cap, step, a0, a1, a2, settle, blend, layer, time, x, q, moved, False,
                                      spare_current, spare_charge, spare_stored, spare_conductance,
                                      spare_capacitance, spare_residual, spare_jacobian, fault, scratch):
@@ -371,7 +364,7 @@ def solve(dc, ac, grids, terminals, unknown, volt, nominal, nominal_caps, load_i
 
 
 @njit(cache=True)
-def read_points(dc, grid, layer, vd, vg, vs, out):
+def read_points(dc, row, grid, layer, vd, vg, vs, out):
     """out[point] = read_dc at each (vd, vg, vs) of one layer, slopes in per volt; False if a point lies
     outside the table."""
     lower, upper, v0, dv, size = grid[5], grid[6], grid[7], grid[8], int(grid[9])
@@ -379,16 +372,16 @@ def read_points(dc, grid, layer, vd, vg, vs, out):
         for v in (vd[p], vg[p], vs[p]):
             if v < lower - 1e-6 or v > upper + 1e-6:
                 return False
-        read_dc(dc, size, layer[p], (vd[p] - v0) / dv + PAD, (vg[p] - v0) / dv + PAD, (vs[p] - v0) / dv + PAD, out[p], True)
+        read_dc(dc, row, size, layer[p], (vd[p] - v0) / dv + PAD, (vg[p] - v0) / dv + PAD, (vs[p] - v0) / dv + PAD, out[p], True)
         out[p, 4:] /= dv
     return True
 
 
 @njit(cache=True)
-def capacitance_points(ac, grid, vd, vg, vs, blend, out):
+def capacitance_points(ac, row, grid, vd, vg, vs, blend, out):
     """out[point] = capacitances at each (vd, vg, vs); False if a read leaves the table."""
     spare = np.empty(4)
     for p in range(len(vd)):
-        if not math.isnan(capacitances(ac, grid, vd[p], vg[p], vs[p], blend, out[p], spare)):
+        if not math.isnan(capacitances(ac, row, grid, vd[p], vg[p], vs[p], blend, out[p], spare)):
             return False
     return True
