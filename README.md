@@ -119,9 +119,10 @@ they are missing.
 | sky130A | the kit in `$PDK_ROOT` (device models `libs.tech/combined/sky130.lib.spice`, sky130_fd_sc_hd's SPICE and Liberty) |
 | numba 0.68 | compiles `lithe_sigma/surrogate/stepwise.py` on first use into `__pycache__` beside it; installed from `requirements.txt` |
 
-numba earns its place in the trajectory solve. A point's table reads, about 18 tricubic B-spline reads of
-four quantities for each time point, node and arc, cost 3.4 to 13 CPU-s a point in numpy at 48f483b and
-0.5 to 1.1 CPU-s compiled, with T the same to 0.003 ps (the numpy solve stopped at a looser tolerance).
+numba earns its place in the trajectory solve, whose cost is about 18 tricubic B-spline reads of four
+quantities for each time point, node and arc. At six index points of nand3_1 (`studies/solve_cost.py` at
+9e7f6fc) the compiled solve took 0.76 to 1.43 CPU-s a point against 5.0 to 16.2 CPU-s for the numpy
+solve it replaced, with T the same to 0.003 ps.
 
 ## Outputs
 
