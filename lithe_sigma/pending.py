@@ -67,6 +67,10 @@ ACCURACY = (
     ("*chain-accuracy*", "chains against Monte Carlo"),
 )
 
+# the CPU budgets of the architecture, section 8, as a budget miss row names them
+BUDGETS = ("device-tables", "solve", "judged-point", "unit", "montecarlo", "chain-montecarlo", "ci")
+BUDGET = re.compile(r"miss:budget/([a-z-]+)")
+
 KEY = re.compile(r"[!-~]+")
 FIGURE = re.compile(r"[-+]?\d+(?:\.\d+)?\s*(?:%|ps\b)")
 MISS = re.compile(r"miss:([^/.]+)/([^/.]+)\.([a-z_]+)\.(?:early|late)/([a-z]+)/([A-Za-z0-9_]+)")
@@ -299,10 +303,16 @@ def gates(key: str) -> list:
 
 
 def miss_problems(row: Row) -> list:
+    budget = BUDGET.fullmatch(row.key)
+    if budget:
+        out = [] if budget.group(1) in BUDGETS else [f"{budget.group(1)} is no budget ({', '.join(BUDGETS)})"]
+        if not FIGURE.search(row.reason):
+            out.append("a miss row gives its measured figure (a number with % or ps)")
+        return out
     found = MISS.fullmatch(row.key)
     if not found:
         return ["a miss row is miss:<cell>/<pin>.<table>.<early|late>/<flavour>/<corner>, with the sigma_type of "
-                "the table left out"]
+                "the table left out, or miss:budget/<budget>"]
     cell, pin, table, flavour, corner = found.groups()
     out = []
     try:

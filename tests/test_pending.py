@@ -261,6 +261,18 @@ def test_miss_row_needs_a_figure(project, reason, ok):
     assert pending.check(edit(project, add=f"{MISS}  {reason}\n")) == (0 if ok else 1)
 
 
+@pytest.mark.parametrize("key,reason,ok", [
+    ("miss:budget/solve", "measured 0.82 nominal transients a point against 0.5", False),
+    ("miss:budget/solve", "measured 0.82 nominal transients a point against 0.5 (82 % of one)", True),
+    ("miss:budget/judged-point", "5.1 nominal transients a point, 1.02 ps", True),
+    ("miss:budget/sensitivity", "82 % of a nominal transient", False),
+    ("miss:budget/", "82 % of a nominal transient", False),
+    ("miss:budget/Solve", "82 % of a nominal transient", False),
+])
+def test_budget_miss_row_names_a_budget_and_a_figure(project, key, reason, ok):
+    assert pending.check(edit(project, add=f"{key}  {reason}\n")) == (0 if ok else 1)
+
+
 def test_miss_rows_as_the_command_writes_them_pass(project):
     assert cli.MISS_HEADER in project.read_text().splitlines()
     assert pending.check(edit(project, add=f"{MISS}  {FIGURE}\n")) == 0
