@@ -179,10 +179,13 @@ def _needed(bench, moves, slew):
 
 
 def _ladder(bench, slew, load):
-    """The stops the search tries while some output has not crossed."""
+    """The stops the search tries while some output has not crossed, each printed to 6 digits as the
+    bench prints it."""
     ramp_end = bench_mod.T0 + slew * bench.th.ramp_factor
-    first = float(f"{bench.first_stop(slew, load):.6g}")
-    return [ramp_end + (first - ramp_end) * 2 ** k for k in range(bench_mod.STOP_RUNS)]
+    stops = [float(f"{bench.first_stop(slew, load):.6g}")]
+    while len(stops) < bench_mod.STOP_RUNS:
+        stops.append(float(f"{ramp_end + 2 * (stops[-1] - ramp_end):.6g}"))
+    return stops
 
 
 def test_search_keeps_a_first_try_that_covers_every_output():
@@ -193,7 +196,7 @@ def test_search_keeps_a_first_try_that_covers_every_output():
     ng = Waves(b, moves)
     r = b.measure(ng, SLEW, LOAD)
     assert len(r) == 6
-    assert ng.stops == [pytest.approx(first, rel=1e-6)] and b.last_runs == 1
+    assert ng.stops == [pytest.approx(first, rel=1e-6, abs=0)] and b.last_runs == 1
     assert b.last_stop == ng.stops[-1]
 
 
@@ -231,9 +234,9 @@ def test_search_runs_on_past_the_last_crossing():
     ng = Waves(b, moves)
     b.measure(ng, SLEW, LOAD)
     need = _needed(b, moves, SLEW)
-    assert ng.stops[:2] == [pytest.approx(x, rel=1e-6) for x in ladder[:2]]
+    assert ng.stops[:2] == [pytest.approx(x, rel=1e-6, abs=0) for x in ladder[:2]]
     assert len(ng.stops) == 3 and b.last_runs == 3
-    assert ng.stops[-1] == pytest.approx(need, rel=1e-5) and ng.stops[-1] >= need * (1 - 1e-5)
+    assert ng.stops[-1] == pytest.approx(need, rel=1e-5, abs=0) and ng.stops[-1] >= need * (1 - 1e-5)
 
 
 @pytest.mark.parametrize("late", [1, 4])
@@ -244,8 +247,8 @@ def test_search_takes_the_latest_output(late):
     moves[1], moves[late] = (2.0e-9, 2.5e-9), (2.0e-9, 3.0e-9)
     ng = Waves(b, moves)
     b.measure(ng, SLEW, LOAD)
-    assert ng.stops[-1] == pytest.approx(_needed(b, moves, SLEW), rel=1e-5)
-    assert ng.stops[-1] == pytest.approx(3.0e-9 - 0.2e-9 + bench_mod.SETTLE * 0.6e-9, rel=1e-5)
+    assert ng.stops[-1] == pytest.approx(_needed(b, moves, SLEW), rel=1e-5, abs=0)
+    assert ng.stops[-1] == pytest.approx(3.0e-9 - 0.2e-9 + bench_mod.SETTLE * 0.6e-9, rel=1e-5, abs=0)
 
 
 def test_search_limit_by_count():
@@ -270,7 +273,7 @@ def test_search_limit_by_count():
         b.measure(ng, SLEW, LOAD)
     print(e.value)
     assert len(ng.stops) == bench_mod.STOP_RUNS
-    assert ng.stops[-1] == pytest.approx(ladder[-1], rel=1e-6)
+    assert ng.stops[-1] == pytest.approx(ladder[-1], rel=1e-6, abs=0)
     assert b.last_stop is None
 
 
@@ -285,7 +288,7 @@ def test_an_output_that_never_moves_fails_naming_its_arc():
     assert b.arcs[3].key in str(e.value) and b.arcs[2].key not in str(e.value)
     assert "nand3_1" in str(e.value) and f"{bench_mod.STOP_RUNS} runs up to {ng.stops[-1]:.4g} s" in str(e.value)
     assert len(ng.stops) == bench_mod.STOP_RUNS
-    assert ng.stops == [pytest.approx(x, rel=1e-6) for x in _ladder(b, SLEW, LOAD)]
+    assert ng.stops == [pytest.approx(x, rel=1e-6, abs=0) for x in _ladder(b, SLEW, LOAD)]
 
 
 def test_a_failed_measure_with_every_output_crossed_raises():
@@ -397,8 +400,8 @@ def test_delay_matches_a_deck_written_here(measured, models, tmp_path):
             print(f"{key}: delay bench {delay * 1e12:.4f} ps, here {d_hand * 1e12:.4f} ps; "
                   f"transition bench {transition * 1e12:.4f} ps, here {s_hand * 1e12:.4f} ps")
             worst = max(worst, abs(delay / d_hand - 1), abs(transition / s_hand - 1))
-            assert delay == pytest.approx(d_hand, rel=1e-3)
-            assert transition == pytest.approx(s_hand, rel=1e-3)
+            assert delay == pytest.approx(d_hand, rel=1e-3, abs=0)
+            assert transition == pytest.approx(s_hand, rel=1e-3, abs=0)
     print(f"largest relative difference {worst:.2e}")
 
 
@@ -432,7 +435,7 @@ def test_rendered_deck_runs_on_its_own(measured, models, point, tmp_path):
               f"{transition * 1e12:.4f} / {hand[1] * 1e12:.4f} ps, charge {charge * 1e15:.5f} / {hand[2] * 1e15:.5f} fC")
         for value, want in zip((delay, transition, charge), hand):
             worst = max(worst, abs(value / want - 1))
-            assert value == pytest.approx(want, rel=1e-3)
+            assert value == pytest.approx(want, rel=1e-3, abs=0)
     print(f"largest relative difference {worst:.2e}")
 
 

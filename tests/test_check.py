@@ -23,7 +23,7 @@ def test_sigma_limits():
     (0.0, 0.2 * PS),
 ])
 def test_allowed(reference, allowance):
-    assert allowed(reference) == pytest.approx(allowance, rel=1e-12)
+    assert allowed(reference) == pytest.approx(allowance, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("reference", [100 * PS, 1 * PS, 4 * PS, 4.4 * PS, 3.6 * PS, 0.05 * PS])

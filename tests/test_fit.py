@@ -81,7 +81,7 @@ def test_vt_fit_recovers_parameters(case):
     p = CASES[case]
     r = fit.fit_vt(*_vt_points(p), L_MIN)
     for k in fit.VT_NAMES:
-        assert r.params[k].value == pytest.approx(p[k], rel=EXACT_RTOL), k
+        assert r.params[k].value == pytest.approx(p[k], rel=EXACT_RTOL, abs=0), k
     got = {k: r.params[k].value for k in fit.VT_NAMES}
     for vds, sign in zip((fit.VDS_LIN, VDD), SIGNS[case]):
         assert np.sign(fit.dvt_dl_model(L_MIN, vds, p)) == sign  # the case is what its name says
@@ -105,17 +105,17 @@ def test_fit_sweeps_recovers_both_fits(case):
     p = CASES[case]
     f = fit.fit_sweeps(synthetic_sweeps(p))
     for k in fit.VT_NAMES:
-        assert f.params[k] == pytest.approx(p[k], rel=EXACT_RTOL), k
+        assert f.params[k] == pytest.approx(p[k], rel=EXACT_RTOL, abs=0), k
     for k in fit.ID_NAMES:
-        assert f.params[k] == pytest.approx(ID_TRUE[k], rel=EXACT_RTOL), k
+        assert f.params[k] == pytest.approx(ID_TRUE[k], rel=EXACT_RTOL, abs=0), k
     assert f.vt_rms < 1e-6 and f.idsat_rms < 1e-6
     for L in (0.15, 0.2, 0.35, 0.8):
         truth = ID_TRUE["K"] * WIDTH / (L - ID_TRUE["dL"]) * (1.6 - fit.vt_model(L, VDD, p)) ** ID_TRUE["alpha"]
-        assert float(f.idsat(L, 1.6)) == pytest.approx(truth, rel=1e-4)
+        assert float(f.idsat(L, 1.6)) == pytest.approx(truth, rel=1e-4, abs=0)
     # S from the model's own derivative equals a numerical derivative of ln I_dsat
     h = 1e-5
     numeric = -(math.log(f.idsat(L_MIN + h)) - math.log(f.idsat(L_MIN - h))) / (2 * h)
-    assert float(f.S()) == pytest.approx(numeric, rel=1e-6)
+    assert float(f.S()) == pytest.approx(numeric, rel=1e-6, abs=0)
     # the sign of dV_t/dL comes out of the fit
     for vds, sign in zip((fit.VDS_LIN, VDD), SIGNS[case]):
         assert np.sign(f.dvt_dl(L_MIN, vds)) == sign

@@ -44,7 +44,7 @@ def test_a_match_passes_and_names_every_figure(monkeypatch):
     whats = {r["what"] for r in got["rows"]}
     assert {"delay at z = -1", "transition at z = +0.5", "delay early", "delay late", "transition median_shift"} <= whats
     assert len(got["rows"]) == 2 * 2 * 3 + 2 * 2 * 3
-    assert got["worst_rel"] == pytest.approx(0.5e-5 / (1 + 0.5e-5), rel=1e-3)
+    assert got["worst_rel"] == pytest.approx(0.5e-5 / (1 + 0.5e-5), rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("delay,transition,fails", [

@@ -23,8 +23,8 @@ def test_kit_header():
     assert h.library == "sky130_fd_sc_hd__tt_025C_1v80"
     assert h.time_unit == "1ns" and h.voltage_unit == "1V"
     assert h.capacitive_load_unit == (1.0, "pf")
-    assert h.to_seconds(2.0) == pytest.approx(2e-9, rel=1e-12)
-    assert h.to_farads(3.0) == pytest.approx(3e-12, rel=1e-12)
+    assert h.to_seconds(2.0) == pytest.approx(2e-9, rel=1e-12, abs=0)
+    assert h.to_farads(3.0) == pytest.approx(3e-12, rel=1e-12, abs=0)
     assert (h.slew_lower_threshold_pct_rise, h.slew_lower_threshold_pct_fall) == (20, 20)
     assert (h.slew_upper_threshold_pct_rise, h.slew_upper_threshold_pct_fall) == (80, 80)
     assert h.slew_derate_from_library == 1.0

@@ -144,7 +144,7 @@ def test_header_round_trip(written):
     assert h.library == "lithe_test__tt_025C_1v80"
     assert h.operating_conditions == kit.operating_conditions
     np.testing.assert_array_equal(h.driver_waveform.values, kit.driver_waveform.values)
-    assert h.ramp_time(0.1224745) == pytest.approx(kit.ramp_time(0.1224745), rel=1e-12)
+    assert h.ramp_time(0.1224745) == pytest.approx(kit.ramp_time(0.1224745), rel=1e-12, abs=0)
     c = cell_info(path, lib.cells[0].name)
     y = [p for p in c.pins if p.name == "Y"][0]
     assert [(t.related_pin, t.timing_sense) for t in y.timings] == \
@@ -174,7 +174,7 @@ def test_max_capacitance_round_trip(written):
     want = _output(lib).max_capacitance
     (cell,) = parse_liberty(path.read_text()).get_groups("cell")
     found = {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
-    assert float(found["Y"]["max_capacitance"]) == pytest.approx(want, rel=1e-9)
+    assert float(found["Y"]["max_capacitance"]) == pytest.approx(want, rel=1e-9, abs=0)
     for name in ("A", "B", "C"):
         assert found[name]["max_capacitance"] is None
 

@@ -112,8 +112,8 @@ def test_a_sample_rerun_as_a_fresh_deck_matches(bench, tmp_path, monkeypatch):
     # one thread per ngspice run
     assert (tmp_path / "run" / f"w{os.getpid()}" / ".spiceinit").read_text() == "set num_threads=1\n"
     for i, (delay, transition) in enumerate(found):
-        assert printed[f"t_d{i}"] == pytest.approx(delay, rel=direct.FRESH_RTOL)
-        assert printed[f"s_d{i}"] / bench.th.slew_derate == pytest.approx(transition, rel=direct.FRESH_RTOL)
+        assert printed[f"t_d{i}"] == pytest.approx(delay, rel=direct.FRESH_RTOL, abs=0)
+        assert printed[f"s_d{i}"] / bench.th.slew_derate == pytest.approx(transition, rel=direct.FRESH_RTOL, abs=0)
 
 
 def test_a_failed_sample_raises(bench):
@@ -160,7 +160,7 @@ def test_fresh_match_limits_and_missing_values():
     pooled = [(100.0, 50.0), (80.0, 40.0)]
     printed = {"t_d0": 100.0, "s_d0": 50.0, "t_d1": 80.0, "s_d1": 40.0}
     assert mc.fresh_match(DUTS, printed, pooled, 1.0, 1e-5) == 0.0
-    assert mc.fresh_match(DUTS, dict(printed, s_d1=40.0 * (1 + 0.9e-5)), pooled, 1.0, 1e-5) == pytest.approx(0.9e-5, rel=1e-3)
+    assert mc.fresh_match(DUTS, dict(printed, s_d1=40.0 * (1 + 0.9e-5)), pooled, 1.0, 1e-5) == pytest.approx(0.9e-5, rel=1e-3, abs=0)
     with pytest.raises(mc.MonteCarloError):
         mc.fresh_match(DUTS, dict(printed, s_d1=40.0 * (1 + 1.1e-5)), pooled, 1.0, 1e-5)
     with pytest.raises(mc.MonteCarloError):

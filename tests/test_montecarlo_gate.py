@@ -53,7 +53,7 @@ def test_each_type_is_judged_against_its_own_quantiles():
         typ = r["kind"].rsplit(".", 1)[1]
         assert r["mc_s"] == getattr(est[n], typ)
         assert r["low_s"] < r["mc_s"] < r["high_s"]
-        assert r["surrogate_draws_s"] == pytest.approx(1.3 * r["mc_s"], rel=0.02)
+        assert r["surrogate_draws_s"] == pytest.approx(1.3 * r["mc_s"], rel=0.02, abs=0)
         assert r["passed"] == (typ == "early")
     verdicts = gate.judge(gate_rows)
     assert sorted(k[1] for k, v in verdicts.items() if v.passed) == ["ocv_sigma_cell_fall.early",

@@ -301,7 +301,7 @@ def test_alterparam_with_two_assignments_sets_only_the_first(tmp_path):
     assert out["nominal"] == {"lx0": 0.15, "lx1": 0.15, "lsum": 0.45}
     assert out["two_in_one"] == {"lx0": 0.16, "lx1": 0.15, "lsum": 0.46}
     assert ngspice.bad_lines(out["two_in_one_lines"]) == []   # silently
-    assert out["binding"] == {"lx0": 0.17, "lx1": 0.17, "lsum": pytest.approx(0.51, rel=1e-12)}
+    assert out["binding"] == {"lx0": 0.17, "lx1": 0.17, "lsum": pytest.approx(0.51, rel=1e-12, abs=0)}
 
 
 def test_read_back_catches_a_length_that_did_not_take(tmp_path, models):
@@ -400,7 +400,7 @@ def test_alterparam_sample_matches_a_fresh_deck(tmp_path, models):
                  "lsum": m["lsum"], "end": float(ng.vector("time")[-1])}})
         """)
     fresh = child(two, tmp_path / "two")
-    assert fresh["end"] == pytest.approx(altered["stop"], rel=1e-9)
+    assert fresh["end"] == pytest.approx(altered["stop"], rel=1e-9, abs=0)
     assert fresh["lsum"] == pytest.approx(sum((i + 1) * v for i, v in enumerate(lengths.values())), rel=2e-6)
     assert set(altered["arcs"]) == set(fresh["arcs"]) and len(altered["arcs"]) == 6
     worst = 0.0
@@ -409,5 +409,5 @@ def test_alterparam_sample_matches_a_fresh_deck(tmp_path, models):
         print(f"{key}: delay {d1 * 1e12:.4f} / {d2 * 1e12:.4f} ps, transition {s1 * 1e12:.4f} / {s2 * 1e12:.4f} ps")
         for a, b in ((d1, d2), (s1, s2)):
             worst = max(worst, abs(a - b) / abs(b))
-            assert a == pytest.approx(b, rel=1e-6)
+            assert a == pytest.approx(b, rel=1e-6, abs=0)
     print(f"largest relative difference {worst:.2e}")

@@ -21,12 +21,12 @@ def case(points):
 def test_share_just_either_side_of_the_bound(miss, share):
     # a shift of 10 ps allows 0.5 ps
     got = case({(1e-10, 1e-15): ([90e-12, 100e-12, 110e-12 + miss * 0.5e-12], [90e-12, 100e-12, 110e-12])})
-    assert got[0]["share"] == pytest.approx(share, rel=1e-9) and got[0]["z"] == 1.0
+    assert got[0]["share"] == pytest.approx(share, rel=1e-9, abs=0) and got[0]["z"] == 1.0
 
 
 def test_a_small_shift_is_held_to_the_floor():
     got = case({(1e-10, 1e-15): ([99.9e-12, 100e-12, 100.3e-12], [99.9e-12, 100e-12, 100.1e-12])})
-    assert got[0]["share"] == pytest.approx(0.2e-12 / 0.2e-12, rel=1e-6)
+    assert got[0]["share"] == pytest.approx(0.2e-12 / 0.2e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -92,7 +92,7 @@ def test_square_law_discharge_matches_the_closed_form(square):
         assert np.max(np.abs(x[:, k] - want)) < 1e-3 * np.max(np.abs(want)), z
         crossing = LOAD / (GAIN * (1 + STEP * z) * V0)
         got = first_crossing(t, exact[0.0] + x[:, k], V0 / 2, "fall") - t[1]
-        assert got == pytest.approx(crossing, rel=1e-3), z
+        assert got == pytest.approx(crossing, rel=1e-3, abs=0), z
     linear = trajectory_response(t, volt, devices, ["y"], "y", LOAD, MOVED)[:, 0, 0]
     missed = first_crossing(t, exact[0.0] + linear, V0 / 2, "fall") - t[1]
     assert abs(missed / (LOAD / (GAIN * (1 - 2 * STEP) * V0)) - 1) > 0.05
@@ -179,8 +179,8 @@ def test_capacitance_jump_is_kept_beyond_the_blend_and_continuous_within(tmp_pat
     s0 = 0.31
     width = np.array([-1.01, 1.01]) * nonlinear.BLEND
     cap = capacitances(table, s0 + width, np.full(2, 1.8), np.full(2, s0))
-    assert cap[0, 0] == pytest.approx(0.408e-15, rel=1e-6)
-    assert cap[1, 0] == pytest.approx(0.652e-15, rel=1e-6)
+    assert cap[0, 0] == pytest.approx(0.408e-15, rel=1e-6, abs=0)
+    assert cap[1, 0] == pytest.approx(0.652e-15, rel=1e-6, abs=0)
     sweep = np.linspace(-1.5, 1.5, 301) * nonlinear.BLEND
     along = capacitances(table, s0 + sweep, np.full(301, 1.8), np.full(301, s0))[:, 0]
     assert np.all(np.diff(along) >= -1e-12 * 0.652e-15)

@@ -78,10 +78,10 @@ def test_curve_tails_are_secant_lines():
     shape = curve(Z, rising(Z))
     low_slope = (rising(-1.5) - rising(-2.0)) / 0.5
     high_slope = (rising(2.0) - rising(1.5)) / 0.5
-    assert shape(-3.0) == pytest.approx(rising(-2.0) - low_slope, rel=1e-12)
-    assert shape(4.0) == pytest.approx(rising(2.0) + 2 * high_slope, rel=1e-12)
-    assert shape.slope(-5.0) == pytest.approx(low_slope, rel=1e-12)
-    assert shape.slope(5.0) == pytest.approx(high_slope, rel=1e-12)
+    assert shape(-3.0) == pytest.approx(rising(-2.0) - low_slope, rel=1e-12, abs=0)
+    assert shape(4.0) == pytest.approx(rising(2.0) + 2 * high_slope, rel=1e-12, abs=0)
+    assert shape.slope(-5.0) == pytest.approx(low_slope, rel=1e-12, abs=0)
+    assert shape.slope(5.0) == pytest.approx(high_slope, rel=1e-12, abs=0)
 
 
 def test_curve_keeps_monotonic_data_monotonic_in_the_tails():
@@ -96,8 +96,8 @@ def test_curve_keeps_monotonic_data_monotonic_in_the_tails():
 @pytest.mark.parametrize("function", [rising, line])
 def test_increasing_t_gives_node_differences(function):
     result = spread(Z, function(Z))
-    assert result.early == pytest.approx(function(0.0) - function(-1.0), rel=1e-6)
-    assert result.late == pytest.approx(function(1.0) - function(0.0), rel=1e-6)
+    assert result.early == pytest.approx(function(0.0) - function(-1.0), rel=1e-6, abs=0)
+    assert result.late == pytest.approx(function(1.0) - function(0.0), rel=1e-6, abs=0)
     assert result.t0 == function(0.0)
     assert not result.turning
 
@@ -105,8 +105,8 @@ def test_increasing_t_gives_node_differences(function):
 def test_decreasing_t_gives_node_differences():
     # for a falling T the low quantile sits at z = +1 and the high one at z = -1
     result = spread(Z, falling(Z))
-    assert result.early == pytest.approx(falling(0.0) - falling(1.0), rel=1e-6)
-    assert result.late == pytest.approx(falling(-1.0) - falling(0.0), rel=1e-6)
+    assert result.early == pytest.approx(falling(0.0) - falling(1.0), rel=1e-6, abs=0)
+    assert result.late == pytest.approx(falling(-1.0) - falling(0.0), rel=1e-6, abs=0)
     assert result.early > result.late
     assert not result.turning
 
@@ -114,24 +114,24 @@ def test_decreasing_t_gives_node_differences():
 def test_extra_nodes_keep_node_differences():
     z = np.sort(np.append(Z, [-1.25, 0.3, 0.7]))
     result = spread(z, rising(z))
-    assert result.early == pytest.approx(rising(0.0) - rising(-1.0), rel=1e-6)
-    assert result.late == pytest.approx(rising(1.0) - rising(0.0), rel=1e-6)
+    assert result.early == pytest.approx(rising(0.0) - rising(-1.0), rel=1e-6, abs=0)
+    assert result.late == pytest.approx(rising(1.0) - rising(0.0), rel=1e-6, abs=0)
 
 
 def test_line_has_no_skewness_and_no_median_shift():
     result = spread(Z, line(Z))
     assert abs(result.skewness) < 1e-9
     assert abs(result.median_shift) < 1e-9 * line(0.0)
-    assert result.early == pytest.approx(2e-12, rel=1e-6)
-    assert result.late == pytest.approx(2e-12, rel=1e-6)
+    assert result.early == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert result.late == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 def test_exponential_skewness_and_median_shift():
     # (e^0.3 + e^-0.3 - 2) / (e^0.3 - e^-0.3) = tanh(0.15)
     result = spread(Z, rising(Z))
-    assert result.skewness == pytest.approx(np.tanh(0.15), rel=1e-6)
+    assert result.skewness == pytest.approx(np.tanh(0.15), rel=1e-6, abs=0)
     assert abs(result.median_shift) < 1e-9
-    assert spread(Z, falling(Z)).skewness == pytest.approx(-np.tanh(0.15), rel=1e-6)
+    assert spread(Z, falling(Z)).skewness == pytest.approx(-np.tanh(0.15), rel=1e-6, abs=0)
 
 
 # T that turns inside the range
@@ -187,8 +187,8 @@ def test_floor_below_a_monotonic_t_changes_nothing():
     for function in (rising, falling):
         free = spread(Z, function(Z))
         floored = spread(z, function(z), floor_z=-1.2)
-        assert floored.below_floor == pytest.approx(ndtr(-1.2), rel=1e-12)
-        assert quantiles(floored) == pytest.approx(quantiles(free), rel=1e-6)
+        assert floored.below_floor == pytest.approx(ndtr(-1.2), rel=1e-12, abs=0)
+        assert quantiles(floored) == pytest.approx(quantiles(free), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("function", [rising, falling])
@@ -197,9 +197,9 @@ def test_floor_just_below_the_level_that_decides_a_quantile(function):
     result = spread(z, function(z), floor_z=-1.0 - 1e-6)
     assert result.below_floor < P_MINUS
     if function is rising:
-        assert result.early == pytest.approx(function(0.0) - function(-1.0), rel=1e-6)
+        assert result.early == pytest.approx(function(0.0) - function(-1.0), rel=1e-6, abs=0)
     else:
-        assert result.late == pytest.approx(function(-1.0) - function(0.0), rel=1e-6)
+        assert result.late == pytest.approx(function(-1.0) - function(0.0), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("function", [rising, falling])
@@ -218,7 +218,7 @@ def test_mass_below_a_floor_counts_above_where_t_rises_toward_it():
     assert quantiles(result) == pytest.approx(expected, abs=1e-3)
     assert result.q_plus > wrong_side[2] + 0.5
     assert result.q_plus > spread(Z, valley(Z)).q_plus + 0.05
-    assert result.below_floor == pytest.approx(ndtr(-1.7), rel=1e-12)
+    assert result.below_floor == pytest.approx(ndtr(-1.7), rel=1e-12, abs=0)
 
 
 def test_mass_below_a_floor_counts_below_where_t_falls_toward_it():
@@ -232,7 +232,7 @@ def test_mass_below_a_floor_counts_below_where_t_falls_toward_it():
 
 def test_floor_at_the_lowest_node_is_accepted():
     z = Z[Z >= -1.5]
-    assert spread(z, rising(z), floor_z=-1.5).below_floor == pytest.approx(ndtr(-1.5), rel=1e-12)
+    assert spread(z, rising(z), floor_z=-1.5).below_floor == pytest.approx(ndtr(-1.5), rel=1e-12, abs=0)
 
 
 # order of the nodes
@@ -289,7 +289,7 @@ def test_flat_t_at_the_floor_raises():
 def test_nodes_without_a_floor():
     result = nodes(0.04)
     assert [z for z, _ in result] == list(BASE_NODES)
-    assert [factor for _, factor in result] == pytest.approx([1 + 0.04 * z for z in BASE_NODES], rel=1e-15)
+    assert [factor for _, factor in result] == pytest.approx([1 + 0.04 * z for z in BASE_NODES], rel=1e-15, abs=0)
 
 
 def test_nodes_just_inside_and_just_past_a_node():
@@ -297,7 +297,7 @@ def test_nodes_just_inside_and_just_past_a_node():
     past = nodes(0.04, floor_z=-1.5 + 1e-9)
     assert inside[0][0] == -1.5 and len(inside) == 8
     assert past[0][0] == -1.0 and len(past) == 7
-    assert inside[0][1] == pytest.approx(0.94, rel=1e-15)
+    assert inside[0][1] == pytest.approx(0.94, rel=1e-15, abs=0)
     assert nodes(0.04, floor_z=-1.5)[0][0] == -1.5
 
 

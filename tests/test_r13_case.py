@@ -29,8 +29,8 @@ def test_the_point_lies_in_the_judged_cell(case):
     lo1, hi1 = case["cell_index_1_s"]
     lo2, hi2 = case["cell_index_2_f"]
     assert lo1 < s < hi1 and lo2 < c < hi2
-    assert m1 == pytest.approx(math.sqrt(lo1 * hi1), rel=1e-12)
-    assert m2 == pytest.approx(math.sqrt(lo2 * hi2), rel=1e-12)
+    assert m1 == pytest.approx(math.sqrt(lo1 * hi1), rel=1e-12, abs=0)
+    assert m2 == pytest.approx(math.sqrt(lo2 * hi2), rel=1e-12, abs=0)
 
 
 def test_the_first_landing_fails_between_points(case):

@@ -38,9 +38,9 @@ def test_turns_needs_three_nodes():
 def test_monotonic_direct_values_give_the_node_differences():
     by_z = {-1.0: 90e-12, 0.0: 100e-12, 0.5: 104e-12, 1.0: 107e-12}
     s = reference.spread(by_z)
-    assert s.late == pytest.approx(7e-12, rel=1e-6)
-    assert s.early == pytest.approx(10e-12, rel=1e-6)
-    assert reference.forward_difference(by_z) == pytest.approx(8e-12, rel=1e-12)
+    assert s.late == pytest.approx(7e-12, rel=1e-6, abs=0)
+    assert s.early == pytest.approx(10e-12, rel=1e-6, abs=0)
+    assert reference.forward_difference(by_z) == pytest.approx(8e-12, rel=1e-12, abs=0)
 
 
 def test_a_turning_t_gives_the_quantiles_of_the_whole_curve():

@@ -63,8 +63,8 @@ def test_strata_count_limit():
 
 def test_line_gives_its_slope():
     result = estimate(LINE)
-    assert result.early == pytest.approx(B, rel=0.01)
-    assert result.late == pytest.approx(B, rel=0.01)
+    assert result.early == pytest.approx(B, rel=0.01, abs=0)
+    assert result.late == pytest.approx(B, rel=0.01, abs=0)
     low, high = band(lambda z: A + B * z, N, 0.5)
     assert low <= result.q0 <= high
     assert abs(result.q0 - A) <= max(A - low, high - A)
@@ -94,13 +94,13 @@ def test_hazen_ranks_by_hand():
     result = estimate(values)
 
     # h = 10 p + 0.5, between ranks 2 and 3, 5 and 6, 8 and 9
-    assert result.q_minus == pytest.approx(4 + (10 * P_MINUS + 0.5 - 2) * (9 - 4), rel=1e-12)
+    assert result.q_minus == pytest.approx(4 + (10 * P_MINUS + 0.5 - 2) * (9 - 4), rel=1e-12, abs=0)
     assert result.q0 == 30.5
-    assert result.q_plus == pytest.approx(64 + (10 * P_PLUS + 0.5 - 8) * (81 - 64), rel=1e-12)
-    assert result.early == pytest.approx(result.q0 - result.q_minus, rel=1e-12)
-    assert result.late == pytest.approx(result.q_plus - result.q0, rel=1e-12)
+    assert result.q_plus == pytest.approx(64 + (10 * P_PLUS + 0.5 - 8) * (81 - 64), rel=1e-12, abs=0)
+    assert result.early == pytest.approx(result.q0 - result.q_minus, rel=1e-12, abs=0)
+    assert result.late == pytest.approx(result.q_plus - result.q0, rel=1e-12, abs=0)
     assert [result.q_minus, result.q0, result.q_plus] == pytest.approx(
-        np.quantile(values, [P_MINUS, 0.5, P_PLUS], method="hazen"), rel=1e-12)
+        np.quantile(values, [P_MINUS, 0.5, P_PLUS], method="hazen"), rel=1e-12, abs=0)
 
 
 def test_hazen_rank_exactly_whole():

@@ -109,7 +109,7 @@ def test_pocv_sigma_is_late_on_max_and_early_on_min(setup, pin, i, j):
         want = sigma[i, j]
         constant, per_slew, per_load, cross, per_pin = synthetic.FORMULAS[f"ocv_sigma_cell_{edge}.{sigma_type}"]
         by_hand = constant + per_slew * slew + per_load * load + cross * slew * load + per_pin * "ABC".index(pin)
-        assert want == pytest.approx(by_hand, rel=1e-12)
+        assert want == pytest.approx(by_hand, rel=1e-12, abs=0)
         arrival = mean + sign * QUANTILE * want
         print(f"{pin} {delay} {edge} at {slew:.6g} ns, {load:.6g} pF: OpenSTA sigma {g['sigma']:.8f} "
               f"arrival {g['arrival']:.8f}, from the formula {sigma_type} sigma {want:.8f} arrival {arrival:.8f}")

@@ -40,11 +40,11 @@ def test_worked_3x3():
     t = Table([0.1, 0.2, 0.4], [1.0, 2.0, 5.0], [[1, 2, 4], [3, 7, 6], [9, 5, 8]])
     # (0.25, 2.6): slew 1/4 into [0.2, 0.4], load 1/5 into [2, 5]
     # 0.75*0.8*7 + 0.25*0.8*5 + 0.75*0.2*6 + 0.25*0.2*8 = 4.2 + 1.0 + 0.9 + 0.4
-    assert interpolate(t, 0.25, 2.6) == pytest.approx(6.5, rel=1e-12)
+    assert interpolate(t, 0.25, 2.6) == pytest.approx(6.5, rel=1e-12, abs=0)
     # swapped axes would give 6.55
     # (0.5, 0.5): t = 1.5 on [0.2, 0.4], u = -0.5 on [1, 2]
     # -0.5*1.5*3 + 1.5*1.5*9 + -0.5*-0.5*7 + 1.5*-0.5*5 = -2.25 + 20.25 + 1.75 - 3.75
-    assert interpolate(t, 0.5, 0.5) == pytest.approx(16.0, rel=1e-12)
+    assert interpolate(t, 0.5, 0.5) == pytest.approx(16.0, rel=1e-12, abs=0)
 
 
 def test_interp1():
@@ -77,7 +77,7 @@ def test_nan_lookup_point():
 
 def test_log_midpoints():
     m = log_midpoints([0.01, 0.04, 0.16, 0.25])
-    assert m == pytest.approx([0.02, 0.08, 0.2], rel=1e-12)
+    assert m == pytest.approx([0.02, 0.08, 0.2], rel=1e-12, abs=0)
     for bad in ([0.0, 0.1], [-0.1, 0.1], [0.2, 0.1], [0.1, 0.1]):
         with pytest.raises(ValueError):
             log_midpoints(bad)

@@ -54,13 +54,21 @@ def table(tmp_path_factory):
 ])
 def test_interpolation_off_grid(table, point):
     vd, vg, vs = (np.array([x]) for x in point)
-    assert table.ev("Id", vd, vg, vs)[0] == pytest.approx(smooth(*point), rel=2e-4)
+    assert table.ev("Id", vd, vg, vs)[0] == pytest.approx(smooth(*point), rel=2e-4, abs=0)
     # the exact change to each node: 0.03 z of the value at L0
     for z in (-2.0, 0.5, 1.0):
-        assert table.ev(("Id", z), vd, vg, vs)[0] == pytest.approx(smooth(*point) * 0.03 * z, rel=2e-4)
-        assert table.ev(("Qs", z), vd, vg, vs)[0] == pytest.approx(2e-11 * smooth(*point) * 0.03 * z, rel=2e-4)
-    assert table.ev("Cdd", vd, vg, vs)[0] == pytest.approx(cap_dd(*point), rel=1e-3)
-    assert table.ev("Csd", vd, vg, vs)[0] == pytest.approx(cap_ds(point[2], point[1], point[0]), rel=1e-3)
+        assert table.ev(("Id", z), vd, vg, vs)[0] == pytest.approx(smooth(*point) * 0.03 * z, rel=2e-4, abs=0)
+        # BSIM4's charges swap with the mode, and the table undoes it: in reverse the source's is the drain's.
+        # These tables' drain and source charges differ at vds = 0, which the kit's symmetric devices never
+        # do, so within two grid steps of it the spline can only lie between the two.
+        forward, reverse = (share * smooth(*point) * 0.03 * z for share in (2e-11, 1e-11))
+        got = table.ev(("Qs", z), vd, vg, vs)[0]
+        if abs(point[0] - point[2]) >= 2 * (V[1] - V[0]):
+            assert got == pytest.approx(forward if point[0] > point[2] else reverse, rel=2e-4, abs=0)
+        else:
+            assert min(forward, reverse) < got < max(forward, reverse)
+    assert table.ev("Cdd", vd, vg, vs)[0] == pytest.approx(cap_dd(*point), rel=1e-3, abs=0)
+    assert table.ev("Csd", vd, vg, vs)[0] == pytest.approx(cap_ds(point[2], point[1], point[0]), rel=1e-3, abs=0)
 
 
 def test_capacitance_jump_at_zero_vds_is_kept(tmp_path):
@@ -75,15 +83,15 @@ def test_capacitance_jump_at_zero_vds_is_kept(tmp_path):
     np.savez(tmp_path / "jump.npz", V=VC, **jump)
     t = DeviceTable(dc, tmp_path / "jump.npz", "n")
     g, s0 = np.array([1.8]), np.array([0.31])
-    assert t.ev("Cdd", s0 + 0.02, g, s0)[0] == pytest.approx(0.652e-15, rel=1e-6)
-    assert t.ev("Cdd", s0 - 0.02, g, s0)[0] == pytest.approx(0.408e-15, rel=1e-6)
-    assert t.ev("Css", s0 - 0.02, g, s0)[0] == pytest.approx(0.652e-15, rel=1e-6)
+    assert t.ev("Cdd", s0 + 0.02, g, s0)[0] == pytest.approx(0.652e-15, rel=1e-6, abs=0)
+    assert t.ev("Cdd", s0 - 0.02, g, s0)[0] == pytest.approx(0.408e-15, rel=1e-6, abs=0)
+    assert t.ev("Css", s0 - 0.02, g, s0)[0] == pytest.approx(0.652e-15, rel=1e-6, abs=0)
 
 
 def test_on_grid_returns_grid_value(table):
     i, j, k = 7, 30, 52
     vd, vg, vs = (np.array([V[n]]) for n in (i, j, k))
-    assert table.ev("Id", vd, vg, vs)[0] == pytest.approx(smooth(V[i], V[j], V[k]), rel=1e-9)
+    assert table.ev("Id", vd, vg, vs)[0] == pytest.approx(smooth(V[i], V[j], V[k]), rel=1e-9, abs=0)
 
 
 def test_outside_the_table_raises(table):
@@ -97,8 +105,8 @@ def test_pfet_charges_are_mirrored(tmp_path):
     dc, ac = write_tables(tmp_path)
     n, p = DeviceTable(dc, ac, "n"), DeviceTable(dc, ac, "p")
     a = (np.array([1.2]), np.array([0.4]), np.array([0.3]))    # vd > vs: an nfet forward, a pfet reversed
-    assert n.ev("Qd", *a)[0] == pytest.approx(1e-11 * smooth(1.2, 0.4, 0.3), rel=2e-4)
-    assert p.ev("Qd", *a)[0] == pytest.approx(-2e-11 * smooth(1.2, 0.4, 0.3), rel=2e-4)
+    assert n.ev("Qd", *a)[0] == pytest.approx(1e-11 * smooth(1.2, 0.4, 0.3), rel=2e-4, abs=0)
+    assert p.ev("Qd", *a)[0] == pytest.approx(-2e-11 * smooth(1.2, 0.4, 0.3), rel=2e-4, abs=0)
 
 
 def test_a_table_without_z_zero_is_refused(tmp_path):

@@ -90,13 +90,13 @@ def test_read_cell_missing_raises():
 @pytest.mark.parametrize("h", [H_REL, 0.05, 0.001])
 def test_forward_slope_is_exact_for_a_quadratic(h):
     t = lambda d: 120 * PS + 35 * PS * d - 400 * PS * d * d
-    assert forward_slope(t(0), t(h), t(2 * h), h) == pytest.approx(35 * PS, rel=1e-9)
+    assert forward_slope(t(0), t(h), t(2 * h), h) == pytest.approx(35 * PS, rel=1e-9, abs=0)
 
 
 def test_forward_slope_is_second_order():
     t = lambda d: 10 * PS * d ** 3
     h = 0.02
-    assert forward_slope(t(0), t(h), t(2 * h), h) == pytest.approx(-2 * h * h * 10 * PS, rel=1e-9)
+    assert forward_slope(t(0), t(h), t(2 * h), h) == pytest.approx(-2 * h * h * 10 * PS, rel=1e-9, abs=0)
 
 
 def test_forward_slope_refuses_a_step_that_is_not_positive():
@@ -131,9 +131,9 @@ def test_sigma_of_a_linear_model(sigma_rel):
     for st, slope in ((Structure(1.0, 0.0), t_nom),
                       (Structure(0.0, 0.7), slew * 0.7 * 0.2 * L0 / VDD),
                       (Structure(1.0, -0.7), t_nom - slew * 0.7 * 0.2 * L0 / VDD)):
-        assert compact.slope(t_nom, slew, LINEAR, st) == pytest.approx(slope, rel=1e-6)
+        assert compact.slope(t_nom, slew, LINEAR, st) == pytest.approx(slope, rel=1e-6, abs=0)
         s = compact.sigma(t_nom, slew, LINEAR, st, sigma_rel)
-        assert s == pytest.approx(sigma_rel * abs(slope), rel=1e-6)
+        assert s == pytest.approx(sigma_rel * abs(slope), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("sigma_rel", [0.04, 0.2])
@@ -143,7 +143,7 @@ def test_sigma_of_a_quadratic_model_adds_the_curvature(sigma_rel):
     t_nom = 120 * PS
     a, b = 2 * t_nom * sigma_rel, t_nom * sigma_rel ** 2
     s = compact.sigma(t_nom, 0.0, LINEAR, Structure(2.0, 0.0), sigma_rel)
-    assert s == pytest.approx(math.sqrt(a * a + 2 * b * b), rel=1e-9)
+    assert s == pytest.approx(math.sqrt(a * a + 2 * b * b), rel=1e-9, abs=0)
     assert abs(s - a) > 1e3 * 1e-9 * a   # the curvature term is well above the tolerance
 
 
@@ -198,13 +198,13 @@ def test_fit_structure_recovers_kappa_and_beta():
     assert max(beta_share) > 0.05
     st, result = anchors.fit_structure(rows, CURVED)
     print(f"kappa {st.kappa:.8f} beta {st.beta:.8f}")
-    assert st.kappa == pytest.approx(TRUE.kappa, rel=1e-5)
-    assert st.beta == pytest.approx(TRUE.beta, rel=1e-4)
+    assert st.kappa == pytest.approx(TRUE.kappa, rel=1e-5, abs=0)
+    assert st.beta == pytest.approx(TRUE.beta, rel=1e-4, abs=0)
 
 
 def test_fit_structure_from_another_start():
     st, _ = anchors.fit_structure(_rows(st=Structure(0.8, -0.3)), CURVED)
-    assert st.kappa == pytest.approx(0.8, rel=1e-5) and st.beta == pytest.approx(-0.3, rel=1e-4)
+    assert st.kappa == pytest.approx(0.8, rel=1e-5, abs=0) and st.beta == pytest.approx(-0.3, rel=1e-4, abs=0)
 
 
 def test_fit_structure_rejects_seven_rows_none_and_nan():
@@ -281,4 +281,4 @@ def test_cell_rows_compare_with_bilinear_interpolation():
     rows = nominal.cell_rows(tables, {p: {"a": (_linear(*p), 2 * _linear(*p))} for p in points})
     assert len(rows) == 8
     for r in rows:
-        assert r["table"] == pytest.approx(r["sim"], rel=1e-9)
+        assert r["table"] == pytest.approx(r["sim"], rel=1e-9, abs=0)

@@ -138,7 +138,7 @@ def test_nor3_1_first_point_runs_past_the_old_bound(measured):
     crossing = bench_mod.T0 + ramp / 2 + max(v[0] for v in r["arcs"].values())
     print(f"old stop {old * 1e12:.1f} ps, slowest 50 % crossing {crossing * 1e12:.1f} ps, "
           f"stop {r['stop'] * 1e12:.1f} ps after {r['runs']} runs")
-    assert old == pytest.approx(96.7e-12, rel=1e-3)
+    assert old == pytest.approx(96.7e-12, rel=1e-3, abs=0)
     assert old < crossing < r["stop"]
 
 
