@@ -45,7 +45,7 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
     # T at the nodes along every grid point's nominal transient, its spread, and the direct reference at
     # every grid point and cell midpoint; then one round of refinement where the written sigma's
     # interpolation misses half the bound at a cell's midpoint
-    found, direct, benches, stops, direct_spreads, surrogate_known = {}, {}, {}, {}, {}, {}
+    found, direct, decks, direct_spreads, surrogate_known = {}, {}, {}, {}, {}
     added_sigma = {"index_1": [], "index_2": []}
     for round_ in (0, 1):
         label = "" if round_ == 0 else " (sigma refinement)"
@@ -68,11 +68,10 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
             turning[m] = set().union(*(turning[c] for c in _cell_corners(m, i1, i2)))
         judged = [p for p in grid + cells if p not in direct]
         base = {p: nominal[p] if p in nominal else mids[p] for p in judged}
-        more, bench, more_stops = _timed(ctx, "direct reference" + label,
-                                         lambda: direct_reference(ctx, judged, base, nodes, turning), len(judged))
+        more, more_decks = _timed(ctx, "direct reference" + label,
+                                  lambda: direct_reference(ctx, judged, base, nodes, turning), len(judged))
         direct.update(more)
-        stops.update(more_stops)
-        benches.update({p: bench for p in judged})
+        decks.update(more_decks)
         rows, refs = judged_rows(ctx, sig, i1, i2, {p: direct[p] for p in grid + cells}, floor_z, direct_spreads)
         if round_ == 1:
             break
@@ -96,8 +95,7 @@ def characterise(ctx: Context, structures: dict | None = None) -> dict:
     verdicts = gate.judge(rows) if rows else {}
     nodes_against_direct = node_errors(ctx, {p: found[p] for p in grid}, direct, nodes)
     centre = (i1[len(i1) // 2], i2[len(i2) // 2])
-    fresh = _timed(ctx, "fresh deck", lambda: fresh_reference(ctx, centre, direct[centre], benches[centre], floor_z,
-                                                             {z: stop for (p, z), stop in stops.items() if p == centre}))
+    fresh = _timed(ctx, "fresh deck", lambda: fresh_reference(ctx, centre, direct[centre], decks[centre], floor_z))
 
     mc, verdicts_mc = _timed(ctx, "monte carlo", lambda: monte_carlo(ctx, nominal, sig, i1, i2, found, direct, nodes,
                                                                      floor_z, direct_spreads))

@@ -442,16 +442,21 @@ def test_rendered_deck_runs_on_its_own(measured, models, point, tmp_path):
 # step convergence
 
 @pytest.fixture(scope="module")
-def kit_grid():
-    """The four corners and the centre of nand3_1's index grid in the kit's tt Liberty, in s and F."""
+def kit_axes():
+    """nand3_1's index grid in the kit's tt Liberty, (slews s, loads F)."""
     header = header_mod.read_header(TT.liberty)
     info = header_mod.cell_info(TT.liberty, CELL)
     (out,) = [p for p in info.pins if p.direction == "output"]
     grids = {(tuple(g.index_1), tuple(g.index_2)) for t in out.timings for g in t.grids.values()}
     assert len(grids) == 1
     (i1, i2), = grids
-    slews = [float(header.to_seconds(x)) for x in i1]
-    loads = [float(header.to_farads(x)) for x in i2]
+    return [float(header.to_seconds(x)) for x in i1], [float(header.to_farads(x)) for x in i2]
+
+
+@pytest.fixture(scope="module")
+def kit_grid(kit_axes):
+    """The four corners and the centre of nand3_1's index grid in the kit's tt Liberty, in s and F."""
+    slews, loads = kit_axes
     assert len(slews) % 2 == 1 and len(loads) % 2 == 1
     return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
             (slews[len(slews) // 2], loads[len(loads) // 2])]
@@ -501,3 +506,225 @@ def test_step_convergence(models, kit_grid, tmp_path):
                     misses.append((s, c, key, kind, moved, limit))
     print(f"delay and transition sigma: largest share of the limit {worst:.2f}")
     assert not misses, misses
+
+
+# the nodes deck of the direct reference
+
+NODE_ZS = (-1.0, 0.0, 1.0)
+# halving the nodes deck's step may move a difference T(z) - T(0) by a fifth of the gate's bound at most,
+# the arcs deck's own rule (1 % against the 5 % bound)
+STEP_SHARE = 0.2
+
+
+def nodes_bench(duts, models="* no models"):
+    return bench_mod.NodesBench(netlist.read_cell("nand3_1"), duts, TT, bench_mod.Thresholds(), models, SIGMA_REL)
+
+
+def cards_of(b):
+    return re.findall(r"^\.tran .*$", b.deck(SLEW, LOAD), re.M)
+
+
+def test_nodes_deck_gives_every_dut_its_own_lengths():
+    arcs = nand3_bench().arcs[:2]
+    b = nodes_bench([(a, z) for a in arcs for z in NODE_ZS])
+    deck = b.deck(SLEW, LOAD)
+    assert b.keys() == [f"{a.key}@{z:+g}" for a in arcs for z in NODE_ZS]
+    declared = re.search(rf"^\.subckt {CELL} .* params: (.*)$", deck, re.M).group(1)
+    assert dict(w.split("=") for w in declared.split()) == {p: f"{v:.12g}" for p, v in b.nominal.items()}
+    assert not re.search(r"^\.param l_[a-z0-9]+=", deck, re.M)
+    for i, (arc, z) in enumerate(b.duts):
+        (line,) = re.findall(rf"^xd{i} .*$", deck, re.M)
+        assert line.endswith(CELL + "".join(f" {p}={{{p}_d{i}}}" for p in b.names))
+        for p, v in b.nominal.items():
+            assert re.findall(rf"^\.param {p}_d{i}=(\S+)$", deck, re.M) == [f"{v * (1 + SIGMA_REL * z):.12g}"]
+        assert len(re.findall(rf"^\.meas tran lsum_d{i} param=", deck, re.M)) == 1
+    assert cards_of(b) == ["." + b.tran(SLEW, LOAD)]
+    assert float(b.tran(SLEW, LOAD).split()[1]) == pytest.approx(b._edge(LOAD, SLEW) / bench_mod.NODE_STEPS, rel=1e-3, abs=0)
+    heavy = 150e-15
+    assert b._edge(heavy, SLEW) / bench_mod.NODE_STEPS > bench_mod.NODE_MAX_STEP
+    assert float(b.tran(SLEW, heavy).split()[1]) == pytest.approx(bench_mod.NODE_MAX_STEP, rel=1e-3, abs=0)
+
+
+def test_nodes_deck_limits():
+    arcs = nand3_bench().arcs
+    most = bench_mod.MOST_DEVICES // len(netlist.read_cell("nand3_1").devices)
+    duts = [(arcs[k % len(arcs)], k // len(arcs) / 10) for k in range(most + 1)]
+    nodes_bench(duts[:most])
+    with pytest.raises(ValueError, match=f"over {bench_mod.MOST_DEVICES}"):
+        nodes_bench(duts)
+    with pytest.raises(ValueError, match="once"):
+        nodes_bench([(arcs[0], 1.0), (arcs[0], 1.0)])
+    with pytest.raises(ValueError, match="at least one"):
+        nodes_bench([])
+    b = nodes_bench([(arcs[0], 1.0)])
+    with pytest.raises(ValueError, match="own lengths"):
+        b.measure(Waves(b, [(0.5e-9, 0.6e-9)]), SLEW, LOAD, {"l_x0": 0.15})
+
+
+class NodeWaves(Waves):
+    """Waves for a nodes deck, whose read-back is one weighted sum per DUT. With `stale`, that DUT's sum
+    is read as if its first device had kept a length 1 % short."""
+
+    def __init__(self, bench, moves, stale=None):
+        super().__init__(bench, moves)
+        self.stale = stale
+
+    def measures(self, names):
+        b = self.bench
+        out = {}
+        for i, arc in enumerate(b.arcs):
+            out[f"lsum_d{i}"] = sum(b.weights[p] * self.params[f"{p}_d{i}"] for p in b.names)
+            delay, transition = b.crossings(self.time, self.vector, i, arc)
+            out.update({f"t_d{i}": delay, f"s_d{i}": transition, f"q_d{i}": 1e-15})
+        if self.stale is not None:
+            first = b.names[0]
+            out[f"lsum_d{self.stale}"] -= b.weights[first] * 0.01 * self.params[f"{first}_d{self.stale}"]
+        return {n.lower(): out[n.lower()] for n in names}
+
+
+@pytest.mark.parametrize("stale", [None, 0, 4])
+def test_nodes_deck_reads_back_every_dut(stale):
+    arcs = nand3_bench().arcs[:2]
+    b = nodes_bench([(a, z) for a in arcs for z in NODE_ZS])
+    ng = NodeWaves(b, [(0.5e-9, 0.6e-9)] * len(b.duts), stale)
+    if stale is None:
+        found = b.measure(ng, SLEW, LOAD)
+        assert list(found) == b.keys()
+        assert {p: v for p, v in ng.params.items() if p not in ("sl", "cl")} == {
+            f"{p}_d{i}": v * (1 + SIGMA_REL * z) for i, (_arc, z) in enumerate(b.duts) for p, v in b.nominal.items()}
+    else:
+        with pytest.raises(NgspiceError, match=f"read-back lsum_d{stale} "):
+            b.measure(ng, SLEW, LOAD)
+
+
+@pytest.fixture(scope="module")
+def nodes_measured(models, tmp_path_factory):
+    """A nodes deck of two arcs at z = -1, 0, +1 at (SLEW, LOAD), and the arcs deck at the same step and stop
+    at each of those lengths."""
+    code = bench_code(models, f"""
+        n = bench.NodesBench(b.netlist, [(a, z) for a in b.arcs[:2] for z in {NODE_ZS!r}], b.corner, b.th, b.models,
+                             {SIGMA_REL!r})
+        ng.load(n.deck())
+        nodes = n.measure(ng, {SLEW!r}, {LOAD!r})
+        step = float(n.tran({SLEW!r}, {LOAD!r}).split()[1])
+        refine = float(b.tran({SLEW!r}, {LOAD!r}).split()[1]) / step
+        ng.load(b.deck())
+        arcs = {{}}
+        for z in {NODE_ZS!r}:
+            arcs[z] = b.measure(ng, {SLEW!r}, {LOAD!r}, sensitivity.lengthened(b.nominal, {SIGMA_REL!r} * z),
+                                refine=refine, first=n.last_stop)
+            assert b.last_stop == n.last_stop
+        result({{"nodes": nodes, "stop": n.last_stop, "steps": [n.tran({SLEW!r}, {LOAD!r}),
+                 b.tran({SLEW!r}, {LOAD!r}, refine)], "arcs": [[z, r] for z, r in arcs.items()]}})
+        """)
+    return child(code, tmp_path_factory.mktemp("nodes"))
+
+
+def test_nodes_deck_measures_as_the_arcs_deck_at_each_length(nodes_measured):
+    """Each DUT of the nodes deck matches the arcs deck run at its lengths with the same step and stop."""
+    got = nodes_measured
+    assert got["steps"][0].split()[1] == got["steps"][1].split()[1]
+    arcs = {z: r for z, r in got["arcs"]}
+    worst = 0.0
+    for key, values in got["nodes"].items():
+        arc, z = key.split("@")
+        for n, name in ((0, "delay"), (1, "transition")):
+            want = arcs[float(z)][arc][n]
+            print(f"{key} {name}: nodes deck {values[n] * 1e12:.5f} ps, arcs deck {want * 1e12:.5f} ps")
+            worst = max(worst, abs(values[n] / want - 1))
+            assert values[n] == pytest.approx(want, rel=1e-5, abs=0)
+    # the lengths took: z = +1 is slower than z = -1 by more than the comparison's resolution
+    for arc in {k.split("@")[0] for k in got["nodes"]}:
+        assert abs(got["nodes"][f"{arc}@+1"][0] / got["nodes"][f"{arc}@-1"][0] - 1) > 100 * 1e-5
+    print(f"largest relative difference {worst:.2e}")
+
+
+def test_rendered_nodes_deck_runs_on_its_own(nodes_measured, models, tmp_path):
+    """The nodes deck, its card stopping where the binding's search stopped, run by the ngspice program."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "the ngspice program is not on PATH"
+    b = nodes_bench([(a, z) for a in nand3_bench().arcs[:2] for z in NODE_ZS], models)
+    (tmp_path / "nodes.sp").write_text(b.deck(SLEW, LOAD, stop=nodes_measured["stop"]))
+    done = subprocess.run([ngspice, "-b", "nodes.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=dict(_env(), HOME=str(tmp_path)))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    found = {k: float(v) for k, v in re.findall(r"^\s*([tsq]_d\d+|lsum_d\d+)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
+    assert len(found) == 4 * len(b.duts), done.stdout[-3000:]
+    assert "failed" not in done.stdout + done.stderr
+    sent = b.lengths_sent(None)
+    for name, value in b.readback(sent).items():
+        assert found[name] == pytest.approx(value, rel=1e-5)
+    for i, key in enumerate(b.keys()):
+        delay, transition, *_rest = nodes_measured["nodes"][key]
+        assert found[f"t_d{i}"] == pytest.approx(delay, rel=1e-5, abs=0)
+        assert found[f"s_d{i}"] / b.th.slew_derate == pytest.approx(transition, rel=1e-5, abs=0)
+
+
+def test_nodes_step_convergence(models, kit_axes, kit_grid, tmp_path):
+    """At each point, every arc at z = -2, -1, 0, +1, +2 in one nodes deck: halving the step moves no
+    difference T(z) - T(0) by more than STEP_SHARE of the gate's bound on it. Beside the kit grid's corners
+    and centre, its second slew into its second load from the top, where the study of NODE_STEPS found the
+    largest move (0.14)."""
+    from lithe_sigma.cell import reference
+    slews, loads = kit_axes
+    points = kit_grid + [(slews[1], loads[-2])]
+    zs = (-2.0, -1.0, 0.0, 1.0, 2.0)
+    jobs = [(n, refine) for n in range(len(points)) for refine in (1, 2)]
+    procs = []
+    for w in range(2):
+        body = f"""
+            n = bench.NodesBench(b.netlist, [(a, z) for a in b.arcs for z in {zs!r}], b.corner, b.th, b.models,
+                                 {SIGMA_REL!r})
+            ng.load(n.deck())
+            out = []
+            for k, refine in {jobs[w::2]!r}:
+                s, c = {points!r}[k]
+                out.append([k, refine, n.measure(ng, s, c, refine=refine)])
+            result(out)
+            """
+        (tmp_path / f"w{w}").mkdir()
+        procs.append(subprocess.Popen([sys.executable, "-c", bench_code(models, body)], cwd=tmp_path / f"w{w}",
+                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=_env()))
+    runs = {}
+    for p in procs:
+        stdout, stderr = p.communicate(timeout=3600)
+        assert p.returncode == 0, stdout[-2000:] + stderr[-3000:]
+        for k, refine, r in _result(stdout, stderr):
+            runs[(k, refine)] = r
+    assert set(runs) == set(jobs)
+    worst, misses = 0.0, []
+    for k, (s, c) in enumerate(points):
+        for key in {name.split("@")[0] for name in runs[(k, 1)]}:
+            for n, name in ((0, "delay"), (1, "transition")):
+                coarse, fine = ({z: runs[(k, refine)][f"{key}@{z:+g}"][n] for z in zs} for refine in (1, 2))
+                share = reference.step_share(coarse, fine)
+                print(f"slew {s * 1e12:g} ps, load {c * 1e15:g} fF, {key} {name}: T(+1) - T(0) "
+                      f"{(fine[1.0] - fine[0.0]) * 1e12:+.4f} ps, largest move {share:.3f} of the bound")
+                worst = max(worst, share)
+                if share > STEP_SHARE:
+                    misses.append((s, c, key, name, share))
+    print(f"largest move of a difference: {worst:.3f} of the bound")
+    assert not misses, misses
+
+
+def test_contiguous_chunks_keep_neighbours_together():
+    from lithe_sigma.spice import pool
+    assert pool.chunks(list(range(7)), 3, contiguous=True) == [[0, 1], [2, 3], [4, 5, 6]]
+    assert pool.chunks(list(range(7)), 3) == [[0, 3, 6], [1, 4], [2, 5]]
+    assert pool.chunks([5], 3, contiguous=True) == [[5]]
+
+
+def test_measure_decks_runs_each_point_on_its_own_deck(models, tmp_path, monkeypatch):
+    """Runs on two decks, the second worker's task switching back to the first deck."""
+    from lithe_sigma.spice import pool
+    arcs = nand3_bench().arcs
+    benches = [nodes_bench([(arcs[0], 0.0), (arcs[0], 1.0)], models), nodes_bench([(arcs[3], -1.0), (arcs[3], 0.0)], models)]
+    runs = [(0, SLEW, LOAD, None), (1, SLEW, LOAD, None), (0, *SEARCHED, None)]
+    monkeypatch.chdir(tmp_path)
+    found = pool.measure_decks(benches, runs, n=2)
+    assert [list(r) for r in found] == [benches[k].keys() for k, *_rest in runs]
+    for r in found:
+        for delay, transition, charge, stop in r.values():
+            assert 0 < delay < stop and 0 < transition < stop and charge > 0
+    # the second point's stop search went past its first try, on the first deck's DUTs
+    assert next(iter(found[2].values()))[3] > benches[0].first_stop(*SEARCHED)

@@ -49,6 +49,17 @@ FIRST_EDGES = 4.0
 FIRST_RAMP = 0.3
 STOP_RUNS = 8
 
+# A nodes deck reports differences T(z) - T(0) between DUTs that share every time step, so their step
+# errors largely cancel and its maximum step follows the output edge alone, edge / NODE_STEPS, up to
+# NODE_MAX_STEP. Over nand3_1's kit grid at tt (every arc, z = -2 to +2), halving edge / 80 moved no
+# difference by more than 0.15 of the 5 % / 0.2 ps bound, against 0.37 at edge / 40. Into 22 to 146 fF,
+# edge / 80 alone was off a 1.25 ps step by 0.33 of the bound at most, and 0.17 with the 10 ps cap
+# (studies/node_step.py).
+NODE_STEPS = 80
+NODE_MAX_STEP = 10e-12
+# no deck holds more than about 1,000 device instances
+MOST_DEVICES = 1000
+
 
 @dataclass(frozen=True)
 class Thresholds:
@@ -129,9 +140,18 @@ class ArcsBench:
         lines.append(f"v{k}_{arc.related.lower()} {nodes[arc.related]} 0 pwl(0 {v0} {{t0}} {v0} {{t0+sl*rf}} {v1})")
         for pin, level in arc.side:
             lines.append(f"v{k}_{pin.lower()} {nodes[pin]} 0 {vdd if level else 0}")
-        lines.append(f"x{k} {' '.join(nodes[p] for p in self.netlist.ports)} {self.netlist.name}")
+        lines.append(f"x{k} {' '.join(nodes[p] for p in self.netlist.ports)} {self.netlist.name}{self._instance(i)}")
         lines.append(f"c{k} {nodes[arc.output]} 0 {{cl}}")
         return lines, nodes
+
+    def _instance(self, i) -> str:
+        return ""
+
+    def _subckt(self) -> str:
+        return self.netlist.render()
+
+    def _readback(self) -> list:
+        return [f".meas tran lsum param='{'+'.join(f'{self.weights[p]:g}*{p}' for p in self.names)}'"]
 
     def _measures(self, i, arc, nodes) -> list:
         vdd, th = self.corner.vdd, self.th
@@ -158,12 +178,12 @@ class ArcsBench:
             duts += lines
             measures += self._measures(i, arc, nodes)
         lengths = "\n".join(f".param {p}={v:.12g}" for p, v in self.lengths_sent(lengths).items())
-        lsum = "+".join(f"{self.weights[p]:g}*{p}" for p in self.names)
         return DECK.read_text().format(
             cell=self.netlist.name, flavour=self.flavour, corner=self.corner.name, models=self.models,
             temp=self.corner.temp, vdd=self.corner.vdd, slew=f"{slew:.9g}", load=f"{load:.9g}", t0=f"{T0:.6g}",
-            ramp_factor=f"{self.th.ramp_factor:.12g}", lengths=lengths, subckt=self.netlist.render(),
-            duts="\n".join(duts), measures="\n".join(measures), lsum=lsum, reltol=f"{RELTOL:g}",
+            ramp_factor=f"{self.th.ramp_factor:.12g}", lengths=lengths, subckt=self._subckt(),
+            duts="\n".join(duts), measures="\n".join(measures), readback="\n".join(self._readback()),
+            reltol=f"{RELTOL:g}",
             analysis="." + self.tran(slew, load, stop=stop),
         )
 
@@ -191,6 +211,14 @@ class ArcsBench:
                 raise KeyError(f"{p} is no length parameter of {self.netlist.name}")
             full[p] = v
         return full
+
+    def keys(self) -> list:
+        """The name of each DUT's results."""
+        return [arc.key for arc in self.arcs]
+
+    def readback(self, full: dict) -> dict:
+        """{read-back measure: the weighted sum of the lengths sent}."""
+        return {"lsum": sum(self.weights[p] * v for p, v in full.items())}
 
     def settled_stop(self, time, voltage, ramp_end: float):
         """(the stop every output needs, the arcs whose output has not passed its last slew threshold)
@@ -253,19 +281,20 @@ class ArcsBench:
         stop = self._run(ng, {"sl": slew, "cl": load, **full}, slew, load, refine, first)
         found = self.read(ng, full, [slew] * len(self.arcs))
         self.last_stop = stop
-        return {arc.key: (*values, stop) for arc, values in zip(self.arcs, found)}
+        return {key: (*values, stop) for key, values in zip(self.keys(), found)}
 
     def read(self, ng, full: dict, slews) -> list:
         """[(delay s, transition s, input charge C) per DUT] of the last run, taken from its vectors. Raises
         unless `.meas` agrees with them, the length read-back matches `full` and each value is plausible
         for its DUT's input slew."""
         count = len(self.arcs)
+        intended = self.readback(full)
         names = [f"t_d{i}" for i in range(count)] + [f"s_d{i}" for i in range(count)] \
-            + [f"q_d{i}" for i in range(count)] + ["lsum"]
+            + [f"q_d{i}" for i in range(count)] + list(intended)
         m = ng.measures(names)
-        intended = sum(self.weights[p] * v for p, v in full.items())
-        if abs(m["lsum"] - intended) > READBACK_RTOL * abs(intended):
-            raise NgspiceError(f"length read-back {m['lsum']:.7g} differs from the intended {intended:.7g}")
+        for name, value in intended.items():
+            if abs(m[name] - value) > READBACK_RTOL * abs(value):
+                raise NgspiceError(f"length read-back {name} {m[name]:.7g} differs from the intended {value:.7g}")
         out = []
         time = ng.vector("time")
         for i, (arc, slew) in enumerate(zip(self.arcs, slews)):
@@ -303,3 +332,61 @@ class ArcsBench:
         if any(t is None for t in times):
             raise NgspiceError(f"{arc.key}: a threshold was not crossed in the waveforms")
         return times[1] - times[0], times[3] - times[2]
+
+
+def node_key(key: str, z: float) -> str:
+    """The results' name of one arc's DUT at length node z."""
+    return f"{key}@{z:+g}"
+
+
+class NodesBench(ArcsBench):
+    """One deck of one DUT per (arc, z), each DUT with its own lengths L0 (1 + sigma_rel z), so that one
+    transient measures several length nodes of several arcs at one point."""
+
+    def __init__(self, netlist: CellNetlist, duts, corner, thresholds: Thresholds, models: str, sigma_rel: float,
+                 flavour: str = "std"):
+        self.duts = [(arc, float(z)) for arc, z in duts]
+        if not self.duts:
+            raise ValueError("a nodes deck needs at least one (arc, z)")
+        if len({node_key(arc.key, z) for arc, z in self.duts}) != len(self.duts):
+            raise ValueError("a nodes deck holds each (arc, z) once")
+        devices = len(self.duts) * len(netlist.devices)
+        if devices > MOST_DEVICES:
+            raise ValueError(f"{devices} device instances in one nodes deck, over {MOST_DEVICES}")
+        if not sigma_rel > 0:
+            raise ValueError(f"sigma_rel = {sigma_rel!r} must be positive")
+        super().__init__(netlist, [arc for arc, _z in self.duts], corner, thresholds, models, flavour)
+        self.sigma_rel = float(sigma_rel)
+
+    def _instance(self, i) -> str:
+        return "".join(f" {p}={{{p}_d{i}}}" for p in self.names)
+
+    def _subckt(self) -> str:
+        return self.netlist.render(params=True)
+
+    def _readback(self) -> list:
+        return [f".meas tran lsum_d{i} param='{'+'.join(f'{self.weights[p]:g}*{p}_d{i}' for p in self.names)}'"
+                for i in range(len(self.duts))]
+
+    def keys(self) -> list:
+        return [node_key(arc.key, z) for arc, z in self.duts]
+
+    def tran(self, slew: float, load: float, refine: float = 1.0, stop: float | None = None) -> str:
+        tmax = min(self._edge(load, slew) / NODE_STEPS, NODE_MAX_STEP) / refine
+        stop = self.first_stop(slew, load) if stop is None else stop
+        return f"tran {tmax:.4g} {_stop_text(stop)} 0 {tmax:.4g}"
+
+    def lengths_sent(self, lengths: dict | None) -> dict:
+        """Every DUT's lengths, l_<device>_d<i>, on every run."""
+        if lengths:
+            raise ValueError("every DUT of a nodes deck keeps its own lengths")
+        return {f"{p}_d{i}": v * (1.0 + self.sigma_rel * z) for i, (_arc, z) in enumerate(self.duts)
+                for p, v in self.nominal.items()}
+
+    def readback(self, full: dict) -> dict:
+        return {f"lsum_d{i}": sum(self.weights[p] * full[f"{p}_d{i}"] for p in self.names)
+                for i in range(len(self.duts))}
+
+    def accepted(self, lengths: dict) -> list:
+        shortest = {p: min(v for k, v in lengths.items() if k.rsplit("_d", 1)[0] == p) for p in self.names}
+        return super().accepted(shortest)

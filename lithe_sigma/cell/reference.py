@@ -60,6 +60,21 @@ def forward_difference(by_z: dict, z: float = 0.5) -> float:
     return abs(by_z[z] - by_z[0.0]) / z
 
 
+def step_share(coarse: dict, fine: dict) -> float:
+    """The largest move of a difference T(z) - T(0) from the direct values {z: T} at a step (`coarse`) to
+    those at half of it (`fine`), as a share of the gate's bound on the fine difference."""
+    from ..check import allowed
+    if set(coarse) != set(fine):
+        raise ReferenceError(f"nodes {sorted(coarse)} at the step and {sorted(fine)} at half of it")
+    if 0.0 not in fine or len(fine) < 2:
+        raise ReferenceError("the step test needs z = 0 and another node")
+    for z, t in [*coarse.items(), *fine.items()]:
+        if not isinstance(t, (int, float)) or not math.isfinite(t):
+            raise ReferenceError(f"direct value at z = {z:+g} is not a finite number: {t!r}")
+    return max(abs((coarse[z] - coarse[0.0]) - (fine[z] - fine[0.0])) / allowed(fine[z] - fine[0.0])
+               for z in fine if z != 0.0)
+
+
 # Points added to each axis by the sigma tables' between-point test, at most, in one round. Each point
 # adds a row or column of nominal runs, surrogate evaluations and direct references (about 7 minutes of
 # the 2-core CI run at 11f4eea for nand3_1), so the intervals with the largest misses are taken first.

@@ -8,7 +8,7 @@ vdd vpwr 0 {{vdd}}
 {duts}
 {measures}
 .option reltol={reltol}
-.meas tran lsum param='{lsum}'
+{readback}
 * This card runs the point written in .param above. The bench sets sl, cl and the lengths by
 * alterparam and runs its own tran command at each point instead.
 {analysis}

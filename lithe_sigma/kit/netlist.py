@@ -39,10 +39,12 @@ class CellNetlist:
     def lengths(self) -> dict:
         return {d.param: d.l for d in self.devices}
 
-    def render(self, name: str | None = None) -> str:
-        """The subcircuit with l={l_<device>}, for a deck that defines every l_* parameter."""
+    def render(self, name: str | None = None, params: bool = False) -> str:
+        """The subcircuit with l={l_<device>}, for a deck that defines every l_* parameter, or with
+        `params` for instances that pass their own (the nominal lengths are the defaults)."""
         lines = [f"* {line}" for line in self.header]
-        lines.append(f".subckt {name or self.name} {' '.join(self.ports)}")
+        declared = " params: " + " ".join(f"{d.param}={d.l:.12g}" for d in self.devices) if params else ""
+        lines.append(f".subckt {name or self.name} {' '.join(self.ports)}{declared}")
         for d in self.devices:
             extra = "".join(f" {k}={v}" for k, v in d.extra)
             lines.append(f"{d.name} {' '.join(d.nets)} sky130_fd_pr__{d.model} w={d.w:.6g} l={{{d.param}}}{extra}")

@@ -64,6 +64,21 @@ def measure_task(bench, runs, save=None):
     return out
 
 
+def decks_task(benches: dict, runs):
+    """Measure every (index, (deck, slew, load, first stop)) of `runs` on benches[deck], loading a deck only
+    when the run before it was on another."""
+    _run_folder()
+    from .ngspice import NgSpice
+    ng = NgSpice.get()
+    loaded, out = None, []
+    for _index, (deck, s, c, first) in runs:
+        if deck != loaded:
+            ng.load(benches[deck].deck())
+            loaded = deck
+        out.append(benches[deck].measure(ng, s, c, first=first))
+    return out
+
+
 def items_task(function, items, *args):
     """function(item, *args) for each item, in one worker."""
     _run_folder()
@@ -76,8 +91,11 @@ def call_task(function, *args):
     return function(*args)
 
 
-def chunks(items: list, n: int) -> list:
+def chunks(items: list, n: int, contiguous: bool = False) -> list:
     n = max(1, min(n, len(items)))
+    if contiguous:
+        edges = [len(items) * k // n for k in range(n + 1)]
+        return [items[a:b] for a, b in zip(edges, edges[1:])]
     return [items[i::n] for i in range(n)]
 
 
@@ -87,12 +105,20 @@ def measure(bench, runs: list, pool: cf.Executor | None = None, n: int | None = 
     return spread(lambda part: (measure_task, bench, part, save), list(enumerate(runs)), pool, n, report)
 
 
+def measure_decks(benches: list, runs: list, pool: cf.Executor | None = None, n: int | None = None, report=None) -> list:
+    """Results of benches[deck].measure for every (deck, slew, load, first stop), in order. Each task takes
+    a run of neighbouring items, so that runs sorted by deck load few decks."""
+    def task(part):
+        return decks_task, {deck: benches[deck] for deck in {run[0] for _index, run in part}}, part
+    return spread(task, list(enumerate(runs)), pool, n, report, contiguous=True)
+
+
 def spread(task, items: list, pool: cf.Executor | None = None, n: int | None = None, report=None,
-           per_task: int = POINTS_PER_TASK) -> list:
-    """Results of task(part) -> (function, *args) over chunks of at most `per_task` items, one result per
-    item, in order."""
+           per_task: int = POINTS_PER_TASK, contiguous: bool = False) -> list:
+    """Results of task(part) -> (function, *args) over chunks of at most `per_task` items, neighbouring ones
+    with `contiguous`, one result per item, in order."""
     n = n or workers()
-    parts = chunks(list(range(len(items))), max(n, -(-len(items) // per_task)))
+    parts = chunks(list(range(len(items))), max(n, -(-len(items) // per_task)), contiguous)
     own = pool is None
     pool = pool or executor(n)
     try:

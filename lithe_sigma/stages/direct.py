@@ -8,10 +8,9 @@ from pathlib import Path
 from .. import check as gate
 from ..cell import bench as bench_mod
 from ..cell import reference as reference_mod
-from ..cell import sensitivity as fd_mod
 from ..liberty import table as table_mod
 from ..spice import cache, pool
-from .common import BENCH_SOURCES, KINDS, _bench_key, measure_runs
+from .common import BENCH_SOURCES, KINDS, _bench_key, _rendered, _runs_result, _versions, measure_runs, progress
 
 
 # A lengthened run starts from the nominal run's stop with this margin, which covers the slower edges of
@@ -19,43 +18,62 @@ from .common import BENCH_SOURCES, KINDS, _bench_key, measure_runs
 STOP_MARGIN = 1.2
 
 
+def nodes_bench(ctx, arcs, zs) -> bench_mod.NodesBench:
+    """One DUT per arc and node z, z = 0 among them."""
+    return bench_mod.NodesBench(ctx.netlist, [(a, z) for a in arcs for z in sorted({0.0, *zs})], ctx.corner,
+                                ctx.bench.th, ctx.bench.models, ctx.sigma_rel, ctx.flavour)
+
+
+def measure_decks(ctx, stage: str, benches: list, runs: list) -> list:
+    """benches[deck].measure for each (deck, slew, load, first stop), cached as one stage."""
+    inputs = {"decks": [_rendered(b) for b in benches], "models": Path(ctx.models_path).read_text(), **_versions(),
+              "runs": runs}
+    label = f"{ctx.cell}: {stage.replace('_', ' ')}"
+    return cache.cached(stage, inputs, BENCH_SOURCES, lambda: _runs_result(pool.measure_decks(
+        benches, runs, report=lambda done, total: progress(f"{label}: {done} of {total} points", ctx.started))))
+
+
 def direct_reference(ctx, points: list, base: dict, nodes: list, turning: dict) -> tuple:
-    """({point: {arc: {n: {z: T}}}}, the second pass's bench or None, {(point, z): stop}): direct runs of the arcs deck at the first-pass nodes at every point,
-    then at the other nodes, with only the arcs that turn, where the surrogate (`turning`: {point: set of
-    arc keys}) or the first pass finds T turning. `base` holds the nominal results at each point."""
+    """({point: {arc: {n: {z: T}}}}, {point: [(deck's bench, stop, {DUT: (delay, transition)})]}): direct
+    runs at the first-pass nodes of every arc at every point, then at the other nodes of the arcs that
+    turn there, where the surrogate (`turning`: {point: set of arc keys}) or the first pass finds T
+    turning. `base` holds the nominal results at each point. Each pass runs one deck a point with one DUT
+    per (arc, node) and z = 0 beside them at the reference's own step. T(z) is the nominal T(0) plus the
+    deck's T(z) - T(0), so the step enters only through the differences."""
     out = {p: {a.key: {n: {0.0: base[p][a.key][n]} for n in (0, 1)} for a in ctx.arcs} for p in points}
-    stops = {}
-    first = reference_mod.first_pass(nodes)
+    decks = {p: [] for p in points}
     stop = {p: STOP_MARGIN * next(iter(base[p].values()))[3] for p in points}
-    runs = [(p[0], p[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z), stop[p]) for p in points for z in first]
-    res = measure_runs(ctx, "reference_first", runs)
-    for k, r in enumerate(res):
-        p, z = points[k // len(first)], first[k % len(first)]
-        for key, v in r.items():
-            for n in (0, 1):
-                out[p][key][n][z] = v[n]
-            stops[p, z] = v[3]
+
+    def take(p, bench, found):
+        for arc, z in bench.duts:
+            zero, node = found[bench_mod.node_key(arc.key, 0.0)], found[bench_mod.node_key(arc.key, z)]
+            if z != 0.0:
+                for n in (0, 1):
+                    out[p][arc.key][n][z] = base[p][arc.key][n] + node[n] - zero[n]
+        decks[p].append((bench, next(iter(found.values()))[3], {key: v[:2] for key, v in found.items()}))
+
+    # every arc at z = -1, 0, +1
+    first = nodes_bench(ctx, ctx.arcs, reference_mod.first_pass(nodes))
+    res = measure_runs(ctx, "reference_first", [(p[0], p[1], None, stop[p]) for p in points], bench=first)
+    for p, found in zip(points, res):
+        take(p, first, found)
+
+    # the other nodes of the arcs that turn, one deck per set of such arcs
     second = reference_mod.second_pass(nodes)
     wanted = {}
     for p in points:
         keys = set(turning.get(p, ()))
         keys |= {key for key in out[p] for n in (0, 1) if reference_mod.turns(out[p][key][n])}
-        if keys:
-            wanted[p] = keys
-    arcs = [a for a in ctx.arcs if any(a.key in keys for keys in wanted.values())]
-    bench = None
-    if second and arcs:
-        bench = bench_mod.ArcsBench(ctx.netlist, arcs, ctx.corner, ctx.bench.th, ctx.bench.models, ctx.flavour)
-        pts = sorted(wanted)
-        runs = [(p[0], p[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z), stop[p]) for p in pts for z in second]
-        res = measure_runs(ctx, "reference_second", runs, bench=bench)
-        for k, r in enumerate(res):
-            p, z = pts[k // len(second)], second[k % len(second)]
-            for key, v in r.items():
-                for n in (0, 1):
-                    out[p][key][n][z] = v[n]
-                stops[p, z] = v[3]
-    return out, bench, stops
+        if keys and second:
+            wanted[p] = tuple(a.key for a in ctx.arcs if a.key in keys)
+    sets = sorted(set(wanted.values()))
+    benches = [nodes_bench(ctx, [a for a in ctx.arcs if a.key in keys], second) for keys in sets]
+    pts = sorted(wanted, key=lambda p: (sets.index(wanted[p]), p))
+    runs = [(sets.index(wanted[p]), p[0], p[1], stop[p]) for p in pts]
+    res = measure_decks(ctx, "reference_second", benches, runs) if runs else []
+    for p, found in zip(pts, res):
+        take(p, benches[sets.index(wanted[p])], found)
+    return out, decks
 
 
 def judged_rows(ctx, sig: dict, i1, i2, direct: dict, floor_z, spreads: dict) -> tuple:
@@ -102,40 +120,42 @@ def fresh_deck_task(bench, slew, load, lengths, stop):
                           env=dict(os.environ, HOME=str(folder)))
     if done.returncode != 0 or "failed" in done.stdout + done.stderr:
         raise RuntimeError(f"ngspice -b on the fresh deck failed (exit {done.returncode}): {done.stderr[-500:]}")
-    return {k: float(v) for k, v in re.findall(r"^\s*([tsq]_d\d+|lsum)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
+    return {k: float(v) for k, v in re.findall(r"^\s*([tsq]_d\d+|lsum(?:_d\d+)?)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M)}
 
 
-def fresh_reference(ctx, point, by_arc: dict, second_bench, floor_z, stops: dict) -> dict:
-    """The direct runs of one point rerun as freshly rendered decks, each node its own `ngspice -b`
-    process, against the pooled runs: every node's delay and transition, and the early and late sigma
-    and median shift taken from the fresh values. alterparam keeps its values across reset, so a pooled
-    run that kept a stale length would show here. Raises on a difference past FRESH_RTOL."""
-    first = set(reference_mod.first_pass(sorted({z for v in by_arc.values() for z in v[0]})))
-    zs = sorted({z for v in by_arc.values() for z in v[0]} - {0.0})
-    jobs = [(z, ctx.bench if z in first else second_bench) for z in zs]
-
+def fresh_reference(ctx, point, by_arc: dict, decks: list, floor_z) -> dict:
+    """The decks of one point's direct runs (`decks`: [(bench, stop, {DUT: (delay, transition)})]) rendered
+    again, lengths and the pooled run's stop written in, each run by its own `ngspice -b` process, against
+    the pooled runs: every DUT's delay and transition, and the early, late and median shift taken from the
+    fresh values. alterparam keeps its values across reset, so a pooled run that kept a stale length would
+    show here. Raises on a difference past FRESH_RTOL."""
     def run():
-        with pool.executor(min(len(jobs), pool.workers())) as ex:
-            futures = [ex.submit(fresh_deck_task, bench, point[0], point[1], fd_mod.lengthened(ctx.bench.nominal, ctx.sigma_rel * z),
-                                 stops[z]) for z, bench in jobs]
+        with pool.executor(min(len(decks), pool.workers())) as ex:
+            futures = [ex.submit(fresh_deck_task, bench, point[0], point[1], None, stop) for bench, stop, _found in decks]
             return [f.result() for f in futures]
-    found = cache.cached("fresh_reference", {"bench": _bench_key(ctx), "second": _bench_key(ctx, second_bench) if second_bench else None,
-                                             "point": point, "nodes": zs, "stops": [stops[z] for z in zs]},
+    found = cache.cached("fresh_reference", {"decks": [_bench_key(ctx, bench) for bench, _stop, _found in decks],
+                                             "point": point, "stops": [stop for _bench, stop, _found in decks]},
                          BENCH_SOURCES + [Path(__file__)], run)
     rows, fresh = [], {key: {0: {0.0: v[0][0.0]}, 1: {0.0: v[1][0.0]}} for key, v in by_arc.items()}
-    for (z, bench), printed in zip(jobs, found):
-        for i, arc in enumerate(bench.arcs):
+    for (bench, _stop, pooled), printed in zip(decks, found):
+        again = {}
+        for i, ((arc, z), key) in enumerate(zip(bench.duts, bench.keys())):
             for n, name, label in ((0, "delay", "t"), (1, "transition", "s")):
                 value = printed.get(f"{label}_d{i}")
                 if value is None:
                     raise RuntimeError(f"fresh deck: no {name} of {arc.key} at z = {z:+g} in the ngspice -b output")
                 if n == 1:
                     value /= ctx.bench.th.slew_derate
-                pooled = by_arc[arc.key][n][z]
-                if abs(value - pooled) > FRESH_RTOL * abs(value):
-                    raise RuntimeError(f"fresh deck: {arc.key} {name} at z = {z:+g}: {pooled:.9g} s pooled, {value:.9g} s fresh")
-                fresh[arc.key][n][z] = value
-                rows.append({"arc": arc.key, "what": f"{name} at z = {z:+g}", "pooled_s": pooled, "fresh_s": value})
+                if abs(value - pooled[key][n]) > FRESH_RTOL * abs(value):
+                    raise RuntimeError(f"fresh deck: {arc.key} {name} at z = {z:+g}: {pooled[key][n]:.9g} s pooled, "
+                                       f"{value:.9g} s fresh")
+                again[key, n] = value
+                rows.append({"arc": arc.key, "what": f"{name} at z = {z:+g}", "pooled_s": pooled[key][n], "fresh_s": value})
+        for arc, z in bench.duts:
+            for n in (0, 1):
+                if z != 0.0:
+                    fresh[arc.key][n][z] = fresh[arc.key][n][0.0] + again[bench_mod.node_key(arc.key, z), n] \
+                        - again[bench_mod.node_key(arc.key, 0.0), n]
     for key, v in by_arc.items():
         for n in (0, 1):
             if set(fresh[key][n]) != set(v[n]):
@@ -150,5 +170,6 @@ def fresh_reference(ctx, point, by_arc: dict, second_bench, floor_z, stops: dict
                     raise RuntimeError(f"fresh deck: {key}/{n} {what} {a:.9g} s pooled, {b:.9g} s fresh")
                 if what != "skewness":
                     rows.append({"arc": key, "what": f"{('delay', 'transition')[n]} {what}", "pooled_s": a, "fresh_s": b})
+    zs = sorted({z for v in by_arc.values() for z in v[0]} - {0.0})
     return {"slew_s": point[0], "load_f": point[1], "nodes": zs, "rows": rows,
             "worst_rel": max(abs(r["pooled_s"] / r["fresh_s"] - 1) for r in rows if " at z = " in r["what"])}

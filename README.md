@@ -23,13 +23,16 @@ cards run with no Fatal and no warning outside a short accepted list (`lithe_sig
 `lithe_sigma/spice/accepted.py`). The paper's alpha-power model is fitted and reported beside the
 tables, and never written.
 
-Every table is judged against a direct reference, transistor-level runs of the arcs deck at z = -1 and
-+1 and, where T turns, at every other node, with the quantiles taken the same way
-(`lithe_sigma/cell/reference.py`). The reference runs at every index point and at every grid cell's
-log-midpoint, where the written table is interpolated bilinearly as OpenSTA does, and the grid gains
-points where that interpolation misses half the bound. A table that misses 5 % or 0.2 ps, whichever is
-larger, at any of those points is left out of the Liberty and listed in `signoff/pending` with its
-measured error.
+Every table is judged against a direct reference, transistor-level runs of every arc at z = -1 and +1
+and, for the arcs where T turns, at every other node, with the quantiles taken the same way
+(`lithe_sigma/cell/reference.py`). At each point one deck holds every arc at z = -1, 0 and +1, and a second
+one the other nodes and z = 0 of the arcs that turn there, one DUT per arc and node with its own lengths.
+T(z) is the nominal T(0) plus the deck's own T(z) - T(0), so the deck's step, which follows the output
+edge (`NodesBench` in `lithe_sigma/cell/bench.py`), enters only through differences. The reference runs
+at every index point and at every grid cell's log-midpoint, where the written table is interpolated
+bilinearly as OpenSTA does, and the grid gains points where that interpolation misses half the bound.
+A table that misses 5 % or 0.2 ps, whichever is larger, at any of those points is left out of the
+Liberty and listed in `signoff/pending` with its measured error.
 
 A fixed-seed Monte Carlo judges the written tables a second way (`lithe_sigma/cell/montecarlo.py`,
 `lithe_sigma/sampling.py`). It draws 200 values of z, one in each of 200 equal-probability strata, in
@@ -90,7 +93,7 @@ shortest bins lowered) is cached under `~/.cache/lithe-sigma/models/`, or `$LITH
 and reads every stage from `build/cache/`.
 
 A rendered deck runs on its own: `ngspice -b deck.sp` on a deck written by `ArcsBench.deck(slew, load)`
-measures that point as the flow does.
+or `NodesBench.deck(slew, load)` measures that point as the flow does.
 
 ## Sign-off
 
