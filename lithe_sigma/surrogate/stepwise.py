@@ -312,7 +312,6 @@ def solve(dc, ac, rows, grids, terminals, unknown, volt, nominal, nominal_caps, 
                 point[i] = x[time - 1, i] + ratio * (x[time - 1, i] - x[time - 2, i])
         settled = False
         for iteration in range(iterations):
-            fault[6] += 1
             if not _residual(dc, ac, rows, grids, terminals, unknown, volt, nominal, nominal_caps, load_index, load_cap,
                              step, a0, a1, a2, settle, blend, layer, time, x, q, point, True, current, charge,
                              stored, conductance, capacitance, residual, jacobian, fault, scratch):
@@ -328,7 +327,6 @@ def solve(dc, ac, rows, grids, terminals, unknown, volt, nominal, nominal_caps, 
                 for k in range(n):
                     moved[:] = point
                     moved[k] += probe
-                    fault[6] += 1
                     if not _residual(dc, ac, rows, grids, terminals, unknown, volt, nominal, nominal_caps, load_index,
                                      load_cap, step, a0, a1, a2, settle, blend, layer, time, x, q, moved, False,
                                      spare_current, spare_charge, spare_stored, spare_conductance,
