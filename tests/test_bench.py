@@ -41,6 +41,21 @@ def _result(stdout: str, stderr: str):
     return json.loads(found[0])
 
 
+def _in_workers(models, tmp_path, bodies) -> list:
+    """Every row that each body's bench process returns, one process and folder a body."""
+    procs = []
+    for w, body in enumerate(bodies):
+        (tmp_path / f"w{w}").mkdir()
+        procs.append(subprocess.Popen([sys.executable, "-c", bench_code(models, body)], cwd=tmp_path / f"w{w}",
+                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=_env()))
+    rows = []
+    for p in procs:
+        stdout, stderr = p.communicate(timeout=3600)
+        assert p.returncode == 0, stdout[-2000:] + stderr[-3000:]
+        rows += _result(stdout, stderr)
+    return rows
+
+
 def child(code: str, cwd: Path, timeout: float = 300):
     done = subprocess.run([sys.executable, "-c", code], cwd=cwd, capture_output=True, text=True,
                           timeout=timeout, env=_env())
@@ -469,26 +484,15 @@ def test_step_convergence(models, kit_grid, tmp_path):
     run, so a run does not depend on the process it lands in."""
     points = kit_grid
     jobs = [(n, refine, d) for n in range(len(points)) for refine in (1, 2) for d in DELTAS]
-    procs = []
-    for w in range(2):
-        mine = jobs[w::2]
-        body = f"""
+    bodies = [f"""
             out = []
-            for n, refine, d in {mine!r}:
+            for n, refine, d in {jobs[w::2]!r}:
                 s, c = {points!r}[n]
                 r = b.measure(ng, s, c, sensitivity.lengthened(b.nominal, d), refine=refine)
                 out.append([n, refine, d, r])
             result(out)
-            """
-        (tmp_path / f"w{w}").mkdir()
-        procs.append(subprocess.Popen([sys.executable, "-c", bench_code(models, body)], cwd=tmp_path / f"w{w}",
-                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=_env()))
-    runs = {}
-    for p in procs:
-        stdout, stderr = p.communicate(timeout=3600)
-        assert p.returncode == 0, stdout[-2000:] + stderr[-3000:]
-        for n, refine, d, r in _result(stdout, stderr):
-            runs[(n, refine, d)] = r
+            """ for w in range(2)]
+    runs = {(n, refine, d): r for n, refine, d, r in _in_workers(models, tmp_path, bodies)}
     assert set(runs) == set(jobs)
     found = {refine: [{key: [[runs[(n, refine, d)][key][k] for d in DELTAS] for k in (0, 1)]
                        for key in runs[(n, refine, 0.0)]} for n in range(len(points))] for refine in (1, 2)}
@@ -670,9 +674,7 @@ def test_nodes_step_convergence(models, kit_axes, kit_grid, tmp_path):
     points = kit_grid + [(slews[1], loads[-2])]
     zs = (-2.0, -1.0, 0.0, 1.0, 2.0)
     jobs = [(n, refine) for n in range(len(points)) for refine in (1, 2)]
-    procs = []
-    for w in range(2):
-        body = f"""
+    bodies = [f"""
             n = bench.NodesBench(b.netlist, [(a, z) for a in b.arcs for z in {zs!r}], b.corner, b.th, b.models,
                                  {SIGMA_REL!r})
             ng.load(n.deck())
@@ -681,16 +683,8 @@ def test_nodes_step_convergence(models, kit_axes, kit_grid, tmp_path):
                 s, c = {points!r}[k]
                 out.append([k, refine, n.measure(ng, s, c, refine=refine)])
             result(out)
-            """
-        (tmp_path / f"w{w}").mkdir()
-        procs.append(subprocess.Popen([sys.executable, "-c", bench_code(models, body)], cwd=tmp_path / f"w{w}",
-                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=_env()))
-    runs = {}
-    for p in procs:
-        stdout, stderr = p.communicate(timeout=3600)
-        assert p.returncode == 0, stdout[-2000:] + stderr[-3000:]
-        for k, refine, r in _result(stdout, stderr):
-            runs[(k, refine)] = r
+            """ for w in range(2)]
+    runs = {(k, refine): r for k, refine, r in _in_workers(models, tmp_path, bodies)}
     assert set(runs) == set(jobs)
     worst, misses = 0.0, []
     for k, (s, c) in enumerate(points):
