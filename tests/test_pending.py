@@ -270,7 +270,8 @@ def test_miss_row_needs_a_figure(project, reason, ok):
     ("miss:budget/Solve", "82 % of a nominal transient", False),
 ])
 def test_budget_miss_row_names_a_budget_and_a_figure(project, key, reason, ok):
-    assert pending.check(edit(project, add=f"{key}  {reason}\n")) == (0 if ok else 1)
+    # the list may hold the same key already, as a budget the last run missed
+    assert pending.check(edit(project, drop=[key], add=f"{key}  {reason}\n")) == (0 if ok else 1)
 
 
 def test_miss_rows_as_the_command_writes_them_pass(project):
