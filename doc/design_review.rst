@@ -6,8 +6,8 @@ architecture as it stands in revision 3. nand3_1 is built for flavour ``std`` at
 early and late tables are written by the method described below the table. The plan was reviewed in
 the first round of *lithe-sigma: design review of the architecture* (R1 to R11), in a second review of
 the plan (cases C1 to C4) and in round 2 of the same review, after the first landing (R12 to R18).
-Round 3 (R19 to R23) sets the method's cost, the sigma grid's rounds and CI's fixed list. None of its
-fixes is built yet, so its findings get their rows with the parts that build them.
+Round 3 (R19 to R23) sets the method's cost, the sigma grid's rounds and CI's fixed list. Its findings
+get their rows with the parts that build them, R19 so far.
 
 For each finding the table gives the failing case in short, its severity, the fix as it now stands in
 the architecture, the test or run that covers it, and the ``todo:`` row of signoff/pending for what is
@@ -161,7 +161,9 @@ Findings
        3072 s in all, of which make-main took 2449 s and its Monte Carlo 207 s. The run at 8b115c4, with
        the same work but pool workers that imported the whole flow and fresh decks that ran two OpenMP
        threads each, took 6164 CPU-s and 3442 s while other work ran on the machine's other cores. The
-       fault build makes the nominal tables only (``signoff/hd-std.toml``).
+       fault build makes the nominal tables only (``signoff/hd-std.toml``). The CI run at 2b932f0, with
+       the compiled solve and the direct reference of R19, took 3200 CPU-s and 1954 s on 2 cores, of
+       which make-main took 1214 s.
      - ``todo:release``, ``todo:flavour-rvt``, ``todo:flavour-lvt``
    * - R10
      - Six anchors per arc and flavour at each corner make 18, device-group anchors are not counted,
@@ -332,6 +334,36 @@ Findings
        sample in one transient at a 2.5 ps step, which ``tests/test_montecarlo.py::test_step_convergence``
        holds against half of it. Its 200 samples took 389 CPU-s, under the 8-minute target.
      - ``todo:release``
+   * - R19
+     - The direct reference's target was out of reach, and refinement multiplies it. 12 min holds 78
+       judged points at 9.2 CPU-s, but the 7 × 7 kit grid with its midpoints is already 85 and the
+       12 × 12 grid 265.
+     - high
+     - A judged point costs less than four nominal transients, the other nodes run only for the arcs
+       that turn, and the step is set by the convergence test of the differences. The solve of 4.3
+       costs less than half a nominal transient a point (4.3, 8).
+     - The report's cost per point. In the 2-core CI run at 2b932f0 (``reports/nand3_1-std-tt.md``) the
+       nominal transient took 1.30 CPU-s a point, the solve 1.09 (0.84 nominal transients) and a judged
+       point 3.48 (2.67), against 8.3 and 9.2 CPU-s at ae49749; R is 1.68 against 9.21. The run at
+       a635d39 measured 1.10, 1.12 (1.02) and 2.52 (2.29) on the same machine under other load. The
+       solve's first point also compiles it and writes the solve tables, about 34 CPU-s once a build by
+       an uncommitted probe on one core with the code of a635d39.
+       The direct reference runs one deck a point for every arc at z = −1, 0, +1 and one for the other nodes of the
+       arcs that turn there, one DUT per arc and node with its own lengths, at a step of the output edge
+       over 80 up to 10 ps (``lithe_sigma/cell/bench.py``, ``lithe_sigma/stages/direct.py``).
+       ``tests/test_bench.py::test_nodes_step_convergence`` holds that halving the step moves no
+       difference T(z) − T(0) by more than a fifth of the bound at the kit grid's corners, centre and
+       one more point (``studies/node_step.py`` found 0.15 at most over the kit grid). Against the
+       reference it replaced, node values moved by up to
+       0.20 of the bound on the first round's 221 points (``studies/direct_reference_cost.py``), and one
+       table, C fall_transition early, went from 0.1996 ps under the 0.2 ps bound to 0.2011 ps over it
+       at 1351 ps, 17.41 fF, so it is now left out. The solve (``lithe_sigma/surrogate/stepwise.py``)
+       takes one time point at a time, compiled, and stops past the output's last crossing. It is held
+       to the whole-waveform solve it replaced within 1e-6 ps at tight tolerances
+       (``tests/test_stepwise.py``) and gave the same T to 0.003 ps at six grid points
+       (``studies/solve_cost.py``). It settles at nor3_1's slow, light points
+       (``tests/test_settle.py``).
+     - ``miss:budget/solve``. The sigma grid's rounds of at most 14 per axis are not built yet.
 
 The method that writes the tables
 --------------------------------

@@ -73,18 +73,24 @@ stderr and exit status 2, with nothing written.
 
 | machine | `make main` from an empty `build/` | CPU time of `.ci/run` | all of `.ci/run` | commit |
 |---|---|---|---|---|
+| 2 cores (`taskset -c 0,1`), 2 workers | 1214 s | 3200 s | 1954 s | 2b932f0 |
 | 2 cores (`taskset -c 0,1`), 2 workers | 2449 s | 5473 s | 3072 s | ae49749 |
 
 Those times are the make-main and total wall times of `.ci/run` in a fresh clone with an empty HOME, so
-the model cache was empty too, and `reports/nand3_1-std-tt.md` gives the CPU time of each stage. The
-direct reference takes 2437 of those CPU-s, the sensitivity stage 1197 and the Monte Carlo 389. The same
-run's wall time moves by tens of percent with the load of the machine it shares (3442 s for nearly the
-same work at 8b115c4). The sigma tables'
-between-point test adds at most one point per axis (`MOST_ADDED` in `lithe_sigma/cell/reference.py`) to
-keep `.ci/run` within 60 minutes on 2 cores.
+the model cache was empty too, and `reports/nand3_1-std-tt.md` gives the CPU time of each stage of the
+run at 2b932f0. There the direct reference took 984 CPU-s (3.48 a judged point, 2.67 times a point's
+nominal transient), the sensitivity stage 157 (1.09 a point, 0.84 times), the Monte Carlo 351 and the
+device tables 243, against 2437, 1197, 389 and 247 at ae49749. The sensitivity stage's own work once a
+build, numba compiling the solve and the solve tables written, is about 34 CPU-s of it (an uncommitted
+probe on one core with the code of a635d39). The same work's
+CPU and wall time move by tens of percent with the load of the machine it shares (the run at a635d39
+took 1.12 CPU-s a point for the solve and 2.52 a judged point). The sigma tables' between-point test adds
+at most one point per axis (`MOST_ADDED` in `lithe_sigma/cell/reference.py`).
 
 The pool runs one ngspice process a worker, min(cores, free memory / 725 MB) workers, and
-`LITHE_WORKERS=N` caps it. Each worker runs in its own folder under `build/run/`.
+`LITHE_WORKERS=N` caps it. Each worker runs in its own folder under `build/run/`. The sensitivity stage
+solves its first point in the main process, which compiles the solve and writes the solve tables once,
+and then gives each worker one share of the other points.
 
 A stage's result is cached under `build/cache/` by the hash of its inputs and its own source files, so a
 second `make main` reads it. The run-time model library (the kit's cards of the devices in use, the
