@@ -9,8 +9,8 @@ from . import cache
 
 # Measured peaks (maximum resident size, nand3_1 at tt): an arcs-deck worker 304 MB; a sensitivity worker
 # after the three heaviest index points 303 MB, of which 228 MB are the mapped solve tables and libraries
-# that every worker shares; an AC capacitance table build 361 MB. Twice the largest as each worker's
-# share of the free memory.
+# that every worker shares (an uncommitted probe with the solve of 0ad0ecb); an AC capacitance table
+# build 361 MB. Twice the largest as each worker's share of the free memory.
 PEAK_WORKER_BYTES = 725e6
 # points per task, so that progress is reported often enough and a deck load stays a small share
 POINTS_PER_TASK = 8

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import functools
 import hashlib
 import json
 import os
@@ -24,7 +25,7 @@ class ConvergenceError(TrajectoryError):
     """The Newton iteration at a time point did not settle within its step limit."""
 
 
-_GATHERS: weakref.WeakKeyDictionary = weakref.WeakKeyDictionary()
+_COMPILED: weakref.WeakKeyDictionary = weakref.WeakKeyDictionary()
 
 
 def read(table, nodes, vd, vg, vs, layer):
@@ -78,8 +79,7 @@ def solve_tables(files: dict, nodes) -> dict:
     """{(model, w, l): SolveTable} from {(model, w, l): (dc path, ac path)}, every table a row of one set of
     arrays. The set is written beside the first DC table on first use, keyed by their paths, the nodes and
     the code that makes it, each file whole before it is renamed into place."""
-    from . import trajectory
-    code = hashlib.sha256(Path(trajectory.__file__).read_bytes() + Path(__file__).read_bytes()).hexdigest()
+    code = _code()
     keys = sorted(tuple(k) for k in files)
     paths = [[str(p) for p in files[k]] for k in keys]
     digest = hashlib.sha256(json.dumps([paths, [float(z) for z in nodes], code]).encode()).hexdigest()
@@ -119,6 +119,13 @@ def solve_tables(files: dict, nodes) -> dict:
 _SOLVE_TABLES: dict = {}
 
 
+@functools.cache
+def _code() -> str:
+    """The hash of the code that makes the solve tables, read once a process."""
+    from . import trajectory
+    return hashlib.sha256(Path(trajectory.__file__).read_bytes() + Path(__file__).read_bytes()).hexdigest()
+
+
 def _compiled(table, nodes):
     """(DC array, AC array, row, grid) of a SolveTable or a DeviceTable for the solve at `nodes`; a
     DeviceTable's are made here, one row each, and kept while it lives."""
@@ -126,7 +133,7 @@ def _compiled(table, nodes):
         if table.nodes != [float(z) for z in nodes]:
             raise ValueError(f"the solve tables hold the nodes {table.nodes}, not {list(nodes)}")
         return table.dc, table.ac, table.row, table.grid
-    kept = _GATHERS.setdefault(table, {})
+    kept = _COMPILED.setdefault(table, {})
     key = ("compiled", tuple(nodes))
     if key not in kept:
         arrays = compiled_arrays(table, nodes)
